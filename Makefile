@@ -1,0 +1,66 @@
+# WigWag-Phaser build: netlists, benches and layouts from source, then sign-off
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONVEYORS := cccii1 cccii2
+SIZES := design/sizes.tcl
+
+# Many xschem runs started in one second can exit 1 unless undo stays in memory.
+XSCHEM := xschem -q -x -n -s -r --rcfile $(XSCHEMRC)
+XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :[pwd]/xschem; source wigwag/sizes.tcl
+
+NETLISTS := $(CONVEYORS:%=build/netlist/%.spice)
+LAYOUTS := $(CONVEYORS:%=build/layout/%.gds)
+BENCHES := build/benches/tb_cccii.spice
+
+.PHONY: all views netlists layouts benches signoff test study characterise clean
+
+all: views
+	signoff run signoff/phaser.toml
+
+views: netlists benches layouts
+
+netlists: $(NETLISTS)
+benches: $(BENCHES)
+layouts: $(LAYOUTS)
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# One drawing, two size sets; the subcircuit takes the size set's name.
+build/netlist/%.spice: xschem/cccii.sch $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
+	mkdir -p build/netlist/$*
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); wigwag::sizes::use $(SIZES) $*; set lvs_netlist 1' \
+	    -o build/netlist/$* --netlist_filename cccii.spice $< > build/netlist/$*/xschem.log 2>&1
+	sed -e 's/^\.subckt cccii /.subckt $* /' -e 's/^\.ends$$/.ends $*/' build/netlist/$*/cccii.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+build/benches/%.spice: xschem/%.sch xschem/cccii.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
+	mkdir -p build/benches
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); wigwag::sizes::use $(SIZES) cccii2' \
+	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1
+	test -s $@
+
+build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/%.place.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/$*.place.tcl > build/layout/$*.magic.log 2>&1 \
+	    || { tail -20 build/layout/$*.magic.log; exit 1; }
+	test -s $@
+
+signoff: views
+	signoff run signoff/phaser.toml
+
+test:
+	tclsh tests/all.tcl
+
+study:
+	tclsh study/conveyor/run.tcl
+	tclsh study/conveyor/ideal.tcl
+	tclsh study/conveyor/wells.tcl
+	tclsh study/conveyor/report.tcl
+
+clean:
+	rm -rf build
+
+characterise: views
+	tclsh characterise/conveyor.tcl

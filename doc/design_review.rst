@@ -1,0 +1,91 @@
+Design review findings
+======================
+
+The review of the first plan found ten faults, DR1 to DR10. This table keeps
+each one with the fix we carry and the test or run that covers it. "Not run
+yet" means exactly that: the part that would show the fault does not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - Tool corners with nominal passives: measured f0 is 0.78 of the
+       prediction at slow_cold and 1.33 at fast_hot.
+     - high
+     - Every deck of ours builds its corner as signoff does, with the kit's
+       process section and the corner's res and cap files swapped in
+       (wigwag/corners.tcl).
+     - tests/corners.test (the slow_cold and fast_hot headers carry the high
+       and low passive files). The tool's C and R check and f0_prediction at
+       three corners: not run yet.
+   * - DR2
+     - Weak-inversion translinear loop: THD 11.7% at tt, 4.5 uA.
+     - high
+     - Conveyor study on schematic: candidate 1 with both loop halves in
+       forward-biased wells and current division (g1 = 1/4, g2 = 1/2, g3 = 4).
+       THD is 2.19%, 2.18% and 1.52% at the three corners, still over the
+       study's 1.5% at tt and slow_cold; listed in signoff/pending.
+     - doc/conveyor_study.md (make study). The thd rows and the tool's THD
+       model: not run yet.
+   * - DR3
+     - No headroom at slow_cold: the sink leaves saturation at the input peak.
+     - high
+     - Forward well bias of 0.3 V on both loop halves lowers each VGS by about
+       80 mV at slow_cold. The least margin at code 15, input peak, is still
+       -10 mV against 100 mV; listed in signoff/pending.
+     - doc/conveyor_study.md (headroom table, make study). The tool's margin
+       check and the thd bench at slow_cold: not run yet.
+   * - DR4
+     - Mirror gain errors: a low-voltage p mirror gives 1.10 and 1.04, the gain
+       span 0.84 and f0 moves 23%.
+     - high
+     - Every mirror is cascoded with its input at its outputs' drain voltage;
+       the upper X device's mirror is driven by a follower so its input can
+       sit high. abs(eγ1 + eγ2 - eα2) is 0.13%, 0.05% and 0.58%.
+     - doc/conveyor_study.md (mirror table); the conveyor bench on the
+       extracted cells (make characterise). Gain rows: not run yet.
+   * - DR5
+     - Frequency limits budgeted as corners: Rx1 Cin peaks the gain near
+       5 f0.
+     - medium
+     - Not fixed yet. The study loop shows the peak (1.3 dB to 1.6 dB between
+       f0/10 and 10 f0 with IO1 = 4 uA); the allpass issue owns it.
+     - Study loop ac decks (make study). Gain rows and the tool's response:
+       not run yet.
+   * - DR6
+     - Phase rows read at the measured f0 pass a design 28% off.
+     - medium
+     - Phase rows read at the predicted f0; output-path lag at most 2 degrees.
+       The lag is 2.22, 1.99 and 2.50 degrees on CCCII1's z- paths; listed in
+       signoff/pending.
+     - doc/conveyor_study.md (lag table). The post script and its tests: not
+       run yet.
+   * - DR7
+     - Supply over 120 uA at fast_hot, code 15.
+     - high
+     - Not fixed. The two conveyors alone draw 127 uA at fast_hot, code 15,
+       mostly the g3 Iq2 quiescent of the z- outputs, which the THD needs.
+       Iq/IO varies from 0.60 to 1.34 over the corners.
+     - doc/conveyor_study.md (supply and Iq/IO tables). The supply row: not
+       run yet.
+   * - DR8
+     - Planted faults that could pass uncaught.
+     - medium
+     - The faults come with the prediction and the tables they guard.
+     - Not run yet; listed in signoff/pending.
+   * - DR9
+     - CI time argument for 2 cores.
+     - medium
+     - CI time is measured, pinned to two cores, and recorded.
+     - doc/ci_time.md.
+   * - DR10
+     - Area budget that did not follow the sizing.
+     - low
+     - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2).
+     - core_area row: not run yet.

@@ -1,0 +1,1250 @@
+# Row layout of a SKY130 MOS subcircuit, drawn and routed in Magic
+
+namespace eval layout {
+    variable scale 200
+
+    # Rules in microns, beyond what the kit's generators keep themselves
+    variable rules [dict create \
+        device_gap   0.28 \
+        ring_x       0.34 \
+        ring_y       0.26 \
+        tap_half     0.085 \
+        nwell_ring   0.265 \
+        iso_gap      0.2 \
+        wall         0.84 \
+        dnwell_in    1.03 \
+        dnwell_out   0.4 \
+        dnwell_tap   0.03 \
+        via          0.26 \
+        vertical     0.26 \
+        pad          0.32 \
+        space        0.14 \
+        via_end      0.05 \
+        mcon_end     0.06 \
+        margin       0 \
+        pin_overlap  0.26 \
+    ]
+
+    # Outer edge to outer edge of two well groups, in microns
+    variable well_gaps [dict create \
+        sub,sub    0.3 \
+        sub,well   0.3 \
+        iso,sub    0.3 \
+        well,well  1.27 \
+        iso,well   4.1 \
+        iso,iso    5.5 \
+    ]
+}
+
+proc layout::um {value} {
+    variable scale
+    return [expr {round($value * $scale)}]
+}
+
+proc layout::rule {name} {
+    variable rules
+    return [um [dict get $rules $name]]
+}
+
+proc layout::fail {message} {
+    error "layout: $message"
+}
+
+# Least distance between two metal1 verticals of different nets side by
+# side, where either may widen to its via pad
+proc layout::pitch {} {
+    return [expr {([rule pad] + [rule vertical]) / 2 + [rule space]}]
+}
+
+proc layout::grow {box amount} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
+}
+
+proc layout::move {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc layout::union {boxes} {
+    set result {}
+    foreach box $boxes {
+        if {$result eq ""} {
+            set result $box
+            continue
+        }
+        lassign $result x1 y1 x2 y2
+        lassign $box a1 b1 a2 b2
+        set result [list [expr {min($x1, $a1)}] [expr {min($y1, $b1)}] \
+            [expr {max($x2, $a2)}] [expr {max($y2, $b2)}]]
+    }
+    return $result
+}
+
+proc layout::touches {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b a1 b1 a2 b2
+    return [expr {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2}]
+}
+
+# Netlist
+
+proc layout::number {text what} {
+    if {![string is double -strict $text]} {
+        fail "$what is '$text'; only plain numbers in microns are read"
+    }
+    return $text
+}
+
+proc layout::read_subckt {path cell} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text "\n"] {
+        regsub {\s;.*$|\s\$\s.*$} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] > 0} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            }
+            continue
+        }
+        lappend lines $line
+    }
+
+    set inside 0
+    set ports {}
+    set devices [dict create]
+    foreach line $lines {
+        regsub -all {\s*=\s*} $line {=} line
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    lappend ports $word
+                }
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            break
+        }
+        set name [lindex $words 0]
+        if {[string index $keyword 0] ne "x"} {
+            fail "$cell: $name is not a kit MOS instance"
+        }
+        set nodes {}
+        set parameters [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        if {[llength $nodes] != 4} {
+            fail "$cell: $name needs drain, gate, source and body"
+        }
+        if {![regexp {^sky130_fd_pr__([np])fet_} $model -> polarity]} {
+            fail "$cell: $name uses $model, which is not a kit MOS device"
+        }
+        if {[info commands ::sky130::${model}_draw] eq ""} {
+            fail "$cell: the kit has no generator for $model"
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                fail "$cell: $name has no $key"
+            }
+        }
+        set device [dict create model $model type $polarity \
+            d [lindex $nodes 0] g [lindex $nodes 1] s [lindex $nodes 2] b [lindex $nodes 3] \
+            w [number [dict get $parameters w] "w of $name"] \
+            l [number [dict get $parameters l] "l of $name"] \
+            m 1 nf 1]
+        foreach key {m nf} {
+            if {[dict exists $parameters $key]} {
+                set value [number [dict get $parameters $key] "$key of $name"]
+                if {$value != int($value) || $value < 1} {
+                    fail "$cell: $key of $name must be a whole number"
+                }
+                dict set device $key [expr {int($value)}]
+            }
+        }
+        dict set devices $name $device
+    }
+    if {!$inside} {
+        fail "no subcircuit $cell in $path"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# Placement
+
+proc layout::read_placement {path circuit} {
+    set channel [open $path]
+    set text {}
+    foreach line [split [read $channel] "\n"] {
+        if {[string index [string trim $line] 0] ne "#"} {
+            append text $line "\n"
+        }
+    }
+    close $channel
+    if {[catch {dict size $text}]} {
+        fail "$path is not a list of keys and values"
+    }
+    set placement [dict merge [dict create fingers {} supply {}] $text]
+    foreach key [dict keys $placement] {
+        if {$key ni {substrate supply rows fingers}} {
+            fail "$path: unknown key $key"
+        }
+    }
+    foreach key {substrate rows} {
+        if {![dict exists $placement $key]} {
+            fail "$path names no $key"
+        }
+    }
+
+    set placed {}
+    foreach row [dict get $placement rows] {
+        foreach group $row {
+            if {[llength [lsearch -all -not -exact [lrange $group 1 end] |]] == 0} {
+                fail "$path: group [lindex $group 0] holds no device"
+            }
+            foreach member [lsearch -all -inline -not -exact [lrange $group 1 end] |] {
+                if {![dict exists $circuit devices $member]} {
+                    fail "$path: $member is not in the netlist"
+                }
+                if {$member in $placed} {
+                    fail "$path: $member is placed twice"
+                }
+                lappend placed $member
+            }
+        }
+    }
+    foreach member [dict keys [dict get $circuit devices]] {
+        if {$member ni $placed} {
+            fail "$path: $member is not placed"
+        }
+    }
+    return $placement
+}
+
+# Kit devices
+
+# Split the total width into fingers so that the device comes out near square
+proc layout::finger_count {device} {
+    set total [expr {double([dict get $device w]) * [dict get $device m]}]
+    set length [dict get $device l]
+    set best 0
+    set best_cost 0
+    for {set count [dict get $device m]} {$count <= 64} {incr count [dict get $device m]} {
+        set finger [expr {$total / $count}]
+        if {$finger < 0.42} {
+            break
+        }
+        if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
+            continue
+        }
+        set width [expr {$count * ($length + 0.33) + 0.3}]
+        set height [expr {$finger + 0.7}]
+        set cost [expr {max($width / $height, $height / $width)}]
+        if {$best == 0 || $cost < $best_cost} {
+            set best $count
+            set best_cost $cost
+        }
+    }
+    if {$best == 0} {
+        fail "no finger count suits w=[dict get $device w] m=[dict get $device m]"
+    }
+    return $best
+}
+
+proc layout::read_mag {path} {
+    set channel [open $path]
+    set layer ""
+    set shapes [dict create]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $channel
+    return $shapes
+}
+
+# The pieces of a layer that touch a contact, merged into one box with it
+proc layout::around {shapes layer contact} {
+    set boxes [list $contact]
+    if {[dict exists $shapes $layer]} {
+        foreach box [dict get $shapes $layer] {
+            if {[touches $box $contact]} {
+                lappend boxes $box
+            }
+        }
+    }
+    return [union $boxes]
+}
+
+# The kit generator draws every gate contact on top, and the device is read
+# back from its .mag for the contacts that the routing lands on. Cells are
+# named by size: the gencell hash names of the kit collide often enough to
+# put two devices into one cell.
+proc layout::device_cell {device fingers outdir} {
+    variable cells
+    set model [dict get $device model]
+    set finger [format %.3f [expr {[dict get $device w] * [dict get $device m] / double($fingers)}]]
+    set name [format %s_w%s_l%s_f%d [string map {sky130_fd_pr__ {}} $model] \
+        [string map {. p} [expr {$finger * 1}]] [string map {. p} [dict get $device l]] $fingers]
+    if {[info exists cells($name)]} {
+        return $cells($name)
+    }
+    set parameters [magic::gencell_defaults $model sky130 [dict create \
+        w $finger l [dict get $device l] nf $fingers m 1 guard 0 topc 1 botc 0 min_allc 0]]
+    set parameters [sky130::${model}_check $parameters]
+    if {abs([dict get $parameters w] - $finger) > 1e-9 || abs([dict get $parameters l] - [dict get $device l]) > 1e-9} {
+        fail "the kit's generator takes $model at w=[dict get $parameters w] l=[dict get $parameters l], not w=$finger l=[dict get $device l]"
+    }
+    cellname create $name
+    pushstack $name
+    sky130::${model}_draw $parameters
+    property library sky130
+    property gencell $model
+    property parameters $parameters
+    popstack
+    cellname filepath $name $outdir
+    writeall force $name
+    set shapes [read_mag [file join $outdir $name.mag]]
+
+    set all {}
+    set core {}
+    dict for {layer boxes} $shapes {
+        if {$layer eq "checkpaint"} {
+            continue
+        }
+        lappend all {*}$boxes
+        if {$layer ni {nwell pwell}} {
+            lappend core {*}$boxes
+        }
+    }
+    set stripes {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $shapes $layer]} {
+            foreach contact [dict get $shapes $layer] {
+                lappend stripes [around $shapes metal1 $contact]
+            }
+        }
+    }
+    set pads {}
+    foreach contact [dict get $shapes polycont] {
+        lappend pads [list [around $shapes metal1 $contact] \
+            [around $shapes poly $contact] [around $shapes locali $contact] $contact]
+    }
+    set info [dict create cell $name bbox [union $all] core [union $core] \
+        stripes [lsort -integer -index 0 $stripes] pads [lsort -integer -index {0 0} $pads]]
+    set half_wire [expr {[rule vertical] / 2}]
+    lassign [dict get [strap $info] metal] m1 m2 m3 m4
+    foreach stripe $stripes {
+        set center [expr {([lindex $stripe 0] + [lindex $stripe 2]) / 2}]
+        set m1 [expr {min($m1, $center - $half_wire)}]
+        set m3 [expr {max($m3, $center + $half_wire)}]
+    }
+    dict set info metal [list $m1 $m3]
+    set cells($name) $info
+    return $info
+}
+
+# Poly and li join the gate contacts of all fingers, which sit closer than
+# poly spacing on short gates. Metal1 runs over the whole device where it
+# clears the source and drain stripes, so the gate can leave anywhere along it.
+proc layout::strap {info} {
+    set pads [dict get $info pads]
+    set metal [union [lmap pad $pads {lindex $pad 0}]]
+    set poly [union [lmap pad $pads {lindex $pad 1}]]
+    set local [union [lmap pad $pads {lindex $pad 2}]]
+    set contacts [union [lmap pad $pads {lindex $pad 3}]]
+    set surround [um [dict get $sky130::ruleset poly_surround]]
+    lset poly 1 [expr {[lindex $contacts 1] - $surround}]
+    lset poly 3 [expr {[lindex $contacts 3] + $surround}]
+    set top [lindex [union [dict get $info stripes]] 3]
+    if {[lindex $metal 1] - $top >= [rule space]} {
+        lset metal 0 [lindex [dict get $info core] 0]
+        lset metal 2 [lindex [dict get $info core] 2]
+    }
+    return [dict create metal $metal poly $poly local $local]
+}
+
+# Well groups
+
+proc layout::group_kind {circuit placement name members} {
+    set devices [dict get $circuit devices]
+    set first [dict get $devices [lindex $members 0]]
+    set type [dict get $first type]
+    set body [dict get $first b]
+    foreach member $members {
+        set device [dict get $devices $member]
+        if {[dict get $device type] ne $type || [dict get $device b] ne $body} {
+            fail "group $name mixes device types or bodies ($member)"
+        }
+    }
+    if {$type eq "p"} {
+        return [list well $body $body]
+    }
+    if {$body eq [dict get $placement substrate]} {
+        return [list sub $body $body]
+    }
+    set supply [dict get $placement supply]
+    if {$supply eq ""} {
+        fail "group $name needs a deep n-well, so the placement must name its supply"
+    }
+    return [list iso $body $supply]
+}
+
+proc layout::pin {net kind x y args} {
+    return [dict merge [dict create net $net kind $kind x $x y $y end $y low $x high $x] [dict create {*}$args]]
+}
+
+# Devices in a line inside their tap ring, with the origin at the lower left
+# of the outer edge. Sources, drains and feedthroughs leave downwards, gates
+# and taps upwards.
+proc layout::build_group {circuit placement group outdir} {
+    set name [lindex $group 0]
+    set members [lsearch -all -inline -not -exact [lrange $group 1 end] |]
+    lassign [group_kind $circuit $placement $name $members] kind body well
+
+    set devices {}
+    set core_edge {}
+    set metal_edge {}
+    set slot 0
+    foreach member [lrange $group 1 end] {
+        if {$member eq "|"} {
+            incr slot
+            continue
+        }
+        set device [dict get $circuit devices $member]
+        if {[dict exists $placement fingers $member]} {
+            set fingers [dict get $placement fingers $member]
+        } elseif {[dict get $device nf] > 1} {
+            set fingers [expr {[dict get $device nf] * [dict get $device m]}]
+        } else {
+            set fingers [finger_count $device]
+        }
+        set info [device_cell $device $fingers $outdir]
+        lassign [dict get $info core] c1 c2 c3 c4
+        lassign [dict get $info metal] m1 m3
+        set dx [expr {$core_edge eq "" ? -$c1 : $core_edge + [rule device_gap] - $c1}]
+        if {$slot} {
+            set room [expr {[rule pad] + 2 * [rule space] + ($slot - 1) * [pitch]}]
+            set dx [expr {max($dx, $metal_edge + $room - $m1)}]
+        }
+        lappend devices [dict create name $member info $info dx $dx dy [expr {-$c2}]]
+        set core_edge [expr {$c3 + $dx}]
+        set metal_edge [expr {$m3 + $dx}]
+        set slot 0
+    }
+    set content [union [lmap placed $devices {
+        move [dict get $placed info core] [dict get $placed dx] [dict get $placed dy]
+    }]]
+
+    set half [rule tap_half]
+    lassign $content x1 y1 x2 y2
+    set ring [list [expr {$x1 - [rule ring_x] - $half}] [expr {$y1 - [rule ring_y] - $half}] \
+        [expr {$x2 + [rule ring_x] + $half}] [expr {$y2 + [rule ring_y] + $half}]]
+    set deep {}
+    switch $kind {
+        sub {
+            set outer [grow $ring $half]
+        }
+        well {
+            set outer [grow $ring [rule nwell_ring]]
+        }
+        iso {
+            set deep [grow $ring [expr {$half + [rule iso_gap] + [rule dnwell_in]}]]
+            set outer [grow $deep [rule dnwell_out]]
+        }
+    }
+
+    set sx [expr {-[lindex $outer 0]}]
+    set sy [expr {-[lindex $outer 1]}]
+    set devices [lmap placed $devices {
+        dict incr placed dx $sx
+        dict incr placed dy $sy
+        set placed
+    }]
+    set ring [move $ring $sx $sy]
+    set outer [move $outer $sx $sy]
+    if {$deep ne ""} {
+        set deep [move $deep $sx $sy]
+    }
+
+    set pins {}
+    set metal {}
+    set half_wire [expr {[rule vertical] / 2}]
+    foreach placed $devices {
+        set device [dict get $circuit devices [dict get $placed name]]
+        set info [dict get $placed info]
+        set dx [dict get $placed dx]
+        set dy [dict get $placed dy]
+        set index 0
+        foreach stripe [dict get $info stripes] {
+            set net [dict get $device [expr {$index % 2 ? "d" : "s"}]]
+            lassign [move $stripe $dx $dy] s1 s2 s3 s4
+            set center [expr {($s1 + $s3) / 2}]
+            lappend pins [pin $net sd $center $s2 end $s4 side down]
+            incr index
+        }
+        lassign [move [dict get [strap $info] metal] $dx $dy] m1 m2 m3 m4
+        set center [expr {($m1 + $m3) / 2}]
+        set low [expr {$m1 + $half_wire}]
+        set high [expr {$m3 - $half_wire}]
+        if {$low > $high} {
+            set low $center
+            set high $center
+        }
+        lappend pins [pin [dict get $device g] gate $center $m2 end $m4 side up low $low high $high]
+        lassign [dict get $info metal] low high
+        lappend metal [list [expr {$low + $dx}] 0 [expr {$high + $dx}] 0]
+    }
+    lappend pins [pin $body tap [lindex $ring 0] [lindex $ring 3] side up low [lindex $ring 0] high [lindex $ring 2]]
+
+    return [dict create name $name kind $kind body $body well $well devices $devices \
+        ring $ring deep $deep outer $outer core [grow $ring $half] \
+        metal $metal \
+        width [lindex $outer 2] height [lindex $outer 3] pins $pins]
+}
+
+# Neighbours in a row with wells of one net merge: n-wells abut, and deep
+# n-wells share one ring with an n-well wall between their p-wells. Across
+# a channel they keep the full spacing.
+proc layout::well_gap {a b {abut 1}} {
+    variable well_gaps
+    set kinds [lsort [list [dict get $a kind] [dict get $b kind]]]
+    if {$abut && [dict get $a well] eq [dict get $b well]} {
+        if {$kinds eq {well well}} {
+            return 0
+        }
+        if {$kinds eq {iso iso}} {
+            return [expr {[rule wall] - 2 * ([rule dnwell_in] + [rule dnwell_out])}]
+        }
+    }
+    return [um [dict get $well_gaps [join $kinds ,]]]
+}
+
+# One deep n-well for each run of isolated groups with one supply, with
+# its tap ring and the walls between the p-wells
+proc layout::deep_wells {groups} {
+    set runs {}
+    set run {}
+    foreach group $groups {
+        if {[dict get $group kind] eq "iso"} {
+            if {$run ne "" && [dict get [lindex $run end] well] eq [dict get $group well]} {
+                lappend run $group
+                continue
+            }
+            if {$run ne ""} {
+                lappend runs $run
+            }
+            set run [list $group]
+        } elseif {$run ne ""} {
+            lappend runs $run
+            set run {}
+        }
+    }
+    if {$run ne ""} {
+        lappend runs $run
+    }
+
+    set wells {}
+    foreach run $runs {
+        set deep [union [lmap group $run {move [dict get $group deep] [dict get $group x] 0}]]
+        set walls {}
+        foreach left [lrange $run 0 end-1] right [lrange $run 1 end] {
+            lappend walls [list \
+                [expr {[lindex [dict get $left core] 2] + [dict get $left x] + [rule iso_gap]}] [lindex $deep 1] \
+                [expr {[lindex [dict get $right core] 0] + [dict get $right x] - [rule iso_gap]}] [lindex $deep 3]]
+        }
+        set pockets [lmap group $run {move [grow [dict get $group core] [rule iso_gap]] [dict get $group x] 0}]
+        set tie [grow $deep [rule dnwell_tap]]
+        set net [dict get [lindex $run 0] well]
+        lappend wells [dict create deep $deep walls $walls pockets $pockets \
+            pin [pin $net tap [lindex $tie 0] [lindex $tie 3] side up low [lindex $tie 0] high [lindex $tie 2]]]
+    }
+    return $wells
+}
+
+# Channel routing
+
+# Vertical constraints: a pin that enters a channel from above must reach
+# a track above that of any other net entering from below within one pitch.
+
+proc layout::constraints {pin pins} {
+    set pitch [pitch]
+    set edges {}
+    foreach other $pins {
+        if {[dict get $other side] eq [dict get $pin side] || [dict get $other net] eq [dict get $pin net]} {
+            continue
+        }
+        if {abs([dict get $other x] - [dict get $pin x]) >= $pitch} {
+            continue
+        }
+        if {[dict get $pin side] eq "down"} {
+            lappend edges [list [dict get $pin net] [dict get $other net]]
+        } else {
+            lappend edges [list [dict get $other net] [dict get $pin net]]
+        }
+    }
+    return $edges
+}
+
+proc layout::acyclic {edges} {
+    set below [dict create]
+    set count [dict create]
+    foreach edge [lsort -unique $edges] {
+        lassign $edge upper lower
+        dict lappend below $upper $lower
+        dict incr count $lower
+        dict incr count $upper 0
+    }
+    set ready [lmap net [dict keys $count] {expr {[dict get $count $net] == 0 ? $net : [continue]}}]
+    set seen 0
+    while {[llength $ready] > 0} {
+        set ready [lassign $ready net]
+        incr seen
+        if {[dict exists $below $net]} {
+            foreach lower [dict get $below $net] {
+                dict incr count $lower -1
+                if {[dict get $count $lower] == 0} {
+                    lappend ready $lower
+                }
+            }
+        }
+    }
+    return [expr {$seen == [dict size $count]}]
+}
+
+# Whether a pin can go at x: never within a pitch of a pin on its own
+# side, nor into a cycle of constraints
+proc layout::fits {pin x pins edges} {
+    set pitch [pitch]
+    dict set pin x $x
+    foreach other $pins {
+        if {[dict get $other side] eq [dict get $pin side] && abs([dict get $other x] - $x) < $pitch} {
+            return {}
+        }
+    }
+    set added [constraints $pin $pins]
+    if {[llength $added] && ![acyclic [concat $edges $added]]} {
+        return {}
+    }
+    return [list $added]
+}
+
+# Take the x of each gate along its strap, and of each tap along the top of
+# its ring, near the pins of its own net and away from those of other nets.
+# Pins with the least room go first.
+proc layout::settle_pins {pins} {
+    set pitch [pitch]
+    set chosen {}
+    set movable {}
+    foreach pin $pins {
+        if {[dict get $pin low] == [dict get $pin high]} {
+            lappend chosen $pin
+        } else {
+            lappend movable $pin
+        }
+    }
+    set edges {}
+    foreach pin $chosen {
+        lappend edges {*}[constraints $pin $chosen]
+    }
+    set order [lsort -command {apply {{a b} {
+        expr {([dict get $a high] - [dict get $a low]) - ([dict get $b high] - [dict get $b low])}
+    }}} [lsort -command {apply {{a b} {expr {[dict get $a x] - [dict get $b x]}}}} $movable]]
+    foreach pin $order {
+        set net [dict get $pin net]
+        set low [dict get $pin low]
+        set high [dict get $pin high]
+        set own [lmap other $chosen {expr {[dict get $other net] eq $net ? [dict get $other x] : [continue]}}]
+        set target [expr {[llength $own] ? round([tcl::mathop::+ {*}$own] / double([llength $own])) : [dict get $pin x]}]
+        set candidates [list $low $high [expr {max($low, min($high, $target))}]]
+        foreach other $chosen {
+            foreach offset [list 0 [expr {-$pitch}] $pitch] {
+                set place [expr {[dict get $other x] + $offset}]
+                if {$place >= $low && $place <= $high} {
+                    lappend candidates $place
+                }
+            }
+        }
+        set best {}
+        foreach place $candidates {
+            set result [fits $pin $place $chosen $edges]
+            if {$result eq ""} {
+                continue
+            }
+            set added [lindex $result 0]
+            set cost [expr {abs($place - $target) + [llength $added] * [um 10.0]}]
+            if {$best eq "" || $cost < [lindex $best 1]} {
+                set best [list $place $cost $added]
+            }
+        }
+        if {$best eq ""} {
+            fail "the gate of net $net finds no room between $low and $high; reorder the devices"
+        }
+        lassign $best place - added
+        dict set pin x $place
+        lappend chosen $pin
+        lappend edges {*}$added
+    }
+    return $chosen
+}
+
+# Feedthroughs: a net with pins in several channels crosses each row between
+# them on metal1, clear of the devices and tap pins of that row, as near to
+# its pins as the constraints in both channels allow.
+proc layout::feedthroughs {rows channel_pins} {
+    set pitch [pitch]
+    set reach [dict create]
+    set count [dict create]
+    set c 0
+    foreach pins $channel_pins {
+        foreach pin $pins {
+            set net [dict get $pin net]
+            dict incr count $net
+            if {[dict exists $reach $net]} {
+                lassign [dict get $reach $net] low high
+                dict set reach $net [list [expr {min($low, $c)}] [expr {max($high, $c)}]]
+            } else {
+                dict set reach $net [list $c $c]
+            }
+        }
+        incr c
+    }
+    set nets [lsort -command [list apply {{count a b} {
+        expr {[dict get $count $b] - [dict get $count $a]}
+    }} $count] [dict keys $reach]]
+
+    set edges {}
+    foreach pins $channel_pins {
+        set list {}
+        foreach pin $pins {
+            lappend list {*}[constraints $pin $pins]
+        }
+        lappend edges $list
+    }
+    set blocked [lmap row $rows {dict get $row blocked}]
+    for {set c 1} {$c < [llength $channel_pins]} {incr c} {
+        foreach pin [lindex $channel_pins $c] {
+            if {[dict get $pin kind] eq "tap"} {
+                set x [dict get $pin x]
+                lset blocked [expr {$c - 1}] end+1 [list [expr {$x - $pitch + 1}] [expr {$x + $pitch - 1}]]
+            }
+        }
+    }
+    set feeds {}
+    foreach net $nets {
+        lassign [dict get $reach $net] first last
+        for {set r $first} {$r < $last} {incr r} {
+            set above [expr {$r + 1}]
+            set nearby {}
+            set candidates {}
+            set far 0
+            foreach c [list $r $above] {
+                foreach pin [lindex $channel_pins $c] {
+                    if {[dict get $pin net] eq $net} {
+                        lappend nearby [dict get $pin x]
+                    }
+                    lappend candidates [dict get $pin x] \
+                        [expr {[dict get $pin x] - $pitch}] [expr {[dict get $pin x] + $pitch}]
+                    set far [expr {max($far, [dict get $pin x] + $pitch)}]
+                }
+            }
+            if {[llength $nearby] == 0} {
+                foreach pins $channel_pins {
+                    foreach pin $pins {
+                        if {[dict get $pin net] eq $net} {
+                            lappend nearby [dict get $pin x]
+                        }
+                    }
+                }
+            }
+            set wanted [expr {round([tcl::mathop::+ {*}$nearby] / double([llength $nearby]))}]
+            set row_blocked [lindex $blocked $r]
+            lappend candidates $wanted
+            foreach range $row_blocked {
+                lappend candidates [expr {[lindex $range 0] - 1}] [expr {[lindex $range 1] + 1}]
+                set far [expr {max($far, [lindex $range 1] + 1)}]
+            }
+            lappend candidates $far
+
+            set down [pin $net feed 0 0 side down row $r]
+            set up [pin $net feed 0 0 side up row $r]
+            set best {}
+            foreach x [lsort -integer -unique $candidates] {
+                if {$x < $pitch / 2} {
+                    continue
+                }
+                set free 1
+                foreach range $row_blocked {
+                    if {$x >= [lindex $range 0] && $x <= [lindex $range 1]} {
+                        set free 0
+                        break
+                    }
+                }
+                if {!$free} {
+                    continue
+                }
+                set below_fit [fits $down $x [lindex $channel_pins $r] [lindex $edges $r]]
+                set above_fit [fits $up $x [lindex $channel_pins $above] [lindex $edges $above]]
+                if {$below_fit eq "" || $above_fit eq ""} {
+                    continue
+                }
+                set added [expr {[llength [lindex $below_fit 0]] + [llength [lindex $above_fit 0]]}]
+                set cost [expr {abs($x - $wanted) + $added * [um 0.5]}]
+                if {$best eq "" || $cost < [lindex $best 1]} {
+                    set best [list $x $cost [lindex $below_fit 0] [lindex $above_fit 0]]
+                }
+            }
+            lassign $best x - below_edges above_edges
+            lset blocked $r [concat $row_blocked [list [list [expr {$x - $pitch + 1}] [expr {$x + $pitch - 1}]]]]
+            lset edges $r [concat [lindex $edges $r] $below_edges]
+            lset edges $above [concat [lindex $edges $above] $above_edges]
+            dict set down x $x
+            dict set up x $x
+            lset channel_pins $r [concat [lindex $channel_pins $r] [list $down]]
+            lset channel_pins $above [concat [lindex $channel_pins $above] [list $up]]
+            lappend feeds [dict create net $net x $x row $r wanted $wanted]
+        }
+    }
+    return [list $feeds $channel_pins]
+}
+
+# Tracks of one channel: a line for each net, line 0 on top. A net that
+# enters from above must lie above any other net that enters from below
+# within one pitch of it.
+proc layout::assign_tracks {pins} {
+    set pitch [pitch]
+    set reach [expr {[rule via] / 2 + [rule via_end]}]
+    set span [dict create]
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set x [dict get $pin x]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+
+    set above [dict create]
+    foreach net [dict keys $span] {
+        dict set above $net {}
+    }
+    foreach upper $pins {
+        if {[dict get $upper side] ne "down"} {
+            continue
+        }
+        foreach lower $pins {
+            if {[dict get $lower side] ne "up" || [dict get $lower net] eq [dict get $upper net]} {
+                continue
+            }
+            if {abs([dict get $upper x] - [dict get $lower x]) < $pitch} {
+                dict lappend above [dict get $lower net] [dict get $upper net]
+            }
+        }
+    }
+
+    set line [dict create]
+    set left [dict keys $span]
+    set index 0
+    while {[llength $left] > 0} {
+        set ready {}
+        foreach net $left {
+            set free 1
+            foreach upper [dict get $above $net] {
+                if {![dict exists $line $upper] || [dict get $line $upper] >= $index} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                lappend ready [list $net {*}[dict get $span $net]]
+            }
+        }
+        if {[llength $ready] == 0} {
+            if {[info exists ::env(LAYOUT_DEBUG)]} {
+                foreach upper $pins {
+                    foreach lower $pins {
+                        if {[dict get $upper side] eq "down" && [dict get $lower side] eq "up" && [dict get $lower net] ne [dict get $upper net] && abs([dict get $upper x] - [dict get $lower x]) < $pitch && [dict get $upper net] in $left && [dict get $lower net] in $left} {
+                            puts "EDGE [dict get $upper net]/[dict get $upper kind]@[dict get $upper x] above [dict get $lower net]/[dict get $lower kind]@[dict get $lower x] ([dict get $lower low]..[dict get $lower high])"
+                        }
+                    }
+                }
+            }
+            fail "nets [join $left {, }] block each other in one channel; reorder the devices"
+        }
+        set edge ""
+        foreach entry [lsort -integer -index 1 $ready] {
+            lassign $entry net low high
+            if {$edge ne "" && $low - $reach < $edge + [rule space]} {
+                continue
+            }
+            dict set line $net $index
+            set edge [expr {$high + $reach}]
+        }
+        set remaining {}
+        foreach net $left {
+            if {![dict exists $line $net]} {
+                lappend remaining $net
+            }
+        }
+        set left $remaining
+        incr index
+    }
+    return [dict create line $line lines $index span $span]
+}
+
+# Drawing
+
+proc layout::paint_box {layer box} {
+    box values {*}$box
+    paint $layer
+}
+
+# The pad widens metal1 across the via, which needs more enclosure in one
+# direction, so that the vertical can stop flush with the via.
+proc layout::via {x y} {
+    set half [expr {[rule via] / 2}]
+    set side [expr {[rule pad] / 2}]
+    paint_box metal1 [list [expr {$x - $side}] [expr {$y - $half}] [expr {$x + $side}] [expr {$y + $half}]]
+    paint_box via1 [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+proc layout::draw_group {group x y} {
+    foreach placed [dict get $group devices] {
+        set info [dict get $placed info]
+        set dx [expr {[dict get $placed dx] + $x}]
+        set dy [expr {[dict get $placed dy] + $y}]
+        lassign [dict get $info bbox] b1 b2
+        box values [expr {$b1 + $dx}] [expr {$b2 + $dy}] [expr {$b1 + $dx}] [expr {$b2 + $dy}]
+        getcell [dict get $info cell]
+        identify [dict get $placed name]
+        set straps [strap $info]
+        paint_box poly [move [dict get $straps poly] $dx $dy]
+        paint_box locali [move [dict get $straps local] $dx $dy]
+        paint_box metal1 [move [dict get $straps metal] $dx $dy]
+    }
+    box values {*}[move [dict get $group ring] $x $y]
+    if {[dict get $group kind] eq "well"} {
+        sky130::nwell_draw
+    } else {
+        sky130::subconn_guard_draw
+    }
+}
+
+proc layout::draw_deep_well {well y} {
+    box values {*}[move [dict get $well deep] 0 $y]
+    sky130::deep_nwell_draw
+    foreach wall [dict get $well walls] {
+        paint_box nwell [move $wall 0 $y]
+    }
+    foreach pocket [dict get $well pockets] {
+        paint_box pwell [move $pocket 0 $y]
+    }
+}
+
+# Build
+
+# Rows of groups, their pins, feedthroughs and tracks
+proc layout::plan {circuit placement outdir} {
+    set pitch [pitch]
+    set clearance [expr {[rule pad] / 2 + [rule space]}]
+
+    set rows {}
+    foreach entries [dict get $placement rows] {
+        set r [llength $rows]
+        # A group keeps the full gap to every earlier group outside the run
+        # of merged wells that it joins.
+        set groups {}
+        set run 0
+        foreach entry $entries {
+            set group [build_group $circuit $placement $entry $outdir]
+            set x 0
+            if {[llength $groups] > 0} {
+                set previous [lindex $groups end]
+                if {[well_gap $previous $group] != [well_gap $previous $group 0]} {
+                    set x [expr {[dict get $previous x] + [dict get $previous width] + [well_gap $previous $group]}]
+                } else {
+                    set run [llength $groups]
+                }
+            }
+            foreach other [lrange $groups 0 [expr {$run - 1}]] {
+                set x [expr {max($x, [dict get $other x] + [dict get $other width] + [well_gap $other $group 0])}]
+            }
+            dict set group x $x
+            lappend groups $group
+        }
+        set x [tcl::mathfunc::max {*}[lmap group $groups {expr {[dict get $group x] + [dict get $group width]}}]]
+        set wells [deep_wells $groups]
+
+        set pins {}
+        set blocked {}
+        foreach group $groups {
+            set gx [dict get $group x]
+            foreach pin [dict get $group pins] {
+                dict incr pin x $gx
+                dict incr pin low $gx
+                dict incr pin high $gx
+                lappend pins $pin
+            }
+            foreach span [dict get $group metal] {
+                lassign $span m1 - m2
+                lappend blocked [list [expr {$m1 + $gx - $clearance + 1}] [expr {$m2 + $gx + $clearance - 1}]]
+            }
+        }
+        foreach well $wells {
+            lappend pins [dict get $well pin]
+        }
+        set pins [lmap pin $pins {dict set pin row $r}]
+        lappend rows [dict create groups $groups wells $wells pins $pins blocked $blocked]
+    }
+
+    # Channel r lies below row r
+    set channel_pins [lrepeat [expr {[llength $rows] + 1}] {}]
+    foreach row $rows {
+        foreach pin [dict get $row pins] {
+            set c [expr {[dict get $pin row] + ([dict get $pin side] eq "up")}]
+            lset channel_pins $c [concat [lindex $channel_pins $c] [list $pin]]
+        }
+    }
+    set channel_pins [lmap pins $channel_pins {settle_pins $pins}]
+    lassign [feedthroughs $rows $channel_pins] feeds channel_pins
+    set tracks [lmap pins $channel_pins {assign_tracks $pins}]
+    return [dict create rows $rows channel_pins $channel_pins feeds $feeds tracks $tracks]
+}
+
+# Extra feedthrough slots between the devices nearest to each feedthrough
+# that had to land far from its pins
+proc layout::add_slots {placement plan} {
+    set far [um 2.0]
+    set rows [dict get $placement rows]
+    set added 0
+    foreach feed [dict get $plan feeds] {
+        if {abs([dict get $feed x] - [dict get $feed wanted]) <= $far} {
+            continue
+        }
+        set r [dict get $feed row]
+        set best {}
+        set index 0
+        foreach group [dict get [lindex [dict get $plan rows] $r] groups] {
+            set spans [dict get $group metal]
+            foreach left [lrange $spans 0 end-1] right [lrange $spans 1 end] number [lrange [dict get $group devices] 1 end] {
+                set middle [expr {([lindex $left 2] + [lindex $right 0]) / 2 + [dict get $group x]}]
+                if {$best eq "" || abs($middle - [dict get $feed wanted]) < abs([lindex $best 0] - [dict get $feed wanted])} {
+                    set best [list $middle $index [dict get $number name]]
+                }
+            }
+            incr index
+        }
+        if {$best eq ""} {
+            continue
+        }
+        lassign $best - index member
+        set group [lindex $rows $r $index]
+        set at [lsearch -exact $group $member]
+        lset rows $r $index [linsert $group $at |]
+        incr added
+    }
+    dict set placement rows $rows
+    return [list $placement $added]
+}
+
+proc layout::build {cell netlist placement_path outdir} {
+    variable cells
+    array unset cells
+    file mkdir $outdir
+    snap internal
+    units internal
+
+    set circuit [read_subckt $netlist $cell]
+    set placement [read_placement $placement_path $circuit]
+
+    cellname create $cell
+    load $cell
+    cellname filepath $cell $outdir
+
+    set plan [plan $circuit $placement $outdir]
+    lassign [add_slots $placement $plan] placement added
+    if {$added} {
+        set plan [plan $circuit $placement $outdir]
+    }
+    dict with plan {}
+    set row_count [llength $rows]
+    if {[info exists ::env(LAYOUT_DEBUG)]} {
+        set c 0
+        foreach result $tracks {
+            puts "channel $c"
+            dict for {net line} [dict get $result line] {
+                lassign [dict get $result span $net] a b
+                puts [format "  %2d %-6s %7.2f %7.2f" $line $net [expr {$a/200.0}] [expr {$b/200.0}]]
+            }
+            incr c
+        }
+        foreach feed $feeds {
+            puts [format "feed %-6s row %d x %7.2f wanted %7.2f" [dict get $feed net] [dict get $feed row] [expr {[dict get $feed x]/200.0}] [expr {[dict get $feed wanted]/200.0}]]
+        }
+    }
+
+    set half_wire [expr {[rule vertical] / 2}]
+    set half_via [expr {[rule via] / 2}]
+    set track_pitch [expr {[rule via] + [rule space]}]
+    set margin [rule margin]
+    set heights [lmap result $tracks {
+        set lines [dict get $result lines]
+        expr {$lines ? 2 * $margin + $lines * $track_pitch - [rule space] : 0}
+    }]
+
+    # Rows upwards, clear of the tracks below and of every well below
+    set bases {}
+    set placed {}
+    set top 0
+    for {set r 0} {$r < $row_count} {incr r} {
+        set base [expr {$top + [lindex $heights $r]}]
+        set groups [dict get [lindex $rows $r] groups]
+        foreach group $groups {
+            set x1 [dict get $group x]
+            set x2 [expr {$x1 + [dict get $group width]}]
+            foreach other $placed {
+                lassign $other below o1 o2 otop
+                set need [well_gap $group $below 0]
+                if {$x1 - $need < $o2 && $x2 + $need > $o1} {
+                    set base [expr {max($base, $otop + $need)}]
+                }
+            }
+        }
+        foreach group $groups {
+            set x1 [dict get $group x]
+            set gtop [expr {$base + [dict get $group height]}]
+            lappend placed [list $group $x1 [expr {$x1 + [dict get $group width]}] $gtop]
+            set top [expr {max($top, $gtop)}]
+        }
+        lappend bases $base
+    }
+    set height [expr {$top + [lindex $heights end]}]
+
+    # Devices, straps and wells
+    for {set r 0} {$r < $row_count} {incr r} {
+        set base [lindex $bases $r]
+        foreach group [dict get [lindex $rows $r] groups] {
+            draw_group $group [dict get $group x] $base
+        }
+        foreach well [dict get [lindex $rows $r] wells] {
+            draw_deep_well $well $base
+        }
+    }
+
+    # Pins into their tracks, and the tracks
+    set track_y [dict create]
+    set label_at [dict create]
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set high [expr {$c == $row_count ? $height : [lindex $bases $c]}]
+        set result [lindex $tracks $c]
+        dict for {net line} [dict get $result line] {
+            set ty [expr {$high - $margin - $half_via - $line * $track_pitch}]
+            dict set track_y $c $net $ty
+            lassign [dict get $result span $net] x_low x_high
+            paint_box metal2 [list [expr {$x_low - $half_via - [rule via_end]}] [expr {$ty - $half_via}] \
+                [expr {$x_high + $half_via + [rule via_end]}] [expr {$ty + $half_via}]]
+            if {![dict exists $label_at $net]} {
+                dict set label_at $net [list [expr {$x_low - $half_via}] [expr {$ty - $half_via}] \
+                    [expr {$x_low + $half_via}] [expr {$ty + $half_via}]]
+            }
+        }
+        foreach pin [lindex $channel_pins $c] {
+            set x [dict get $pin x]
+            set ty [dict get $track_y $c [dict get $pin net]]
+            set base [lindex $bases [dict get $pin row]]
+            set y [expr {[dict get $pin y] + $base}]
+            set x1 [expr {$x - $half_wire}]
+            set x2 [expr {$x + $half_wire}]
+            switch [dict get $pin kind] {
+                sd {
+                    set reach [expr {min([dict get $pin end] + $base, $y + [rule pin_overlap])}]
+                    paint_box metal1 [list $x1 [expr {$ty - $half_via}] $x2 $reach]
+                }
+                gate {
+                    paint_box metal1 [list $x1 $y $x2 [expr {$ty + $half_via}]]
+                }
+                tap {
+                    set cut [rule tap_half]
+                    paint_box mcon [list [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]]
+                    paint_box metal1 [list $x1 [expr {$y - $cut - [rule mcon_end]}] $x2 [expr {$ty + $half_via}]]
+                }
+            }
+        }
+
+        # Pins of one net that land close together on their track share one
+        # via, and their pads join into one.
+        set landing [dict create]
+        foreach pin [lindex $channel_pins $c] {
+            dict lappend landing [dict get $pin net] [dict get $pin x]
+        }
+        dict for {net xs} $landing {
+            set ty [dict get $track_y $c $net]
+            set last {}
+            foreach x [lsort -integer -unique $xs] {
+                if {$last ne "" && $x - $last < [rule pad] + [rule space]} {
+                    paint_box metal1 [list $last [expr {$ty - $half_via}] $x [expr {$ty + $half_via}]]
+                }
+                if {$last eq "" || $x - $last >= [rule via] + [um 0.06]} {
+                    via $x $ty
+                } else {
+                    paint_box metal1 [list [expr {$x - [rule pad] / 2}] [expr {$ty - $half_via}] \
+                        [expr {$x + [rule pad] / 2}] [expr {$ty + $half_via}]]
+                }
+                set last $x
+            }
+        }
+    }
+    foreach feed $feeds {
+        set r [dict get $feed row]
+        set net [dict get $feed net]
+        set x [dict get $feed x]
+        paint_box metal1 [list [expr {$x - $half_wire}] [expr {[dict get $track_y $r $net] - $half_via}] \
+            [expr {$x + $half_wire}] [expr {[dict get $track_y [expr {$r + 1}] $net] + $half_via}]]
+    }
+
+    # Ports in subcircuit order
+    set index 0
+    foreach port [dict get $circuit ports] {
+        incr index
+        if {![dict exists $label_at $port]} {
+            fail "port $port connects to no device"
+        }
+        box values {*}[dict get $label_at $port]
+        label $port c metal2
+        port make $index
+    }
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    writeall force $cell
+    gds write [file join $outdir $cell.gds]
+    set lines [join [lmap result $tracks {dict get $result lines}] /]
+    puts [format "layout: %s is %.2f x %.2f um, %d devices in %d rows, tracks %s, %d feedthroughs" \
+        $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] \
+        [dict size [dict get $circuit devices]] $row_count $lines [llength $feeds]]
+}

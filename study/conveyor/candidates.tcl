@@ -1,0 +1,166 @@
+# X-stage candidates for the conveyor study, as device lists
+
+namespace eval ::study {}
+
+# One device: name drain gate source body type w l m
+proc ::study::device {name drain gate source body type w l {m 1}} {
+    return [list $name $drain $gate $source $body $type $w $l $m]
+}
+
+# Output stages common to both candidates. I3 (the upper X device's current)
+# is copied by a p mirror whose gate is driven by an n follower from the drain
+# of M3, because a diode at vdd - VSG leaves M3 no drain voltage at slow_cold.
+# I4 is copied by a low-voltage cascode n mirror. The z- outputs take both
+# currents through one turn each.
+proc ::study::outputs {sizes} {
+    set pm [dict get $sizes pmirror]
+    set pc [dict get $sizes pcascode]
+    set nm [dict get $sizes nmirror]
+    set nc [dict get $sizes ncascode]
+    set fo [dict get $sizes follower]
+    set sk [dict get $sizes sink]
+    set units [dict get $sizes units]
+    foreach key {input zp turn zn1 zn2 follower} {
+        set $key [dict get $units $key]
+    }
+    lassign $pm wpm lpm
+    lassign $pc wpc lpc
+    lassign $nm wnm lnm
+    lassign $nc wnc lnc
+    lassign $fo wf lf
+    lassign $sk wk lk
+    set p sky130_fd_pr__pfet_01v8
+    set n sky130_fd_pr__nfet_01v8
+
+    set list {}
+    # copies of I3
+    lappend list [device xpi ep gp vdd vdd $p $wpm $lpm $input]
+    lappend list [device xpci d3 vcp ep vdd $p $wpc $lpc $input]
+    lappend list [device xf vdd d3 gp gp $n $wf $lf]
+    lappend list [device xfk gp bn vss vss $n $wk $lk $follower]
+    # The follower closes a local loop around the p mirror, whose second pole
+    # is the p gates at gp. A gate capacitor on d3 makes d3 the dominant pole
+    # and removes a 3x peak near 250 MHz.
+    lassign [dict get $sizes compensation] wc lc
+    lappend list [device xcc vss d3 vss vss $n $wc $lc]
+    lappend list [device xpo ezp gp vdd vdd $p $wpm $lpm $zp]
+    lappend list [device xpco zp vcp ezp vdd $p $wpc $lpc $zp]
+    lappend list [device xpt et gp vdd vdd $p $wpm $lpm $turn]
+    lappend list [device xpct nt vcp et vdd $p $wpc $lpc $turn]
+
+    # copies of I4
+    lappend list [device xnci d4 vcn en vss $n $wnc $lnc $input]
+    lappend list [device xni en d4 vss vss $n $wnm $lnm $input]
+    lappend list [device xno fzp d4 vss vss $n $wnm $lnm $zp]
+    lappend list [device xnco zp vcn fzp vss $n $wnc $lnc $zp]
+    lappend list [device xnt ft d4 vss vss $n $wnm $lnm $turn]
+    lappend list [device xnct pt vcn ft vss $n $wnc $lnc $turn]
+
+    # turn of I3 into sinks
+    lappend list [device xsci nt vcn sn vss $n $wnc $lnc $turn]
+    lappend list [device xsi sn nt vss vss $n $wnm $lnm $turn]
+    foreach z {zn1 zn2} {
+        lappend list [device xso$z s$z nt vss vss $n $wnm $lnm [set $z]]
+        lappend list [device xsco$z $z vcn s$z vss $n $wnc $lnc [set $z]]
+    }
+
+    # turn of I4 into sources
+    lappend list [device xrci pt vcp rn vdd $p $wpc $lpc $turn]
+    lappend list [device xri rn pt vdd vdd $p $wpm $lpm $turn]
+    foreach z {zn1 zn2} {
+        lappend list [device xro$z r$z pt vdd vdd $p $wpm $lpm [set $z]]
+        lappend list [device xrco$z $z vcp r$z vdd $p $wpc $lpc [set $z]]
+    }
+    return $list
+}
+
+# Loop bodies, n half then p half: "source" ties each device to its own
+# source, "common" ties the half to the port w (held at vcm), and "forward"
+# ties the n half to wn and the p half to wp, which sit a little above and
+# below vcm, so both wells are forward biased and the thresholds drop
+proc ::study::bodies {mode} {
+    lassign $mode nmode pmode
+    set result {}
+    foreach half {n p} mode [list $nmode $pmode] {
+        switch -- $mode {
+            source {lappend result y x}
+            common {lappend result w w}
+            forward {lappend result w$half w$half}
+            default {error "study: unknown body mode '$mode'"}
+        }
+    }
+    lassign $result n1 n3 p2 p4
+    return [list $n1 $p2 $n3 $p4]
+}
+
+# Body ports the loop needs beyond the fixed ones
+proc ::study::body_ports {mode} {
+    set ports {}
+    foreach net [lsort -unique [bodies $mode]] {
+        if {$net in {w wn wp}} {
+            lappend ports $net
+        }
+    }
+    return $ports
+}
+
+# Candidate 1: mixed translinear loop with a stacked input branch
+proc ::study::candidate1 {sizes} {
+    lassign [dict get $sizes nloop] wn ln
+    lassign [dict get $sizes ploop] wp lp
+    lassign [dict get $sizes source] ws ls
+    lassign [dict get $sizes sink] wk lk
+    set k [dict get $sizes units xstage]
+    lassign [bodies [dict get $sizes bodies]] b1 b2 b3 b4
+    set p sky130_fd_pr__pfet_01v8
+    set n sky130_fd_pr__nfet_01v8
+
+    set list {}
+    lappend list [device xm1 a a y $b1 $n $wn $ln]
+    lappend list [device xm2 b b y $b2 $p $wp $lp]
+    lappend list [device xm3 d3 a x $b3 $n $wn $ln $k]
+    lappend list [device xm4 d4 b x $b4 $p $wp $lp $k]
+    lappend list [device xms a bp vdd vdd $p $ws $ls]
+    lappend list [device xmk b bn vss vss $n $wk $lk]
+    return [concat $list [outputs $sizes]]
+}
+
+# Candidate 2: the loop gates are driven by source followers from Y, each fed
+# from a source or sink at the rails that replicates the X-stage bias, so no
+# current flows through Y and nothing is stacked between the rails.
+proc ::study::candidate2 {sizes} {
+    lassign [dict get $sizes nloop] wn ln
+    lassign [dict get $sizes ploop] wp lp
+    lassign [dict get $sizes pdriver] wdp ldp
+    lassign [dict get $sizes ndriver] wdn ldn
+    lassign [dict get $sizes source] ws ls
+    lassign [dict get $sizes sink] wk lk
+    set k [dict get $sizes units xstage]
+    lassign [bodies [dict get $sizes bodies]] b1 b2 b3 b4
+    set p sky130_fd_pr__pfet_01v8
+    set n sky130_fd_pr__nfet_01v8
+
+    set list {}
+    lappend list [device xm5 vss y a a $p $wdp $ldp]
+    lappend list [device xm6 vdd y b b $n $wdn $ldn]
+    lappend list [device xm3 d3 a x $b3 $n $wn $ln $k]
+    lappend list [device xm4 d4 b x $b4 $p $wp $lp $k]
+    lappend list [device xms a bp vdd vdd $p $ws $ls]
+    lappend list [device xmk b bn vss vss $n $wk $lk]
+    return [concat $list [outputs $sizes]]
+}
+
+proc ::study::ports {sizes} {
+    return [concat {y x zp zn1 zn2 vdd vss bp bn vcp vcn} [body_ports [dict get $sizes bodies]]]
+}
+
+# Subcircuit text with numeric sizes; every device is a kit device
+proc ::study::subcircuit {name candidate sizes} {
+    set lines [list ".subckt $name [ports $sizes]"]
+    foreach item [candidate$candidate $sizes] {
+        lassign $item device drain gate source body type w l m
+        lappend lines "$device $drain $gate $source $body $type w=$w l=$l m=$m"
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}

@@ -1,0 +1,383 @@
+# Conveyor X-stage study: tclsh study/conveyor/run.tcl [variant ...]
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root wigwag corners.tcl]
+source [file join $root wigwag measure.tcl]
+source [file join $here candidates.tcl]
+source [file join $here benches.tcl]
+source [file join $here sizes.tcl]
+
+set build [file join $root build study conveyor]
+set jobs [expr {max(1, [exec nproc] - 1)}]
+set corners [wigwag::corners::read [file join $root signoff phaser.limits.toml]]
+set design_frequency 2e6
+set names [expr {$argc > 0 ? $argv : [dict keys $::study::variants]}]
+foreach name $names {
+    if {![dict exists $::study::variants $name]} {
+        puts stderr "study: no variant '$name'"
+        exit 2
+    }
+}
+
+# One ngspice process per deck, one thread each
+proc run_all {folders} {
+    global jobs
+    set script {cd "$1" && ngspice -b deck.cir > run.log 2>&1 || echo "$1: ngspice failed" >&2}
+    exec xargs -P $jobs -I @ sh -c $script sh @ << [join $folders \n] 2>@ stderr
+}
+
+proc write_deck {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.cir] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+}
+
+proc printed {folder name} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "study: $folder has no run.log"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pattern "^[string map {[ \\[ ] \\] ( \\( ) \\) . \\.} $name] = (\\S+)"
+    if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+        error "study: $folder printed no $name"
+    }
+    return $value
+}
+
+proc table {folder} {
+    return [wigwag::measure::read_table [file join $folder data.txt]]
+}
+
+# Stores a figure, or the reason it is missing
+proc record {key name script} {
+    global results
+    if {[catch {uplevel 1 $script} value]} {
+        dict set results $key $name "error: [lindex [split $value \n] 0]"
+    } else {
+        dict set results $key $name $value
+    }
+}
+
+set wrdata_setup {set wr_singlescale
+set wr_vecnames
+option numdgt=10}
+set lone_cases {cccii1 8 cccii2 8 cccii2 15}
+set results [dict create]
+
+# Phase 1: each conveyor alone, X driven, every other terminal at vcm
+set control_lone "
+.control
+$wrdata_setup
+op
+print i(vdc) @m.xc.xm3.msky130_fd_pr__nfet_01v8\[id\] @m.xc.xm4.msky130_fd_pr__pfet_01v8\[id\] v(x)-v(y)
+ac dec 40 1e3 1e9
+let gzp = i(vzp)
+let gzn1 = -i(vzn1)
+let gzn2 = -i(vzn2)
+let rxr = real(v(x))
+let rxi = imag(v(x))
+let zpr = real(gzp)
+let zpi = imag(gzp)
+let zn1r = real(gzn1)
+let zn1i = imag(gzn1)
+let zn2r = real(gzn2)
+let zn2i = imag(gzn2)
+wrdata data.txt rxr rxi zpr zpi zn1r zn1i zn2r zn2i
+.endc"
+
+set folders {}
+foreach name $names {
+    set variant [dict get $::study::variants $name]
+    foreach corner [dict keys $corners] {
+        set header [wigwag::corners::header [dict get $corners $corner]]
+        foreach {conveyor code} $lone_cases {
+            set folder [file join $build $name $corner lone_${conveyor}_$code]
+            write_deck $folder [study::lone_deck "$name $conveyor alone, $corner, code $code" $header \
+                [dict get $variant candidate] [dict get $variant $conveyor] $code [split $control_lone \n]]
+            lappend folders $folder
+        }
+    }
+}
+puts "phase 1: [llength $folders] decks"
+run_all $folders
+
+foreach name $names {
+    set variant [dict get $::study::variants $name]
+    foreach corner [dict keys $corners] {
+        foreach {conveyor code} $lone_cases {
+            set sizes [dict get $variant $conveyor]
+            set folder [file join $build $name $corner lone_${conveyor}_$code]
+            set key [list $name $corner $conveyor $code]
+            set io [study::bias_current $sizes $code]
+            dict set results $key io $io
+            record $key rx {
+                set data [table $folder]
+                expr {hypot([lindex [dict get $data rxr] 0], [lindex [dict get $data rxi] 0])}
+            }
+            record $key iq_io {
+                expr {[printed $folder @m.xc.xm3.msky130_fd_pr__nfet_01v8\[id\]] / ([dict get $sizes units xstage] * $io)}
+            }
+            record $key supply {printed $folder i(vdc)}
+            record $key offset {printed $folder v(x)-v(y)}
+            set units [dict get $sizes units]
+            foreach port {zp zn1 zn2} {
+                set nominal [expr {double([dict get $units $port]) / [dict get $units input]}]
+                record $key e_$port {
+                    expr {[lindex [dict get [table $folder] ${port}r] 0] / $nominal - 1.0}
+                }
+            }
+        }
+    }
+}
+
+# Capacitor of each variant for the design frequency at tt, code 8
+set capacitors [dict create]
+foreach name $names {
+    set variant [dict get $::study::variants $name]
+    set g2 [lindex [dict get $variant gains] 1]
+    set rx2 [dict get $results [list $name tt cccii2 8] rx]
+    if {[string is double -strict $rx2]} {
+        dict set capacitors $name [expr {$g2 / (2 * acos(-1) * $design_frequency * $rx2)}]
+    }
+}
+
+# Operating points as nodesets for the loop decks. Node cap is swept near vcm
+# by a source, and the point where that source carries no current while the
+# loop pulls back toward it is the wanted operating point.
+proc pin_control {vcm} {
+    set low [expr {$vcm - 0.08}]
+    set high [expr {$vcm + 0.08}]
+    return [list "iin 0 iin dc 0" .control "dc vpin $low $high 0.002" \
+        "meas dc vzero when i(vpin)=0 fall=1" "let vz = vzero" {alter vpin dc = $&vz} op "print all" .endc]
+}
+set folders {}
+foreach name [dict keys $capacitors] {
+    set variant [dict get $::study::variants $name]
+    foreach corner [dict keys $corners] {
+        set header [wigwag::corners::header [dict get $corners $corner]]
+        foreach code {0 8 15} {
+            set folder [file join $build $name $corner pin_$code]
+            write_deck $folder [study::loop_deck "$name loop pinned, $corner, code $code" $header \
+                [dict get $variant candidate] [dict get $variant cccii1] [dict get $variant cccii2] \
+                pin $code [pin_control [dict get $corners $corner params vcm]]]
+            lappend folders $folder
+        }
+    }
+}
+run_all $folders
+set pins [dict create]
+foreach name [dict keys $capacitors] {
+    foreach corner [dict keys $corners] {
+        foreach code {0 8 15} {
+            dict set pins $name $corner $code [study::read_nodesets [file join $build $name $corner pin_$code run.log]]
+        }
+    }
+}
+proc use_pins {name corner} {
+    set ::study::nodesets [dict get $::pins $name $corner]
+}
+
+# Phase 2: loop AC at codes 0, 8 and 15
+set control_ac "
+.control
+$wrdata_setup
+ac dec 40 1e3 1e9
+let ixr = real(i(vsx1))
+let ixi = imag(i(vsx1))
+wrdata data.txt ixr ixi
+.endc"
+set folders {}
+foreach name [dict keys $capacitors] {
+    set variant [dict get $::study::variants $name]
+    foreach corner [dict keys $corners] {
+        set header [wigwag::corners::header [dict get $corners $corner]]
+        use_pins $name $corner
+        foreach code {0 8 15} {
+            set folder [file join $build $name $corner ac_$code]
+            write_deck $folder [study::loop_deck "$name loop ac, $corner, code $code" $header \
+                [dict get $variant candidate] [dict get $variant cccii1] [dict get $variant cccii2] \
+                [dict get $capacitors $name] $code [concat [list "iin 0 iin dc 0 ac 1"] [split $control_ac \n]]]
+            lappend folders $folder
+        }
+    }
+}
+puts "phase 2: [llength $folders] decks"
+run_all $folders
+
+proc lag {data frequency port} {
+    set phases [wigwag::measure::unwrap [dict get $data ${port}r] [dict get $data ${port}i]]
+    return [expr {-[wigwag::measure::at [dict get $data frequency] $phases $frequency]}]
+}
+
+foreach name [dict keys $capacitors] {
+    foreach corner [dict keys $corners] {
+        foreach code {0 8 15} {
+            set key [list $name $corner loop $code]
+            record $key f0 {
+                set data [table [file join $build $name $corner ac_$code]]
+                set phases [wigwag::measure::unwrap [dict get $data ixr] [dict get $data ixi]]
+                if {[lindex $phases 0] < 0} {
+                    set phases [lmap phase $phases {expr {$phase + 360}}]
+                }
+                wigwag::measure::crossing [dict get $data frequency] $phases 90
+            }
+        }
+        set key [list $name $corner loop 8]
+        set f0 [dict get $results $key f0]
+        if {![string is double -strict $f0]} continue
+        record $key gain_dev_db {
+            set data [table [file join $build $name $corner ac_8]]
+            set worst 0.0
+            foreach f [dict get $data frequency] re [dict get $data ixr] im [dict get $data ixi] {
+                if {$f >= $f0 / 10 && $f <= $f0 * 10} {
+                    set db [expr {20 * log10(hypot($re, $im))}]
+                    if {abs($db) > abs($worst)} {set worst $db}
+                }
+            }
+            set worst
+        }
+        foreach conveyor {cccii1 cccii2} {
+            set folder [file join $build $name $corner lone_${conveyor}_8]
+            foreach port {zp zn1 zn2} {
+                record [list $name $corner $conveyor 8] lag_$port {lag [table $folder] $f0 $port}
+            }
+        }
+    }
+}
+
+# Phase 3: THD at code 8, margins at slow_cold code 15, vcm windows at code 15
+proc tran_control {f0 vectors} {
+    global wrdata_setup
+    set period [expr {1.0 / $f0}]
+    set step [expr {$period / 400}]
+    set lines [list .control $wrdata_setup "save i(vsx1) i(vdc) v(cap) v(iin) $vectors"]
+    lappend lines "tran $step [expr {16 * $period}] [expr {12 * $period}] $step"
+    lappend lines "linearize" "wrdata data.txt i(vsx1) i(vdc) v(cap) v(iin) $vectors" .endc
+    return $lines
+}
+set folders {}
+foreach name [dict keys $capacitors] {
+    set variant [dict get $::study::variants $name]
+    set candidate [dict get $variant candidate]
+    set one [dict get $variant cccii1]
+    set two [dict get $variant cccii2]
+    set vectors [concat [study::saturation_vectors $candidate $one xc1] [study::saturation_vectors $candidate $two xc2]]
+    foreach corner [dict keys $corners] {
+        set header [wigwag::corners::header [dict get $corners $corner]]
+        use_pins $name $corner
+        foreach {code amplitude} {8 10e-6 8 40e-6 15 10e-6} {
+            if {$code == 15 && $corner ne "slow_cold"} continue
+            set f [dict get $results [list $name $corner loop $code] f0]
+            if {![string is double -strict $f]} continue
+            set folder [file join $build $name $corner tran_${code}_[expr {round(2e6 * $amplitude)}]]
+            set control [concat [list "iin 0 iin dc 0 sin(0 $amplitude $f)"] [tran_control $f [expr {$code == 15 ? $vectors : ""}]]]
+            write_deck $folder [study::loop_deck "$name loop tran, $corner, code $code" $header $candidate $one $two \
+                [dict get $capacitors $name] $code $control]
+            lappend folders $folder
+        }
+        set folder [file join $build $name $corner window_15]
+        set control [list "iin 0 iin dc 0" .control $wrdata_setup "save $vectors" "dc vcm 0.5 1.4 0.01" "wrdata data.txt $vectors" .endc]
+        write_deck $folder [study::loop_deck "$name vcm window, $corner, code 15" $header $candidate $one $two \
+            [dict get $capacitors $name] 15 $control]
+        lappend folders $folder
+    }
+}
+puts "phase 3: [llength $folders] decks"
+run_all $folders
+
+# Margin of every device at one sample of a table
+proc margins {data variant index} {
+    set result [dict create]
+    set candidate [dict get $variant candidate]
+    foreach instance {xc1 xc2} conveyor {cccii1 cccii2} {
+        foreach {device type} [study::device_types $candidate [dict get $variant $conveyor]] {
+            # the compensation capacitor is not biased as a transistor
+            if {$device eq "xcc"} continue
+            set model m.$instance.$device.msky130_fd_pr__[expr {$type eq "p" ? "pfet" : "nfet"}]_01v8
+            set vds [lindex [dict get $data "@$model\[vds\]"] $index]
+            set vdsat [lindex [dict get $data "@$model\[vdsat\]"] $index]
+            dict set result $instance.$device [wigwag::measure::margin $vds $vdsat]
+        }
+    }
+    return $result
+}
+
+foreach name [dict keys $capacitors] {
+    set variant [dict get $::study::variants $name]
+    foreach corner [dict keys $corners] {
+        set key [list $name $corner loop 8]
+        set f0 [dict get $results $key f0]
+        foreach amplitude {20 80} {
+            record $key thd$amplitude {
+                set data [table [file join $build $name $corner tran_8_$amplitude]]
+                set wave [wigwag::measure::last_periods [dict get $data time] [dict get $data i(vsx1)] $f0 4]
+                wigwag::measure::thd $wave 4
+            }
+        }
+        record [list $name $corner loop 15] window {
+            set data [table [file join $build $name $corner window_15]]
+            set sweep [dict get $data v-sweep]
+            set worst {}
+            for {set index 0} {$index < [llength $sweep]} {incr index} {
+                lappend worst [lindex [wigwag::measure::least [margins $data $variant $index]] 1]
+            }
+            wigwag::measure::window $sweep $worst 0.95 0.1
+        }
+        record [list $name $corner loop 15] quiescent_margins {
+            set data [table [file join $build $name $corner window_15]]
+            set index [lsearch -real -sorted -increasing -bisect [dict get $data v-sweep] 0.9549]
+            margins $data $variant $index
+        }
+    }
+
+    # every device at the two input peaks of the last period, slow_cold code 15
+    record [list $name slow_cold loop 15] peak_margins {
+        set f [dict get $results [list $name slow_cold loop 15] f0]
+        set data [table [file join $build $name slow_cold tran_15_20]]
+        set times [dict get $data time]
+        set end [lindex $times end]
+        set peaks [dict create]
+        foreach quarter {0.25 0.75} {
+            set target [expr {$end - (1.0 - $quarter) / $f}]
+            set best 0
+            set distance Inf
+            set index 0
+            foreach time $times {
+                if {abs($time - $target) < $distance} {
+                    set distance [expr {abs($time - $target)}]
+                    set best $index
+                }
+                incr index
+            }
+            dict for {device value} [margins $data $variant $best] {
+                if {![dict exists $peaks $device] || $value < [dict get $peaks $device]} {
+                    dict set peaks $device $value
+                }
+            }
+        }
+        set peaks
+    }
+}
+
+foreach name $names {
+    set channel [open [file join $build $name.results] w]
+    dict for {key values} $results {
+        if {[lindex $key 0] eq $name} {
+            puts $channel [list $key $values]
+        }
+    }
+    if {[dict exists $capacitors $name]} {
+        puts $channel [list capacitor [dict get $capacitors $name]]
+    }
+    close $channel
+}
+puts "study done"

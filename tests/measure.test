@@ -1,0 +1,132 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] wigwag measure.tcl]
+
+# Sampled waveform: fundamental 1, harmonics given as {order amplitude ...}
+proc wave {periods size harmonics} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set index 0} {$index < $size} {incr index} {
+        set angle [expr {2 * $pi * $periods * $index / double($size)}]
+        set value [expr {0.5 + sin($angle)}]
+        foreach {order amplitude} $harmonics {
+            set value [expr {$value + $amplitude * sin($order * $angle + 0.3)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+test thd-clean {a pure sine has no distortion} {
+    near [wigwag::measure::thd [wave 4 1600 {}] 4] 0 1e-6
+} 1
+
+test thd-known {2% second and 1% third harmonic give sqrt(5)%} {
+    near [wigwag::measure::thd [wave 4 1600 {2 0.02 3 0.01}] 4] [expr {sqrt(5)}] 1e-6
+} 1
+
+test thd-order {the harmonics are summed, not the largest taken, in either order} {
+    list [near [wigwag::measure::thd [wave 4 1600 {2 0.01 3 0.02}] 4] [expr {sqrt(5)}] 1e-6] \
+        [near [wigwag::measure::thd [wave 4 1600 {3 0.02 2 0.01}] 4] [expr {sqrt(5)}] 1e-6]
+} {1 1}
+
+test thd-too-few {too few samples fail} -body {
+    wigwag::measure::thd [wave 4 100 {}] 4
+} -returnCodes error -match glob -result {*too few*}
+
+test thd-no-fundamental {a flat line has no fundamental and fails} -body {
+    wigwag::measure::thd [lrepeat 1600 0.3] 4
+} -returnCodes error -match glob -result {*no fundamental*}
+
+test periods-short {a run shorter than the periods asked for fails} -body {
+    set times {}
+    for {set index 0} {$index <= 100} {incr index} {lappend times [expr {$index * 1e-9}]}
+    wigwag::measure::last_periods $times [lrepeat 101 0] 1e7 2
+} -returnCodes error -match glob -result {*shorter*}
+
+test periods-tail {the tail holds exactly the periods asked for} {
+    set times {}
+    for {set index 0} {$index <= 400} {incr index} {lappend times [expr {$index * 1e-9}]}
+    llength [wigwag::measure::last_periods $times [lrepeat 401 0] 1e7 2]
+} 200
+
+test crossing-falling {a falling phase crosses 90 degrees where it should} {
+    set frequencies {1e5 1e6 1e7}
+    set phases {170 100 20}
+    near [wigwag::measure::crossing $frequencies $phases 90] [expr {exp(log(1e6) + 10.0 / 80 * log(10))}] 1
+} 1
+
+test crossing-rising {a rising curve is found too} {
+    near [wigwag::measure::crossing {1e5 1e6 1e7} {10 80 170} 90] [expr {exp(log(1e6) + 10.0 / 90 * log(10))}] 1
+} 1
+
+test crossing-none {a curve that never reaches the target fails} -body {
+    wigwag::measure::crossing {1e5 1e6} {170 100} 90
+} -returnCodes error -match glob -result {*never crosses*}
+
+test unwrap-jump {a jump through 180 degrees is unwrapped} {
+    lmap value [wigwag::measure::unwrap {-1 -1} {0.01 -0.01}] {expr {round($value)}}
+} {179 181}
+
+test margin-limit {a device just past 100 mV above saturation, and one just short} {
+    list [expr {[wigwag::measure::margin 0.3001 0.2] >= 0.1}] [expr {[wigwag::measure::margin 0.2999 -0.2] >= 0.1}]
+} {1 0}
+
+test margin-garbled {a missing voltage fails} -body {
+    wigwag::measure::margin {} 0.1
+} -returnCodes error -match glob -result {*not a voltage*}
+
+test least-orders {the least is found in either order} {
+    list [wigwag::measure::least {a 0.3 b 0.1}] [wigwag::measure::least {b 0.1 a 0.3}]
+} {{b 0.1} {b 0.1}}
+
+test least-garbled {a value that is no number fails} -body {
+    wigwag::measure::least {a 0.3 b nan?}
+} -returnCodes error -match glob -result {*no number*}
+
+test least-empty {nothing to pick fails} -body {
+    wigwag::measure::least {}
+} -returnCodes error -match glob -result {*nothing*}
+
+test window-both-sides {the window grows to both sides of the centre} {
+    wigwag::measure::window {0.8 0.9 1.0 1.1 1.2} {0.05 0.12 0.2 0.11 0.02} 1.0 0.1
+} {0.9 1.1}
+
+test window-centre-fails {a failing centre gives no window} {
+    wigwag::measure::window {0.8 0.9 1.0} {0.2 0.2 0.09} 1.0 0.1
+} {}
+
+test window-uneven {unequal lists fail} -body {
+    wigwag::measure::window {0.8 0.9} {0.2} 0.9 0.1
+} -returnCodes error -match glob -result {*equal*}
+
+test at-outside {a value outside the sweep fails} -body {
+    wigwag::measure::at {1 10} {0 1} 20
+} -returnCodes error -match glob -result {*outside*}
+
+test table-read {columns come back by name} {
+    set path [makeFile " frequency  a  b\n 1e3 1 2\n 1e4 3 4\n" table.txt]
+    dict get [wigwag::measure::read_table $path] b
+} {2 4}
+
+test table-missing {a missing file fails} -body {
+    wigwag::measure::read_table [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {*no data file*}
+
+test table-garbled {a word where a number belongs fails} -body {
+    wigwag::measure::read_table [makeFile " f a\n 1e3 nan-ish\n" garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-short-row {a row with a missing value fails} -body {
+    wigwag::measure::read_table [makeFile " f a b\n 1e3 1\n" short.txt]
+} -returnCodes error -match glob -result {*2 values for 3 columns*}
+
+test table-empty {a header alone fails} -body {
+    wigwag::measure::read_table [makeFile " f a\n" empty.txt]
+} -returnCodes error -match glob -result {*no data*}
+
+cleanupTests

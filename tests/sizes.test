@@ -1,0 +1,100 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root wigwag sizes.tcl]
+set design [file join $root design sizes.tcl]
+
+# The design file with one replacement, written to a temporary file
+proc variant {from to} {
+    global design
+    set channel [open $design]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "test: '$from' is not in the sizes file"
+    }
+    return [makeFile [string map [list $from $to] $text] variant.tcl]
+}
+
+test load-design {the committed sizes load} {
+    dict keys [wigwag::sizes::load $design]
+} {cccii1 cccii2 local_bias}
+
+test load-missing {a missing file fails} -body {
+    wigwag::sizes::load [file join [temporaryDirectory] none.tcl]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test load-garbled {a file that is not Tcl fails with one line} -body {
+    wigwag::sizes::load [makeFile "set sizes \{cccii1" garbled.tcl]
+} -returnCodes error -match glob -result {sizes: *}
+
+test load-no-variable {a file that sets no sizes fails} -body {
+    wigwag::sizes::load [makeFile "set other 1" other.tcl]
+} -returnCodes error -match glob -result {*no variable sizes*}
+
+test load-unsafe {the file runs in a safe interpreter} -body {
+    wigwag::sizes::load [makeFile "exec true; set sizes {}" unsafe.tcl]
+} -returnCodes error -match glob -result {sizes: *exec*}
+
+test width-limit {a width just under the kit's 0.42 um fails, one at it loads} -body {
+    list [catch {wigwag::sizes::load [variant "sink {4 0.5}" "sink {0.419 0.5}"]}] \
+        [catch {wigwag::sizes::load [variant "sink {4 0.5}" "sink {0.42 0.5}"]}]
+} -result {1 0}
+
+test length-limit {a length just under 0.15 um fails} -body {
+    wigwag::sizes::load [variant "ploop {100 0.15}" "ploop {100 0.149}"]
+} -returnCodes error -match glob -result {*ploop length 0.149 lies outside*}
+
+test units-zero {zero units fail} -body {
+    wigwag::sizes::load [variant "zn1 1 zn2 4" "zn1 0 zn2 4"]
+} -returnCodes error -match glob -result {*units of zn1*}
+
+test units-fraction {a fraction of a unit fails} -body {
+    wigwag::sizes::load [variant "zn1 1 zn2 4" "zn1 0.5 zn2 4"]
+} -returnCodes error -match glob -result {*whole number*}
+
+test unknown-group {a group the drawing does not know fails} -body {
+    wigwag::sizes::load [variant "compensation {3 2}" "compensation {3 2} spare {1 1}"]
+} -returnCodes error -match glob -result {*unknown group 'spare'*}
+
+test missing-group {a missing group fails} -body {
+    wigwag::sizes::load [variant " compensation {3 2}" ""]
+} -returnCodes error -match glob -result {*cccii1 has no group compensation*}
+
+test forward-limit {a well bias just past 0.4 V fails} -body {
+    wigwag::sizes::load [variant "forward 0.3" "forward 0.401"]
+} -returnCodes error -match glob -result {*forward 0.401 lies outside*}
+
+test bias-garbled {a bias current that is no number fails} -body {
+    wigwag::sizes::load [variant "io 4e-6" "io 4u"]
+} -returnCodes error -match glob -result {*io '4u' is not a number*}
+
+test width-nan {a width of nan fails} -body {
+    wigwag::sizes::load [variant "ploop {100 0.15}" "ploop {nan 0.15}"]
+} -returnCodes error -match glob -result {*ploop width 'nan' is not a number*}
+
+test code-range {codes 0 and 15 are accepted and 16 fails} -body {
+    set data [wigwag::sizes::load $design]
+    set two [dict get $data cccii2]
+    list [expr {[wigwag::sizes::bias_current $two 0] > 0}] [expr {[wigwag::sizes::bias_current $two 15] > [wigwag::sizes::bias_current $two 0]}] \
+        [catch {wigwag::sizes::bias_current $two 16}]
+} -result {1 1 1}
+
+test dac-law {IO2 follows (a + code) times the unit} {
+    set data [wigwag::sizes::load $design]
+    set two [dict get $data cccii2]
+    set a [dict get $two bias a]
+    set unit [dict get $two bias unit]
+    expr {abs([wigwag::sizes::bias_current $two 8] - ($a + 8) * $unit) < 1e-15}
+} 1
+
+test accessors {the accessors read the selected set} {
+    wigwag::sizes::use $design cccii2
+    list [wigwag::sizes::w nloop] [wigwag::sizes::l ploop] [wigwag::sizes::units zp] [wigwag::sizes::gain cccii1 zn1]
+} {3 0.15 1 0.25}
+
+test no-set {a set that is not in the file fails} -body {
+    wigwag::sizes::use $design cccii3
+} -returnCodes error -match glob -result {*no size set cccii3*}
+
+cleanupTests

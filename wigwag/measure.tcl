@@ -1,0 +1,225 @@
+# Measurements shared by the study decks and the bench post scripts
+
+namespace eval ::wigwag::measure {}
+
+# A finite number as ngspice or tclsh print it; nan and inf are refused
+proc ::wigwag::finite {value} {
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+}
+
+# Columns of an ngspice wrdata file written with wr_singlescale and
+# wr_vecnames: a dict from vector name to its list of values.
+proc ::wigwag::measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "measure: $path line $row has [llength $values] values for [llength $names] columns"
+        }
+        foreach name $names value $values {
+            if {![::wigwag::finite $value]} {
+                error "measure: $path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Harmonic amplitudes 1..count of a waveform over a whole number of periods,
+# from a single-bin DFT at each harmonic. Samples must be evenly spaced and
+# cover exactly the periods given (the last sample is not repeated).
+proc ::wigwag::measure::harmonics {values periods {count 10}} {
+    set size [llength $values]
+    if {$periods < 1 || $size < 8 * $count * $periods} {
+        error "measure: $size samples are too few for $count harmonics over $periods periods"
+    }
+    set mean 0.0
+    foreach value $values {
+        set mean [expr {$mean + $value}]
+    }
+    set mean [expr {$mean / $size}]
+    set pi [expr {acos(-1)}]
+    set amplitudes {}
+    for {set harmonic 1} {$harmonic <= $count} {incr harmonic} {
+        set step [expr {2.0 * $pi * $harmonic * $periods / $size}]
+        set real 0.0
+        set imaginary 0.0
+        set index 0
+        foreach value $values {
+            set angle [expr {$step * $index}]
+            set real [expr {$real + ($value - $mean) * cos($angle)}]
+            set imaginary [expr {$imaginary + ($value - $mean) * sin($angle)}]
+            incr index
+        }
+        lappend amplitudes [expr {2.0 * hypot($real, $imaginary) / $size}]
+    }
+    return $amplitudes
+}
+
+# THD in percent: root sum of harmonics 2..count over the fundamental
+proc ::wigwag::measure::thd {values periods {count 10}} {
+    set amplitudes [harmonics $values $periods $count]
+    set fundamental [lindex $amplitudes 0]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low <= 0 || $fundamental < 1e-6 * ($high - $low)} {
+        error "measure: no fundamental in the waveform"
+    }
+    set sum 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    return [expr {100.0 * sqrt($sum) / $fundamental}]
+}
+
+# The last stretch of a uniformly sampled waveform that spans the given number
+# of periods, without the closing sample
+proc ::wigwag::measure::last_periods {times values frequency periods} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times for [llength $values] values"
+    }
+    set end [lindex $times end]
+    set start [expr {$end - double($periods) / $frequency}]
+    set step [expr {([lindex $times end] - [lindex $times 0]) / max(1, [llength $times] - 1)}]
+    if {$start < [lindex $times 0] - 0.5 * $step} {
+        error "measure: the run is shorter than $periods periods"
+    }
+    set tail {}
+    foreach time $times value $values {
+        if {$time >= $start - 0.5 * $step && $time < $end - 0.5 * $step} {
+            lappend tail $value
+        }
+    }
+    return $tail
+}
+
+# Frequency where a phase curve (degrees, unwrapped) first crosses target,
+# interpolated linearly in log frequency
+proc ::wigwag::measure::crossing {frequencies phases target} {
+    if {[llength $frequencies] != [llength $phases] || [llength $frequencies] < 2} {
+        error "measure: crossing needs two equal lists of at least two points"
+    }
+    set previous_f [lindex $frequencies 0]
+    set previous_p [lindex $phases 0]
+    foreach f [lrange $frequencies 1 end] p [lrange $phases 1 end] {
+        set below [expr {$previous_p - $target}]
+        set above [expr {$p - $target}]
+        if {$below == 0} {
+            return $previous_f
+        }
+        if {$below * $above < 0 || $above == 0} {
+            set share [expr {double($below) / ($below - $above)}]
+            return [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+        }
+        set previous_f $f
+        set previous_p $p
+    }
+    error "measure: the phase never crosses $target degrees"
+}
+
+# Phase in degrees of complex points, unwrapped from the first
+proc ::wigwag::measure::unwrap {reals imaginaries} {
+    set pi [expr {acos(-1)}]
+    set result {}
+    set last {}
+    foreach re $reals im $imaginaries {
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$last ne ""} {
+            while {$phase - $last > 180} {set phase [expr {$phase - 360}]}
+            while {$phase - $last < -180} {set phase [expr {$phase + 360}]}
+        }
+        lappend result $phase
+        set last $phase
+    }
+    return $result
+}
+
+# Value of a curve at x, linear in log x
+proc ::wigwag::measure::at {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "measure: $x lies outside the sweep"
+    }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x >= $x0 && $x <= $x1} {
+            if {$x1 == $x0} {
+                return $y0
+            }
+            set share [expr {(log($x) - log($x0)) / (log($x1) - log($x0))}]
+            return [expr {$y0 + $share * ($y1 - $y0)}]
+        }
+    }
+    error "measure: $x lies outside the sweep"
+}
+
+# Margin above saturation of one device: vds beyond vdsat, negative when it
+# has left saturation. ngspice reports both of a pfet in its own sense (source
+# to drain), so the same rule holds for n and p.
+proc ::wigwag::measure::margin {vds vdsat} {
+    foreach value [list $vds $vdsat] {
+        if {![::wigwag::finite $value]} {
+            error "measure: '$value' is not a voltage"
+        }
+    }
+    return [expr {$vds - abs($vdsat)}]
+}
+
+# The least of a dict of named values, as {name value}; ties keep the first
+proc ::wigwag::measure::least {values} {
+    if {[dict size $values] == 0} {
+        error "measure: nothing to pick the least from"
+    }
+    set best {}
+    dict for {name value} $values {
+        if {![::wigwag::finite $value]} {
+            error "measure: $name has no number ('$value')"
+        }
+        if {$best eq "" || $value < [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
+# The contiguous stretch of a sweep around centre where every value is at
+# least floor, as {low high}; empty when centre itself fails
+proc ::wigwag::measure::window {xs values centre floor} {
+    if {[llength $xs] != [llength $values] || [llength $xs] == 0} {
+        error "measure: window needs two equal, non-empty lists"
+    }
+    set nearest 0
+    set distance Inf
+    set index 0
+    foreach x $xs {
+        if {abs($x - $centre) < $distance} {
+            set distance [expr {abs($x - $centre)}]
+            set nearest $index
+        }
+        incr index
+    }
+    if {[lindex $values $nearest] < $floor} {
+        return {}
+    }
+    set low $nearest
+    while {$low > 0 && [lindex $values [expr {$low - 1}]] >= $floor} {incr low -1}
+    set high $nearest
+    set last [expr {[llength $values] - 1}]
+    while {$high < $last && [lindex $values [expr {$high + 1}]] >= $floor} {incr high}
+    return [list [lindex $xs $low] [lindex $xs $high]]
+}

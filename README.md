@@ -1,0 +1,60 @@
+# WigWag-Phaser
+
+WigWag-Phaser is a sizing tool written in Tcl that drives ngspice and turns a
+filter specification into the smallest SKY130 layout that still meets it. It is
+proved on two blocks placed side by side: the current-mode first-order allpass
+of "Cascadable current-mode first-order allpass filter using current controlled
+conveyors" (two current-controlled conveyors and one grounded cap_mim_m3_1) and
+its current reference with a 4-bit bias DAC that sets the pole.
+
+This release holds the conveyor cells. The X stage was chosen in a schematic
+study (doc/conveyor_study.md); the two conveyors are drawn once in xschem
+(xschem/cccii.sch) with two size sets from design/sizes.tcl, laid out by a
+Magic generator (layout/), and taken through sign-off. The allpass core, the
+reference and DAC, the top cell and the sizing tool follow.
+
+## Setting up
+
+    make         # builds every netlist, bench and layout into build/, then runs signoff run signoff/phaser.toml
+    make test    # runs the tests; the last line reads "N passed, N failed"
+
+`make study` reruns the X-stage study and rewrites its tables, and
+`make characterise` runs the conveyor bench on the extracted cells at every
+corner and rewrites the tables of doc/conveyor.md.
+
+## Tools
+
+| tool | used for | where it comes from |
+|---|---|---|
+| signoff | the project's sign-off (`signoff help`) | installed on the machine; needed |
+| ngspice 45 | every simulation | installed on the machine |
+| xschem | schematics and testbenches | installed on the machine |
+| Magic | layout generation and extraction | installed on the machine |
+| Netgen | LVS, called by signoff | installed on the machine |
+| KLayout | DRC, called by signoff | installed on the machine |
+| tclsh with tcllib | the tool, the study and the tests | Debian packages tcl and tcllib |
+| python3 | reading the TOML specification | Debian package python3 |
+| sky130A PDK | models, device generators and rule decks | $PDK_ROOT |
+
+.ci/run installs from Debian whatever of these is missing.
+
+## Sign-off
+
+`signoff run signoff/phaser.toml` judges the build against the specification
+in signoff/phaser.limits.toml, a copy of the locked file. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which also names the rows, cells and faults not
+built yet and the study limits we missed.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| wigwag/ | Tcl package: corners, sizes loader, measurements |
+| design/ | sizes.tcl, the size sets of the conveyors |
+| study/conveyor/ | X-stage study decks and their report |
+| xschem/ | drawings, symbols and testbenches |
+| layout/ | Magic Tcl generator and the placement of each cell |
+| signoff/ | configuration, locked limits and the pending list |
+| tests/ | tcltest suites; cases/ holds our own inputs |
+| doc/ | study report, characterisation, design review table, CI time |

@@ -1,0 +1,51 @@
+# Conveyor cells
+
+The conveyor (CCCII) is drawn once, in xschem/cccii.sch, and built in two size
+sets from design/sizes.tcl: cccii1, the input conveyor biased by IO1, and
+cccii2, the tuning conveyor biased by IO2 from the DAC. The X stage is
+candidate 1 of the study (doc/conveyor_study.md): a mixed translinear loop
+with a stacked input branch, both halves in forward-biased wells. I3, the
+current of the upper X device, is copied by a p mirror whose gate is driven by
+an nfet follower from M3's drain; I4 is copied by a low-voltage cascode n
+mirror; the z- outputs take both through one turn each.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| y | in | Y input, high impedance |
+| x | inout | X terminal; vx = vy + Rx ix |
+| zp | out | z+ output, delivers -g ix to its node |
+| zn1, zn2 | out | z- outputs, deliver +g ix to their nodes |
+| vdd, vss | supply | 1.8 V and ground |
+| bp, bn | in | gates of the input-branch source and sink (and the follower sink), from diode-connected replicas of those devices carrying IO |
+| vcp, vcn | in | cascode gates; each mirror's drains sit one cascode drop (0.22 V) inside the rail at the unit current |
+| wn | in | p-well of the n loop devices, held 0.3 V above vcm |
+| wp | in | n-well of the p loop devices, held 0.3 V below vcm |
+
+The gains are mirror unit ratios. cccii1 has g = 1 on zp and zn2 and 1/4 on
+zn1 (g1); cccii2 has g2 = 1/2 on zp and g3/2 = 2 on each z- output. The bias
+inputs are driven by the allpass core's local bias; the characterisation bench
+drives them from ideal references through replica devices.
+
+## Layout
+
+layout/generator.tcl builds both cells from the netlist that xschem writes
+(build/netlist/CELL.spice) and a placement file (layout/CELL.place.tcl). The
+n loop devices and the follower sit in isolated p-wells inside deep n-well,
+the p loop devices in their own n-well on wp; every other device sits on the
+substrate or on a vdd n-well, with guard rings. Signals run on met1 and met2;
+met3 and above stay free for the allpass core's capacitor.
+
+## Characterisation
+
+The conveyor bench (xschem/tb_cccii.sch) holds Y and the outputs at vcm
+through sense sources and feeds X from a current source. It prints Rx at the
+bias of codes 0, 8 and 15 (IO1 scaled by the same ratios for cccii1), and α,
+γ1 and γ2 (each output's gain over its nominal gain) and β at the design bias.
+Rx of the schematic cccii2 is compared with 1/(gm + gmbs + gds) of its two X
+devices at every corner in tests/rx.test and agrees within 10% (1/(gm3 + gm4)
+alone reads about 30% high, because the wells are held, not tied to X).
+
+<!-- tables begin -->
+<!-- tables end -->
