@@ -17,12 +17,16 @@ if {[file readable $path]} {
     close $channel
 }
 
+# Test files write their scratch files here, never into the tree
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wigwag-tests-[pid]]
+file mkdir $scratch
+
 set passed 0
 set failed 0
 set missed {}
 set broken {}
 foreach file [lsort [glob -directory $here *.test]] {
-    set status [catch {exec tclsh $file -verbose e 2>@1} output]
+    set status [catch {exec tclsh $file -verbose e -tmpdir $scratch 2>@1} output]
     if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         puts "[file tail $file]: no tcltest summary"
         puts $output
@@ -61,5 +65,6 @@ if {[llength $broken] > 0} {
     puts "files that did not run whole: [join $broken {, }]"
     incr failed [llength $broken]
 }
+file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
