@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/cccii.sch $(SIZES) wigwag/sizes.tcl | $(HOME)/.xsc
 	sed -e 's/^\.subckt cccii /.subckt $* /' -e 's/^\.ends$$/.ends $*/' build/netlist/$*/cccii.spice > $@
 	grep -q '^\.subckt $* ' $@
 
-build/benches/%.spice: xschem/%.sch xschem/cccii.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
+build/benches/%.spice: xschem/%.sch xschem/conveyor.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
 	mkdir -p build/benches
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); wigwag::sizes::use $(SIZES) cccii2' \
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1

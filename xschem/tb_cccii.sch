@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {cccii.sym} 0 0 0 0 {name=x1 cell=cccii1}
+C {conveyor.sym} 0 0 0 0 {name=x1 cell=cccii1}
 C {devices/lab_pin.sym} -100 -160 0 0 {name=l1 sig_type=std_logic lab=y1}
 C {devices/noconn.sym} -100 -160 0 0 {name=n1}
 C {devices/lab_pin.sym} -100 -120 0 0 {name=l2 sig_type=std_logic lab=x1}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/noconn.sym} -20 -200 0 0 {name=n12}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l13 sig_type=std_logic lab=0}
 C {devices/noconn.sym} 20 200 0 1 {name=n13}
-C {cccii.sym} 600 0 0 0 {name=x2 cell=cccii2}
+C {conveyor.sym} 600 0 0 0 {name=x2 cell=cccii2}
 C {devices/lab_pin.sym} 500 -160 0 0 {name=l14 sig_type=std_logic lab=y2}
 C {devices/noconn.sym} 500 -160 0 0 {name=n14}
 C {devices/lab_pin.sym} 500 -120 0 0 {name=l15 sig_type=std_logic lab=x2}
