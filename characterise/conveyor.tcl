@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source wigwag/corners.tcl
 source wigwag/figures.tcl
+source wigwag/doc.tcl
 
 set corners [dict keys [wigwag::corners::read signoff/phaser.limits.toml]]
 set names {}
@@ -32,9 +33,7 @@ foreach corner $corners {
     }
 }
 
-proc row {cells} {
-    return "| [join $cells { | }] |"
-}
+interp alias {} row {} ::wigwag::doc::row
 set out [list "Tables written by characterise/conveyor.tcl (make characterise) from \`signoff sim signoff/phaser.toml conveyor --corner CORNER\` on the extracted cells; outputs in build/characterise." ""]
 foreach cell {c1 c2} title {"CCCII1 (IO1 fixed)" "CCCII2 (IO2 at codes 0, 8 and 15)"} {
     lappend out "### $title" ""
@@ -54,20 +53,8 @@ foreach cell {c1 c2} title {"CCCII1 (IO1 fixed)" "CCCII2 (IO2 at codes 0, 8 and 
     lappend out ""
 }
 
-set document doc/conveyor.md
-set channel [open $document]
-set text [read $channel]
-close $channel
-set begin "<!-- tables begin -->"
-set end "<!-- tables end -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    puts stderr "characterise: $document has no table markers"
+if {[catch {wigwag::doc::splice doc/conveyor.md $out} message]} {
+    puts stderr "characterise: $message"
     exit 1
 }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $out \n]\n[string range $text $last end]"
-set channel [open $document w]
-puts -nonewline $channel $text
-close $channel
-puts "characterise: tables written to $document"
+puts "characterise: tables written to doc/conveyor.md"

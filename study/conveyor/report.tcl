@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here candidates.tcl]
 source [file join $here sizes.tcl]
+source [file join $root wigwag doc.tcl]
 set build [file join $root build study conveyor]
 set document [file join $root doc conveyor_study.md]
 set corners {tt slow_cold fast_hot}
@@ -42,9 +43,7 @@ proc figure {key name {format %.2f} {scale 1}} {
     return [format $format [expr {$value * $scale}]]
 }
 
-proc row {cells} {
-    return "| [join $cells { | }] |"
-}
+interp alias {} row {} ::wigwag::doc::row
 
 set out {}
 lappend out "Tables written by study/conveyor/report.tcl from the results of \`make study\`."
@@ -231,20 +230,8 @@ foreach line [split [string trim [read $channel]] \n] {
 }
 close $channel
 
-# splice between the markers
-set begin "<!-- tables begin -->"
-set end "<!-- tables end -->"
-set channel [open $document]
-set text [read $channel]
-close $channel
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    puts stderr "report: $document has no table markers"
+if {[catch {wigwag::doc::splice $document $out} message]} {
+    puts stderr "report: $message"
     exit 1
 }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $out \n]\n[string range $text $last end]"
-set channel [open $document w]
-puts -nonewline $channel $text
-close $channel
 puts "report: tables written to $document"

@@ -1,0 +1,31 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] wigwag doc.tcl]
+
+test splice-replace {the lines between the markers are replaced, the rest kept} {
+    set path [makeFile "# Title\n\nText.\n<!-- tables begin -->\nold\n<!-- tables end -->\nTail.\n" page.md]
+    wigwag::doc::splice $path {new one new}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [string match "*Text.*new one new*Tail.*" $text] [string match *old* $text]
+} {1 0}
+
+test splice-no-markers {a document without markers fails and stays as it was} -body {
+    set path [makeFile "# Title\n" bare.md]
+    catch {wigwag::doc::splice $path {x}} message
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list $message [string trim $text]
+} -match glob -result {{*no table markers} {# Title}}
+
+test splice-missing {a missing document fails} -body {
+    wigwag::doc::splice [file join [temporaryDirectory] none.md] {x}
+} -returnCodes error -match glob -result {*cannot read*}
+
+test row {a row is a table line} {
+    wigwag::doc::row {a b c}
+} {| a | b | c |}
+
+cleanupTests
