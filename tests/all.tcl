@@ -38,7 +38,8 @@ foreach file [lsort [glob -directory $here *.test]] {
         lappend broken [file tail $file]
     }
     incr passed $pass
-    foreach {match name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $output] {
+    set names [lsort -unique [lmap {match name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $output] {set name}]]
+    foreach name $names {
         if {$name in $misses} {
             lappend missed $name
         } else {

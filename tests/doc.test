@@ -8,7 +8,7 @@ test splice-replace {the lines between the markers are replaced, the rest kept} 
     set channel [open $path]
     set text [read $channel]
     close $channel
-    list [string match "*Text.*new one new*Tail.*" $text] [string match *old* $text]
+    list [string match "*Text.*new\none\nnew*Tail.*" $text] [string match *old* $text]
 } {1 0}
 
 test splice-no-markers {a document without markers fails and stays as it was} -body {
