@@ -13,7 +13,11 @@ if {$placement eq ""} {
 }
 
 if {[catch {layout::build $cell $netlist $placement build/layout} message]} {
-    puts stderr $message
+    if {[string match "layout: *" $message]} {
+        puts stderr $message
+    } else {
+        puts stderr "layout: $::errorInfo"
+    }
     exit 1
 }
 exit 0

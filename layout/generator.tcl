@@ -1,6 +1,7 @@
 # Row layout of a SKY130 MOS subcircuit, drawn and routed in Magic
 
 namespace eval layout {
+    # Internal units per micron with the kit's magicrc
     variable scale 200
 
     # Rules in microns, beyond what the kit's generators keep themselves
@@ -16,13 +17,14 @@ namespace eval layout {
         dnwell_out   0.4 \
         dnwell_tap   0.03 \
         via          0.26 \
+        via_gap      0.06 \
         vertical     0.26 \
         pad          0.32 \
         space        0.14 \
-        via_end      0.05 \
+        track_end    0.05 \
         mcon_end     0.06 \
-        margin       0 \
         pin_overlap  0.26 \
+        far_feed     2.0 \
     ]
 
     # Outer edge to outer edge of two well groups, in microns
@@ -56,6 +58,8 @@ proc layout::pitch {} {
     return [expr {([rule pad] + [rule vertical]) / 2 + [rule space]}]
 }
 
+# Boxes are {x1 y1 x2 y2} in internal units
+
 proc layout::grow {box amount} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
@@ -85,6 +89,10 @@ proc layout::touches {a b} {
     lassign $a x1 y1 x2 y2
     lassign $b a1 b1 a2 b2
     return [expr {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2}]
+}
+
+proc layout::mean {values} {
+    return [expr {round([tcl::mathop::+ {*}$values] / double([llength $values]))}]
 }
 
 # Netlist
@@ -180,6 +188,7 @@ proc layout::read_subckt {path cell} {
                     fail "$cell: $key of $name must be a whole number"
                 }
                 dict set device $key [expr {int($value)}]
+                dict set device ${key}_given 1
             }
         }
         dict set devices $name $device
@@ -191,6 +200,10 @@ proc layout::read_subckt {path cell} {
 }
 
 # Placement
+
+proc layout::members {group} {
+    return [lsearch -all -inline -not -exact [lrange $group 1 end] |]
+}
 
 proc layout::read_placement {path circuit} {
     set channel [open $path]
@@ -219,10 +232,10 @@ proc layout::read_placement {path circuit} {
     set placed {}
     foreach row [dict get $placement rows] {
         foreach group $row {
-            if {[llength [lsearch -all -not -exact [lrange $group 1 end] |]] == 0} {
+            if {[llength [members $group]] == 0} {
                 fail "$path: group [lindex $group 0] holds no device"
             }
-            foreach member [lsearch -all -inline -not -exact [lrange $group 1 end] |] {
+            foreach member [members $group] {
                 if {![dict exists $circuit devices $member]} {
                     fail "$path: $member is not in the netlist"
                 }
@@ -238,13 +251,20 @@ proc layout::read_placement {path circuit} {
             fail "$path: $member is not placed"
         }
     }
+    dict for {member count} [dict get $placement fingers] {
+        if {![string is integer -strict $count] || $count < 1} {
+            fail "$path: fingers of $member must be a whole number"
+        }
+    }
     return $placement
 }
 
 # Kit devices
 
-# Split the total width into fingers so that the device comes out near square
+# Split the total width into fingers on the grid so that the device comes
+# out near square
 proc layout::finger_count {device} {
+    variable scale
     set total [expr {double([dict get $device w]) * [dict get $device m]}]
     set length [dict get $device l]
     set best 0
@@ -254,7 +274,7 @@ proc layout::finger_count {device} {
         if {$finger < 0.42} {
             break
         }
-        if {abs($finger * 200 - round($finger * 200)) > 1e-6} {
+        if {abs($finger * $scale - round($finger * $scale)) > 1e-6} {
             continue
         }
         set width [expr {$count * ($length + 0.33) + 0.3}]
@@ -302,22 +322,29 @@ proc layout::around {shapes layer contact} {
 
 # The kit generator draws every gate contact on top, and the device is read
 # back from its .mag for the contacts that the routing lands on. Cells are
-# named by size: the gencell hash names of the kit collide often enough to
-# put two devices into one cell.
+# named by size, because the kit's gencell hash names collide often enough
+# to draw two devices into one cell.
 proc layout::device_cell {device fingers outdir} {
     variable cells
+    variable scale
     set model [dict get $device model]
-    set finger [format %.3f [expr {[dict get $device w] * [dict get $device m] / double($fingers)}]]
+    set total [expr {[dict get $device w] * [dict get $device m]}]
+    set finger [expr {round($total * $scale / $fingers) / double($scale)}]
+    if {abs($finger * $fingers - $total) > 0.01 * $total} {
+        fail "$fingers fingers of $model put w=$total off the grid"
+    }
+    set length [dict get $device l]
     set name [format %s_w%s_l%s_f%d [string map {sky130_fd_pr__ {}} $model] \
-        [string map {. p} [expr {$finger * 1}]] [string map {. p} [dict get $device l]] $fingers]
+        [string map {. p} $finger] [string map {. p} $length] $fingers]
     if {[info exists cells($name)]} {
         return $cells($name)
     }
+
     set parameters [magic::gencell_defaults $model sky130 [dict create \
-        w $finger l [dict get $device l] nf $fingers m 1 guard 0 topc 1 botc 0 min_allc 0]]
+        w $finger l $length nf $fingers m 1 guard 0 topc 1 botc 0 min_allc 0]]
     set parameters [sky130::${model}_check $parameters]
-    if {abs([dict get $parameters w] - $finger) > 1e-9 || abs([dict get $parameters l] - [dict get $device l]) > 1e-9} {
-        fail "the kit's generator takes $model at w=[dict get $parameters w] l=[dict get $parameters l], not w=$finger l=[dict get $device l]"
+    if {abs([dict get $parameters w] - $finger) > 1e-9 || abs([dict get $parameters l] - $length) > 1e-9} {
+        fail "the kit's generator takes $model at w=[dict get $parameters w] l=[dict get $parameters l], not w=$finger l=$length"
     }
     cellname create $name
     pushstack $name
@@ -356,14 +383,16 @@ proc layout::device_cell {device fingers outdir} {
     }
     set info [dict create cell $name bbox [union $all] core [union $core] \
         stripes [lsort -integer -index 0 $stripes] pads [lsort -integer -index {0 0} $pads]]
+
+    # Metal1 of the device and its pins across x
     set half_wire [expr {[rule vertical] / 2}]
-    lassign [dict get [strap $info] metal] m1 m2 m3 m4
+    lassign [dict get [strap $info] metal] low - high
     foreach stripe $stripes {
         set center [expr {([lindex $stripe 0] + [lindex $stripe 2]) / 2}]
-        set m1 [expr {min($m1, $center - $half_wire)}]
-        set m3 [expr {max($m3, $center + $half_wire)}]
+        set low [expr {min($low, $center - $half_wire)}]
+        set high [expr {max($high, $center + $half_wire)}]
     }
-    dict set info metal [list $m1 $m3]
+    dict set info metal [list $low $high]
     set cells($name) $info
     return $info
 }
@@ -390,6 +419,9 @@ proc layout::strap {info} {
 
 # Well groups
 
+# A group is drawn as sub (nfets on the substrate, p-tap ring), well (pfets,
+# own n-well with n-tap ring on the body) or iso (nfets on another body,
+# p-well in a deep n-well whose ring is tied to the supply).
 proc layout::group_kind {circuit placement name members} {
     set devices [dict get $circuit devices]
     set first [dict get $devices [lindex $members 0]]
@@ -414,52 +446,57 @@ proc layout::group_kind {circuit placement name members} {
     return [list iso $body $supply]
 }
 
+# Pins are dicts: net, kind (sd, gate, tap or feed), x, y where the metal1
+# starts, end of the stripe, side (down when the pin enters its channel from
+# the row above), the x range that a gate or tap may move in, and row.
 proc layout::pin {net kind x y args} {
     return [dict merge [dict create net $net kind $kind x $x y $y end $y low $x high $x] [dict create {*}$args]]
 }
 
 # Devices in a line inside their tap ring, with the origin at the lower left
-# of the outer edge. Sources, drains and feedthroughs leave downwards, gates
-# and taps upwards.
+# of the outer edge. Sources and drains leave downwards, gates and taps
+# upwards. A | between two devices leaves room for one feedthrough.
 proc layout::build_group {circuit placement group outdir} {
     set name [lindex $group 0]
-    set members [lsearch -all -inline -not -exact [lrange $group 1 end] |]
-    lassign [group_kind $circuit $placement $name $members] kind body well
+    lassign [group_kind $circuit $placement $name [members $group]] kind body well
 
     set devices {}
     set core_edge {}
     set metal_edge {}
-    set slot 0
+    set slots 0
     foreach member [lrange $group 1 end] {
         if {$member eq "|"} {
-            incr slot
+            incr slots
             continue
         }
         set device [dict get $circuit devices $member]
         if {[dict exists $placement fingers $member]} {
             set fingers [dict get $placement fingers $member]
-        } elseif {[dict get $device nf] > 1} {
+        } elseif {[dict exists $device nf_given]} {
+            # The schematic's fingers are kept, so that every finger is as
+            # wide as the simulated one; the models are binned in w.
             set fingers [expr {[dict get $device nf] * [dict get $device m]}]
         } else {
             set fingers [finger_count $device]
         }
         set info [device_cell $device $fingers $outdir]
         lassign [dict get $info core] c1 c2 c3 c4
-        lassign [dict get $info metal] m1 m3
+        lassign [dict get $info metal] m1 m2
         set dx [expr {$core_edge eq "" ? -$c1 : $core_edge + [rule device_gap] - $c1}]
-        if {$slot} {
-            set room [expr {[rule pad] + 2 * [rule space] + ($slot - 1) * [pitch]}]
+        if {$slots} {
+            set room [expr {[rule pad] + 2 * [rule space] + ($slots - 1) * [pitch]}]
             set dx [expr {max($dx, $metal_edge + $room - $m1)}]
         }
         lappend devices [dict create name $member info $info dx $dx dy [expr {-$c2}]]
         set core_edge [expr {$c3 + $dx}]
-        set metal_edge [expr {$m3 + $dx}]
-        set slot 0
+        set metal_edge [expr {$m2 + $dx}]
+        set slots 0
     }
     set content [union [lmap placed $devices {
         move [dict get $placed info core] [dict get $placed dx] [dict get $placed dy]
     }]]
 
+    # Tap ring on its centre line, then the wells
     set half [rule tap_half]
     lassign $content x1 y1 x2 y2
     set ring [list [expr {$x1 - [rule ring_x] - $half}] [expr {$y1 - [rule ring_y] - $half}] \
@@ -491,6 +528,7 @@ proc layout::build_group {circuit placement group outdir} {
         set deep [move $deep $sx $sy]
     }
 
+    # Pins, and the metal1 that feedthroughs keep clear of
     set pins {}
     set metal {}
     set half_wire [expr {[rule vertical] / 2}]
@@ -503,8 +541,7 @@ proc layout::build_group {circuit placement group outdir} {
         foreach stripe [dict get $info stripes] {
             set net [dict get $device [expr {$index % 2 ? "d" : "s"}]]
             lassign [move $stripe $dx $dy] s1 s2 s3 s4
-            set center [expr {($s1 + $s3) / 2}]
-            lappend pins [pin $net sd $center $s2 end $s4 side down]
+            lappend pins [pin $net sd [expr {($s1 + $s3) / 2}] $s2 end $s4 side down]
             incr index
         }
         lassign [move [dict get [strap $info] metal] $dx $dy] m1 m2 m3 m4
@@ -516,20 +553,19 @@ proc layout::build_group {circuit placement group outdir} {
             set high $center
         }
         lappend pins [pin [dict get $device g] gate $center $m2 end $m4 side up low $low high $high]
-        lassign [dict get $info metal] low high
-        lappend metal [list [expr {$low + $dx}] 0 [expr {$high + $dx}] 0]
+        lappend metal [lmap x [dict get $info metal] {expr {$x + $dx}}]
     }
-    lappend pins [pin $body tap [lindex $ring 0] [lindex $ring 3] side up low [lindex $ring 0] high [lindex $ring 2]]
+    lassign $ring r1 - r3 r4
+    lappend pins [pin $body tap $r1 $r4 side up low $r1 high $r3]
 
     return [dict create name $name kind $kind body $body well $well devices $devices \
-        ring $ring deep $deep outer $outer core [grow $ring $half] \
-        metal $metal \
+        ring $ring deep $deep outer $outer core [grow $ring $half] metal $metal \
         width [lindex $outer 2] height [lindex $outer 3] pins $pins]
 }
 
-# Neighbours in a row with wells of one net merge: n-wells abut, and deep
-# n-wells share one ring with an n-well wall between their p-wells. Across
-# a channel they keep the full spacing.
+# Neighbours in a row whose wells share a net merge. Two n-wells abut, and
+# two deep n-wells share one ring with an n-well wall between their p-wells.
+# Across a channel they keep the full spacing.
 proc layout::well_gap {a b {abut 1}} {
     variable well_gaps
     set kinds [lsort [list [dict get $a kind] [dict get $b kind]]]
@@ -544,24 +580,49 @@ proc layout::well_gap {a b {abut 1}} {
     return [um [dict get $well_gaps [join $kinds ,]]]
 }
 
-# One deep n-well for each run of isolated groups with one supply, with
-# its tap ring and the walls between the p-wells
+# Groups along a row. A group keeps the full gap to every earlier group
+# outside the run of merged wells that it joins.
+proc layout::place_groups {circuit placement entries outdir} {
+    set groups {}
+    set run 0
+    foreach entry $entries {
+        set group [build_group $circuit $placement $entry $outdir]
+        set x 0
+        if {[llength $groups] > 0} {
+            set previous [lindex $groups end]
+            if {[well_gap $previous $group] != [well_gap $previous $group 0]} {
+                set x [expr {[dict get $previous x] + [dict get $previous width] + [well_gap $previous $group]}]
+            } else {
+                set run [llength $groups]
+            }
+        }
+        foreach other [lrange $groups 0 [expr {$run - 1}]] {
+            set x [expr {max($x, [dict get $other x] + [dict get $other width] + [well_gap $other $group 0])}]
+        }
+        dict set group x $x
+        lappend groups $group
+    }
+    return $groups
+}
+
+# One deep n-well for each run of isolated groups with one supply, with its
+# tap ring and the walls between the p-wells
 proc layout::deep_wells {groups} {
     set runs {}
     set run {}
     foreach group $groups {
-        if {[dict get $group kind] eq "iso"} {
-            if {$run ne "" && [dict get [lindex $run end] well] eq [dict get $group well]} {
-                lappend run $group
-                continue
+        if {[dict get $group kind] ne "iso"} {
+            if {$run ne ""} {
+                lappend runs $run
             }
+            set run {}
+        } elseif {$run ne "" && [dict get [lindex $run end] well] eq [dict get $group well]} {
+            lappend run $group
+        } else {
             if {$run ne ""} {
                 lappend runs $run
             }
             set run [list $group]
-        } elseif {$run ne ""} {
-            lappend runs $run
-            set run {}
         }
     }
     if {$run ne ""} {
@@ -578,19 +639,18 @@ proc layout::deep_wells {groups} {
                 [expr {[lindex [dict get $right core] 0] + [dict get $right x] - [rule iso_gap]}] [lindex $deep 3]]
         }
         set pockets [lmap group $run {move [grow [dict get $group core] [rule iso_gap]] [dict get $group x] 0}]
-        set tie [grow $deep [rule dnwell_tap]]
+        lassign [grow $deep [rule dnwell_tap]] t1 - t3 t4
         set net [dict get [lindex $run 0] well]
         lappend wells [dict create deep $deep walls $walls pockets $pockets \
-            pin [pin $net tap [lindex $tie 0] [lindex $tie 3] side up low [lindex $tie 0] high [lindex $tie 2]]]
+            pin [pin $net tap $t1 $t4 side up low $t1 high $t3]]
     }
     return $wells
 }
 
 # Channel routing
 
-# Vertical constraints: a pin that enters a channel from above must reach
-# a track above that of any other net entering from below within one pitch.
-
+# A pin that enters a channel from above must reach a track above that of
+# any other net entering from below within one pitch.
 proc layout::constraints {pin pins} {
     set pitch [pitch]
     set edges {}
@@ -636,8 +696,9 @@ proc layout::acyclic {edges} {
     return [expr {$seen == [dict size $count]}]
 }
 
-# Whether a pin can go at x: never within a pitch of a pin on its own
-# side, nor into a cycle of constraints
+# The constraints that a pin at x adds to a channel, as a one-element list,
+# or nothing where it comes within a pitch of a pin on its own side or
+# closes a cycle of constraints
 proc layout::fits {pin x pins edges} {
     set pitch [pitch]
     dict set pin x $x
@@ -674,12 +735,13 @@ proc layout::settle_pins {pins} {
     set order [lsort -command {apply {{a b} {
         expr {([dict get $a high] - [dict get $a low]) - ([dict get $b high] - [dict get $b low])}
     }}} [lsort -command {apply {{a b} {expr {[dict get $a x] - [dict get $b x]}}}} $movable]]
+
     foreach pin $order {
         set net [dict get $pin net]
         set low [dict get $pin low]
         set high [dict get $pin high]
         set own [lmap other $chosen {expr {[dict get $other net] eq $net ? [dict get $other x] : [continue]}}]
-        set target [expr {[llength $own] ? round([tcl::mathop::+ {*}$own] / double([llength $own])) : [dict get $pin x]}]
+        set target [expr {[llength $own] ? [mean $own] : [dict get $pin x]}]
         set candidates [list $low $high [expr {max($low, min($high, $target))}]]
         foreach other $chosen {
             foreach offset [list 0 [expr {-$pitch}] $pitch] {
@@ -702,7 +764,7 @@ proc layout::settle_pins {pins} {
             }
         }
         if {$best eq ""} {
-            fail "the gate of net $net finds no room between $low and $high; reorder the devices"
+            fail "the [dict get $pin kind] of net $net in row [dict get $pin row] finds no room; reorder the devices"
         }
         lassign $best place - added
         dict set pin x $place
@@ -712,9 +774,10 @@ proc layout::settle_pins {pins} {
     return $chosen
 }
 
-# Feedthroughs: a net with pins in several channels crosses each row between
-# them on metal1, clear of the devices and tap pins of that row, as near to
-# its pins as the constraints in both channels allow.
+# A net with pins in several channels crosses each row between them on a
+# metal1 feedthrough, clear of the devices and taps of that row and as near
+# to its pins as the constraints in both channels allow. Beyond the last pin
+# there is always room.
 proc layout::feedthroughs {rows channel_pins} {
     set pitch [pitch]
     set reach [dict create]
@@ -737,14 +800,9 @@ proc layout::feedthroughs {rows channel_pins} {
         expr {[dict get $count $b] - [dict get $count $a]}
     }} $count] [dict keys $reach]]
 
-    set edges {}
-    foreach pins $channel_pins {
-        set list {}
-        foreach pin $pins {
-            lappend list {*}[constraints $pin $pins]
-        }
-        lappend edges $list
-    }
+    set edges [lmap pins $channel_pins {
+        concat {*}[lmap pin $pins {constraints $pin $pins}]
+    }]
     set blocked [lmap row $rows {dict get $row blocked}]
     for {set c 1} {$c < [llength $channel_pins]} {incr c} {
         foreach pin [lindex $channel_pins $c] {
@@ -754,6 +812,7 @@ proc layout::feedthroughs {rows channel_pins} {
             }
         }
     }
+
     set feeds {}
     foreach net $nets {
         lassign [dict get $reach $net] first last
@@ -764,12 +823,12 @@ proc layout::feedthroughs {rows channel_pins} {
             set far 0
             foreach c [list $r $above] {
                 foreach pin [lindex $channel_pins $c] {
+                    set x [dict get $pin x]
                     if {[dict get $pin net] eq $net} {
-                        lappend nearby [dict get $pin x]
+                        lappend nearby $x
                     }
-                    lappend candidates [dict get $pin x] \
-                        [expr {[dict get $pin x] - $pitch}] [expr {[dict get $pin x] + $pitch}]
-                    set far [expr {max($far, [dict get $pin x] + $pitch)}]
+                    lappend candidates $x [expr {$x - $pitch}] [expr {$x + $pitch}]
+                    set far [expr {max($far, $x + $pitch)}]
                 }
             }
             if {[llength $nearby] == 0} {
@@ -781,7 +840,7 @@ proc layout::feedthroughs {rows channel_pins} {
                     }
                 }
             }
-            set wanted [expr {round([tcl::mathop::+ {*}$nearby] / double([llength $nearby]))}]
+            set wanted [mean $nearby]
             set row_blocked [lindex $blocked $r]
             lappend candidates $wanted
             foreach range $row_blocked {
@@ -818,26 +877,26 @@ proc layout::feedthroughs {rows channel_pins} {
                     set best [list $x $cost [lindex $below_fit 0] [lindex $above_fit 0]]
                 }
             }
+
             lassign $best x - below_edges above_edges
-            lset blocked $r [concat $row_blocked [list [list [expr {$x - $pitch + 1}] [expr {$x + $pitch - 1}]]]]
+            lset blocked $r end+1 [list [expr {$x - $pitch + 1}] [expr {$x + $pitch - 1}]]
             lset edges $r [concat [lindex $edges $r] $below_edges]
             lset edges $above [concat [lindex $edges $above] $above_edges]
             dict set down x $x
             dict set up x $x
-            lset channel_pins $r [concat [lindex $channel_pins $r] [list $down]]
-            lset channel_pins $above [concat [lindex $channel_pins $above] [list $up]]
+            lset channel_pins $r end+1 $down
+            lset channel_pins $above end+1 $up
             lappend feeds [dict create net $net x $x row $r wanted $wanted]
         }
     }
     return [list $feeds $channel_pins]
 }
 
-# Tracks of one channel: a line for each net, line 0 on top. A net that
-# enters from above must lie above any other net that enters from below
-# within one pitch of it.
+# Tracks of one channel by the left-edge rule under the vertical
+# constraints, one line for each net with line 0 on top
 proc layout::assign_tracks {pins} {
     set pitch [pitch]
-    set reach [expr {[rule via] / 2 + [rule via_end]}]
+    set reach [expr {[rule via] / 2 + [rule track_end]}]
     set span [dict create]
     foreach pin $pins {
         set net [dict get $pin net]
@@ -854,17 +913,9 @@ proc layout::assign_tracks {pins} {
     foreach net [dict keys $span] {
         dict set above $net {}
     }
-    foreach upper $pins {
-        if {[dict get $upper side] ne "down"} {
-            continue
-        }
-        foreach lower $pins {
-            if {[dict get $lower side] ne "up" || [dict get $lower net] eq [dict get $upper net]} {
-                continue
-            }
-            if {abs([dict get $upper x] - [dict get $lower x]) < $pitch} {
-                dict lappend above [dict get $lower net] [dict get $upper net]
-            }
+    foreach pin $pins {
+        foreach edge [constraints $pin $pins] {
+            dict lappend above [lindex $edge 1] [lindex $edge 0]
         }
     }
 
@@ -885,15 +936,6 @@ proc layout::assign_tracks {pins} {
             }
         }
         if {[llength $ready] == 0} {
-            if {[info exists ::env(LAYOUT_DEBUG)]} {
-                foreach upper $pins {
-                    foreach lower $pins {
-                        if {[dict get $upper side] eq "down" && [dict get $lower side] eq "up" && [dict get $lower net] ne [dict get $upper net] && abs([dict get $upper x] - [dict get $lower x]) < $pitch && [dict get $upper net] in $left && [dict get $lower net] in $left} {
-                            puts "EDGE [dict get $upper net]/[dict get $upper kind]@[dict get $upper x] above [dict get $lower net]/[dict get $lower kind]@[dict get $lower x] ([dict get $lower low]..[dict get $lower high])"
-                        }
-                    }
-                }
-            }
             fail "nets [join $left {, }] block each other in one channel; reorder the devices"
         }
         set edge ""
@@ -905,16 +947,90 @@ proc layout::assign_tracks {pins} {
             dict set line $net $index
             set edge [expr {$high + $reach}]
         }
-        set remaining {}
-        foreach net $left {
-            if {![dict exists $line $net]} {
-                lappend remaining $net
-            }
-        }
-        set left $remaining
+        set left [lmap net $left {expr {[dict exists $line $net] ? [continue] : $net}}]
         incr index
     }
     return [dict create line $line lines $index span $span]
+}
+
+# Planning
+
+# Rows of groups with their pins, then feedthroughs and tracks
+proc layout::plan {circuit placement outdir} {
+    set clearance [expr {[rule pad] / 2 + [rule space]}]
+    set rows {}
+    foreach entries [dict get $placement rows] {
+        set r [llength $rows]
+        set groups [place_groups $circuit $placement $entries $outdir]
+        set wells [deep_wells $groups]
+        set pins {}
+        set blocked {}
+        foreach group $groups {
+            set gx [dict get $group x]
+            foreach pin [dict get $group pins] {
+                dict incr pin x $gx
+                dict incr pin low $gx
+                dict incr pin high $gx
+                lappend pins $pin
+            }
+            foreach span [dict get $group metal] {
+                lassign $span low high
+                lappend blocked [list [expr {$low + $gx - $clearance + 1}] [expr {$high + $gx + $clearance - 1}]]
+            }
+        }
+        foreach well $wells {
+            lappend pins [dict get $well pin]
+        }
+        set pins [lmap pin $pins {dict set pin row $r}]
+        lappend rows [dict create groups $groups wells $wells pins $pins blocked $blocked]
+    }
+
+    # Channel r lies below row r
+    set channel_pins [lrepeat [expr {[llength $rows] + 1}] {}]
+    foreach row $rows {
+        foreach pin [dict get $row pins] {
+            set c [expr {[dict get $pin row] + ([dict get $pin side] eq "up")}]
+            lset channel_pins $c end+1 $pin
+        }
+    }
+    set channel_pins [lmap pins $channel_pins {settle_pins $pins}]
+    lassign [feedthroughs $rows $channel_pins] feeds channel_pins
+    set tracks [lmap pins $channel_pins {assign_tracks $pins}]
+    return [dict create rows $rows channel_pins $channel_pins feeds $feeds tracks $tracks]
+}
+
+# A slot next to the device boundary nearest to each feedthrough that had
+# to land far from its pins, for a second plan
+proc layout::add_slots {placement plan} {
+    set rows [dict get $placement rows]
+    set added 0
+    foreach feed [dict get $plan feeds] {
+        set wanted [dict get $feed wanted]
+        if {abs([dict get $feed x] - $wanted) <= [rule far_feed]} {
+            continue
+        }
+        set r [dict get $feed row]
+        set best {}
+        set index 0
+        foreach group [dict get [lindex [dict get $plan rows] $r] groups] {
+            set spans [dict get $group metal]
+            foreach left [lrange $spans 0 end-1] right [lrange $spans 1 end] next [lrange [dict get $group devices] 1 end] {
+                set middle [expr {([lindex $left 1] + [lindex $right 0]) / 2 + [dict get $group x]}]
+                if {$best eq "" || abs($middle - $wanted) < abs([lindex $best 0] - $wanted)} {
+                    set best [list $middle $index [dict get $next name]]
+                }
+            }
+            incr index
+        }
+        if {$best ne ""} {
+            lassign $best - index member
+            set group [lindex $rows $r $index]
+            lset rows $r $index [linsert $group [lsearch -exact $group $member] |]
+            incr added
+        }
+    }
+    dict set placement rows $rows
+    return [list $placement $added]
 }
 
 # Drawing
@@ -955,6 +1071,8 @@ proc layout::draw_group {group x y} {
     }
 }
 
+# The p-wells are painted because Magic extracts the bodies inside a deep
+# n-well on the n-well net otherwise.
 proc layout::draw_deep_well {well y} {
     box values {*}[move [dict get $well deep] 0 $y]
     sky130::deep_nwell_draw
@@ -966,114 +1084,71 @@ proc layout::draw_deep_well {well y} {
     }
 }
 
+# Metal1 from each pin to its track, vias and pads, and the track itself.
+# Pins of one net that land close together share one via and one pad.
+proc layout::draw_channel {pins tracks high bases} {
+    set half_wire [expr {[rule vertical] / 2}]
+    set half_via [expr {[rule via] / 2}]
+    set track_pitch [expr {[rule via] + [rule space]}]
+    set track_y [dict create]
+    dict for {net line} [dict get $tracks line] {
+        set y [expr {$high - $half_via - $line * $track_pitch}]
+        dict set track_y $net $y
+        lassign [dict get $tracks span $net] low high_x
+        paint_box metal2 [list [expr {$low - $half_via - [rule track_end]}] [expr {$y - $half_via}] \
+            [expr {$high_x + $half_via + [rule track_end]}] [expr {$y + $half_via}]]
+    }
+
+    set landing [dict create]
+    foreach pin $pins {
+        set x [dict get $pin x]
+        set net [dict get $pin net]
+        set ty [dict get $track_y $net]
+        dict lappend landing $net $x
+        set base [lindex $bases [dict get $pin row]]
+        set y [expr {[dict get $pin y] + $base}]
+        set x1 [expr {$x - $half_wire}]
+        set x2 [expr {$x + $half_wire}]
+        switch [dict get $pin kind] {
+            sd {
+                set top [expr {min([dict get $pin end] + $base, $y + [rule pin_overlap])}]
+                paint_box metal1 [list $x1 [expr {$ty - $half_via}] $x2 $top]
+            }
+            gate {
+                paint_box metal1 [list $x1 $y $x2 [expr {$ty + $half_via}]]
+            }
+            tap {
+                set cut [rule tap_half]
+                paint_box mcon [list [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]]
+                paint_box metal1 [list $x1 [expr {$y - $cut - [rule mcon_end]}] $x2 [expr {$ty + $half_via}]]
+            }
+        }
+    }
+
+    dict for {net xs} $landing {
+        set ty [dict get $track_y $net]
+        set last {}
+        foreach x [lsort -integer -unique $xs] {
+            if {$last ne "" && $x - $last < [rule pad] + [rule space]} {
+                paint_box metal1 [list $last [expr {$ty - $half_via}] $x [expr {$ty + $half_via}]]
+            }
+            if {$last eq "" || $x - $last >= [rule via] + [rule via_gap]} {
+                via $x $ty
+            } else {
+                paint_box metal1 [list [expr {$x - [rule pad] / 2}] [expr {$ty - $half_via}] \
+                    [expr {$x + [rule pad] / 2}] [expr {$ty + $half_via}]]
+            }
+            set last $x
+        }
+    }
+    return $track_y
+}
+
 # Build
-
-# Rows of groups, their pins, feedthroughs and tracks
-proc layout::plan {circuit placement outdir} {
-    set pitch [pitch]
-    set clearance [expr {[rule pad] / 2 + [rule space]}]
-
-    set rows {}
-    foreach entries [dict get $placement rows] {
-        set r [llength $rows]
-        # A group keeps the full gap to every earlier group outside the run
-        # of merged wells that it joins.
-        set groups {}
-        set run 0
-        foreach entry $entries {
-            set group [build_group $circuit $placement $entry $outdir]
-            set x 0
-            if {[llength $groups] > 0} {
-                set previous [lindex $groups end]
-                if {[well_gap $previous $group] != [well_gap $previous $group 0]} {
-                    set x [expr {[dict get $previous x] + [dict get $previous width] + [well_gap $previous $group]}]
-                } else {
-                    set run [llength $groups]
-                }
-            }
-            foreach other [lrange $groups 0 [expr {$run - 1}]] {
-                set x [expr {max($x, [dict get $other x] + [dict get $other width] + [well_gap $other $group 0])}]
-            }
-            dict set group x $x
-            lappend groups $group
-        }
-        set x [tcl::mathfunc::max {*}[lmap group $groups {expr {[dict get $group x] + [dict get $group width]}}]]
-        set wells [deep_wells $groups]
-
-        set pins {}
-        set blocked {}
-        foreach group $groups {
-            set gx [dict get $group x]
-            foreach pin [dict get $group pins] {
-                dict incr pin x $gx
-                dict incr pin low $gx
-                dict incr pin high $gx
-                lappend pins $pin
-            }
-            foreach span [dict get $group metal] {
-                lassign $span m1 - m2
-                lappend blocked [list [expr {$m1 + $gx - $clearance + 1}] [expr {$m2 + $gx + $clearance - 1}]]
-            }
-        }
-        foreach well $wells {
-            lappend pins [dict get $well pin]
-        }
-        set pins [lmap pin $pins {dict set pin row $r}]
-        lappend rows [dict create groups $groups wells $wells pins $pins blocked $blocked]
-    }
-
-    # Channel r lies below row r
-    set channel_pins [lrepeat [expr {[llength $rows] + 1}] {}]
-    foreach row $rows {
-        foreach pin [dict get $row pins] {
-            set c [expr {[dict get $pin row] + ([dict get $pin side] eq "up")}]
-            lset channel_pins $c [concat [lindex $channel_pins $c] [list $pin]]
-        }
-    }
-    set channel_pins [lmap pins $channel_pins {settle_pins $pins}]
-    lassign [feedthroughs $rows $channel_pins] feeds channel_pins
-    set tracks [lmap pins $channel_pins {assign_tracks $pins}]
-    return [dict create rows $rows channel_pins $channel_pins feeds $feeds tracks $tracks]
-}
-
-# Extra feedthrough slots between the devices nearest to each feedthrough
-# that had to land far from its pins
-proc layout::add_slots {placement plan} {
-    set far [um 2.0]
-    set rows [dict get $placement rows]
-    set added 0
-    foreach feed [dict get $plan feeds] {
-        if {abs([dict get $feed x] - [dict get $feed wanted]) <= $far} {
-            continue
-        }
-        set r [dict get $feed row]
-        set best {}
-        set index 0
-        foreach group [dict get [lindex [dict get $plan rows] $r] groups] {
-            set spans [dict get $group metal]
-            foreach left [lrange $spans 0 end-1] right [lrange $spans 1 end] number [lrange [dict get $group devices] 1 end] {
-                set middle [expr {([lindex $left 2] + [lindex $right 0]) / 2 + [dict get $group x]}]
-                if {$best eq "" || abs($middle - [dict get $feed wanted]) < abs([lindex $best 0] - [dict get $feed wanted])} {
-                    set best [list $middle $index [dict get $number name]]
-                }
-            }
-            incr index
-        }
-        if {$best eq ""} {
-            continue
-        }
-        lassign $best - index member
-        set group [lindex $rows $r $index]
-        set at [lsearch -exact $group $member]
-        lset rows $r $index [linsert $group $at |]
-        incr added
-    }
-    dict set placement rows $rows
-    return [list $placement $added]
-}
 
 proc layout::build {cell netlist placement_path outdir} {
     variable cells
+    variable scale
     array unset cells
     file mkdir $outdir
     snap internal
@@ -1093,38 +1168,18 @@ proc layout::build {cell netlist placement_path outdir} {
     }
     dict with plan {}
     set row_count [llength $rows]
-    if {[info exists ::env(LAYOUT_DEBUG)]} {
-        set c 0
-        foreach result $tracks {
-            puts "channel $c"
-            dict for {net line} [dict get $result line] {
-                lassign [dict get $result span $net] a b
-                puts [format "  %2d %-6s %7.2f %7.2f" $line $net [expr {$a/200.0}] [expr {$b/200.0}]]
-            }
-            incr c
-        }
-        foreach feed $feeds {
-            puts [format "feed %-6s row %d x %7.2f wanted %7.2f" [dict get $feed net] [dict get $feed row] [expr {[dict get $feed x]/200.0}] [expr {[dict get $feed wanted]/200.0}]]
-        }
-    }
-
-    set half_wire [expr {[rule vertical] / 2}]
-    set half_via [expr {[rule via] / 2}]
-    set track_pitch [expr {[rule via] + [rule space]}]
-    set margin [rule margin]
-    set heights [lmap result $tracks {
-        set lines [dict get $result lines]
-        expr {$lines ? 2 * $margin + $lines * $track_pitch - [rule space] : 0}
-    }]
 
     # Rows upwards, clear of the tracks below and of every well below
+    set track_pitch [expr {[rule via] + [rule space]}]
+    set heights [lmap result $tracks {
+        expr {max(0, [dict get $result lines] * $track_pitch - [rule space])}
+    }]
     set bases {}
     set placed {}
     set top 0
-    for {set r 0} {$r < $row_count} {incr r} {
-        set base [expr {$top + [lindex $heights $r]}]
-        set groups [dict get [lindex $rows $r] groups]
-        foreach group $groups {
+    foreach row $rows height [lrange $heights 0 end-1] {
+        set base [expr {$top + $height}]
+        foreach group [dict get $row groups] {
             set x1 [dict get $group x]
             set x2 [expr {$x1 + [dict get $group width]}]
             foreach other $placed {
@@ -1135,7 +1190,7 @@ proc layout::build {cell netlist placement_path outdir} {
                 }
             }
         }
-        foreach group $groups {
+        foreach group [dict get $row groups] {
             set x1 [dict get $group x]
             set gtop [expr {$base + [dict get $group height]}]
             lappend placed [list $group $x1 [expr {$x1 + [dict get $group width]}] $gtop]
@@ -1146,95 +1201,42 @@ proc layout::build {cell netlist placement_path outdir} {
     set height [expr {$top + [lindex $heights end]}]
 
     # Devices, straps and wells
-    for {set r 0} {$r < $row_count} {incr r} {
-        set base [lindex $bases $r]
-        foreach group [dict get [lindex $rows $r] groups] {
+    foreach row $rows base $bases {
+        foreach group [dict get $row groups] {
             draw_group $group [dict get $group x] $base
         }
-        foreach well [dict get [lindex $rows $r] wells] {
+        foreach well [dict get $row wells] {
             draw_deep_well $well $base
         }
     }
 
-    # Pins into their tracks, and the tracks
-    set track_y [dict create]
-    set label_at [dict create]
+    # Channels and feedthroughs
+    set track_y {}
     for {set c 0} {$c <= $row_count} {incr c} {
         set high [expr {$c == $row_count ? $height : [lindex $bases $c]}]
-        set result [lindex $tracks $c]
-        dict for {net line} [dict get $result line] {
-            set ty [expr {$high - $margin - $half_via - $line * $track_pitch}]
-            dict set track_y $c $net $ty
-            lassign [dict get $result span $net] x_low x_high
-            paint_box metal2 [list [expr {$x_low - $half_via - [rule via_end]}] [expr {$ty - $half_via}] \
-                [expr {$x_high + $half_via + [rule via_end]}] [expr {$ty + $half_via}]]
-            if {![dict exists $label_at $net]} {
-                dict set label_at $net [list [expr {$x_low - $half_via}] [expr {$ty - $half_via}] \
-                    [expr {$x_low + $half_via}] [expr {$ty + $half_via}]]
-            }
-        }
-        foreach pin [lindex $channel_pins $c] {
-            set x [dict get $pin x]
-            set ty [dict get $track_y $c [dict get $pin net]]
-            set base [lindex $bases [dict get $pin row]]
-            set y [expr {[dict get $pin y] + $base}]
-            set x1 [expr {$x - $half_wire}]
-            set x2 [expr {$x + $half_wire}]
-            switch [dict get $pin kind] {
-                sd {
-                    set reach [expr {min([dict get $pin end] + $base, $y + [rule pin_overlap])}]
-                    paint_box metal1 [list $x1 [expr {$ty - $half_via}] $x2 $reach]
-                }
-                gate {
-                    paint_box metal1 [list $x1 $y $x2 [expr {$ty + $half_via}]]
-                }
-                tap {
-                    set cut [rule tap_half]
-                    paint_box mcon [list [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]]
-                    paint_box metal1 [list $x1 [expr {$y - $cut - [rule mcon_end]}] $x2 [expr {$ty + $half_via}]]
-                }
-            }
-        }
-
-        # Pins of one net that land close together on their track share one
-        # via, and their pads join into one.
-        set landing [dict create]
-        foreach pin [lindex $channel_pins $c] {
-            dict lappend landing [dict get $pin net] [dict get $pin x]
-        }
-        dict for {net xs} $landing {
-            set ty [dict get $track_y $c $net]
-            set last {}
-            foreach x [lsort -integer -unique $xs] {
-                if {$last ne "" && $x - $last < [rule pad] + [rule space]} {
-                    paint_box metal1 [list $last [expr {$ty - $half_via}] $x [expr {$ty + $half_via}]]
-                }
-                if {$last eq "" || $x - $last >= [rule via] + [um 0.06]} {
-                    via $x $ty
-                } else {
-                    paint_box metal1 [list [expr {$x - [rule pad] / 2}] [expr {$ty - $half_via}] \
-                        [expr {$x + [rule pad] / 2}] [expr {$ty + $half_via}]]
-                }
-                set last $x
-            }
-        }
+        lappend track_y [draw_channel [lindex $channel_pins $c] [lindex $tracks $c] $high $bases]
     }
+    set half_wire [expr {[rule vertical] / 2}]
+    set half_via [expr {[rule via] / 2}]
     foreach feed $feeds {
         set r [dict get $feed row]
         set net [dict get $feed net]
         set x [dict get $feed x]
-        paint_box metal1 [list [expr {$x - $half_wire}] [expr {[dict get $track_y $r $net] - $half_via}] \
-            [expr {$x + $half_wire}] [expr {[dict get $track_y [expr {$r + 1}] $net] + $half_via}]]
+        paint_box metal1 [list [expr {$x - $half_wire}] [expr {[dict get [lindex $track_y $r] $net] - $half_via}] \
+            [expr {$x + $half_wire}] [expr {[dict get [lindex $track_y [expr {$r + 1}]] $net] + $half_via}]]
     }
 
-    # Ports in subcircuit order
+    # Ports in subcircuit order, on the left end of the lowest track of each
     set index 0
     foreach port [dict get $circuit ports] {
         incr index
-        if {![dict exists $label_at $port]} {
+        set c [lsearch -exact [lmap result $tracks {dict exists $result line $port}] 1]
+        if {$c < 0} {
             fail "port $port connects to no device"
         }
-        box values {*}[dict get $label_at $port]
+        set x [lindex [dict get [lindex $tracks $c] span $port] 0]
+        set y [dict get [lindex $track_y $c] $port]
+        box values [expr {$x - $half_via}] [expr {$y - $half_via}] [expr {$x + $half_via}] [expr {$y + $half_via}]
         label $port c metal2
         port make $index
     }
@@ -1243,8 +1245,8 @@ proc layout::build {cell netlist placement_path outdir} {
     lassign [box values] x1 y1 x2 y2
     writeall force $cell
     gds write [file join $outdir $cell.gds]
-    set lines [join [lmap result $tracks {dict get $result lines}] /]
     puts [format "layout: %s is %.2f x %.2f um, %d devices in %d rows, tracks %s, %d feedthroughs" \
-        $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] \
-        [dict size [dict get $circuit devices]] $row_count $lines [llength $feeds]]
+        $cell [expr {double($x2 - $x1) / $scale}] [expr {double($y2 - $y1) / $scale}] \
+        [dict size [dict get $circuit devices]] $row_count \
+        [join [lmap result $tracks {dict get $result lines}] /] [llength $feeds]]
 }

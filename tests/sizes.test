@@ -37,13 +37,22 @@ test load-unsafe {the file runs in a safe interpreter} -body {
 } -returnCodes error -match glob -result {sizes: *exec*}
 
 test width-limit {a width just under the kit's 0.42 um fails, one at it loads} -body {
-    list [catch {wigwag::sizes::load [variant "sink {4 0.5}" "sink {0.419 0.5}"]}] \
-        [catch {wigwag::sizes::load [variant "sink {4 0.5}" "sink {0.42 0.5}"]}]
+    list [catch {wigwag::sizes::load [variant "sink {4 0.5 1}" "sink {0.419 0.5 1}"]}] \
+        [catch {wigwag::sizes::load [variant "sink {4 0.5 1}" "sink {0.42 0.5 1}"]}]
 } -result {1 0}
 
 test length-limit {a length just under 0.15 um fails} -body {
-    wigwag::sizes::load [variant "ploop {100 0.15}" "ploop {100 0.149}"]
+    wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {6.25 0.149 16}"]
 } -returnCodes error -match glob -result {*ploop length 0.149 lies outside*}
+
+test fingers-missing {a group without its finger count fails} -body {
+    wigwag::sizes::load [variant "nloop {3 0.5 1}" "nloop {3 0.5}"]
+} -returnCodes error -match glob -result {*nloop needs a finger width, a length and a finger count*}
+
+test fingers-limit {65 fingers fail, 64 load} -body {
+    list [catch {wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {6.25 0.15 65}"]}] \
+        [catch {wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {6.25 0.15 64}"]}]
+} -result {1 0}
 
 test units-zero {zero units fail} -body {
     wigwag::sizes::load [variant "zn1 1 zn2 4" "zn1 0 zn2 4"]
@@ -54,11 +63,11 @@ test units-fraction {a fraction of a unit fails} -body {
 } -returnCodes error -match glob -result {*whole number*}
 
 test unknown-group {a group the drawing does not know fails} -body {
-    wigwag::sizes::load [variant "compensation {3 2}" "compensation {3 2} spare {1 1}"]
+    wigwag::sizes::load [variant "compensation {3 2 1}" "compensation {3 2 1} spare {1 1 1}"]
 } -returnCodes error -match glob -result {*unknown group 'spare'*}
 
 test missing-group {a missing group fails} -body {
-    wigwag::sizes::load [variant " compensation {3 2}" ""]
+    wigwag::sizes::load [variant " compensation {3 2 1}" ""]
 } -returnCodes error -match glob -result {*cccii1 has no group compensation*}
 
 test forward-limit {a well bias just past 0.4 V fails} -body {
@@ -70,7 +79,7 @@ test bias-garbled {a bias current that is no number fails} -body {
 } -returnCodes error -match glob -result {*io '4u' is not a number*}
 
 test width-nan {a width of nan fails} -body {
-    wigwag::sizes::load [variant "ploop {100 0.15}" "ploop {nan 0.15}"]
+    wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {nan 0.15 16}"]
 } -returnCodes error -match glob -result {*ploop width 'nan' is not a number*}
 
 test code-range {codes 0 and 15 are accepted and 16 fails} -body {
@@ -90,8 +99,9 @@ test dac-law {IO2 follows (a + code) times the unit} {
 
 test accessors {the accessors read the selected set} {
     wigwag::sizes::use $design cccii2
-    list [wigwag::sizes::w nloop] [wigwag::sizes::l ploop] [wigwag::sizes::units zp] [wigwag::sizes::gain cccii1 zn1]
-} {3 0.15 1 0.25}
+    list [wigwag::sizes::w nloop] [wigwag::sizes::l ploop] [wigwag::sizes::units zp] [wigwag::sizes::gain cccii1 zn1] \
+        [wigwag::sizes::count ploop xstage] [wigwag::sizes::count pmirror zn1]
+} {3 0.15 1 0.25 16 4}
 
 test no-set {a set that is not in the file fails} -body {
     wigwag::sizes::use $design cccii3

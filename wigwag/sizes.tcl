@@ -82,13 +82,16 @@ proc ::wigwag::sizes::check {path name set} {
         if {![dict exists $given $group]} {
             error "sizes: $path: $name has no group $group"
         }
-        set pair [dict get $given $group]
-        if {[llength $pair] != 2} {
-            error "sizes: $path: $name $group needs a width and a length"
+        set triple [dict get $given $group]
+        if {[llength $triple] != 3} {
+            error "sizes: $path: $name $group needs a finger width, a length and a finger count"
         }
-        lassign $pair width length
-        number $path "$name $group width" $width 0.42 200
+        lassign $triple width length fingers
+        number $path "$name $group width" $width 0.42 20
         number $path "$name $group length" $length 0.15 20
+        if {![string is integer -strict $fingers] || $fingers < 1 || $fingers > 64} {
+            error "sizes: $path: $name $group finger count must be a whole number from 1 to 64, not '$fingers'"
+        }
     }
     foreach group [dict keys $given] {
         if {$group ni $groups} {
@@ -180,6 +183,16 @@ proc ::wigwag::sizes::l {group} {
 
 proc ::wigwag::sizes::units {key} {
     return [dict get [selected] units $key]
+}
+
+# Fingers of a device: its group's fingers per unit times the units of key
+# (or one unit when key is 1)
+proc ::wigwag::sizes::count {group key} {
+    set fingers [lindex [dict get [selected] groups $group] 2]
+    if {$key eq "1"} {
+        return $fingers
+    }
+    return [expr {$fingers * [units $key]}]
 }
 
 # Bias current of a set at a DAC code: fixed IO, or (a + code) * Iu

@@ -9,7 +9,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
 L="tcleval([::wigwag::sizes::l nloop])"
 W="tcleval([::wigwag::sizes::w nloop])"
 nf=1
-mult=1
+mult="tcleval([::wigwag::sizes::count nloop 1])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -22,7 +22,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=M2
 L="tcleval([::wigwag::sizes::l ploop])"
 W="tcleval([::wigwag::sizes::w ploop])"
 nf=1
-mult=1
+mult="tcleval([::wigwag::sizes::count ploop 1])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -35,7 +35,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M3
 L="tcleval([::wigwag::sizes::l nloop])"
 W="tcleval([::wigwag::sizes::w nloop])"
 nf=1
-mult="tcleval([::wigwag::sizes::units xstage])"
+mult="tcleval([::wigwag::sizes::count nloop xstage])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -48,7 +48,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=M4
 L="tcleval([::wigwag::sizes::l ploop])"
 W="tcleval([::wigwag::sizes::w ploop])"
 nf=1
-mult="tcleval([::wigwag::sizes::units xstage])"
+mult="tcleval([::wigwag::sizes::count ploop xstage])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -61,7 +61,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 640 0 0 {name=MS
 L="tcleval([::wigwag::sizes::l source])"
 W="tcleval([::wigwag::sizes::w source])"
 nf=1
-mult=1
+mult="tcleval([::wigwag::sizes::count source 1])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -74,7 +74,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MK
 L="tcleval([::wigwag::sizes::l sink])"
 W="tcleval([::wigwag::sizes::w sink])"
 nf=1
-mult=1
+mult="tcleval([::wigwag::sizes::count sink 1])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -88,7 +88,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MPI
 L="tcleval([::wigwag::sizes::l pmirror])"
 W="tcleval([::wigwag::sizes::w pmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units input])"
+mult="tcleval([::wigwag::sizes::count pmirror input])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -101,7 +101,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 620 160 0 0 {name=MPCI
 L="tcleval([::wigwag::sizes::l pcascode])"
 W="tcleval([::wigwag::sizes::w pcascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units input])"
+mult="tcleval([::wigwag::sizes::count pcascode input])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -114,7 +114,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MF
 L="tcleval([::wigwag::sizes::l follower])"
 W="tcleval([::wigwag::sizes::w follower])"
 nf=1
-mult=1
+mult="tcleval([::wigwag::sizes::count follower 1])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -127,7 +127,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 620 480 0 0 {name=MFK
 L="tcleval([::wigwag::sizes::l sink])"
 W="tcleval([::wigwag::sizes::w sink])"
 nf=1
-mult="tcleval([::wigwag::sizes::units follower])"
+mult="tcleval([::wigwag::sizes::count sink follower])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -140,7 +140,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 620 640 0 0 {name=MCC
 L="tcleval([::wigwag::sizes::l compensation])"
 W="tcleval([::wigwag::sizes::w compensation])"
 nf=1
-mult=1
+mult="tcleval([::wigwag::sizes::count compensation 1])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -154,7 +154,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPO
 L="tcleval([::wigwag::sizes::l pmirror])"
 W="tcleval([::wigwag::sizes::w pmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zp])"
+mult="tcleval([::wigwag::sizes::count pmirror zp])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -167,7 +167,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MPCO
 L="tcleval([::wigwag::sizes::l pcascode])"
 W="tcleval([::wigwag::sizes::w pcascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zp])"
+mult="tcleval([::wigwag::sizes::count pcascode zp])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -180,7 +180,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=MPT
 L="tcleval([::wigwag::sizes::l pmirror])"
 W="tcleval([::wigwag::sizes::w pmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count pmirror turn])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -193,7 +193,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MPCT
 L="tcleval([::wigwag::sizes::l pcascode])"
 W="tcleval([::wigwag::sizes::w pcascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count pcascode turn])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -207,7 +207,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MNCI
 L="tcleval([::wigwag::sizes::l ncascode])"
 W="tcleval([::wigwag::sizes::w ncascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units input])"
+mult="tcleval([::wigwag::sizes::count ncascode input])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -220,7 +220,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 160 0 0 {name=MNI
 L="tcleval([::wigwag::sizes::l nmirror])"
 W="tcleval([::wigwag::sizes::w nmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units input])"
+mult="tcleval([::wigwag::sizes::count nmirror input])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -233,7 +233,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 320 0 0 {name=MNO
 L="tcleval([::wigwag::sizes::l nmirror])"
 W="tcleval([::wigwag::sizes::w nmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zp])"
+mult="tcleval([::wigwag::sizes::count nmirror zp])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -246,7 +246,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 480 0 0 {name=MNCO
 L="tcleval([::wigwag::sizes::l ncascode])"
 W="tcleval([::wigwag::sizes::w ncascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zp])"
+mult="tcleval([::wigwag::sizes::count ncascode zp])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -259,7 +259,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 640 0 0 {name=MNT
 L="tcleval([::wigwag::sizes::l nmirror])"
 W="tcleval([::wigwag::sizes::w nmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count nmirror turn])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -272,7 +272,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=MNCT
 L="tcleval([::wigwag::sizes::l ncascode])"
 W="tcleval([::wigwag::sizes::w ncascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count ncascode turn])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -286,7 +286,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=MSCI
 L="tcleval([::wigwag::sizes::l ncascode])"
 W="tcleval([::wigwag::sizes::w ncascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count ncascode turn])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -299,7 +299,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 160 0 0 {name=MSI
 L="tcleval([::wigwag::sizes::l nmirror])"
 W="tcleval([::wigwag::sizes::w nmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count nmirror turn])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -312,7 +312,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 320 0 0 {name=MSO1
 L="tcleval([::wigwag::sizes::l nmirror])"
 W="tcleval([::wigwag::sizes::w nmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn1])"
+mult="tcleval([::wigwag::sizes::count nmirror zn1])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -325,7 +325,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 480 0 0 {name=MSCO1
 L="tcleval([::wigwag::sizes::l ncascode])"
 W="tcleval([::wigwag::sizes::w ncascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn1])"
+mult="tcleval([::wigwag::sizes::count ncascode zn1])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -338,7 +338,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 640 0 0 {name=MSO2
 L="tcleval([::wigwag::sizes::l nmirror])"
 W="tcleval([::wigwag::sizes::w nmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn2])"
+mult="tcleval([::wigwag::sizes::count nmirror zn2])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -351,7 +351,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 800 0 0 {name=MSCO2
 L="tcleval([::wigwag::sizes::l ncascode])"
 W="tcleval([::wigwag::sizes::w ncascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn2])"
+mult="tcleval([::wigwag::sizes::count ncascode zn2])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -365,7 +365,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MRCI
 L="tcleval([::wigwag::sizes::l pcascode])"
 W="tcleval([::wigwag::sizes::w pcascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count pcascode turn])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -378,7 +378,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 160 0 0 {name=MRI
 L="tcleval([::wigwag::sizes::l pmirror])"
 W="tcleval([::wigwag::sizes::w pmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units turn])"
+mult="tcleval([::wigwag::sizes::count pmirror turn])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -391,7 +391,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 320 0 0 {name=MRO1
 L="tcleval([::wigwag::sizes::l pmirror])"
 W="tcleval([::wigwag::sizes::w pmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn1])"
+mult="tcleval([::wigwag::sizes::count pmirror zn1])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -404,7 +404,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 480 0 0 {name=MRCO1
 L="tcleval([::wigwag::sizes::l pcascode])"
 W="tcleval([::wigwag::sizes::w pcascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn1])"
+mult="tcleval([::wigwag::sizes::count pcascode zn1])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -417,7 +417,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 640 0 0 {name=MRO2
 L="tcleval([::wigwag::sizes::l pmirror])"
 W="tcleval([::wigwag::sizes::w pmirror])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn2])"
+mult="tcleval([::wigwag::sizes::count pmirror zn2])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -430,7 +430,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 800 0 0 {name=MRCO2
 L="tcleval([::wigwag::sizes::l pcascode])"
 W="tcleval([::wigwag::sizes::w pcascode])"
 nf=1
-mult="tcleval([::wigwag::sizes::units zn2])"
+mult="tcleval([::wigwag::sizes::count pcascode zn2])"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

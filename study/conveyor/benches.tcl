@@ -28,17 +28,17 @@ proc ::study::unit_current {sizes current} {
 proc ::study::bias {tag sizes current} {
     variable pdevice
     variable ndevice
-    lassign [dict get $sizes source] ws ls
-    lassign [dict get $sizes sink] wk lk
-    lassign [dict get $sizes pcascode] wpc lpc
-    lassign [dict get $sizes ncascode] wnc lnc
+    lassign [finger [dict get $sizes source]] ws ls fs
+    lassign [finger [dict get $sizes sink]] wk lk fk
+    lassign [finger [dict get $sizes pcascode]] wpc lpc
+    lassign [finger [dict get $sizes ncascode]] wnc lnc
     set unit [unit_current $sizes $current]
     set drop [dict get $sizes cascode_drop]
     set lines {}
     lappend lines "ibp$tag bp$tag 0 $current"
-    lappend lines "xbp$tag bp$tag bp$tag vdd vdd $pdevice w=$ws l=$ls"
+    lappend lines "xbp$tag bp$tag bp$tag vdd vdd $pdevice w=$ws l=$ls m=$fs"
     lappend lines "ibn$tag vdd bn$tag $current"
-    lappend lines "xbn$tag bn$tag bn$tag 0 0 $ndevice w=$wk l=$lk"
+    lappend lines "xbn$tag bn$tag bn$tag 0 0 $ndevice w=$wk l=$lk m=$fk"
     lappend lines "vcr$tag vdd rp$tag $drop"
     lappend lines "icp$tag vcp$tag 0 $unit"
     lappend lines "xcp$tag vcp$tag vcp$tag rp$tag vdd $pdevice w=$wpc l=$lpc"

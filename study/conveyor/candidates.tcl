@@ -2,6 +2,16 @@
 
 namespace eval ::study {}
 
+# A group as {finger width, length, fingers per unit}; one finger when the
+# count is left out
+proc ::study::finger {group} {
+    lassign $group width length fingers
+    if {$fingers eq ""} {
+        set fingers 1
+    }
+    return [list $width $length $fingers]
+}
+
 # One device: name drain gate source body type w l m
 proc ::study::device {name drain gate source body type w l {m 1}} {
     return [list $name $drain $gate $source $body $type $w $l $m]
@@ -23,53 +33,53 @@ proc ::study::outputs {sizes} {
     foreach key {input zp turn zn1 zn2 follower} {
         set $key [dict get $units $key]
     }
-    lassign $pm wpm lpm
-    lassign $pc wpc lpc
-    lassign $nm wnm lnm
-    lassign $nc wnc lnc
-    lassign $fo wf lf
-    lassign $sk wk lk
+    lassign [finger $pm] wpm lpm fpm
+    lassign [finger $pc] wpc lpc fpc
+    lassign [finger $nm] wnm lnm fnm
+    lassign [finger $nc] wnc lnc fnc
+    lassign [finger $fo] wf lf ff
+    lassign [finger $sk] wk lk fk
     set p sky130_fd_pr__pfet_01v8
     set n sky130_fd_pr__nfet_01v8
 
     set list {}
     # copies of I3
-    lappend list [device xpi ep gp vdd vdd $p $wpm $lpm $input]
-    lappend list [device xpci d3 vcp ep vdd $p $wpc $lpc $input]
-    lappend list [device xf vdd d3 gp gp $n $wf $lf]
-    lappend list [device xfk gp bn vss vss $n $wk $lk $follower]
+    lappend list [device xpi ep gp vdd vdd $p $wpm $lpm [expr {$fpm * $input}]]
+    lappend list [device xpci d3 vcp ep vdd $p $wpc $lpc [expr {$fpc * $input}]]
+    lappend list [device xf vdd d3 gp gp $n $wf $lf $ff]
+    lappend list [device xfk gp bn vss vss $n $wk $lk [expr {$fk * $follower}]]
     # The follower closes a local loop around the p mirror, whose second pole
     # is the p gates at gp. A gate capacitor on d3 makes d3 the dominant pole
     # and removes a 3x peak near 250 MHz.
-    lassign [dict get $sizes compensation] wc lc
-    lappend list [device xcc vss d3 vss vss $n $wc $lc]
-    lappend list [device xpo ezp gp vdd vdd $p $wpm $lpm $zp]
-    lappend list [device xpco zp vcp ezp vdd $p $wpc $lpc $zp]
-    lappend list [device xpt et gp vdd vdd $p $wpm $lpm $turn]
-    lappend list [device xpct nt vcp et vdd $p $wpc $lpc $turn]
+    lassign [finger [dict get $sizes compensation]] wc lc fc
+    lappend list [device xcc vss d3 vss vss $n $wc $lc $fc]
+    lappend list [device xpo ezp gp vdd vdd $p $wpm $lpm [expr {$fpm * $zp}]]
+    lappend list [device xpco zp vcp ezp vdd $p $wpc $lpc [expr {$fpc * $zp}]]
+    lappend list [device xpt et gp vdd vdd $p $wpm $lpm [expr {$fpm * $turn}]]
+    lappend list [device xpct nt vcp et vdd $p $wpc $lpc [expr {$fpc * $turn}]]
 
     # copies of I4
-    lappend list [device xnci d4 vcn en vss $n $wnc $lnc $input]
-    lappend list [device xni en d4 vss vss $n $wnm $lnm $input]
-    lappend list [device xno fzp d4 vss vss $n $wnm $lnm $zp]
-    lappend list [device xnco zp vcn fzp vss $n $wnc $lnc $zp]
-    lappend list [device xnt ft d4 vss vss $n $wnm $lnm $turn]
-    lappend list [device xnct pt vcn ft vss $n $wnc $lnc $turn]
+    lappend list [device xnci d4 vcn en vss $n $wnc $lnc [expr {$fnc * $input}]]
+    lappend list [device xni en d4 vss vss $n $wnm $lnm [expr {$fnm * $input}]]
+    lappend list [device xno fzp d4 vss vss $n $wnm $lnm [expr {$fnm * $zp}]]
+    lappend list [device xnco zp vcn fzp vss $n $wnc $lnc [expr {$fnc * $zp}]]
+    lappend list [device xnt ft d4 vss vss $n $wnm $lnm [expr {$fnm * $turn}]]
+    lappend list [device xnct pt vcn ft vss $n $wnc $lnc [expr {$fnc * $turn}]]
 
     # turn of I3 into sinks
-    lappend list [device xsci nt vcn sn vss $n $wnc $lnc $turn]
-    lappend list [device xsi sn nt vss vss $n $wnm $lnm $turn]
+    lappend list [device xsci nt vcn sn vss $n $wnc $lnc [expr {$fnc * $turn}]]
+    lappend list [device xsi sn nt vss vss $n $wnm $lnm [expr {$fnm * $turn}]]
     foreach z {zn1 zn2} {
-        lappend list [device xso$z s$z nt vss vss $n $wnm $lnm [set $z]]
-        lappend list [device xsco$z $z vcn s$z vss $n $wnc $lnc [set $z]]
+        lappend list [device xso$z s$z nt vss vss $n $wnm $lnm [expr {$fnm * [set $z]}]]
+        lappend list [device xsco$z $z vcn s$z vss $n $wnc $lnc [expr {$fnc * [set $z]}]]
     }
 
     # turn of I4 into sources
-    lappend list [device xrci pt vcp rn vdd $p $wpc $lpc $turn]
-    lappend list [device xri rn pt vdd vdd $p $wpm $lpm $turn]
+    lappend list [device xrci pt vcp rn vdd $p $wpc $lpc [expr {$fpc * $turn}]]
+    lappend list [device xri rn pt vdd vdd $p $wpm $lpm [expr {$fpm * $turn}]]
     foreach z {zn1 zn2} {
-        lappend list [device xro$z r$z pt vdd vdd $p $wpm $lpm [set $z]]
-        lappend list [device xrco$z $z vcp r$z vdd $p $wpc $lpc [set $z]]
+        lappend list [device xro$z r$z pt vdd vdd $p $wpm $lpm [expr {$fpm * [set $z]}]]
+        lappend list [device xrco$z $z vcp r$z vdd $p $wpc $lpc [expr {$fpc * [set $z]}]]
     }
     return $list
 }
@@ -106,22 +116,22 @@ proc ::study::body_ports {mode} {
 
 # Candidate 1: mixed translinear loop with a stacked input branch
 proc ::study::candidate1 {sizes} {
-    lassign [dict get $sizes nloop] wn ln
-    lassign [dict get $sizes ploop] wp lp
-    lassign [dict get $sizes source] ws ls
-    lassign [dict get $sizes sink] wk lk
+    lassign [finger [dict get $sizes nloop]] wn ln fn
+    lassign [finger [dict get $sizes ploop]] wp lp fp
+    lassign [finger [dict get $sizes source]] ws ls fs
+    lassign [finger [dict get $sizes sink]] wk lk fk
     set k [dict get $sizes units xstage]
     lassign [bodies [dict get $sizes bodies]] b1 b2 b3 b4
     set p sky130_fd_pr__pfet_01v8
     set n sky130_fd_pr__nfet_01v8
 
     set list {}
-    lappend list [device xm1 a a y $b1 $n $wn $ln]
-    lappend list [device xm2 b b y $b2 $p $wp $lp]
-    lappend list [device xm3 d3 a x $b3 $n $wn $ln $k]
-    lappend list [device xm4 d4 b x $b4 $p $wp $lp $k]
-    lappend list [device xms a bp vdd vdd $p $ws $ls]
-    lappend list [device xmk b bn vss vss $n $wk $lk]
+    lappend list [device xm1 a a y $b1 $n $wn $ln $fn]
+    lappend list [device xm2 b b y $b2 $p $wp $lp $fp]
+    lappend list [device xm3 d3 a x $b3 $n $wn $ln [expr {$k * $fn}]]
+    lappend list [device xm4 d4 b x $b4 $p $wp $lp [expr {$k * $fp}]]
+    lappend list [device xms a bp vdd vdd $p $ws $ls $fs]
+    lappend list [device xmk b bn vss vss $n $wk $lk $fk]
     return [concat $list [outputs $sizes]]
 }
 
@@ -129,24 +139,24 @@ proc ::study::candidate1 {sizes} {
 # from a source or sink at the rails that replicates the X-stage bias, so no
 # current flows through Y and nothing is stacked between the rails.
 proc ::study::candidate2 {sizes} {
-    lassign [dict get $sizes nloop] wn ln
-    lassign [dict get $sizes ploop] wp lp
-    lassign [dict get $sizes pdriver] wdp ldp
-    lassign [dict get $sizes ndriver] wdn ldn
-    lassign [dict get $sizes source] ws ls
-    lassign [dict get $sizes sink] wk lk
+    lassign [finger [dict get $sizes nloop]] wn ln fn
+    lassign [finger [dict get $sizes ploop]] wp lp fp
+    lassign [finger [dict get $sizes pdriver]] wdp ldp fdp
+    lassign [finger [dict get $sizes ndriver]] wdn ldn fdn
+    lassign [finger [dict get $sizes source]] ws ls fs
+    lassign [finger [dict get $sizes sink]] wk lk fk
     set k [dict get $sizes units xstage]
     lassign [bodies [dict get $sizes bodies]] b1 b2 b3 b4
     set p sky130_fd_pr__pfet_01v8
     set n sky130_fd_pr__nfet_01v8
 
     set list {}
-    lappend list [device xm5 vss y a a $p $wdp $ldp]
-    lappend list [device xm6 vdd y b b $n $wdn $ldn]
-    lappend list [device xm3 d3 a x $b3 $n $wn $ln $k]
-    lappend list [device xm4 d4 b x $b4 $p $wp $lp $k]
-    lappend list [device xms a bp vdd vdd $p $ws $ls]
-    lappend list [device xmk b bn vss vss $n $wk $lk]
+    lappend list [device xm5 vss y a a $p $wdp $ldp $fdp]
+    lappend list [device xm6 vdd y b b $n $wdn $ldn $fdn]
+    lappend list [device xm3 d3 a x $b3 $n $wn $ln [expr {$k * $fn}]]
+    lappend list [device xm4 d4 b x $b4 $p $wp $lp [expr {$k * $fp}]]
+    lappend list [device xms a bp vdd vdd $p $ws $ls $fs]
+    lappend list [device xmk b bn vss vss $n $wk $lk $fk]
     return [concat $list [outputs $sizes]]
 }
 

@@ -50,6 +50,11 @@ lappend out "Tables written by study/conveyor/report.tcl from the results of \`m
 lappend out "Each bench named below is a deck in build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir."
 lappend out ""
 
+proc drawn {group} {
+    lassign [study::finger $group] width length fingers
+    return [expr {$fingers == 1 ? "$width/$length" : "$fingers x $width/$length"}]
+}
+
 lappend out "### Variants" ""
 lappend out [row {variant candidate "loop bodies" "n half (W/L, um)" "p half (W/L, um)" "g1 g2 g3" "turn units" "IO1 (uA)" "IO2 at code 8 (uA)" "C (pF)"}]
 lappend out [row {--- --- --- --- --- --- --- --- --- ---}]
@@ -59,7 +64,7 @@ foreach name $names {
     set one [dict get $variant cccii1]
     set turn "[dict get $one units turn] / [dict get $two units turn]"
     lappend out [row [list $name [dict get $variant candidate] [join [dict get $two bodies] ", "] \
-        [join [dict get $two nloop] /] [join [dict get $two ploop] /] [dict get $variant gains] $turn \
+        [drawn [dict get $two nloop]] [drawn [dict get $two ploop]] [dict get $variant gains] $turn \
         [format %.1f [expr {1e6 * [dict get $one io]}]] [format %.1f [expr {11e6 * [dict get $two dac unit]}]] \
         [expr {[dict exists $capacitors $name] ? [format %.2f [expr {1e12 * [dict get $capacitors $name]}]] : "none"}]]]
 }

@@ -4,10 +4,11 @@ namespace eval ::study {
     variable variants [dict create]
 }
 
-# Output mirrors shared by every variant; w and l in um
+# Output mirrors shared by every variant: finger width and length in um,
+# fingers per unit, as drawn
 set ::study::mirrors {
-    pmirror {4 0.5} pcascode {4 0.5} nmirror {2 0.5} ncascode {4 0.5}
-    follower {40 0.15} source {8 0.5} sink {4 0.5} cascode_drop 0.22 forward 0.3 compensation {3 2}
+    pmirror {4 0.5 1} pcascode {4 0.5 1} nmirror {2 0.5 1} ncascode {4 0.5 1}
+    follower {5 0.15 8} source {4 0.5 2} sink {4 0.5 1} cascode_drop 0.22 forward 0.3 compensation {3 2 1}
 }
 
 # Mirror units of both conveyors for the gains g1 g2 g3 and a turn share
@@ -38,10 +39,10 @@ proc ::study::variant {name candidate bodies gains turn loop io1 io2 {extra {}}}
 }
 
 # Candidate 1 as planned: n half in moderate inversion, bodies at sources
-::study::variant 1a 1 {source source} {0.25 0.5 4} 0.5 {nloop {3 0.5} ploop {50 0.15}} 4e-6 4.5e-6
+::study::variant 1a 1 {source source} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 8}} 4e-6 4.5e-6
 # Candidate 1 with both halves in forward-biased wells, in three gain settings
-::study::variant 1f 1 {forward forward} {0.25 0.5 4} 0.5 {nloop {3 0.5} ploop {100 0.15}} 4e-6 4.5e-6
-::study::variant 1f-paper 1 {forward forward} {1 1 2} 0.5 {nloop {3 0.5} ploop {100 0.15}} 4e-6 4.5e-6
-::study::variant 1f-turn4 1 {forward forward} {0.25 0.5 4} 0.25 {nloop {3 0.5} ploop {100 0.15}} 4e-6 4.5e-6
+::study::variant 1f 1 {forward forward} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6
+::study::variant 1f-paper 1 {forward forward} {1 1 2} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6
+::study::variant 1f-turn4 1 {forward forward} {0.25 0.5 4} 0.25 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6
 # Candidate 2: follower-driven gates
-::study::variant 2 2 {source source} {0.25 0.5 4} 0.5 {nloop {3 0.5} ploop {50 0.15}} 4e-6 4.5e-6 {pdriver {20 0.15} ndriver {3 0.5}}
+::study::variant 2 2 {source source} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 8}} 4e-6 4.5e-6 {pdriver {5 0.15 4} ndriver {3 0.5 1}}

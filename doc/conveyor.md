@@ -48,4 +48,22 @@ devices at every corner in tests/rx.test and agrees within 10% (1/(gm3 + gm4)
 alone reads about 30% high, because the wells are held, not tied to X).
 
 <!-- tables begin -->
+Tables written by characterise/conveyor.tcl (make characterise) from `signoff sim signoff/phaser.toml conveyor --corner CORNER` on the extracted cells; outputs in build/characterise.
+
+### CCCII1 (IO1 fixed)
+
+| corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 20.51 | 7.09 | 4.79 | 1.0008 | 1.0011 | 1.0011 | 0.9304 |
+| slow_cold | 23.98 | 7.88 | 5.32 | 1.0005 | 1.0003 | 1.0003 | 0.9171 |
+| fast_hot | 13.02 | 5.64 | 4.00 | 0.9894 | 0.9911 | 0.9911 | 0.8989 |
+
+### CCCII2 (IO2 at codes 0, 8 and 15)
+
+| corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 19.21 | 6.69 | 4.54 | 1.0008 | 1.0010 | 1.0010 | 0.9283 |
+| slow_cold | 22.22 | 7.36 | 5.04 | 1.0004 | 1.0001 | 1.0001 | 0.9075 |
+| fast_hot | 12.74 | 5.45 | 3.88 | 0.9907 | 0.9928 | 0.9928 | 0.8984 |
+
 <!-- tables end -->
