@@ -12,7 +12,7 @@ XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; append XSCHEM_LI
 
 NETLISTS := $(CONVEYORS:%=build/netlist/%.spice)
 LAYOUTS := $(CONVEYORS:%=build/layout/%.gds)
-BENCHES := build/benches/tb_cccii.spice
+BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice
 
 .PHONY: all views netlists layouts benches signoff test study characterise clean
 
@@ -42,9 +42,9 @@ build/benches/%.spice: xschem/%.sch xschem/conveyor.sym $(SIZES) wigwag/sizes.tc
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1
 	test -s $@
 
-build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/%.place.tcl
+build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/cccii.place.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/$*.place.tcl > build/layout/$*.magic.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/cccii.place.tcl > build/layout/$*.magic.log 2>&1 \
 	    || { tail -20 build/layout/$*.magic.log; exit 1; }
 	test -s $@
 

@@ -129,4 +129,43 @@ test table-empty {a header alone fails} -body {
     wigwag::measure::read_table [makeFile " f a\n" empty.txt]
 } -returnCodes error -match glob -result {*no data*}
 
+
+test rest-points-latch {a latch, a saddle and the wanted point are told apart} {
+    set points [wigwag::measure::rest_points {0.5 0.6 0.7 0.8 0.9 1.0} {6e-6 -4e-6 -7e-6 3e-6 2e-6 -1e-6}]
+    list [llength $points] [lindex $points 1] [lindex $points 3] [lindex $points 5] \
+        [near [lindex $points 0] 0.56 1e-9] [near [lindex $points 2] 0.77 1e-9] [near [lindex $points 4] [expr {0.9 + 0.1 * 2 / 3.0}] 1e-9]
+} {6 stable unstable stable 1 1 1}
+
+test rest-points-one {a single falling crossing is the only rest point} {
+    set points [wigwag::measure::rest_points {0 1 2} {1e-6 1e-6 -1e-6}]
+    list [lindex $points 1] [near [lindex $points 0] 1.5 1e-9]
+} {stable 1}
+
+test rest-points-rising {a rising crossing is unstable} {
+    lindex [wigwag::measure::rest_points {0 1 2} {-1e-6 -1e-6 3e-6}] 1
+} unstable
+
+test rest-points-exact-zero {a sample exactly at zero is one point, not two} {
+    wigwag::measure::rest_points {0 1 2 3} {2e-6 0 0 -2e-6}
+} {1 stable}
+
+test rest-points-touch {a current that touches zero without crossing gives none} {
+    wigwag::measure::rest_points {0 1 2} {-1e-6 0 -1e-6}
+} {}
+
+test rest-points-none {a current of one sign gives no rest point} {
+    wigwag::measure::rest_points {0 1 2} {-1e-6 -2e-6 -3e-6}
+} {}
+
+test rest-points-uneven {unequal lists fail} -body {
+    wigwag::measure::rest_points {0 1 2} {1 -1}
+} -returnCodes error -match glob -result {*equal lists*}
+
+test rest-points-garbled {a current that is not a number fails} -body {
+    wigwag::measure::rest_points {0 1 2} {1e-6 nan -1e-6}
+} -returnCodes error -match glob -result {*not a number*}
+
+test rest-points-falling-voltage {voltages out of order fail} -body {
+    wigwag::measure::rest_points {0 2 1} {1e-6 0.5e-6 -1e-6}
+} -returnCodes error -match glob -result {*rising voltages*}
 cleanupTests

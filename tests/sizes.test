@@ -18,7 +18,7 @@ proc variant {from to} {
 
 test load-design {the committed sizes load} {
     dict keys [wigwag::sizes::load $design]
-} {cccii1 cccii2 local_bias}
+} {cccii1 cccii2 local_bias allpass}
 
 test load-missing {a missing file fails} -body {
     wigwag::sizes::load [file join [temporaryDirectory] none.tcl]
@@ -106,5 +106,26 @@ test accessors {the accessors read the selected set} {
 test no-set {a set that is not in the file fails} -body {
     wigwag::sizes::use $design cccii3
 } -returnCodes error -match glob -result {*no size set cccii3*}
+
+test replica-shape {a cascode replica without its length fails} -body {
+    wigwag::sizes::load [variant "replica {4 0.5}" "replica 4"]
+} -returnCodes error -match glob -result {*replica must be a width and a length*}
+
+test replica-limit {a replica length just under 0.15 um fails, one at it loads} -body {
+    list [catch {wigwag::sizes::load [variant "replica {4 0.5}" "replica {4 0.149}"]}] \
+        [catch {wigwag::sizes::load [variant "replica {4 0.5}" "replica {4 0.15}"]}]
+} -result {1 0}
+
+test capacitance-missing {sizes without the node capacitance fail} -body {
+    wigwag::sizes::load [variant "allpass {capacitance 5.91e-12}" ""]
+} -returnCodes error -match glob -result {*allpass has no capacitance*}
+
+test capacitance-limit {a node capacitance just over 100 pF fails} -body {
+    wigwag::sizes::load [variant "capacitance 5.91e-12" "capacitance 1.01e-10"]
+} -returnCodes error -match glob -result {*capacitance 1.01e-10 lies outside*}
+
+test capacitance-garbled {a capacitance with a unit suffix fails} -body {
+    wigwag::sizes::load [variant "capacitance 5.91e-12" "capacitance 5.91p"]
+} -returnCodes error -match glob -result {*'5.91p' is not a number*}
 
 cleanupTests

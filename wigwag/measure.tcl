@@ -223,3 +223,46 @@ proc ::wigwag::measure::window {xs values centre floor} {
     while {$high < $last && [lindex $values [expr {$high + 1}]] >= $floor} {incr high}
     return [list [lindex $xs $low] [lindex $xs $high]]
 }
+
+# Rest points of a node from a swept pin: voltages rising, and the current the
+# circuit drives into the node at each. A point where that current falls
+# through zero is stable, one where it rises is not. Returns {voltage kind ...}.
+proc ::wigwag::measure::rest_points {voltages currents} {
+    if {[llength $voltages] != [llength $currents] || [llength $voltages] < 2} {
+        error "measure: rest_points needs two equal lists of at least two points"
+    }
+    foreach value [concat $voltages $currents] {
+        if {![::wigwag::finite $value]} {
+            error "measure: rest_points got '$value', not a number"
+        }
+    }
+    set points {}
+    set last_v {}
+    set last_i 0
+    set zero {}
+    set previous [lindex $voltages 0]
+    foreach v $voltages i $currents {
+        if {$v < $previous || ($v == $previous && $v != [lindex $voltages 0])} {
+            error "measure: rest_points needs rising voltages"
+        }
+        set previous $v
+
+        # a run of exact zeros is one rest point, at its first sample
+        if {$i == 0} {
+            if {$zero eq ""} {set zero $v}
+            continue
+        }
+        if {$last_i != 0 && ($last_i > 0) != ($i > 0)} {
+            if {$zero ne ""} {
+                set at $zero
+            } else {
+                set at [expr {$last_v + double($last_i) / ($last_i - $i) * ($v - $last_v)}]
+            }
+            lappend points $at [expr {$last_i > 0 ? "stable" : "unstable"}]
+        }
+        set last_v $v
+        set last_i $i
+        set zero {}
+    }
+    return $points
+}

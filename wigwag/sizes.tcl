@@ -40,15 +40,25 @@ proc ::wigwag::sizes::load {path} {
         }
         check $path $name [dict get $data $name]
     }
-    foreach key {forward cascode_drop} {
+    foreach key {forward cascode_drop replica} {
         if {![dict exists $data local_bias $key]} {
             error "sizes: $path: local_bias has no $key"
         }
     }
     number $path "local_bias forward" [dict get $data local_bias forward] 0 0.4
     number $path "local_bias cascode_drop" [dict get $data local_bias cascode_drop] 0.1 0.5
+    set replica [dict get $data local_bias replica]
+    if {[llength $replica] != 2} {
+        error "sizes: $path: local_bias replica must be a width and a length"
+    }
+    number $path "local_bias replica width" [lindex $replica 0] 0.42 100
+    number $path "local_bias replica length" [lindex $replica 1] 0.15 20
+    if {![dict exists $data allpass capacitance]} {
+        error "sizes: $path: allpass has no capacitance"
+    }
+    number $path "allpass capacitance" [dict get $data allpass capacitance] 1e-13 1e-10
     foreach key [dict keys $data] {
-        if {$key ni {cccii1 cccii2 local_bias}} {
+        if {$key ni {cccii1 cccii2 local_bias allpass}} {
             error "sizes: $path: unknown entry '$key'"
         }
     }

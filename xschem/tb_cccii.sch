@@ -66,7 +66,7 @@ C {devices/code_shown.sym} -200 300 0 0 {name=sizes only_toplevel=false value="t
 .param low=[expr [::wigwag::sizes::get cccii2 bias a] / ([::wigwag::sizes::get cccii2 bias a] + 8.0)] high=[expr ([::wigwag::sizes::get cccii2 bias a] + 15.0) / ([::wigwag::sizes::get cccii2 bias a] + 8.0)]
 .param ws=[::wigwag::sizes::w source] ls=[::wigwag::sizes::l source] ms=[::wigwag::sizes::count source 1]
 .param wk=[::wigwag::sizes::w sink] lk=[::wigwag::sizes::l sink] mk=[::wigwag::sizes::count sink 1]
-.param wpc=[::wigwag::sizes::w pcascode] lpc=[::wigwag::sizes::l pcascode] wnc=[::wigwag::sizes::w ncascode] lnc=[::wigwag::sizes::l ncascode])"}
+.param wr=[lindex [::wigwag::sizes::get local_bias replica] 0] lr=[lindex [::wigwag::sizes::get local_bias replica] 1])"}
 C {devices/code_shown.sym} 400 300 0 0 {name=bench only_toplevel=false value="* the nominal gains and the code-0 and code-15 bias ratios, for the control section
 .csparam g1zp=\{g1zp\} g1zn1=\{g1zn1\} g1zn2=\{g1zn2\} g2zp=\{g2zp\} g2zn1=\{g2zn1\} g2zn2=\{g2zn2\}
 .csparam low=\{low\} high=\{high\}
@@ -82,20 +82,20 @@ ibn1 vdd bn1 \{bias_scale*io1\}
 xbn1 bn1 bn1 0 0 sky130_fd_pr__nfet_01v8 w=\{wk\} l=\{lk\} m=\{mk\}
 vcr1 vdd rp1 \{drop\}
 icp1 vcp1 0 \{bias_scale*unit1\}
-xcp1 vcp1 vcp1 rp1 vdd sky130_fd_pr__pfet_01v8 w=\{wpc\} l=\{lpc\}
+xcp1 vcp1 vcp1 rp1 vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=\{lr\}
 vnr1 rn1 0 \{drop\}
 icn1 vdd vcn1 \{bias_scale*unit1\}
-xcn1 vcn1 vcn1 rn1 0 sky130_fd_pr__nfet_01v8 w=\{wnc\} l=\{lnc\}
+xcn1 vcn1 vcn1 rn1 0 sky130_fd_pr__nfet_01v8 w=\{wr\} l=\{lr\}
 ibp2 bp2 0 \{bias_scale*io2\}
 xbp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=\{ws\} l=\{ls\} m=\{ms\}
 ibn2 vdd bn2 \{bias_scale*io2\}
 xbn2 bn2 bn2 0 0 sky130_fd_pr__nfet_01v8 w=\{wk\} l=\{lk\} m=\{mk\}
 vcr2 vdd rp2 \{drop\}
 icp2 vcp2 0 \{bias_scale*unit2\}
-xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=\{wpc\} l=\{lpc\}
+xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=\{lr\}
 vnr2 rn2 0 \{drop\}
 icn2 vdd vcn2 \{bias_scale*unit2\}
-xcn2 vcn2 vcn2 rn2 0 sky130_fd_pr__nfet_01v8 w=\{wnc\} l=\{lnc\}
+xcn2 vcn2 vcn2 rn2 0 sky130_fd_pr__nfet_01v8 w=\{wr\} l=\{lr\}
 * Y and the outputs held at vcm through sense sources, X fed by a current
 vy1 y1 vcm dc 0 ac 0
 vy2 y2 vcm dc 0 ac 0

@@ -30,8 +30,7 @@ proc ::study::bias {tag sizes current} {
     variable ndevice
     lassign [finger [dict get $sizes source]] ws ls fs
     lassign [finger [dict get $sizes sink]] wk lk fk
-    lassign [finger [dict get $sizes pcascode]] wpc lpc
-    lassign [finger [dict get $sizes ncascode]] wnc lnc
+    lassign [dict get $sizes replica] wr lr
     set unit [unit_current $sizes $current]
     set drop [dict get $sizes cascode_drop]
     set lines {}
@@ -41,10 +40,10 @@ proc ::study::bias {tag sizes current} {
     lappend lines "xbn$tag bn$tag bn$tag 0 0 $ndevice w=$wk l=$lk m=$fk"
     lappend lines "vcr$tag vdd rp$tag $drop"
     lappend lines "icp$tag vcp$tag 0 $unit"
-    lappend lines "xcp$tag vcp$tag vcp$tag rp$tag vdd $pdevice w=$wpc l=$lpc"
+    lappend lines "xcp$tag vcp$tag vcp$tag rp$tag vdd $pdevice w=$wr l=$lr"
     lappend lines "vnr$tag rn$tag 0 $drop"
     lappend lines "icn$tag vdd vcn$tag $unit"
-    lappend lines "xcn$tag vcn$tag vcn$tag rn$tag 0 $ndevice w=$wnc l=$lnc"
+    lappend lines "xcn$tag vcn$tag vcn$tag rn$tag 0 $ndevice w=$wr l=$lr"
     return $lines
 }
 

@@ -35,6 +35,9 @@ proc ::study::outputs {sizes} {
     }
     lassign [finger $pm] wpm lpm fpm
     lassign [finger $pc] wpc lpc fpc
+    # the p cascodes of the turns and z- sources may be sized apart
+    set tc [expr {[dict exists $sizes turn_cascode] ? [dict get $sizes turn_cascode] : $pc}]
+    lassign [finger $tc] wtc ltc ftc
     lassign [finger $nm] wnm lnm fnm
     lassign [finger $nc] wnc lnc fnc
     lassign [finger $fo] wf lf ff
@@ -56,7 +59,7 @@ proc ::study::outputs {sizes} {
     lappend list [device xpo ezp gp vdd vdd $p $wpm $lpm [expr {$fpm * $zp}]]
     lappend list [device xpco zp vcp ezp vdd $p $wpc $lpc [expr {$fpc * $zp}]]
     lappend list [device xpt et gp vdd vdd $p $wpm $lpm [expr {$fpm * $turn}]]
-    lappend list [device xpct nt vcp et vdd $p $wpc $lpc [expr {$fpc * $turn}]]
+    lappend list [device xpct nt vcp et vdd $p $wtc $ltc [expr {$ftc * $turn}]]
 
     # copies of I4
     lappend list [device xnci d4 vcn en vss $n $wnc $lnc [expr {$fnc * $input}]]
@@ -75,11 +78,11 @@ proc ::study::outputs {sizes} {
     }
 
     # turn of I4 into sources
-    lappend list [device xrci pt vcp rn vdd $p $wpc $lpc [expr {$fpc * $turn}]]
+    lappend list [device xrci pt vcp rn vdd $p $wtc $ltc [expr {$ftc * $turn}]]
     lappend list [device xri rn pt vdd vdd $p $wpm $lpm [expr {$fpm * $turn}]]
     foreach z {zn1 zn2} {
         lappend list [device xro$z r$z pt vdd vdd $p $wpm $lpm [expr {$fpm * [set $z]}]]
-        lappend list [device xrco$z $z vcp r$z vdd $p $wpc $lpc [expr {$fpc * [set $z]}]]
+        lappend list [device xrco$z $z vcp r$z vdd $p $wtc $ltc [expr {$ftc * [set $z]}]]
     }
     return $list
 }

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here candidates.tcl]
 source [file join $here sizes.tcl]
+source [file join $here benches.tcl]
 source [file join $root wigwag doc.tcl]
 set build [file join $root build study conveyor]
 set document [file join $root doc conveyor_study.md]
@@ -154,14 +155,28 @@ foreach name $names {
 }
 lappend out ""
 
-lappend out "### Supply of both conveyors at fast_hot, code 15 (uA; CCCII1 from lone_cccii1_8, whose bias is fixed, and CCCII2 from lone_cccii2_15)" ""
-lappend out [row {variant CCCII1 CCCII2 total}]
-lappend out [row {--- --- --- ---}]
+lappend out "### Supply at fast_hot, code 15 (uA; CCCII1 from lone_cccii1_8, whose bias is fixed, and CCCII2 from lone_cccii2_15)" ""
+lappend out "The bias branches are the four replica branches of each conveyor (2 IO + 2 unit currents), with the ideal references of the study; the DAC and the reference itself are not counted." ""
+lappend out [row {variant CCCII1 CCCII2 "both conveyors" "bias branches" "total"}]
+lappend out [row [lrepeat 6 ---]]
 foreach name $names {
+    set variant [dict get $::study::variants $name]
     set one [figure [list $name fast_hot cccii1 8] supply %.1f 1e6]
     set two [figure [list $name fast_hot cccii2 15] supply %.1f 1e6]
-    set total [expr {[string is double -strict $one] && [string is double -strict $two] ? [format %.1f [expr {$one + $two}]] : "failed"}]
-    lappend out [row [list $name $one $two $total]]
+    set branches 0.0
+    foreach {conveyor code} {cccii1 8 cccii2 15} {
+        set sizes [dict get $variant $conveyor]
+        set io [study::bias_current $sizes $code]
+        set branches [expr {$branches + 2e6 * ($io + [study::unit_current $sizes $io])}]
+    }
+    if {[string is double -strict $one] && [string is double -strict $two]} {
+        set both [format %.1f [expr {$one + $two}]]
+        set total [format %.1f [expr {$one + $two + $branches}]]
+    } else {
+        set both failed
+        set total failed
+    }
+    lappend out [row [list $name $one $two $both [format %.1f $branches] $total]]
 }
 lappend out ""
 
@@ -209,6 +224,66 @@ foreach name $names {
 }
 
 lappend out ""
+lappend out "### X branch at slow_cold, code 15 (volts above saturation; bench window_15 and tran_15_20)" ""
+lappend out "M3 is the upper X device, PI and PCI the input of the p mirror that copies I3 and its cascode, F the follower that drives the mirror gate. Each cell gives the margin at vcm with no signal, then the least at the two input peaks." ""
+lappend out [row {variant "CCCII1 M3" "CCCII1 PI" "CCCII1 PCI" "CCCII1 F" "CCCII2 M3" "CCCII2 PI" "CCCII2 PCI" "CCCII2 F"}]
+lappend out [row [lrepeat 9 ---]]
+foreach name $names {
+    set key [list $name slow_cold loop 15]
+    set cells [list $name]
+    foreach instance {xc1 xc2} {
+        foreach device {xm3 xpi xpci xf} {
+            set pair {}
+            foreach set {quiescent_margins peak_margins} {
+                if {[dict exists $results $key $set] && ![string match error* [dict get $results $key $set]] \
+                        && [dict exists [dict get $results $key $set] $instance.$device]} {
+                    lappend pair [format %.3f [dict get $results $key $set $instance.$device]]
+                } else {
+                    lappend pair failed
+                }
+            }
+            lappend cells [join $pair ", "]
+        }
+    }
+    lappend out [row $cells]
+}
+lappend out ""
+
+lappend out "### Recovery of node cap from either rail (bench recover_sweep, recover_low and recover_high)" ""
+lappend out "The sweep holds cap at every voltage from vss to vdd and gives the current the loop drives into it. Each stable rest point is listed (V), the wanted one first; a second one is a state the loop can latch in. The transients start with cap held at vss or vdd and give cap 20 us after release (V)." ""
+lappend out [row {variant corner code "operating point" "other stable points" "unstable points" "cap after release from vss" "cap after release from vdd"}]
+lappend out [row [lrepeat 8 ---]]
+foreach name $names {
+    foreach corner $corners {
+        foreach code {0 8 15} {
+            set key [list $name $corner loop $code]
+            set others "not run"
+            set saddles "not run"
+            if {[dict exists $results $key rest_points] && [string match error:* [dict get $results $key rest_points]]} {
+                set others failed
+                set saddles failed
+            } elseif {[dict exists $results $key rest_points]} {
+                set points [dict get $results $key rest_points]
+                set operating [expr {[dict exists $results $key operating_point] ? [dict get $results $key operating_point] : ""}]
+                set others {}
+                set saddles {}
+                foreach {voltage kind} $points {
+                    if {$kind eq "unstable"} {
+                        lappend saddles [format %.3f $voltage]
+                    } elseif {![string is double -strict $operating] || abs($voltage - $operating) > 0.01} {
+                        lappend others [format %.3f $voltage]
+                    }
+                }
+                set others [expr {[llength $others] ? [join $others ", "] : "none"}]
+                set saddles [expr {[llength $saddles] ? [join $saddles ", "] : "none"}]
+            }
+            lappend out [row [list $name $corner $code [figure $key operating_point %.3f] $others $saddles \
+                [figure $key recover_low %.3f] [figure $key recover_high %.3f]]]
+        }
+    }
+}
+lappend out ""
+
 lappend out "### Behavioural X stage in the same loop (THD of ix1, percent; study/conveyor/ideal.tcl, decks in build/study/conveyor/ideal)" ""
 lappend out "Ideal mirrors and CCCII1, 10 uA peak at 2 MHz. The matched law has both halves at 1/UT; the mixed one is an example of unequal halves, at 28 and 18 per volt." ""
 lappend out [row {law "g1 g2 g3" "Iq2 2 uA" "Iq2 3 uA" "Iq2 4.5 uA" "Iq2 6 uA"}]

@@ -368,6 +368,59 @@ foreach name [dict keys $capacitors] {
     }
 }
 
+# Phase 4: recovery of node cap from either rail. A swept pin gives the
+# current the loop drives into cap at every voltage, and two transients start
+# with cap held at vss or vdd and then let go. No nodesets here, so the start
+# is wherever the held cap puts the loop.
+set ::study::nodesets [dict create]
+set recovery_time 20e-6
+set folders {}
+foreach name [dict keys $capacitors] {
+    set variant [dict get $::study::variants $name]
+    set candidate [dict get $variant candidate]
+    set one [dict get $variant cccii1]
+    set two [dict get $variant cccii2]
+    foreach corner [dict keys $corners] {
+        set header [wigwag::corners::header [dict get $corners $corner]]
+        set vdd [dict get $corners $corner vdd]
+        foreach code {0 8 15} {
+            set folder [file join $build $name $corner recover_sweep_$code]
+            set control [list "iin 0 iin dc 0" .control $wrdata_setup "dc vpin 0 $vdd 0.005" "wrdata data.txt i(vpin)" .endc]
+            write_deck $folder [study::loop_deck "$name recovery sweep, $corner, code $code" $header $candidate $one $two \
+                pin $code $control]
+            lappend folders $folder
+            foreach {start level} [list low 0 high $vdd] {
+                set folder [file join $build $name $corner recover_${start}_$code]
+                set control [list "iin 0 iin dc 0" ".ic v(cap)=$level" .control $wrdata_setup \
+                    "tran 10n $recovery_time" "wrdata data.txt v(cap)" .endc]
+                write_deck $folder [study::loop_deck "$name recovery from cap at $start, $corner, code $code" $header \
+                    $candidate $one $two [dict get $capacitors $name] $code $control]
+                lappend folders $folder
+            }
+        }
+    }
+}
+puts "phase 4: [llength $folders] decks"
+run_all $folders
+
+foreach name [dict keys $capacitors] {
+    foreach corner [dict keys $corners] {
+        foreach code {0 8 15} {
+            set key [list $name $corner loop $code]
+            record $key operating_point {printed [file join $build $name $corner pin_$code] cap}
+            record $key rest_points {
+                set data [table [file join $build $name $corner recover_sweep_$code]]
+                wigwag::measure::rest_points [dict get $data v-sweep] [dict get $data i(vpin)]
+            }
+            foreach start {low high} {
+                record $key recover_$start {
+                    lindex [dict get [table [file join $build $name $corner recover_${start}_$code]] v(cap)] end
+                }
+            }
+        }
+    }
+}
+
 foreach name $names {
     set channel [open [file join $build $name.results] w]
     dict for {key values} $results {

@@ -8,7 +8,7 @@ namespace eval ::study {
 # fingers per unit, as drawn
 set ::study::mirrors {
     pmirror {4 0.5 1} pcascode {4 0.5 1} nmirror {2 0.5 1} ncascode {4 0.5 1}
-    follower {5 0.15 8} source {4 0.5 2} sink {4 0.5 1} cascode_drop 0.22 forward 0.3 compensation {3 2 1}
+    follower {5 0.15 8} source {4 0.5 2} sink {4 0.5 1} cascode_drop 0.22 replica {4 0.5} forward 0.3 compensation {3 2 1}
 }
 
 # Mirror units of both conveyors for the gains g1 g2 g3 and a turn share
@@ -46,3 +46,12 @@ proc ::study::variant {name candidate bodies gains turn loop io1 io2 {extra {}}}
 ::study::variant 1f-turn4 1 {forward forward} {0.25 0.5 4} 0.25 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6
 # Candidate 2: follower-driven gates
 ::study::variant 2 2 {source source} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 8}} 4e-6 4.5e-6 {pdriver {5 0.15 4} ndriver {3 0.5 1}}
+# 1f with CCCII1's p cascodes wider than their bias replica, so its z-
+# outputs carry more current before they clip; four times is the chosen
+# design. 1f-turnwide widens only the cascodes of the turns and z- sources.
+foreach {name width} {1f-wide2 8 1f-wide3 12 1f-wide 16} {
+    ::study::variant $name 1 {forward forward} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6
+    dict set ::study::variants $name cccii1 pcascode [list $width 0.5 1]
+}
+::study::variant 1f-turnwide 1 {forward forward} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6
+dict set ::study::variants 1f-turnwide cccii1 turn_cascode {16 0.5 1}

@@ -1,4 +1,4 @@
-# cccii1 rows, bottom first; | leaves a feedthrough slot
+# conveyor rows for both size sets, bottom first; | leaves a feedthrough slot
 substrate vss
 supply vdd
 rows {

@@ -1,0 +1,141 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {conveyor.sym} 0 0 0 0 {name=x1 cell=cccii1}
+C {devices/lab_pin.sym} -100 -160 0 0 {name=l1 sig_type=std_logic lab=vcm}
+C {devices/noconn.sym} -100 -160 0 0 {name=n1}
+C {devices/lab_pin.sym} -100 -120 0 0 {name=l2 sig_type=std_logic lab=iin}
+C {devices/noconn.sym} -100 -120 0 0 {name=n2}
+C {devices/lab_pin.sym} -100 -80 0 0 {name=l3 sig_type=std_logic lab=bp1}
+C {devices/noconn.sym} -100 -80 0 0 {name=n3}
+C {devices/lab_pin.sym} -100 -40 0 0 {name=l4 sig_type=std_logic lab=bn1}
+C {devices/noconn.sym} -100 -40 0 0 {name=n4}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l5 sig_type=std_logic lab=vcp1}
+C {devices/noconn.sym} -100 0 0 0 {name=n5}
+C {devices/lab_pin.sym} -100 40 0 0 {name=l6 sig_type=std_logic lab=vcn1}
+C {devices/noconn.sym} -100 40 0 0 {name=n6}
+C {devices/lab_pin.sym} -100 80 0 0 {name=l7 sig_type=std_logic lab=wn}
+C {devices/noconn.sym} -100 80 0 0 {name=n7}
+C {devices/lab_pin.sym} -100 120 0 0 {name=l8 sig_type=std_logic lab=wp}
+C {devices/noconn.sym} -100 120 0 0 {name=n8}
+C {devices/lab_pin.sym} 100 -40 0 1 {name=l9 sig_type=std_logic lab=apn}
+C {devices/noconn.sym} 100 -40 0 1 {name=n9}
+C {devices/lab_pin.sym} 100 0 0 1 {name=l10 sig_type=std_logic lab=cap}
+C {devices/noconn.sym} 100 0 0 1 {name=n10}
+C {devices/lab_pin.sym} 100 40 0 1 {name=l11 sig_type=std_logic lab=app}
+C {devices/noconn.sym} 100 40 0 1 {name=n11}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/noconn.sym} -20 -200 0 0 {name=n12}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l13 sig_type=std_logic lab=0}
+C {devices/noconn.sym} 20 200 0 1 {name=n13}
+C {conveyor.sym} 600 0 0 0 {name=x2 cell=cccii2}
+C {devices/lab_pin.sym} 500 -160 0 0 {name=l14 sig_type=std_logic lab=cap}
+C {devices/noconn.sym} 500 -160 0 0 {name=n14}
+C {devices/lab_pin.sym} 500 -120 0 0 {name=l15 sig_type=std_logic lab=x2}
+C {devices/noconn.sym} 500 -120 0 0 {name=n15}
+C {devices/lab_pin.sym} 500 -80 0 0 {name=l16 sig_type=std_logic lab=bp2}
+C {devices/noconn.sym} 500 -80 0 0 {name=n16}
+C {devices/lab_pin.sym} 500 -40 0 0 {name=l17 sig_type=std_logic lab=bn2}
+C {devices/noconn.sym} 500 -40 0 0 {name=n17}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l18 sig_type=std_logic lab=vcp2}
+C {devices/noconn.sym} 500 0 0 0 {name=n18}
+C {devices/lab_pin.sym} 500 40 0 0 {name=l19 sig_type=std_logic lab=vcn2}
+C {devices/noconn.sym} 500 40 0 0 {name=n19}
+C {devices/lab_pin.sym} 500 80 0 0 {name=l20 sig_type=std_logic lab=wn}
+C {devices/noconn.sym} 500 80 0 0 {name=n20}
+C {devices/lab_pin.sym} 500 120 0 0 {name=l21 sig_type=std_logic lab=wp}
+C {devices/noconn.sym} 500 120 0 0 {name=n21}
+C {devices/lab_pin.sym} 700 -40 0 1 {name=l22 sig_type=std_logic lab=cap}
+C {devices/noconn.sym} 700 -40 0 1 {name=n22}
+C {devices/lab_pin.sym} 700 0 0 1 {name=l23 sig_type=std_logic lab=iin}
+C {devices/noconn.sym} 700 0 0 1 {name=n23}
+C {devices/lab_pin.sym} 700 40 0 1 {name=l24 sig_type=std_logic lab=iin}
+C {devices/noconn.sym} 700 40 0 1 {name=n24}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/noconn.sym} 580 -200 0 0 {name=n25}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l26 sig_type=std_logic lab=0}
+C {devices/noconn.sym} 620 200 0 1 {name=n26}
+C {devices/code_shown.sym} -200 300 0 0 {name=sizes only_toplevel=false value="tcleval(.param io1=[::wigwag::sizes::get cccii1 bias io] io2=[::wigwag::sizes::bias_current [::wigwag::sizes::get cccii2] 8]
+.param unit1=[::wigwag::sizes::unit_current cccii1 8] unit2=[::wigwag::sizes::unit_current cccii2 8]
+.param drop=[::wigwag::sizes::get local_bias cascode_drop] forward=[::wigwag::sizes::get local_bias forward]
+.param cnode=[::wigwag::sizes::get allpass capacitance]
+.param code0=[expr [::wigwag::sizes::get cccii2 bias a] / ([::wigwag::sizes::get cccii2 bias a] + 8.0)] code15=[expr ([::wigwag::sizes::get cccii2 bias a] + 15.0) / ([::wigwag::sizes::get cccii2 bias a] + 8.0)]
+.param ws=[::wigwag::sizes::w source] ls=[::wigwag::sizes::l source] ms=[::wigwag::sizes::count source 1]
+.param wk=[::wigwag::sizes::w sink] lk=[::wigwag::sizes::l sink] mk=[::wigwag::sizes::count sink 1]
+.param wr=[lindex [::wigwag::sizes::get local_bias replica] 0] lr=[lindex [::wigwag::sizes::get local_bias replica] 1])"}
+C {devices/code_shown.sym} 400 300 0 0 {name=bench only_toplevel=false value="* CCCII2's bias ratios at codes 0 and 15, and the rails, for the control section
+.csparam code0=\{code0\} code15=\{code15\} vcm_level=\{vcm\} vdd_level=\{vdd\}
+* references and replica diodes; code_scale sets the bias of CCCII2
+.param code_scale=1
+vdd vdd 0 \{vdd\}
+vcm vcm 0 \{vcm\}
+vwn wn vcm \{forward\}
+vwp vcm wp \{forward\}
+ibp1 bp1 0 \{io1\}
+xbp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=\{ws\} l=\{ls\} m=\{ms\}
+ibn1 vdd bn1 \{io1\}
+xbn1 bn1 bn1 0 0 sky130_fd_pr__nfet_01v8 w=\{wk\} l=\{lk\} m=\{mk\}
+vcr1 vdd rp1 \{drop\}
+icp1 vcp1 0 \{unit1\}
+xcp1 vcp1 vcp1 rp1 vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=\{lr\}
+vnr1 rn1 0 \{drop\}
+icn1 vdd vcn1 \{unit1\}
+xcn1 vcn1 vcn1 rn1 0 sky130_fd_pr__nfet_01v8 w=\{wr\} l=\{lr\}
+ibp2 bp2 0 \{code_scale*io2\}
+xbp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=\{ws\} l=\{ls\} m=\{ms\}
+ibn2 vdd bn2 \{code_scale*io2\}
+xbn2 bn2 bn2 0 0 sky130_fd_pr__nfet_01v8 w=\{wk\} l=\{lk\} m=\{mk\}
+vcr2 vdd rp2 \{drop\}
+icp2 vcp2 0 \{code_scale*unit2\}
+xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=\{lr\}
+vnr2 rn2 0 \{drop\}
+icn2 vdd vcn2 \{code_scale*unit2\}
+xcn2 vcn2 vcn2 rn2 0 sky130_fd_pr__nfet_01v8 w=\{wr\} l=\{lr\}
+* the allpass loop with its node capacitance; X2 and both outputs of CCCII1 at vcm
+vsx2 vcm x2 0
+vapp app vcm 0
+vapn apn vcm 0
+cnode cap 0 \{cnode\}
+* node cap held at a rail for the first microsecond, then let go
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+shold cap hold release 0 hold_switch
+vhold hold 0 0
+vrelease release 0 pwl(0 1 1u 1 1.1u 0)
+.control
+let worst_cap = 0
+let worst_iin = 0
+foreach code 0 8 15
+  if $code = 0
+    alterparam code_scale = $&code0
+  end
+  if $code = 8
+    alterparam code_scale = 1
+  end
+  if $code = 15
+    alterparam code_scale = $&code15
+  end
+  foreach high 0 1
+    reset
+    if $high = 1
+      alter vhold dc = $&vdd_level
+    end
+    tran 10n 20u
+    let cap_offset = abs(v(cap)[length(time) - 1] - vcm_level)
+    let iin_offset = abs(v(iin)[length(time) - 1] - vcm_level)
+    echo code $code from vdd $high cap $&cap_offset iin $&iin_offset
+    if cap_offset > worst_cap
+      let worst_cap = cap_offset
+    end
+    if iin_offset > worst_iin
+      let worst_iin = iin_offset
+    end
+  end
+end
+let cap_offset_mv = 1000 * worst_cap
+let iin_offset_mv = 1000 * worst_iin
+print cap_offset_mv iin_offset_mv
+.endc"}
+T {Recovery of the conveyor loop: node cap released from either rail at codes 0, 8 and 15 must come back to vcm} -200 -300 0 0 0.4 0.4 {}

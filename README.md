@@ -10,8 +10,12 @@ its current reference with a 4-bit bias DAC that sets the pole.
 This release holds the conveyor cells. The X stage was chosen in a schematic
 study (doc/conveyor_study.md); the two conveyors are drawn once in xschem
 (xschem/cccii.sch) with two size sets from design/sizes.tcl, laid out by a
-Magic generator (layout/), and taken through sign-off. The allpass core, the
-reference and DAC, the top cell and the sizing tool follow.
+Magic generator (layout/), and taken through sign-off. A loop bench
+(xschem/tb_loop.sch) puts both extracted conveyors in the allpass loop and
+checks that node cap comes back to vcm from either rail. Its two rows are the
+project's own (signoff/phaser.toml), and a planted fault in tests/faults/ must
+make them fail. The allpass core, the reference and DAC, the top cell and the
+sizing tool follow.
 
 ## Setting up
 
@@ -19,8 +23,8 @@ reference and DAC, the top cell and the sizing tool follow.
     make test    # runs the tests; the last line reads "N passed, N failed"
 
 `make study` reruns the X-stage study and rewrites its tables, and
-`make characterise` runs the conveyor bench on the extracted cells at every
-corner and rewrites the tables of doc/conveyor.md.
+`make characterise` runs the conveyor and loop benches on the extracted cells
+at every corner and rewrites the tables of doc/conveyor.md.
 
 ## Tools
 
@@ -54,7 +58,7 @@ built yet and the study limits we missed.
 | design/ | sizes.tcl, the size sets of the conveyors |
 | study/conveyor/ | X-stage study decks and their report |
 | xschem/ | drawings, symbols and testbenches |
-| layout/ | Magic Tcl generator and the placement of each cell |
+| layout/ | Magic Tcl generator and the conveyor placement |
 | signoff/ | configuration, locked limits and the pending list |
-| tests/ | tcltest suites; cases/ holds our own inputs |
+| tests/ | tcltest suites; faults/ holds the planted faults |
 | doc/ | study report, characterisation, design review table, CI time |

@@ -19,23 +19,40 @@ mirror; the z- outputs take both through one turn each.
 | zn1, zn2 | out | z- outputs, deliver +g ix to their nodes |
 | vdd, vss | supply | 1.8 V and ground |
 | bp, bn | in | gates of the input-branch source and sink (and the follower sink), from diode-connected replicas of those devices carrying IO |
-| vcp, vcn | in | cascode gates; each mirror's drains sit one cascode drop (0.22 V) inside the rail at the unit current |
+| vcp, vcn | in | cascode gates, from a 4/0.5 replica at one unit's current whose source sits one cascode drop (0.22 V) inside the rail |
 | wn | in | p-well of the n loop devices, held 0.3 V above vcm |
 | wp | in | n-well of the p loop devices, held 0.3 V below vcm |
 
 The gains are mirror unit ratios. cccii1 has g = 1 on zp and zn2 and 1/4 on
 zn1 (g1); cccii2 has g2 = 1/2 on zp and g3/2 = 2 on each z- output. The bias
-inputs are driven by the allpass core's local bias; the characterisation bench
-drives them from ideal references through replica devices.
+inputs are driven by the allpass core's local bias; the benches drive them
+from ideal references through replica devices.
+
+The two size sets differ in one more place. In cccii1 the p cascodes of the
+turns and of the z- sources (group turn_cascode) are 16 um wide per unit
+against the 4 um replica, so at full gate drive they pass about four times the
+current of cccii2's. In the allpass loop CCCII2's z+ output pushes node cap
+away from vcm and CCCII1's z- output must pull it back with four times the
+current (g3). With equal cascodes CCCII1 clips first and the loop latches with
+cap 0.2 V to 0.6 V below vcm; doc/conveyor_study.md shows the rest points.
 
 ## Layout
 
 layout/generator.tcl builds both cells from the netlist that xschem writes
-(build/netlist/CELL.spice) and a placement file (layout/CELL.place.tcl). The
+(build/netlist/CELL.spice) and one placement file for both (layout/cccii.place.tcl). The
 n loop devices and the follower sit in isolated p-wells inside deep n-well,
 the p loop devices in their own n-well on wp; every other device sits on the
 substrate or on a vdd n-well, with guard rings. Signals run on met1 and met2;
-met3 and above stay free for the allpass core's capacitor.
+met3 and above stay free for the allpass core's capacitor. The wide turn
+cascodes make cccii1 taller than cccii2.
+
+| cell | size (um) | area (um²) |
+|---|---|---|
+| cccii1 | 42.35 x 42.63 | 1810.9 |
+| cccii2 | 42.78 x 31.43 | 1348.7 |
+
+Areas are the figures cccii1.area_um2 and cccii2.area_um2 of `signoff run
+signoff/phaser.toml`.
 
 ## Characterisation
 
@@ -47,6 +64,15 @@ Rx of the schematic cccii2 is compared with 1/(gm + gmbs + gds) of its two X
 devices at every corner in tests/rx.test and agrees within 10% (1/(gm3 + gm4)
 alone reads about 30% high, because the wells are held, not tied to X).
 
+The loop bench (xschem/tb_loop.sch) wires both extracted cells as the allpass
+loop, with the node capacitance from design/sizes.tcl as an ideal capacitor
+and no input. Node cap is held at vss or at vdd for 1 us and released, at codes
+0, 8 and 15, and after 20 us cap and iin must lie within 100 mV of vcm (rows
+loop_recovery_cap and loop_recovery_iin of signoff/phaser.toml). The operating
+point lies within 53 mV of vcm at every corner, and a latched loop sits 200 mV
+or more away. The planted fault tests/faults/cccii1_narrow_cascodes.patch
+narrows cccii1's turn cascodes to the replica and must fail the cap row.
+
 <!-- tables begin -->
 Tables written by characterise/conveyor.tcl (make characterise) from `signoff sim signoff/phaser.toml conveyor --corner CORNER` on the extracted cells; outputs in build/characterise.
 
@@ -54,9 +80,9 @@ Tables written by characterise/conveyor.tcl (make characterise) from `signoff si
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 20.51 | 7.09 | 4.79 | 1.0008 | 1.0011 | 1.0011 | 0.9304 |
-| slow_cold | 23.98 | 7.88 | 5.32 | 1.0005 | 1.0003 | 1.0003 | 0.9171 |
-| fast_hot | 13.02 | 5.64 | 4.00 | 0.9894 | 0.9911 | 0.9911 | 0.8989 |
+| tt | 20.51 | 7.09 | 4.79 | 1.0006 | 1.0009 | 1.0009 | 0.9304 |
+| slow_cold | 23.98 | 7.87 | 5.32 | 1.0004 | 1.0002 | 1.0002 | 0.9171 |
+| fast_hot | 13.02 | 5.64 | 4.00 | 0.9886 | 0.9899 | 0.9899 | 0.8989 |
 
 ### CCCII2 (IO2 at codes 0, 8 and 15)
 
@@ -65,5 +91,15 @@ Tables written by characterise/conveyor.tcl (make characterise) from `signoff si
 | tt | 19.21 | 6.69 | 4.54 | 1.0008 | 1.0010 | 1.0010 | 0.9283 |
 | slow_cold | 22.22 | 7.36 | 5.04 | 1.0004 | 1.0001 | 1.0001 | 0.9075 |
 | fast_hot | 12.74 | 5.45 | 3.88 | 0.9907 | 0.9928 | 0.9928 | 0.8984 |
+
+### Both conveyors in the allpass loop, node cap released from either rail (bench recovery)
+
+Largest distance from vcm 20 us after release, over codes 0, 8 and 15 and both rails.
+
+| corner | node cap (mV) | node iin (mV) |
+| --- | --- | --- |
+| tt | 11.8 | 30.5 |
+| slow_cold | 20.8 | 52.9 |
+| fast_hot | 25.2 | 7.3 |
 
 <!-- tables end -->
