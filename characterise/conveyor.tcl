@@ -43,7 +43,7 @@ foreach corner $corners {
 }
 
 interp alias {} row {} ::wigwag::doc::row
-set out [list "Tables written by characterise/conveyor.tcl (make characterise) from \`signoff sim signoff/phaser.toml conveyor --corner CORNER\` on the extracted cells; outputs in build/characterise." ""]
+set out [list "Tables written by characterise/conveyor.tcl (make characterise) from \`signoff sim signoff/phaser.toml BENCH --corner CORNER\` on the extracted cells; outputs in build/characterise." ""]
 foreach cell {c1 c2} title {"CCCII1 (IO1 fixed)" "CCCII2 (IO2 at codes 0, 8 and 15)"} {
     lappend out "### $title" ""
     lappend out [row {corner "Rx, low bias (kΩ)" "Rx, design bias (kΩ)" "Rx, high bias (kΩ)" α γ1 γ2 β}]

@@ -4,11 +4,11 @@
 # Each group is a finger width and length in um and the fingers of one
 # unit, as drawn; currents in A, the local bias voltages in V
 # (loop wells forward biased around vcm, mirror drains below the rails) and
-# the node capacitance of the allpass in F. Both conveyors take their cascode
-# gates from a replica device of W/L replica at one unit's current. CCCII1's
-# p cascodes are four times wider than the replica, so its z- outputs keep up
-# with CCCII2's z+ output far from the operating point and the loop cannot
-# latch at a rail.
+# the node capacitance of the allpass in F (the study's C at tt, code 8).
+# Both conveyors take their cascode gates from a replica device of W/L
+# replica at one unit's current. CCCII1's p cascodes are four times wider
+# than the replica, so its z- outputs keep up with CCCII2's z+ output far from
+# the operating point and the loop cannot latch at a rail.
 
 set sizes {
     cccii1 {
@@ -30,5 +30,5 @@ set sizes {
         bias {a 3 unit 4.0909e-7}
     }
     local_bias {forward 0.3 cascode_drop 0.22 replica {4 0.5}}
-    allpass {capacitance 5.91e-12}
+    allpass {capacitance 5.95e-12}
 }

@@ -88,7 +88,7 @@ yet" means exactly that: the part that would show the fault does not exist.
    * - DR10
      - Area budget that did not follow the sizing.
      - low
-     - C follows the sizing (5.91 pF for the chosen conveyor at g2 = 1/2, in
+     - C follows the sizing (5.95 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl).
      - core_area row: not run yet.
 

@@ -103,6 +103,12 @@ test accessors {the accessors read the selected set} {
         [wigwag::sizes::count ploop xstage] [wigwag::sizes::count pmirror zn1]
 } {3 0.15 1 0.25 16 4}
 
+test bench-replicas {the bench bias takes the selected set's source and sink and the replica} {
+    wigwag::sizes::use $design cccii2
+    set lines [split [wigwag::sizes::bench_replicas 2 k*io2 k*unit2] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 4] [lindex $lines 6]
+} {10 {ibp2 bp2 0 {k*io2}} {xbp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2} {vcr2 vdd rp2 0.22} {xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5}}
+
 test no-set {a set that is not in the file fails} -body {
     wigwag::sizes::use $design cccii3
 } -returnCodes error -match glob -result {*no size set cccii3*}
@@ -117,15 +123,15 @@ test replica-limit {a replica length just under 0.15 um fails, one at it loads} 
 } -result {1 0}
 
 test capacitance-missing {sizes without the node capacitance fail} -body {
-    wigwag::sizes::load [variant "allpass {capacitance 5.91e-12}" ""]
+    wigwag::sizes::load [variant "allpass {capacitance 5.95e-12}" ""]
 } -returnCodes error -match glob -result {*allpass has no capacitance*}
 
 test capacitance-limit {a node capacitance just over 100 pF fails} -body {
-    wigwag::sizes::load [variant "capacitance 5.91e-12" "capacitance 1.01e-10"]
+    wigwag::sizes::load [variant "capacitance 5.95e-12" "capacitance 1.01e-10"]
 } -returnCodes error -match glob -result {*capacitance 1.01e-10 lies outside*}
 
 test capacitance-garbled {a capacitance with a unit suffix fails} -body {
-    wigwag::sizes::load [variant "capacitance 5.91e-12" "capacitance 5.91p"]
+    wigwag::sizes::load [variant "capacitance 5.95e-12" "capacitance 5.91p"]
 } -returnCodes error -match glob -result {*'5.91p' is not a number*}
 
 cleanupTests

@@ -216,3 +216,32 @@ proc ::wigwag::sizes::bias_current {set code} {
     }
     return [expr {([dict get $bias a] + $code) * [dict get $bias unit]}]
 }
+
+# Bench bias of one conveyor: ideal references into diode replicas of its
+# source and sink, and the cascode gate replicas at one unit's current.
+# Currents may be numbers or ngspice expressions; tag names the nets.
+proc ::wigwag::sizes::replicas {tag current unit drop source sink replica} {
+    lassign $source ws ls fs
+    lassign $sink wk lk fk
+    lassign $replica wr lr
+    set p sky130_fd_pr__pfet_01v8
+    set n sky130_fd_pr__nfet_01v8
+    return [list \
+        "ibp$tag bp$tag 0 {$current}" \
+        "xbp$tag bp$tag bp$tag vdd vdd $p w=$ws l=$ls m=$fs" \
+        "ibn$tag vdd bn$tag {$current}" \
+        "xbn$tag bn$tag bn$tag 0 0 $n w=$wk l=$lk m=$fk" \
+        "vcr$tag vdd rp$tag $drop" \
+        "icp$tag vcp$tag 0 {$unit}" \
+        "xcp$tag vcp$tag vcp$tag rp$tag vdd $p w=$wr l=$lr" \
+        "vnr$tag rn$tag 0 $drop" \
+        "icn$tag vdd vcn$tag {$unit}" \
+        "xcn$tag vcn$tag vcn$tag rn$tag 0 $n w=$wr l=$lr"]
+}
+
+# The same for a testbench drawing, from the selected size set
+proc ::wigwag::sizes::bench_replicas {tag current unit} {
+    set groups [dict get [selected] groups]
+    return [join [replicas $tag $current $unit [get local_bias cascode_drop] \
+        [dict get $groups source] [dict get $groups sink] [get local_bias replica]] \n]
+}

@@ -60,40 +60,19 @@ C {devices/lab_pin.sym} 620 200 0 1 {name=l26 sig_type=std_logic lab=0}
 C {devices/noconn.sym} 620 200 0 1 {name=n26}
 C {devices/code_shown.sym} -200 300 0 0 {name=sizes only_toplevel=false value="tcleval(.param io1=[::wigwag::sizes::get cccii1 bias io] io2=[::wigwag::sizes::bias_current [::wigwag::sizes::get cccii2] 8]
 .param unit1=[::wigwag::sizes::unit_current cccii1 8] unit2=[::wigwag::sizes::unit_current cccii2 8]
-.param drop=[::wigwag::sizes::get local_bias cascode_drop] forward=[::wigwag::sizes::get local_bias forward]
+.param forward=[::wigwag::sizes::get local_bias forward]
 .param cnode=[::wigwag::sizes::get allpass capacitance]
 .param code0=[expr [::wigwag::sizes::get cccii2 bias a] / ([::wigwag::sizes::get cccii2 bias a] + 8.0)] code15=[expr ([::wigwag::sizes::get cccii2 bias a] + 15.0) / ([::wigwag::sizes::get cccii2 bias a] + 8.0)]
-.param ws=[::wigwag::sizes::w source] ls=[::wigwag::sizes::l source] ms=[::wigwag::sizes::count source 1]
-.param wk=[::wigwag::sizes::w sink] lk=[::wigwag::sizes::l sink] mk=[::wigwag::sizes::count sink 1]
-.param wr=[lindex [::wigwag::sizes::get local_bias replica] 0] lr=[lindex [::wigwag::sizes::get local_bias replica] 1])"}
+[::wigwag::sizes::bench_replicas 1 io1 unit1]
+[::wigwag::sizes::bench_replicas 2 code_scale*io2 code_scale*unit2])"}
 C {devices/code_shown.sym} 400 300 0 0 {name=bench only_toplevel=false value="* CCCII2's bias ratios at codes 0 and 15, and the rails, for the control section
 .csparam code0=\{code0\} code15=\{code15\} vcm_level=\{vcm\} vdd_level=\{vdd\}
-* references and replica diodes; code_scale sets the bias of CCCII2
+* code_scale sets the bias of CCCII2, whose replicas are above
 .param code_scale=1
 vdd vdd 0 \{vdd\}
 vcm vcm 0 \{vcm\}
 vwn wn vcm \{forward\}
 vwp vcm wp \{forward\}
-ibp1 bp1 0 \{io1\}
-xbp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 w=\{ws\} l=\{ls\} m=\{ms\}
-ibn1 vdd bn1 \{io1\}
-xbn1 bn1 bn1 0 0 sky130_fd_pr__nfet_01v8 w=\{wk\} l=\{lk\} m=\{mk\}
-vcr1 vdd rp1 \{drop\}
-icp1 vcp1 0 \{unit1\}
-xcp1 vcp1 vcp1 rp1 vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=\{lr\}
-vnr1 rn1 0 \{drop\}
-icn1 vdd vcn1 \{unit1\}
-xcn1 vcn1 vcn1 rn1 0 sky130_fd_pr__nfet_01v8 w=\{wr\} l=\{lr\}
-ibp2 bp2 0 \{code_scale*io2\}
-xbp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=\{ws\} l=\{ls\} m=\{ms\}
-ibn2 vdd bn2 \{code_scale*io2\}
-xbn2 bn2 bn2 0 0 sky130_fd_pr__nfet_01v8 w=\{wk\} l=\{lk\} m=\{mk\}
-vcr2 vdd rp2 \{drop\}
-icp2 vcp2 0 \{code_scale*unit2\}
-xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=\{lr\}
-vnr2 rn2 0 \{drop\}
-icn2 vdd vcn2 \{code_scale*unit2\}
-xcn2 vcn2 vcn2 rn2 0 sky130_fd_pr__nfet_01v8 w=\{wr\} l=\{lr\}
 * the allpass loop with its node capacitance; X2 and both outputs of CCCII1 at vcm
 vsx2 vcm x2 0
 vapp app vcm 0

@@ -26,25 +26,8 @@ proc ::study::unit_current {sizes current} {
 # Ideal references and the replica devices that turn them into the bias
 # voltages of one conveyor; tag names its nets
 proc ::study::bias {tag sizes current} {
-    variable pdevice
-    variable ndevice
-    lassign [finger [dict get $sizes source]] ws ls fs
-    lassign [finger [dict get $sizes sink]] wk lk fk
-    lassign [dict get $sizes replica] wr lr
-    set unit [unit_current $sizes $current]
-    set drop [dict get $sizes cascode_drop]
-    set lines {}
-    lappend lines "ibp$tag bp$tag 0 $current"
-    lappend lines "xbp$tag bp$tag bp$tag vdd vdd $pdevice w=$ws l=$ls m=$fs"
-    lappend lines "ibn$tag vdd bn$tag $current"
-    lappend lines "xbn$tag bn$tag bn$tag 0 0 $ndevice w=$wk l=$lk m=$fk"
-    lappend lines "vcr$tag vdd rp$tag $drop"
-    lappend lines "icp$tag vcp$tag 0 $unit"
-    lappend lines "xcp$tag vcp$tag vcp$tag rp$tag vdd $pdevice w=$wr l=$lr"
-    lappend lines "vnr$tag rn$tag 0 $drop"
-    lappend lines "icn$tag vdd vcn$tag $unit"
-    lappend lines "xcn$tag vcn$tag vcn$tag rn$tag 0 $ndevice w=$wr l=$lr"
-    return $lines
+    return [::wigwag::sizes::replicas $tag $current [unit_current $sizes $current] [dict get $sizes cascode_drop] \
+        [finger [dict get $sizes source]] [finger [dict get $sizes sink]] [dict get $sizes replica]]
 }
 
 # Instance line of a conveyor; terminals in port order y x zp zn1 zn2

@@ -2,14 +2,12 @@
 
 namespace eval ::study {}
 
-# A group as {finger width, length, fingers per unit}; one finger when the
-# count is left out
+# A group as {finger width, length, fingers per unit}
 proc ::study::finger {group} {
-    lassign $group width length fingers
-    if {$fingers eq ""} {
-        set fingers 1
+    if {[llength $group] != 3} {
+        error "study: group '$group' needs a finger width, a length and a finger count"
     }
-    return [list $width $length $fingers]
+    return $group
 }
 
 # One device: name drain gate source body type w l m

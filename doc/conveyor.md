@@ -28,10 +28,9 @@ zn1 (g1); cccii2 has g2 = 1/2 on zp and g3/2 = 2 on each z- output. The bias
 inputs are driven by the allpass core's local bias; the benches drive them
 from ideal references through replica devices.
 
-The two size sets differ in one more place. In cccii1 the p cascodes of the
-turns and of the z- sources (group turn_cascode) are 16 um wide per unit
-against the 4 um replica, so at full gate drive they pass about four times the
-current of cccii2's. In the allpass loop CCCII2's z+ output pushes node cap
+The two size sets differ in one more place. In cccii1 every p cascode (group
+pcascode) is 16 um wide per unit against the 4 um replica, so at full gate
+drive it passes about four times the current of cccii2's. In the allpass loop CCCII2's z+ output pushes node cap
 away from vcm and CCCII1's z- output must pull it back with four times the
 current (g3). With equal cascodes CCCII1 clips first and the loop latches with
 cap 0.2 V to 0.6 V below vcm; doc/conveyor_study.md shows the rest points.
@@ -70,27 +69,30 @@ and no input. Node cap is held at vss or at vdd for 1 us and released, at codes
 0, 8 and 15, and after 20 us cap and iin must lie within 100 mV of vcm (rows
 loop_recovery_cap and loop_recovery_iin of signoff/phaser.toml). The operating
 point lies within 53 mV of vcm at every corner, and a latched loop sits 200 mV
-or more away. The planted fault tests/faults/cccii1_narrow_cascodes.patch
-narrows cccii1's turn cascodes to the replica and must fail the cap row.
+or more away. The end values move by a few mV from run to run with the time
+steps (a change of C alone moved iin at fast_hot from 7 mV to 13 mV), which is
+the transient's tolerance, far inside the bound. The planted fault
+tests/faults/cccii1_narrow_cascodes.patch narrows cccii1's p cascodes to the
+replica width and must fail the cap row.
 
 <!-- tables begin -->
-Tables written by characterise/conveyor.tcl (make characterise) from `signoff sim signoff/phaser.toml conveyor --corner CORNER` on the extracted cells; outputs in build/characterise.
+Tables written by characterise/conveyor.tcl (make characterise) from `signoff sim signoff/phaser.toml BENCH --corner CORNER` on the extracted cells; outputs in build/characterise.
 
 ### CCCII1 (IO1 fixed)
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 20.51 | 7.09 | 4.79 | 1.0006 | 1.0009 | 1.0009 | 0.9304 |
-| slow_cold | 23.98 | 7.87 | 5.32 | 1.0004 | 1.0002 | 1.0002 | 0.9171 |
-| fast_hot | 13.02 | 5.64 | 4.00 | 0.9886 | 0.9899 | 0.9899 | 0.8989 |
+| slow_cold | 24.05 | 7.89 | 5.33 | 1.0004 | 1.0002 | 1.0002 | 0.9164 |
+| fast_hot | 13.09 | 5.66 | 4.01 | 0.9886 | 0.9899 | 0.9899 | 0.8991 |
 
 ### CCCII2 (IO2 at codes 0, 8 and 15)
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 19.21 | 6.69 | 4.54 | 1.0008 | 1.0010 | 1.0010 | 0.9283 |
-| slow_cold | 22.22 | 7.36 | 5.04 | 1.0004 | 1.0001 | 1.0001 | 0.9075 |
-| fast_hot | 12.74 | 5.45 | 3.88 | 0.9907 | 0.9928 | 0.9928 | 0.8984 |
+| slow_cold | 22.29 | 7.38 | 5.05 | 1.0004 | 1.0001 | 1.0001 | 0.9066 |
+| fast_hot | 12.80 | 5.47 | 3.90 | 0.9906 | 0.9928 | 0.9928 | 0.8985 |
 
 ### Both conveyors in the allpass loop, node cap released from either rail (bench recovery)
 
@@ -99,7 +101,7 @@ Largest distance from vcm 20 us after release, over codes 0, 8 and 15 and both r
 | corner | node cap (mV) | node iin (mV) |
 | --- | --- | --- |
 | tt | 11.8 | 30.5 |
-| slow_cold | 20.8 | 52.9 |
-| fast_hot | 25.2 | 7.3 |
+| slow_cold | 19.8 | 47.8 |
+| fast_hot | 24.9 | 13.0 |
 
 <!-- tables end -->
