@@ -168,4 +168,193 @@ test rest-points-garbled {a current that is not a number fails} -body {
 test rest-points-falling-voltage {voltages out of order fail} -body {
     wigwag::measure::rest_points {0 2 1} {1e-6 0.5e-6 -1e-6}
 } -returnCodes error -match glob -result {*rising voltages*}
+
+test gain-db-known {magnitudes 5, 1 and 0.1 give their dB values} {
+    lmap value [wigwag::measure::gain_db {3 0 0.06} {4 -1 0.08}] {format %.6f $value}
+} [list [format %.6f [expr {20 * log10(5)}]] 0.000000 -20.000000]
+
+test gain-db-uneven {unequal lists fail} -body {
+    wigwag::measure::gain_db {1 2} {0}
+} -returnCodes error -match glob -result {*equal*}
+
+test gain-db-empty {empty lists fail} -body {
+    wigwag::measure::gain_db {} {}
+} -returnCodes error -match glob -result {*non-empty*}
+
+test gain-db-garbled {a word where a number belongs fails} -body {
+    wigwag::measure::gain_db {1 volts} {0 0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test gain-db-zero {a zero magnitude has no dB value and fails} -body {
+    wigwag::measure::gain_db {1 0} {0 0}
+} -returnCodes error -match glob -result {*zero magnitude*}
+
+# Ten points a decade from 10 kHz to 100 MHz
+proc decades {} {
+    set frequencies {}
+    for {set step 0} {$step <= 40} {incr step} {
+        lappend frequencies [expr {1e4 * pow(10, $step / 10.0)}]
+    }
+    return $frequencies
+}
+
+proc split_rounded {frequencies values f0} {
+    dict map {key value} [wigwag::measure::band_split $frequencies $values $f0] {format %.3f $value}
+}
+
+test band-limit {a bump of 0.351 dB reads past 0.35 dB, one of 0.349 dB does not} {
+    lmap top {0.351 0.349} {
+        set values [lmap f [decades] {expr {$top / (1 + pow(log10($f / 1e6), 2))}}]
+        expr {[dict get [wigwag::measure::band_split [decades] $values 1e6] deviation] > 0.35}
+    }
+} {1 0}
+
+test band-loss-first {a loss below f0 and a smaller peak above, each taken from its own side} {
+    split_rounded {1e4 1e5 2e5 5e5 1e6 2e6 5e6 1e7 1e8} {0 0 0.3 -0.4 0 0.2 -0.1 0 0} 1e6
+} {deviation -0.400 loss 0.400 peak 0.200}
+
+test band-peak-first {a peak above f0 and a smaller loss below, each taken from its own side} {
+    split_rounded {1e4 1e5 2e5 5e5 1e6 2e6 5e6 1e7 1e8} {0 0 0.1 -0.2 0 0.4 -0.3 0 0} 1e6
+} {deviation 0.400 loss 0.200 peak 0.400}
+
+test band-edges {band edges between samples count at their interpolated values} {
+    split_rounded {1e4 1e6 1e8} {-2 0 1} 1e6
+} {deviation -1.000 loss 1.000 peak 0.500}
+
+test band-outside {a band reaching past the sweep fails} -body {
+    wigwag::measure::band_split {1e4 1e6 1e8} {0 0 0} 2e7
+} -returnCodes error -match glob -result {*not wholly inside*}
+
+test band-uneven {unequal lists fail} -body {
+    wigwag::measure::band_split {1e4 1e6 1e8} {0 0} 1e6
+} -returnCodes error -match glob -result {*equal lists*}
+
+test band-empty {empty lists fail} -body {
+    wigwag::measure::band_split {} {} 1e6
+} -returnCodes error -match glob -result {*at least two*}
+
+test band-falling {frequencies out of order fail} -body {
+    wigwag::measure::band_split {1e4 1e8 1e6} {0 0 0} 1e6
+} -returnCodes error -match glob -result {*rising*}
+
+test band-garbled {a word where a gain belongs fails} -body {
+    wigwag::measure::band_split {1e4 1e6 1e8} {0 nan 0} 1e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test band-centre {a centre that is no positive frequency fails} -body {
+    wigwag::measure::band_split {1e4 1e6 1e8} {0 0 0} -1e6
+} -returnCodes error -match glob -result {*not a positive frequency*}
+
+test peak-orders {the greater peak is found first or last} {
+    list [wigwag::measure::peak {1 2 3 4} {0.9 0.2 0.5 0.1} 1 4] [wigwag::measure::peak {1 2 3 4} {0.1 0.5 0.2 0.9} 1 4]
+} {{1 0.9} {4 0.9}}
+
+test peak-range {samples outside the range are left out, and ties keep the first} {
+    wigwag::measure::peak {1 2 3 4 5} {9 0.4 0.4 0.1 9} 2 4
+} {2 0.4}
+
+test peak-limit {a peak just past +1 dB reads above it, one just short does not} {
+    lmap top {1.001 0.999} {expr {[lindex [wigwag::measure::peak {1e6 2e6 3e6} [list 0.5 $top 0.2] 1e6 3e6] 1] > 1}}
+} {1 0}
+
+test peak-uneven {unequal lists fail} -body {
+    wigwag::measure::peak {1 2 3} {0 1} 1 3
+} -returnCodes error -match glob -result {*3 points for 2 values*}
+
+test peak-empty {no sample in the range fails} -body {
+    wigwag::measure::peak {} {} 1 3
+} -returnCodes error -match glob -result {*no sample*}
+
+test peak-reversed {a range with low above high fails} -body {
+    wigwag::measure::peak {1 2 3} {0 1 0} 3 1
+} -returnCodes error -match glob -result {*is empty*}
+
+test peak-garbled {a word where a value belongs fails} -body {
+    wigwag::measure::peak {1 2 3} {0 high 0} 1 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test ripple-limit {10.1 nV peak-to-peak reads past 10 nV, 9.9 nV does not} {
+    lmap swing {10.1e-9 9.9e-9} {
+        set values [list 0.9 [expr {0.9 + $swing}] 0.9 [expr {0.9 + $swing / 2}]]
+        expr {[wigwag::measure::ripple {0 1e-9 2e-9 3e-9} $values 3e-9] > 10e-9}
+    }
+} {1 0}
+
+test ripple-window {an early swing before the window is left out} {
+    near [wigwag::measure::ripple {0 1 2 3 4 5} {0 1 0.50 0.52 0.49 0.51} 3] 0.03 1e-12
+} 1
+
+test ripple-orders {the swing is the same with the maximum first or last} {
+    list [near [wigwag::measure::ripple {0 1 2 3} {0.2 0.5 0.1 0.3} 3] 0.4 1e-12] \
+        [near [wigwag::measure::ripple {0 1 2 3} {0.2 0.1 0.5 0.3} 3] 0.4 1e-12]
+} {1 1}
+
+test ripple-uneven {unequal lists fail} -body {
+    wigwag::measure::ripple {0 1 2} {0 1} 1
+} -returnCodes error -match glob -result {*equal lists*}
+
+test ripple-empty {empty lists fail} -body {
+    wigwag::measure::ripple {} {} 1
+} -returnCodes error -match glob -result {*at least two*}
+
+test ripple-garbled {a word where a value belongs fails} -body {
+    wigwag::measure::ripple {0 1 2} {0 volts 0} 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test ripple-no-window {a window that is not positive fails} -body {
+    wigwag::measure::ripple {0 1 2} {0 1 0} 0
+} -returnCodes error -match glob -result {*not a positive window*}
+
+test ripple-long-window {a window longer than the run fails} -body {
+    wigwag::measure::ripple {0 1 2} {0 1 0} 3
+} -returnCodes error -match glob -result {*shorter than the window*}
+
+test ripple-sparse {a window holding one sample fails} -body {
+    wigwag::measure::ripple {0 1 2 10} {0 1 0 1} 1
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test ripple-falling {times out of order fail} -body {
+    wigwag::measure::ripple {0 2 1} {0 1 0} 1
+} -returnCodes error -match glob -result {*rising times*}
+
+# iy for a wanted ratio iy/ix = -share + j*0.002, with ix = 0.6 + j0.8
+proc current_for {share} {
+    set re [expr {-$share}]
+    list [expr {0.6 * $re - 0.8 * 0.002}] [expr {0.6 * 0.002 + 0.8 * $re}]
+}
+
+test share-limit {a share of 0.00501 reads past 0.005, one of 0.00499 does not} {
+    lmap share {0.00501 0.00499} {
+        expr {[wigwag::measure::conductance_share [current_for $share] {0.6 0.8} 1] > 0.005}
+    }
+} {1 0}
+
+test share-sign {a negative conductance gives a negative share} {
+    near [wigwag::measure::conductance_share [current_for -0.003] {0.6 0.8} 1] -0.003 1e-12
+} 1
+
+test share-gain {the share is taken over the mirror gain} {
+    near [wigwag::measure::conductance_share [current_for 0.0045] {0.6 0.8} 0.9] 0.005 1e-12
+} 1
+
+test share-malformed {a current with one part fails} -body {
+    wigwag::measure::conductance_share {-0.004} {1 0} 1
+} -returnCodes error -match glob -result {*not a {re im} pair*}
+
+test share-empty {a missing current fails} -body {
+    wigwag::measure::conductance_share {} {1 0} 1
+} -returnCodes error -match glob -result {*not a {re im} pair*}
+
+test share-garbled {a word where a part belongs fails} -body {
+    wigwag::measure::conductance_share {-0.004 0} {one 0} 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test share-zero-ix {an ix of zero fails} -body {
+    wigwag::measure::conductance_share {-0.004 0} {0 0} 1
+} -returnCodes error -match glob -result {*ix of zero*}
+
+test share-no-gain {a gain that is not positive fails} -body {
+    wigwag::measure::conductance_share {-0.004 0} {1 0} 0
+} -returnCodes error -match glob -result {*not a positive gain*}
+
 cleanupTests

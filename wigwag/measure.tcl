@@ -266,3 +266,169 @@ proc ::wigwag::measure::rest_points {voltages currents} {
     }
     return $points
 }
+
+# Gain in dB of complex points
+proc ::wigwag::measure::gain_db {reals imaginaries} {
+    if {[llength $reals] != [llength $imaginaries] || [llength $reals] == 0} {
+        error "measure: gain_db needs two equal, non-empty lists"
+    }
+    set gains {}
+    foreach re $reals im $imaginaries {
+        if {![::wigwag::finite $re] || ![::wigwag::finite $im]} {
+            error "measure: gain_db got '$re' '$im', not a number"
+        }
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0} {
+            error "measure: gain_db got a zero magnitude"
+        }
+        lappend gains [expr {20.0 * log10($magnitude)}]
+    }
+    return $gains
+}
+
+# Flatness of a dB gain curve over f0/10 to 10*f0, as a dict: deviation is the
+# value of largest magnitude, loss the negated least value below f0, peak the
+# greatest value above f0. Each stretch counts its ends, interpolated.
+proc ::wigwag::measure::band_split {frequencies values f0} {
+    if {[llength $frequencies] != [llength $values] || [llength $frequencies] < 2} {
+        error "measure: band_split needs two equal lists of at least two points"
+    }
+    foreach value [concat $frequencies $values] {
+        if {![::wigwag::finite $value]} {
+            error "measure: band_split got '$value', not a number"
+        }
+    }
+    set previous 0
+    foreach f $frequencies {
+        if {$f <= $previous} {
+            error "measure: band_split needs positive, rising frequencies"
+        }
+        set previous $f
+    }
+    if {![::wigwag::finite $f0] || $f0 <= 0} {
+        error "measure: band_split got '$f0', not a positive frequency"
+    }
+    set low [expr {$f0 / 10.0}]
+    set high [expr {$f0 * 10.0}]
+    if {$low < [lindex $frequencies 0] || $high > [lindex $frequencies end]} {
+        error "measure: the band $low to $high is not wholly inside the sweep"
+    }
+
+    # points of each stretch, rising
+    foreach {name from to} [list lower $low $f0 upper $f0 $high] {
+        set points [list $from [at $frequencies $values $from]]
+        foreach f $frequencies value $values {
+            if {$f > $from && $f < $to} {
+                lappend points $f $value
+            }
+        }
+        lappend points $to [at $frequencies $values $to]
+        set $name $points
+    }
+
+    set deviation {}
+    foreach {f value} [concat $lower $upper] {
+        if {$deviation eq "" || abs($value) > abs($deviation)} {
+            set deviation $value
+        }
+    }
+    set least [tcl::mathfunc::min {*}[lmap {f value} $lower {set value}]]
+    set peak [tcl::mathfunc::max {*}[lmap {f value} $upper {set value}]]
+
+    # Subtract rather than negate, so a flat curve reports a loss of 0.0 and
+    # not -0.0.
+    return [dict create deviation $deviation loss [expr {0.0 - $least}] peak $peak]
+}
+
+# The greatest sample with low <= x <= high, as {x value}; ties keep the first
+proc ::wigwag::measure::peak {xs values low high} {
+    if {[llength $xs] != [llength $values]} {
+        error "measure: [llength $xs] points for [llength $values] values"
+    }
+    foreach value [concat $xs $values [list $low $high]] {
+        if {![::wigwag::finite $value]} {
+            error "measure: peak got '$value', not a number"
+        }
+    }
+    if {$low > $high} {
+        error "measure: the range $low to $high is empty"
+    }
+    set best {}
+    foreach x $xs value $values {
+        if {$x >= $low && $x <= $high && ($best eq "" || $value > [lindex $best 1])} {
+            set best [list $x $value]
+        }
+    }
+    if {$best eq ""} {
+        error "measure: no sample between $low and $high"
+    }
+    return $best
+}
+
+# Peak-to-peak of a waveform over the last window of the run
+proc ::wigwag::measure::ripple {times values window} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: ripple needs two equal lists of at least two samples"
+    }
+    foreach value [concat $times $values] {
+        if {![::wigwag::finite $value]} {
+            error "measure: ripple got '$value', not a number"
+        }
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time <= $previous} {
+            error "measure: ripple needs rising times"
+        }
+        set previous $time
+    }
+    if {![::wigwag::finite $window] || $window <= 0} {
+        error "measure: ripple got '$window', not a positive window"
+    }
+    set last [lindex $times end]
+    if {$window > $last - [lindex $times 0]} {
+        error "measure: the run is shorter than the window of $window"
+    }
+
+    # Widen the start by a part in 1e9 so a sample that sits on it still
+    # counts after the subtraction rounds.
+    set start [expr {$last - $window * (1 + 1e-9)}]
+    set tail {}
+    foreach time $times value $values {
+        if {$time >= $start} {
+            lappend tail $value
+        }
+    }
+    if {[llength $tail] < 2} {
+        error "measure: fewer than two samples in the window of $window"
+    }
+    return [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
+}
+
+# Y input conductance times Rx2 over the mirror gain, -Re(iy/ix)/gain, with
+# each current as {re im}. iy is the probe current into the Y lead and ix the
+# current into the X terminal held at AC ground, so a conductance that loads
+# Y gives a positive share.
+proc ::wigwag::measure::conductance_share {iy ix gain} {
+    foreach pair [list $iy $ix] {
+        if {[llength $pair] != 2} {
+            error "measure: conductance_share got '$pair', not a {re im} pair"
+        }
+        foreach part $pair {
+            if {![::wigwag::finite $part]} {
+                error "measure: conductance_share got '$part', not a number"
+            }
+        }
+    }
+    if {![::wigwag::finite $gain] || $gain <= 0} {
+        error "measure: conductance_share got '$gain', not a positive gain"
+    }
+    lassign $iy a b
+    lassign $ix c d
+    set magnitude [expr {hypot($c, $d)}]
+    if {$magnitude == 0} {
+        error "measure: conductance_share got an ix of zero"
+    }
+    set real [expr {($a * $c + $b * $d) / $magnitude / $magnitude}]
+    return [expr {-$real / $gain}]
+}
