@@ -29,8 +29,10 @@ yet" means exactly that: the part that would show the fault does not exist.
      - high
      - Conveyor study on schematic: candidate 1 with both loop halves in
        forward-biased wells and current division (g1 = 1/4, g2 = 1/2, g3 = 4).
-       THD is 2.25%, 2.18% and 1.70% at the three corners, still over the
-       study's 1.5% everywhere; listed in signoff/pending.
+       The second pass (variant s, z+ connection, p halves at L = 0.2, n
+       fingers matched to them) gives 1.13%, 1.61% and 1.00% at the three
+       corners, still over the study's 1.5% at slow_cold; listed in
+       signoff/pending.
      - doc/conveyor_study.md (make study). The thd rows and the tool's THD
        model: not run yet.
    * - DR3
@@ -38,7 +40,8 @@ yet" means exactly that: the part that would show the fault does not exist.
      - high
      - Forward well bias of 0.3 V on both loop halves lowers each VGS by about
        80 mV at slow_cold. The least margin at code 15, input peak, is still
-       -12 mV against 100 mV; listed in signoff/pending.
+       15 mV against 100 mV in variant s (CCCII2's input-branch source);
+       listed in signoff/pending.
      - doc/conveyor_study.md (headroom table, make study). The tool's margin
        check and the thd bench at slow_cold: not run yet.
    * - DR4
@@ -54,25 +57,29 @@ yet" means exactly that: the part that would show the fault does not exist.
      - Frequency limits budgeted as corners: Rx1 Cin peaks the gain near
        5 f0.
      - medium
-     - Not fixed yet. The study loop shows the peak (1.3 dB to 1.6 dB between
-       f0/10 and 10 f0 with IO1 = 4 uA); the allpass issue owns it.
-     - Study loop ac decks (make study). Gain rows and the tool's response:
-       not run yet.
+     - The second pass traced the peak to the lag of the two loop paths, not
+       to Rx1 Cin, and added the lead resistor Rz (DR11, DR12). Variant s
+       deviates by 0.49, -0.43 and 0.82 dB at code 8 against the study's
+       0.35 dB; listed in signoff/pending.
+     - Study loop ac decks (make study), split into the loss below f0 and
+       the peak above it. Gain rows and the tool's response: not run yet.
    * - DR6
      - Phase rows read at the measured f0 pass a design 28% off.
      - medium
      - Phase rows read at the predicted f0; output-path lag at most 2 degrees.
-       The lag is 2.43, 2.16 and 2.76 degrees on CCCII1's z- paths; listed in
+       In variant s the loop paths keep 1.84 degrees at worst and CCCII1's z-
+       output (app) lags 2.29, 2.01 and 2.65 degrees; listed in
        signoff/pending.
      - doc/conveyor_study.md (lag table). The post script and its tests: not
        run yet.
    * - DR7
      - Supply over 120 uA at fast_hot, code 15.
      - high
-     - Not fixed. The two conveyors alone draw 128 uA at fast_hot, code 15,
-       mostly the g3 Iq2 quiescent of the z- outputs, which the THD needs, and
-       their bias branches 32 uA more. Iq/IO varies from 0.61 to 1.34 over the
-       corners.
+     - The z+ connection, input branches at Iq/4, longer p halves and
+       reduced replicas (DR14): in variant s the two conveyors draw 70.5 uA at
+       fast_hot, code 15, and their bias branches 5.2 uA, 77.1 uA and 5.7 uA
+       with every bias 10% higher. Iq/IO varies from 0.70 to 1.02 over the
+       corners (19.6% about its mean); listed in signoff/pending.
      - doc/conveyor_study.md (supply and Iq/IO tables). The supply row: not
        run yet.
    * - DR8
@@ -141,3 +148,78 @@ entered here, and all three held for the plan as written.
        with a flat reference. The reference must rise no more than about 10%
        from tt to fast_hot. Both are listed in signoff/pending.
      - The study's supply table; the supply row: not run yet.
+
+Review of the z+ connection
+---------------------------
+
+The review of the second plan found four faults in the fixes it proposed.
+Each has a run in the conveyor study (`make study`, doc/conveyor_study.md),
+named by its variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR11
+     - The lead resistor unmasks a resonance near 117 MHz: with Rz as
+       res_high_po w = 1, l = 1 the response of ix1 peaks at 25.65 dB at
+       122 MHz at slow_cold, code 15, and a release from a rail leaves
+       903 nA peak-to-peak of ringing with Rz 1.3 times larger (variant
+       z-po).
+     - high
+     - The resonance is mostly in CCCII1's follower loop, loaded by its p
+       cascodes at four times the replica's width. With them at the
+       replica's width and CCCII1's g1 output alone wider, variant s peaks at
+       1.72 dB at worst (tt, code 15, Rz 1.3 times) and shows no ripple.
+       Wider or resistor-damped gate capacitors on d3 bring the peak to
+       1.53 dB only at 1 degree more lag. The peak is still over the study's
+       +1 dB; listed in signoff/pending.
+     - Study variants z-po, y-rz, y-cc2 to y-rc4, m-cc2, m-cc2two, b-cascode
+       and s: the response up to 1 GHz at codes 0, 8 and 15 with Rz at 1 and
+       1.3 times, and the ripple of six releases per corner. The loop bench
+       on the extracted cells: not built yet.
+   * - DR12
+     - One drawn Rz cannot match the loop-path lag at every corner: Rz C of
+       res_high_po is 4.19, 5.17 and 3.35 ns at tt, slow_cold and fast_hot
+       (z-po), while the lag is largest at fast_hot.
+     - medium
+     - An ideal Rz sweep on variant s puts the flat band edge near 1000 Ohm at
+       tt and slow_cold and beyond 1400 Ohm at fast_hot, and every step up
+       raises the 1 GHz peak. s keeps 692 Ohm at tt (Rz C 4.37, 5.40 and
+       3.50 ns) and deviates by 0.82 dB at fast_hot; the lag was not cut at
+       its source in this pass. Listed in signoff/pending.
+     - Study variants s-r500, s-r700, s-r1000, s-r1400 and s-po22, and the
+       Rz C column of the variant table.
+   * - DR13
+     - Longer devices do not cure CCCII2's Y input conductance at
+       slow_cold: pfet 100/4 and nfet 50/4 leave Gcap Rx2/g2 at 6.39%
+       (variant z-long) against 9.84% (z).
+     - high
+     - The input branch at Iq/4 with M1 a quarter of M3 (not M3 four times
+       M1, which costs THD through the n half's density) gives 0.82%, 2.45%
+       and 0.61% in variant s at unchanged THD. Iq/8, and g2 = 1 with CCCII2
+       at half its current, halve it again but cost 0.3 to 0.4 dB at the
+       band edge. Listed in signoff/pending.
+     - The study's Gcap Rx2/g2 figure from a probe in CCCII2's Y lead at
+       codes 0, 8 and 15, checked against CCCII2 alone (variants z, z-long,
+       z-q4, y-q4n, y-q4n-long, s, s-q8, s-g2); tests/checks.test for the
+       figure against an ideal loop.
+   * - DR14
+     - The supply table left out the reference's 10% ceiling: at fast_hot,
+       code 15, the z+ connection's conveyors draw 91.7 uA at flat bias and
+       99.4 uA with every bias 10% higher, and 158.7 uA when CCCII2 keeps its
+       turn and a z- output (variants z and z-turn).
+     - medium
+     - Budget at the ceiling. CCCII2 has no turn (a unit count of zero leaves
+       it out), both input branches run at Iq/4, the longer p halves take
+       Iq/IO at fast_hot from 1.34 to 1.02, and the replicas run at half and a
+       quarter of their current: variant s draws 70.5 uA and 5.2 uA of bias
+       branches at flat bias, 77.1 uA and 5.7 uA at the ceiling, which leaves
+       27.2 uA of the 110 uA target for the reference, the DAC and start-up.
+     - The study's supply table at flat bias and at the ceiling. The supply
+       row: not run yet.

@@ -24,38 +24,92 @@ proc ::study::unit_current {sizes current} {
 }
 
 # Ideal references and the replica devices that turn them into the bias
-# voltages of one conveyor; tag names its nets
+# voltages of one conveyor; tag names its nets. A replica share below 1 runs
+# the source and sink replicas at that share of IO with as few fingers, and a
+# cascode share runs the cascode replica at that share of a unit's current
+# with its length stretched alike.
 proc ::study::bias {tag sizes current} {
-    return [::wigwag::sizes::replicas $tag $current [unit_current $sizes $current] [dict get $sizes cascode_drop] \
-        [finger [dict get $sizes source]] [finger [dict get $sizes sink]] [dict get $sizes replica]]
+    set share [expr {[dict exists $sizes replica_share] ? [dict get $sizes replica_share] : 1}]
+    set cascode [expr {[dict exists $sizes cascode_share] ? [dict get $sizes cascode_share] : 1}]
+    set groups {}
+    foreach name {source sink} {
+        lassign [finger [dict get $sizes $name]] width length fingers
+        set count [expr {$share * $fingers}]
+        if {abs($count - round($count)) > 1e-9 || round($count) < 1} {
+            error "study: a $name of $fingers fingers has no replica at a share of $share"
+        }
+        lappend groups [list $width $length [expr {round($count)}]]
+    }
+    lassign [dict get $sizes replica] width length
+    lappend groups [list $width [expr {$length / $cascode}]]
+    return [::wigwag::sizes::replicas $tag [expr {$share * $current}] [expr {$cascode * [unit_current $sizes $current]}] \
+        [dict get $sizes cascode_drop] {*}$groups]
 }
 
-# Instance line of a conveyor; terminals in port order y x zp zn1 zn2
-proc ::study::instance {name cell sizes terminals tag} {
+# Instance line of a conveyor; terminals in port order y x and the outputs
+proc ::study::instance {name cell sizes terminals tag {current {}}} {
     set nets [concat $terminals vddc 0 bp$tag bn$tag vcp$tag vcn$tag]
     foreach port [body_ports [dict get $sizes bodies]] {
         lappend nets [dict get {w vcm wn vwn wp vwp} $port]
     }
-    return "$name $nets $cell"
+    set line "$name $nets $cell"
+    if {[dict exists $sizes ideal_branch]} {
+        append line " ibranch=$current"
+    }
+    return $line
 }
 
 # Grounded MIM capacitor of a value at nominal density, square
-proc ::study::capacitor {node farads} {
+proc ::study::capacitor {node farads {name xcap}} {
     set side [expr {sqrt($farads / 2e-15) - 0.15}]
-    return "xcap $node 0 sky130_fd_pr__cap_mim_m3_1 w=[format %.3f $side] l=[format %.3f $side]"
+    return "$name $node 0 sky130_fd_pr__cap_mim_m3_1 w=[format %.3f $side] l=[format %.3f $side]"
 }
 
-# The allpass loop with both conveyors of one candidate. The input is a
-# current into iin; ix1 is sensed by vsx1 between iin and X1.
+# The lead resistor Rz between node cap and the capacitor's top plate: none,
+# {ideal OHMS} or {res_high_po W L}. A scale above 1 lengthens an ideal Rz; a
+# drawn one gets the extra ohms given, as an ideal resistor in series.
+proc ::study::lead {rz scale extra} {
+    if {[llength $rz] == 0} {
+        return [list {} cap]
+    }
+    lassign $rz kind first second
+    switch -- $kind {
+        ideal {
+            return [list [list "rz cap ctop [expr {$first * $scale}]"] ctop]
+        }
+        res_high_po {
+            set lines [list "xrz cap crz 0 sky130_fd_pr__res_high_po w=$first l=$second"]
+            if {$scale == 1} {
+                return [list $lines crz]
+            }
+            if {![string is double -strict $extra] || $extra <= 0} {
+                error "study: a drawn Rz at $scale times needs its extra ohms"
+            }
+            lappend lines "rzx crz ctop $extra"
+            return [list $lines ctop]
+        }
+        default {error "study: unknown lead resistor '$rz'"}
+    }
+}
+
 # Forward well bias around vcm, ideal in the study
 proc ::study::wells {sizes} {
     set forward [dict get $sizes forward]
     return [list "vwn vwn vcm $forward" "vwp vcm vwp $forward"]
 }
 
-proc ::study::loop_deck {title header candidate sizes1 sizes2 farads code control} {
-    set io1 [bias_current $sizes1 $code]
-    set io2 [bias_current $sizes2 $code]
+# The allpass loop with both conveyors of one variant. The input is a current
+# into iin; ix1 is sensed by vsx1 between iin and X1, ix2 by vsx2 and CCCII2's
+# Y current by vsy2 between node cap and Y2. Options: rz_scale, rz_extra
+# (ohms added to a drawn Rz at that scale) and bias_scale (every bias current).
+proc ::study::loop_deck {title header variant farads code control {options {}}} {
+    set options [dict merge {rz_scale 1 rz_extra 0 bias_scale 1} $options]
+    set candidate [dict get $variant candidate]
+    set sizes1 [dict get $variant cccii1]
+    set sizes2 [dict get $variant cccii2]
+    set scale [dict get $options bias_scale]
+    set io1 [expr {$scale * [bias_current $sizes1 $code]}]
+    set io2 [expr {$scale * [bias_current $sizes2 $code]}]
     set lines [list "* $title" $header]
     lappend lines [subcircuit cccii1 $candidate $sizes1]
     lappend lines [subcircuit cccii2 $candidate $sizes2]
@@ -63,14 +117,25 @@ proc ::study::loop_deck {title header candidate sizes1 sizes2 farads code contro
     lappend lines {*}[wells $sizes2]
     lappend lines {*}[bias 1 $sizes1 $io1]
     lappend lines {*}[bias 2 $sizes2 $io2]
-    lappend lines [instance xc1 cccii1 $sizes1 {vcm x1 apn cap app} 1]
-    lappend lines [instance xc2 cccii2 $sizes2 {cap x2 cap iin iin} 2]
-    lappend lines "vsx1 iin x1 0" "vsx2 vcm x2 0"
+    if {[dict get $variant connection] eq "zplus"} {
+        set two {capy x2 cap iin vcm}
+    } else {
+        set two {capy x2 cap iin iin}
+    }
+    lappend lines [instance xc1 cccii1 $sizes1 {vcm x1 apn cap app} 1 $io1]
+    lappend lines [instance xc2 cccii2 $sizes2 $two 2 $io2]
+    lappend lines "vsx1 iin x1 0" "vsx2 vcm x2 0" "vsy2 cap capy 0"
     lappend lines "vapp app vcm 0" "vapn apn vcm 0"
     if {$farads eq "pin"} {
         lappend lines "vpin cap 0 {vcm}"
     } else {
-        lappend lines [capacitor cap $farads]
+        # a bypass share of C sits on node cap itself, the rest behind Rz
+        set bypass [expr {[dict exists $variant bypass] ? [dict get $variant bypass] : 0}]
+        lassign [lead [dict get $variant rz] [dict get $options rz_scale] [dict get $options rz_extra]] series plate
+        lappend lines {*}$series [capacitor $plate [expr {(1 - $bypass) * $farads}]]
+        if {$bypass > 0} {
+            lappend lines [capacitor cap [expr {$bypass * $farads}] xcb]
+        }
     }
     # The loop has a second, railed operating point (node cap far from vcm,
     # ix2 many times IO). Gmin stepping can land in it, so the solver starts
@@ -84,19 +149,26 @@ proc ::study::loop_deck {title header candidate sizes1 sizes2 farads code contro
     return [join $lines \n]
 }
 
-# One conveyor alone: Y and the outputs held at vcm through sense sources, X
-# fed by a current source, so it settles where ix is zero
-proc ::study::lone_deck {title header candidate sizes code control} {
-    set io [bias_current $sizes $code]
+# One conveyor alone with the outputs held at vcm through sense sources. With
+# drive x, Y sits at vcm and X is fed by a current source, so it settles where
+# ix is zero; with drive y, X is held at vcm and Y is driven by vy at level
+# (vcm unless given).
+proc ::study::lone_deck {title header candidate sizes code control {options {}}} {
+    set options [dict merge {bias_scale 1 drive x level {{vcm}}} $options]
+    set io [expr {[dict get $options bias_scale] * [bias_current $sizes $code]}]
     set lines [list "* $title" $header]
     lappend lines [subcircuit cccii $candidate $sizes]
     lappend lines "vdd vdd 0 {vdd}" "vdc vdd vddc 0" "vcm vcm 0 {vcm}"
     lappend lines {*}[wells $sizes]
     lappend lines {*}[bias 1 $sizes $io]
-    lappend lines [instance xc cccii $sizes {y x zp zn1 zn2} 1]
-    lappend lines "vy y vcm 0"
-    lappend lines "ix vcm x dc 0 ac 1"
-    foreach port {zp zn1 zn2} {
+    set outputs [output_ports $sizes]
+    lappend lines [instance xc cccii $sizes [concat y x $outputs] 1 $io]
+    if {[dict get $options drive] eq "y"} {
+        lappend lines "vy y 0 [dict get $options level] ac 1" "vx vcm x 0"
+    } else {
+        lappend lines "vy y vcm 0" "ix vcm x dc 0 ac 1"
+    }
+    foreach port $outputs {
         lappend lines "v$port vcm $port 0"
     }
     lappend lines {*}$control

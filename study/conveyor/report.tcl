@@ -6,11 +6,18 @@ set root [file dirname [file dirname $here]]
 source [file join $here candidates.tcl]
 source [file join $here sizes.tcl]
 source [file join $here benches.tcl]
+source [file join $here score.tcl]
+source [file join $root wigwag measure.tcl]
 source [file join $root wigwag doc.tcl]
 set build [file join $root build study conveyor]
 set document [file join $root doc conveyor_study.md]
 set corners {tt slow_cold fast_hot}
 set names [dict keys $::study::variants]
+set first {}
+set second {}
+foreach name $names {
+    lappend [expr {[dict get $::study::variants $name connection] eq "zplus" ? "second" : "first"}] $name
+}
 
 set results [dict create]
 set capacitors [dict create]
@@ -46,10 +53,35 @@ proc figure {key name {format %.2f} {scale 1}} {
 
 interp alias {} row {} ::wigwag::doc::row
 
+# A number in a format, or the fallback; kept out of expr, which would read
+# the formatted text back as a number and drop its trailing zeros
+proc shown {value format {fallback failed}} {
+    if {![string is double -strict $value]} {
+        return $fallback
+    }
+    return [format $format $value]
+}
+
+# Sum of one figure over several keys {corner conveyor code}, in uA
+proc figure_sum {keys name figure} {
+    global results
+    set sum 0.0
+    foreach key $keys {
+        set full [concat $name $key]
+        if {![dict exists $results $full $figure] || ![string is double -strict [dict get $results $full $figure]]} {
+            return failed
+        }
+        set sum [expr {$sum + 1e6 * [dict get $results $full $figure]}]
+    }
+    return [format %.1f $sum]
+}
+
 set out {}
 lappend out "Tables written by study/conveyor/report.tcl from the results of \`make study\`."
 lappend out "Each bench named below is a deck in build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir."
 lappend out ""
+lappend out "## First pass: the paper's connection" ""
+set names $first
 
 proc drawn {group} {
     lassign [study::finger $group] width length fingers
@@ -67,7 +99,7 @@ foreach name $names {
     lappend out [row [list $name [dict get $variant candidate] [join [dict get $two bodies] ", "] \
         [drawn [dict get $two nloop]] [drawn [dict get $two ploop]] [dict get $variant gains] $turn \
         [format %.1f [expr {1e6 * [dict get $one io]}]] [format %.1f [expr {11e6 * [dict get $two dac unit]}]] \
-        [expr {[dict exists $capacitors $name] ? [format %.2f [expr {1e12 * [dict get $capacitors $name]}]] : "none"}]]]
+        [shown [expr {[dict exists $capacitors $name] ? 1e12 * [dict get $capacitors $name] : "none"}] %.2f none]]]
 }
 lappend out ""
 
@@ -94,7 +126,8 @@ foreach name $names {
         lappend cells [figure [list $name $corner loop 8] f0 %.3f 1e-6]
     }
     foreach corner $corners {
-        lappend cells [figure [list $name $corner loop 8] gain_dev_db]
+        set band [expr {[dict exists $results [list $name $corner loop 8] band] ? [dict get $results [list $name $corner loop 8] band] : ""}]
+        lappend cells [shown [expr {[dict exists $band deviation] ? [dict get $band deviation] : "failed"}] %.2f]
     }
     lappend out [row $cells]
 }
@@ -156,27 +189,22 @@ foreach name $names {
 lappend out ""
 
 lappend out "### Supply at fast_hot, code 15 (uA; CCCII1 from lone_cccii1_8, whose bias is fixed, and CCCII2 from lone_cccii2_15)" ""
-lappend out "The bias branches are the four replica branches of each conveyor (2 IO + 2 unit currents), with the ideal references of the study; the DAC and the reference itself are not counted." ""
+lappend out "The bias branches are the four replica branches of each conveyor (2 IO + 2 unit currents), with the ideal references of the study, as drawn from vdd; the DAC and the reference itself are not counted." ""
 lappend out [row {variant CCCII1 CCCII2 "both conveyors" "bias branches" "total"}]
 lappend out [row [lrepeat 6 ---]]
 foreach name $names {
     set variant [dict get $::study::variants $name]
     set one [figure [list $name fast_hot cccii1 8] supply %.1f 1e6]
     set two [figure [list $name fast_hot cccii2 15] supply %.1f 1e6]
-    set branches 0.0
-    foreach {conveyor code} {cccii1 8 cccii2 15} {
-        set sizes [dict get $variant $conveyor]
-        set io [study::bias_current $sizes $code]
-        set branches [expr {$branches + 2e6 * ($io + [study::unit_current $sizes $io])}]
-    }
+    set branches [figure_sum {{fast_hot cccii1 8} {fast_hot cccii2 15}} $name branches]
     if {[string is double -strict $one] && [string is double -strict $two]} {
         set both [format %.1f [expr {$one + $two}]]
-        set total [format %.1f [expr {$one + $two + $branches}]]
+        set total [shown [expr {[string is double -strict $branches] ? $one + $two + $branches : "failed"}] %.1f]
     } else {
         set both failed
         set total failed
     }
-    lappend out [row [list $name $one $two $both [format %.1f $branches] $total]]
+    lappend out [row [list $name $one $two $both $branches $total]]
 }
 lappend out ""
 
@@ -196,20 +224,28 @@ proc least_of {values} {
     }
     return [list [format %.3f [lindex $best 1]] [lindex $best 0]]
 }
+# Least quiescent margin and, at slow_cold, least margin at the input peak,
+# each as {volts device}
+proc margins_of {key corner} {
+    global results
+    set quiet {failed ""}
+    if {[dict exists $results $key quiescent_margins]} {
+        set quiet [least_of [dict get $results $key quiescent_margins]]
+    }
+    set peak {"" ""}
+    if {$corner eq "slow_cold"} {
+        set peak {failed ""}
+        if {[dict exists $results $key peak_margins]} {
+            set peak [least_of [dict get $results $key peak_margins]]
+        }
+    }
+    return [list $quiet $peak]
+}
+
 foreach name $names {
     foreach corner $corners {
         set key [list $name $corner loop 15]
-        set quiet {failed ""}
-        if {[dict exists $results $key quiescent_margins]} {
-            set quiet [least_of [dict get $results $key quiescent_margins]]
-        }
-        set peak {"" ""}
-        if {$corner eq "slow_cold"} {
-            set peak {failed ""}
-            if {[dict exists $results $key peak_margins]} {
-                set peak [least_of [dict get $results $key peak_margins]]
-            }
-        }
+        lassign [margins_of $key $corner] quiet peak
         set window "none"
         if {[dict exists $results $key window]} {
             set value [dict get $results $key window]
@@ -309,6 +345,9 @@ foreach line [split [string trim [read $channel]] \n] {
     lappend out [row [list $corner "${type}fet $w/$l" $bias [format %.3f $vgs] [format %.1e $current]]]
 }
 close $channel
+
+lappend out ""
+source [file join $here report_second.tcl]
 
 if {[catch {wigwag::doc::splice $document $out} message]} {
     puts stderr "report: $message"

@@ -8,7 +8,10 @@ conveyors" (two current-controlled conveyors and one grounded cap_mim_m3_1) and
 its current reference with a 4-bit bias DAC that sets the pole.
 
 This release holds the conveyor cells. The X stage was chosen in a schematic
-study (doc/conveyor_study.md); the two conveyors are drawn once in xschem
+study (doc/conveyor_study.md). Its second pass moves the allpass to the z+
+feedback connection, with a lead resistor in series with the capacitor, and
+chooses the conveyor sizes that the next cells will carry. The cells built
+now are still those of the first pass: the two conveyors are drawn once in xschem
 (xschem/cccii.sch) with two size sets from design/sizes.tcl, laid out by a
 Magic generator (layout/), and taken through sign-off. A loop bench
 (xschem/tb_loop.sch) puts both extracted conveyors in the allpass loop and
@@ -22,7 +25,8 @@ sizing tool follow.
     make         # builds every netlist, bench and layout into build/, then runs signoff run signoff/phaser.toml
     make test    # runs the tests; the last line reads "N passed, N failed"
 
-`make study` reruns the X-stage study and rewrites its tables, and
+`make study` reruns the X-stage study and rewrites its tables (about an hour
+on seven cores), and
 `make characterise` runs the conveyor and loop benches on the extracted cells
 at every corner and rewrites the tables of doc/conveyor.md.
 

@@ -8,9 +8,17 @@ each). The capacitor of each variant is set for 2 MHz at tt, code 8, from its
 own Rx2. `make study` reruns everything (`tclsh study/conveyor/run.tcl`, then
 `tclsh study/conveyor/report.tcl`, which writes the tables below); the decks are
 written by study/conveyor/benches.tcl and land in
-build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir.
+build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir. A whole run took 76 minutes
+on seven cores.
 
-## Candidates
+The study ran in two passes. The first compared X-stage candidates in the
+paper's connection and chose variant 1f-wide. Its own loop decks then showed
+that 1f-wide cannot carry the gain, THD and supply rows, so the second pass
+moved the allpass to the z+ connection, added a lead resistor Rz in series with
+the capacitor and worked through the Y input conductance, the follower loop,
+the mirrors and the supply. The second pass chooses variant s.
+
+## First pass: candidates
 
 Both candidates share the output stage. I3, the current of the upper X device
 (an nfet whose source is X), is copied by a p mirror. A diode at vdd - VSG
@@ -47,7 +55,7 @@ pfet at slow_cold, while the junctions carry at most 1 nA (the well table
 below). A common well also puts both halves' bodies at a fixed voltage, which
 brings the n and p laws closer than tied bodies do.
 
-## Recovery from a rail
+## First pass: recovery from a rail
 
 The loop has a second stable state. With node cap below vcm, CCCII2's z+
 output pulls cap further down, and only CCCII1's z- output (g1 of ix1, where
@@ -80,13 +88,14 @@ cascode leaves its own drain less room. At slow_cold, code 15, that cascode keep
 The loop bench on the extracted cells (doc/conveyor.md) repeats the transient
 check in sign-off.
 
-## Choice
+## First pass: choice
 
-We chose variant 1f-wide: candidate 1 in forward-biased wells, with g1 = 1/4,
-g2 = 1/2 and g3 = 4, and CCCII1's p cascodes four times as wide as their
-replica. None of the variants meets every study limit. 1f-wide is the closest
-of those that cannot latch: 1f is a little better on THD and margin but latches
-at eight of nine points. Its misses, each listed in signoff/pending:
+The first pass chose variant 1f-wide: candidate 1 in forward-biased wells,
+with g1 = 1/4, g2 = 1/2 and g3 = 4, and CCCII1's p cascodes four times as wide
+as their replica. None of the variants meets every study limit. 1f-wide is the
+closest of those that cannot latch: 1f is a little better on THD and margin
+but latches at eight of nine points. Its figures against the limits of the
+first pass (the second pass replaces them with its own):
 
 | limit | 1f-wide at tt, slow_cold, fast_hot | miss |
 |---|---|---|
@@ -113,19 +122,238 @@ pfet's DIBL at L = 0.15 um and falls at slow_cold, and CCCII2 alone goes from
 that rises from tt to fast_hot adds to that, so the reference must stay within
 about 10% of its tt current at fast_hot.
 
-The loop's gain deviates by 1.4 dB to 1.7 dB between f0/10 and 10 f0, which is
-the Rx1 Cin peak the plan predicts with Rx1 near Rx2. The gain rows belong to
-the allpass issue, which will raise IO1 or shrink the input node's capacitance.
+The loop's gain deviates by 1.4 dB to 1.7 dB between f0/10 and 10 f0. The
+second pass below traces that to the lag of the two loop paths and to CCCII2's
+Y input conductance.
+
+## Second pass: the z+ connection
+
+In the z+ connection CCCII1 feeds node cap from a z+ output of gain g1 and
+CCCII2 feeds node iin from a z+ output of gain g3, so CCCII2 needs no z- output
+and no turn. Variant z is that connection of 1f-wide; the study names every
+later variant by its parent and the one change it makes (the variant table
+below). The runs that started the second pass were made by editing generated
+decks, and the first five variants reproduce them:
+
+| change | figure | earlier run, tt / slow_cold / fast_hot | this study | variant |
+| --- | --- | --- | --- | --- |
+| z+ connection | gain deviation of ix1, code 8 (dB) | 0.85 / -1.66 / 1.06 | 0.84 / -1.66 / 1.05 | z |
+| z+ connection | THD of ix1, 20 uApp (%) | 1.78 / 1.96 / 1.12 | 1.84 / 2.01 / 1.17 | z |
+| z+ connection | both conveyors at code 15 (uA) | 70.7 / 59.9 / 97.5 | 66.4 / 52.2 / 91.7 | z |
+| ideal 700 Ω in series with C | gain deviation (dB) | -0.55 / -1.67 / -0.36 | -0.55 / -1.67 / -0.36 | z-rz700 |
+| same, CCCII2's input-branch sources ideal | gain deviation (dB) | 0.20 / 0.11 / not run | 0.12 / -0.03 / 0.21 | z-rz700-ideal |
+| CCCII2's input branch at Iq/4 | loss below f0 (dB) | 0.13 / 0.18 / 0.10 | 0.11 / 0.17 / 0.08 | z-q4 |
+| same | THD of ix1, 20 uApp (%) | 6.6 / 7.1 / 4.6 | 6.17 / 6.67 / 4.16 | z-q4 |
+| Rz as res_high_po w = 1, l = 1, code 15 | largest response of ix1 above 30 MHz (dB) | 10.3 / 21.4 / not run | 9.07 / 25.65 / 4.95 | z-po |
+
+The gain and THD figures of z agree within 0.06. Its conveyors draw 4 to 8 uA
+less than the earlier run. The outputs of the edited deck are not recorded; z
+draws CCCII1's one z- output of gain 1 with its turn at 1:2, and a deck that
+kept the paper's second z- output of CCCII1 would draw about that much more.
+z-rz700-ideal and z-q4 get their own capacitor from their own Rx2 (6.28 pF and
+6.57 pF against 5.95 pF), which moves their f0 and explains the differences
+there. The response of z-po peaks at 25.65 dB at slow_cold, code 15. The study
+reads the response up to 1 GHz from a second sweep at 400 points a decade,
+because a peak that sharp is narrower than the step of the 40-point sweep.
+
+### Y input conductance
+
+Gcap Rx2/g2 is read in the loop from a 0 V probe in CCCII2's Y lead as
+-Re(iy/ix2)/g2, and checked against CCCII2 alone with X held and Y driven at
+the loop's operating point (the table of the Y conductance below; the two agree
+within 15%, and within 10% in s). In z it is 3.17%, 9.84% and 2.01% at code 8
+and 20.9% at slow_cold, code 15. The source of the input branch is left with
+vdd - v(cap) - VGS1, 0.128 V at slow_cold by the plan's section on tracking
+errors and parasitics, so its current follows node cap.
+
+The input branch at Iq/4 of the earlier run (z-q4) cuts the share to 0.71%,
+1.35% and 0.46% but takes THD to 6.17%, 6.67% and 4.16%. That cost turned out
+not to be the quarter current itself: z-q4 makes M3 four times as wide as M1,
+which puts the whole n half at a quarter of its density and so in weaker
+inversion than the p half it must match. The X transfer of CCCII2 alone shows
+it: vx - vy at -12 uA and +12 uA is -52.6 mV and +64.8 mV at tt, against
+-67.0 mV and +65.6 mV in z (bench transfer_cccii2_8). y-q4n keeps M3 as it
+was and makes M1 a quarter of M3 (0.75 um fingers); THD comes back to 1.85%, 1.96% and 1.25%, and the share is 0.85%,
+2.43% and 0.55%. Every later variant keeps this input branch.
+
+Three further attempts were made at slow_cold, where the share is still five
+times the limit:
+
+| attempt | share at code 8, tt / slow_cold / fast_hot (%) | cost |
+| --- | --- | --- |
+| y-q4n-long: source and sink at L = 1 | 0.58 / 2.89 / 0.33 | worse at slow_cold, margin -13 mV |
+| s-q8: CCCII2's input branch at Iq/8 (from the chosen s) | 0.41 / 1.22 / 0.30 | gain deviation 1.15 dB at fast_hot, THD 1.81% |
+| s-g2: g2 = 1, g3 = 8, CCCII2 at half its current (the plan's larger g2 with a smaller Iq2) | 0.41 / 1.22 / 0.31 | gain deviation 1.24 dB, THD 1.71% |
+| z-long: pfet 100/4 and nfet 50/4 source and sink (DR13) | 1.11 / 6.39 / 0.59 | THD 2.14% |
+
+The two changes that halve the share both slow the Y-to-X path: at Iq/8 the
+gate nodes of M3 and M4 are driven from an eighth of the current, and with
+g2 = 1 the g3 mirror input runs at half the current into twice the gates. Both
+then lose more at the band edge than they gain below f0. The plan's two other
+candidates were not built. A replica that cancels Gy needs a copy of v(cap)
+that does not load node cap, which is a third buffer with its own offset and
+current, and a source whose voltage is not set by vdd - v(cap) - VGS1 needs a
+level shift of at least a pfet VSG (0.7 V at slow_cold) between the source and
+M1's gate, which the 1.71 V rail cannot hold. The share stays a listed miss:
+2.45% at slow_cold in s.
+
+### Follower loop and the lead resistor
+
+With Rz drawn (y-rz, res_high_po w = 1.41, l = 1.8, 692 Ω at tt) the response
+peaks at 8.2 dB near 85 MHz at slow_cold, code 15, and at 13.0 dB with Rz 1.3
+times larger. Damping the follower loops was tried first:
+
+| attempt | largest response up to 1 GHz (dB) | gain deviation, code 8 (dB) | largest lag (deg) |
+| --- | --- | --- | --- |
+| y-rz, as drawn | 13.02 | 0.73 | 2.84 |
+| y-cc2, y-cc4, y-cc8: gate capacitor on d3 two, four, eight times wider | 2.49, 1.77, 2.52 | 0.96, 1.44, 2.29 | 3.21, 3.97, 5.53 |
+| y-rc2, y-rc4: the same with res_high_po in series | 1.77, 1.53 | 0.96, 1.42 | 3.21, 3.97 |
+| y-bypass: 15% of C on node cap directly | 5.51 | 0.94 | 2.84 |
+
+Every damping that holds the peak near 1.5 dB lowers the d3 pole, and the
+output paths lag more, which brings the gain peak near 5 f0 back faster than
+Rz removes it. The resonance is mostly CCCII1's: from m-m4, twice the gate
+capacitor in CCCII1 alone (m-cc2) takes the worst response from 3.72 dB to
+2.12 dB, in CCCII2 alone (m-cc2two) only to 3.10 dB. What loaded CCCII1's
+follower loop were its p cascodes, four times as wide as the replica since the
+first pass: with them at the replica's width (b-cascode) the worst response
+falls from 3.30 dB to 1.61 dB and the largest lag from 3.18 to 2.64 degrees,
+without any damping. The loop then latches again, which CCCII1's g1 output
+alone settles (below).
+
+The ideal Rz sweep on the chosen s finds the Rz·C that cancels the path lag:
+
+| variant | Rz (Ω) | loss, peak at code 8, tt (dB) | same, slow_cold | same, fast_hot | largest response (dB) |
+| --- | --- | --- | --- | --- | --- |
+| s-r500 | 500 | 0.23, 0.67 | 0.43, 0.51 | 0.23, 0.92 | 1.31 |
+| s-r700 | 700 | 0.23, 0.48 | 0.43, 0.30 | 0.23, 0.76 | 1.74 |
+| s-r1000 | 1000 | 0.23, 0.19 | 0.43, 0.00 | 0.23, 0.52 | 2.51 |
+| s-r1400 | 1400 | 0.42, -0.20 | 0.57, -0.41 | 0.28, 0.20 | 3.70 |
+
+The peak above f0 disappears near 1000 Ω at tt and slow_cold (Rz·C of 6.3 ns
+and 7.1 ns) and needs more than 1400 Ω at fast_hot, while the response up to
+1 GHz grows with Rz everywhere. The drawn res_high_po moves the wrong way for
+that: it is 692, 764 and 625 Ω at the three corners, so Rz·C is 4.37, 5.40 and
+3.50 ns and falls most where the lag is largest (DR12). s keeps w = 1.41,
+l = 1.8, a compromise between the band edge and the 1 GHz limit; s-po22
+(l = 2.2) trades 0.07 dB at the band edge for 0.22 dB more at high frequency.
+The lag itself was not cut in this pass. The two loop paths of s lag 1.64 and
+1.17 degrees at tt and 1.84 and 1.40 at fast_hot (CCCII1's g1 path and
+CCCII2's g3 path), against 1.29 and 1.14, 1.48 and 1.39 in z: what the smaller
+p mirror units and CCCII1's narrower cascodes gained, its wider g1 cascode and
+input branch at Iq/4 gave back. The release transients show no ripple in s
+(below 0.05 nA in the last microsecond) and none in any damped variant; only
+the undamped Rz rings, 491 nA in z-rz700 and 903 nA in z-po, each with Rz 1.3
+times larger.
+
+### Mirrors, loop halves and Iq/IO
+
+Iq/IO of CCCII1 is 0.84, 0.61 and 1.34 in z. M2 sits with VSD = VSG as a
+diode and M4 at the drain voltage of the n mirror's input, so the two differ
+by another amount at each corner, and the DIBL of the p half at L = 0.15
+turns that into current. Longer p halves flatten it: 0.85, 0.71 and 0.99 at L = 0.25 (m-p25),
+0.85, 0.70 and 0.97 at L = 0.35 (m-p35), and 0.85, 0.70 and 1.02 in s at
+L = 0.2. That is still 19.6% about the mean against 10%, and longer halves
+cost THD (worst 3.15% in m-p25 and 3.86% in m-p35) until the n half is widened
+again (m-n1, m-n15) and the p half shortened to 0.2. We put what is left down
+to the weak-inversion p half in a well forward biased by a fixed 0.3 V, whose
+threshold moves with temperature unlike the n half's.
+
+The smaller p mirror units (2/0.25, m-pm) took THD to 1.64% but leave the
+cascode of CCCII1's p mirror input out of saturation at fast_hot (-19 mV in
+m-pm, -50 mV in m-n1 and m-n15): d3 sits a follower VGS above the mirror gate,
+and with the small VSG of those units at fast_hot that is close to the
+cascode's source. With 2/0.5 (m-pm05) every device keeps at least 34 mV at
+fast_hot. THD of s is 1.13%, 1.61% and 1.00%. The best was 1.39% (b-zp1,
+whose tracking error is 3.47%), then 1.47% (b-replicas, which keeps CCCII1's wide cascodes and their 3.30 dB
+response, and b-cascode, which latches); widening CCCII1's g1 p cascode to
+stop the latch costs 0.11 to 0.17 points.
+
+### Latch
+
+With CCCII1's p cascodes at the replica's width the loop latches again from vss
+at tt, codes 8 and 15, and at fast_hot, code 15 (b-cascode), as the first pass
+found. Far below vcm CCCII2's g2 output pushes node cap away through its n
+cascode and CCCII1's g1 output pulls it back through a p cascode, and an nfet
+of the same width carries about three times the current of the pfet. Two fixes
+were tried: the g2 output's n cascodes at half width (b-zp1) removes the latch but its mirror then sees less
+drain voltage and the tracking error grows to 3.47%; CCCII1's g1 output alone
+with p cascodes two or three times as wide (b-zp2-8, b-zp2-12) removes it at a
+tracking error of 0.51% and 0.74%. s keeps three times (12 um), because with
+CCCII1's input branch at Iq/4 as well two times is not enough (s-zp2-8).
+
+### Supply
+
+At fast_hot, code 15, flat bias, both conveyors of z draw 91.7 uA and their
+bias branches 32.1 uA. In s they draw 70.5 uA and 5.2 uA: the input branches of
+both conveyors at Iq/4, Iq/IO at fast_hot down from 1.34 to 1.02 by the longer
+p halves, and replicas of the source and sink at half and of the cascode gates
+at a quarter of their current (b-replicas, 21.0 uA to 8.2 uA of branches).
+CCCII1's turn stays at 1:2, the lowest the lag allows (a 1:1 turn, s-turn,
+costs 4.1 uA and gains 0.2 degrees). Halving the follower current (s-follower)
+saves 6.3 uA but raises the worst response up to 1 GHz from 1.72 dB to 2.17 dB,
+so it was not kept. With every bias 10% higher, s draws 77.1 uA and 5.7 uA.
+Within the plan's 110 uA target that leaves 27.2 uA for the reference core,
+the DAC inputs, start-up and leakage at fast_hot; against the 120 uA row, 37.2
+uA.
+
+## Choice
+
+We chose variant s: the z+ connection, both input branches at Iq/4 with M1 a
+quarter of M3 and M2 a quarter of M4, p halves at L = 0.2 (CCCII2's at half
+width), n fingers 1 um wide, p mirror units 2/0.5, replicas at reduced current,
+p cascodes at the replica's width except CCCII1's g1 output at three times,
+and Rz as res_high_po w = 1.41, l = 1.8. Its figures against the study limits:
+
+| limit | tt | slow_cold | fast_hot | verdict |
+| --- | --- | --- | --- | --- |
+| THD of ix1, 20 uApp at f0, at most 1.5% | 1.13% | 1.61% | 1.00% | missed by 0.11 points at slow_cold |
+| gain deviation of ix1, f0/10 to 10 f0, code 8, at most 0.35 dB | 0.49 (peak) | -0.43 (loss) | 0.82 (peak) | missed |
+| margin above saturation, slow_cold, code 15, input peak, at least 100 mV | | 15 mV (CCCII2's source) | | missed |
+| abs(e1 + e3 - e2), at most 1.5% | 0.52% | 0.03% | 0.73% | met |
+| Gcap Rx2/g2, code 8, at most 0.5% | 0.82% | 2.45% | 0.61% | missed |
+| output-path lag at f0, at most 2 degrees | 2.29 | 2.01 | 2.65 | missed on CCCII1's z- output (app); the loop paths keep 1.84 |
+| Iq/IO about its mean, within 10% | 0.85 | 0.70 | 1.02 | missed, 19.6% |
+| one rest point and recovery, codes 0, 8, 15 | yes | yes | yes | met |
+| response of ix1 up to 1 GHz, Rz at 1 and 1.3 times, at most +1 dB | 1.72 | 1.66 | 1.49 | missed |
+| ripple of ix1 in the last us of a release, at most 10 nA | below 0.05 nA | below 0.05 nA | below 0.05 nA | met |
+| both conveyors, flat bias, fast_hot, code 15, at most 86.5 uA | | | 70.5 uA | met |
+| their bias branches, at most 8 uA | | | 5.2 uA | met |
+
+Each miss is listed in signoff/pending with its best figure. The attempts are
+the variants named above; for each miss at least three are recorded with their
+figures in the tables:
+
+- THD: m-pm (1.64%), b-zp1 (1.39%, at a tracking error of 3.47%), b-zp2-8
+  (1.58%), s (1.61%). The last tenth of a point at slow_cold comes from the g1
+  cascode that keeps the loop out of its latch.
+- Gain deviation: y-rz (0.73 dB), b-cascode (0.71 dB), s-r1000 (0.52 dB with an
+  ideal 1000 Ω), s-po22 (0.75 dB). slow_cold is set by the Y conductance
+  (0.43 dB below f0) and fast_hot by the lag that the drawn Rz falls short of.
+- Margin: y-q4n (6 mV), m-n15 (27 mV), s-q8 (20 mV). The source of CCCII2's
+  input branch has vdd - v(cap) - VGS1 at slow_cold, and a weak-inversion
+  source needs about 4 UT plus the 100 mV; no vcm window exists at slow_cold
+  or fast_hot in any second-pass variant.
+- Gcap Rx2/g2: y-q4n-long, s-q8, s-g2 and z-long, above.
+- Lag: CCCII1's z- output, which drives app outside the loop, lags through its
+  1:2 turn. s-turn (1:1) gives 2.44 degrees, m-nm (n mirror units 1/0.25) 3.18,
+  b-cascode 2.64.
+- Iq/IO: m-p25 (17.7%), m-p35 (16.7%), s (19.6%).
+- Response up to 1 GHz: y-rc4 (1.53 dB, lag 3.97 degrees), m-rc (1.64 dB),
+  s-r500 (1.31 dB with an ideal 500 Ω, at 0.92 dB of gain deviation), s
+  (1.72 dB).
 
 <!-- tables begin -->
 Tables written by study/conveyor/report.tcl from the results of `make study`.
 Each bench named below is a deck in build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir.
 
+## First pass: the paper's connection
+
 ### Variants
 
 | variant | candidate | loop bodies | n half (W/L, um) | p half (W/L, um) | g1 g2 g3 | turn units | IO1 (uA) | IO2 at code 8 (uA) | C (pF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1a | 1 | source, source | 3/0.5 | 8 x 6.25/0.15 | 0.25 0.5 4 | 3 / 4 | 4.0 | 4.5 | 4.1 |
+| 1a | 1 | source, source | 3/0.5 | 8 x 6.25/0.15 | 0.25 0.5 4 | 3 / 4 | 4.0 | 4.5 | 4.10 |
 | 1f | 1 | forward, forward | 3/0.5 | 16 x 6.25/0.15 | 0.25 0.5 4 | 3 / 4 | 4.0 | 4.5 | 5.95 |
 | 1f-paper | 1 | forward, forward | 3/0.5 | 16 x 6.25/0.15 | 1 1 2 | 4 / 2 | 4.0 | 4.5 | 11.91 |
 | 1f-turn4 | 1 | forward, forward | 3/0.5 | 16 x 6.25/0.15 | 0.25 0.5 4 | 1 / 2 | 4.0 | 4.5 | 5.95 |
@@ -139,7 +367,7 @@ Each bench named below is a deck in build/study/conveyor/VARIANT/CORNER/BENCH/de
 
 | variant | tt 20 uApp | slow_cold 20 uApp | fast_hot 20 uApp | tt 80 uApp | slow_cold 80 uApp | fast_hot 80 uApp |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1a | 2.98 | 11.89 | 2.54 | 11.92 | 37.73 | 8.47 |
+| 1a | 2.98 | 11.89 | 2.54 | 11.93 | 37.73 | 8.47 |
 | 1f | 2.11 | 2.17 | 1.47 | 10.03 | 20.24 | 6.47 |
 | 1f-paper | 4.75 | 6.36 | 3.33 | 20.08 | 41.95 | 12.98 |
 | 1f-turn4 | 2.26 | 2.35 | 1.63 | 10.80 | 21.15 | 9.07 |
@@ -153,10 +381,10 @@ Each bench named below is a deck in build/study/conveyor/VARIANT/CORNER/BENCH/de
 
 | variant | f0 tt (MHz) | f0 slow_cold (MHz) | f0 fast_hot (MHz) | gain deviation tt (dB) | gain deviation slow_cold (dB) | gain deviation fast_hot (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1a | 1.879 | 1.036 | 2.635 | 1.30 | -10.79 | 1.53 |
+| 1a | 1.879 | 1.036 | 2.635 | 1.30 | -10.80 | 1.53 |
 | 1f | 1.839 | 1.465 | 2.542 | 1.33 | -1.55 | 1.57 |
 | 1f-paper | 1.894 | 1.508 | 2.619 | 1.38 | 1.19 | 1.64 |
-| 1f-turn4 | 1.885 | 1.498 | 2.613 | 1.75 | -1.54 | 2.06 |
+| 1f-turn4 | 1.885 | 1.498 | 2.613 | 1.75 | -1.55 | 2.06 |
 | 2 | 1.906 | 1.535 | 1.848 | 1.90 | 1.84 | 2.18 |
 | 1f-wide2 | 1.841 | 1.466 | 2.543 | 1.35 | -1.55 | 1.60 |
 | 1f-wide3 | 1.843 | 1.468 | 2.547 | 1.38 | -1.55 | 1.64 |
@@ -319,7 +547,7 @@ Iq is the current of the upper X device with ix at zero; the spread is each corn
 
 ### Supply at fast_hot, code 15 (uA; CCCII1 from lone_cccii1_8, whose bias is fixed, and CCCII2 from lone_cccii2_15)
 
-The bias branches are the four replica branches of each conveyor (2 IO + 2 unit currents), with the ideal references of the study; the DAC and the reference itself are not counted.
+The bias branches are the four replica branches of each conveyor (2 IO + 2 unit currents), with the ideal references of the study, as drawn from vdd; the DAC and the reference itself are not counted.
 
 | variant | CCCII1 | CCCII2 | both conveyors | bias branches | total |
 | --- | --- | --- | --- | --- | --- |
@@ -377,7 +605,7 @@ M3 is the upper X device, PI and PCI the input of the p mirror that copies I3 an
 | 1f | 0.256, 0.257 | 0.232, 0.233 | 0.095, 0.086 | 1.004, 0.999 | 0.197, 0.172 | 0.169, 0.145 | 0.170, 0.146 | 1.109, 1.090 |
 | 1f-paper | 0.234, 0.237 | 0.194, 0.199 | 0.156, 0.146 | 1.043, 1.036 | 0.190, 0.141 | 0.163, 0.116 | 0.176, 0.127 | 1.113, 1.076 |
 | 1f-turn4 | 0.256, 0.257 | 0.232, 0.234 | 0.095, 0.085 | 1.004, 0.998 | 0.197, 0.172 | 0.169, 0.145 | 0.170, 0.146 | 1.109, 1.090 |
-| 2 | 0.223, 0.217 | 0.216, 0.201 | 0.122, 0.005 | 1.021, 0.950 | 0.222, 0.192 | 0.195, 0.167 | 0.145, 0.113 | 1.089, 1.066 |
+| 2 | 0.223, 0.217 | 0.216, 0.201 | 0.122, 0.006 | 1.021, 0.951 | 0.222, 0.192 | 0.195, 0.167 | 0.145, 0.113 | 1.089, 1.066 |
 | 1f-wide2 | 0.256, 0.258 | 0.249, 0.250 | 0.083, 0.075 | 1.004, 0.999 | 0.197, 0.172 | 0.169, 0.145 | 0.170, 0.146 | 1.109, 1.090 |
 | 1f-wide3 | 0.256, 0.258 | 0.262, 0.264 | 0.071, 0.064 | 1.004, 1.000 | 0.197, 0.172 | 0.169, 0.145 | 0.170, 0.146 | 1.109, 1.090 |
 | 1f-wide | 0.256, 0.257 | 0.272, 0.274 | 0.062, 0.055 | 1.004, 0.999 | 0.197, 0.172 | 0.169, 0.145 | 0.170, 0.146 | 1.109, 1.090 |
@@ -508,4 +736,885 @@ Diode-connected at 4.5 uA with the source at vcm.
 | fast_hot | pfet 100/0.15 | 0 | 0.213 | 2.2e-13 |
 | fast_hot | pfet 100/0.15 | 0.2 | 0.158 | 9.7e-13 |
 | fast_hot | pfet 100/0.15 | 0.3 | 0.125 | 7.0e-12 |
+
+## Second pass: the z+ connection
+
+### Variants
+
+Each variant is its parent with the change named. Rz is the lead resistor at each corner (ohm) and Rz C its product with the part of the capacitor behind it at that corner (bench passives).
+
+| variant | parent | change | g1 g2 g3 | C (pF) | Rz (Ω), tt / slow_cold / fast_hot | Rz C (ns), tt / slow_cold / fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| z | 1f-wide | z+ connection: CCCII1 feeds cap from a z+ output of g1, CCCII2 feeds iin from a z+ output of g3 and has no z- output | 0.25 0.5 4 | 5.95 | none / none / none | none / none / none |
+| z-rz700 | z | ideal 700 Ω in series with C | 0.25 0.5 4 | 5.95 | 700 / 700 / 700 | 4.17 / 4.66 / 3.70 |
+| z-rz700-ideal | z-rz700 | CCCII2's input-branch source and sink as ideal equal sources | 0.25 0.5 4 | 6.28 | 700 / 700 / 700 | 4.40 / 4.92 / 3.90 |
+| z-q4 | z | CCCII2's input branch at Iq/4: M3 four times M1, M2 a quarter of M4 | 0.25 0.5 4 | 6.57 | none / none / none | none / none / none |
+| z-po | z | Rz as res_high_po w = 1, l = 1 | 0.25 0.5 4 | 5.95 | 705 / 777 / 635 | 4.19 / 5.17 / 3.35 |
+| z-turn | z | CCCII2 drawn with its turn and a z- output of g3 into vcm | 0.25 0.5 4 | 5.95 | none / none / none | none / none / none |
+| z-long | z | CCCII2's source and sink long, pfet 100/4 and nfet 50/4 | 0.25 0.5 4 | 6.24 | none / none / none | none / none / none |
+| y-q4n | z-q4 | M1 a quarter of M3 instead, so the n half keeps the density of z | 0.25 0.5 4 | 5.82 | none / none / none | none / none / none |
+| y-q4n-long | y-q4n | source and sink at L = 1 | 0.25 0.5 4 | 5.99 | none / none / none | none / none / none |
+| y-rz | y-q4n | Rz as res_high_po w = 1.41, l = 1.8 | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 4.03 / 4.97 / 3.22 |
+| y-cc2 | y-rz | gate capacitor on d3 2 times wider | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 4.03 / 4.97 / 3.22 |
+| y-cc4 | y-rz | gate capacitor on d3 4 times wider | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 4.03 / 4.97 / 3.22 |
+| y-cc8 | y-rz | gate capacitor on d3 8 times wider | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 4.03 / 4.97 / 3.22 |
+| y-rc2 | y-cc2 | res_high_po 0.35/4 in series with the gate capacitor | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 4.03 / 4.97 / 3.22 |
+| y-rc4 | y-cc4 | res_high_po 0.35/2 in series with the gate capacitor | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 4.03 / 4.97 / 3.22 |
+| y-bypass | y-rz | 15% of C on node cap directly, the rest behind Rz | 0.25 0.5 4 | 5.82 | 692 / 764 / 625 | 3.42 / 4.23 / 2.74 |
+| m-pm | y-rz | p mirror units 2/0.25 | 0.25 0.5 4 | 5.87 | 692 / 764 / 625 | 4.07 / 5.02 / 3.25 |
+| m-nm | m-pm | n mirror units 1/0.25 | 0.25 0.5 4 | 5.60 | 692 / 764 / 625 | 3.88 / 4.79 / 3.10 |
+| m-p25 | m-pm | p halves at L = 0.25 | 0.25 0.5 4 | 6.50 | 692 / 764 / 625 | 4.50 / 5.56 / 3.60 |
+| m-p35 | m-pm | p halves at L = 0.35 | 0.25 0.5 4 | 6.66 | 692 / 764 / 625 | 4.61 / 5.69 / 3.69 |
+| m-n05 | m-p25 | n fingers 0.5 um wide | 0.25 0.5 4 | 6.20 | 692 / 764 / 625 | 4.30 / 5.31 / 3.44 |
+| m-n1 | m-p25 | n fingers 1 um wide | 0.25 0.5 4 | 6.68 | 692 / 764 / 625 | 4.62 / 5.71 / 3.70 |
+| m-n15 | m-p25 | n fingers 1.5 um wide | 0.25 0.5 4 | 6.96 | 692 / 764 / 625 | 4.82 / 5.95 / 3.86 |
+| m-pm05 | m-n1 | p mirror units 2/0.5 | 0.25 0.5 4 | 6.57 | 692 / 764 / 625 | 4.55 / 5.62 / 3.64 |
+| m-p20 | m-pm05 | p halves at L = 0.2 | 0.25 0.5 4 | 6.42 | 692 / 764 / 625 | 4.45 / 5.49 / 3.56 |
+| m-m4 | m-p20 | CCCII2's p half at half width | 0.25 0.5 4 | 6.31 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| m-cc2 | m-m4 | CCCII1's gate capacitor on d3 twice as wide | 0.25 0.5 4 | 6.31 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| m-cc2two | m-m4 | CCCII2's gate capacitor on d3 twice as wide | 0.25 0.5 4 | 6.31 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| m-rc | m-cc2 | both gate capacitors twice as wide, each behind res_high_po 0.35/4 | 0.25 0.5 4 | 6.31 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| b-replicas | m-m4 | source and sink replicas at half, cascode replicas at a quarter of their current | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| b-cascode | b-replicas | CCCII1's p cascodes as wide as the replica | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| b-zp1 | b-cascode | CCCII2's g2 output with n cascodes half as wide | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| b-zp2-8 | b-cascode | CCCII1's g1 output with p cascodes 8 um wide | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| b-zp2-12 | b-cascode | CCCII1's g1 output with p cascodes 12 um wide | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| s | b-zp2-12 | CCCII1's input branch at Iq/4 too | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| s-zp2-8 | s | CCCII1's g1 output with p cascodes 8 um wide | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| s-r500 | s | ideal Rz of 500 Ω | 0.25 0.5 4 | 6.32 | 500 / 500 / 500 | 3.16 / 3.53 / 2.80 |
+| s-r700 | s | ideal Rz of 700 Ω | 0.25 0.5 4 | 6.32 | 700 / 700 / 700 | 4.42 / 4.95 / 3.92 |
+| s-r1000 | s | ideal Rz of 1000 Ω | 0.25 0.5 4 | 6.32 | 1000 / 1000 / 1000 | 6.32 / 7.07 / 5.60 |
+| s-r1400 | s | ideal Rz of 1400 Ω | 0.25 0.5 4 | 6.32 | 1400 / 1400 / 1400 | 8.84 / 9.89 / 7.84 |
+| s-po22 | s | Rz as res_high_po w = 1.41, l = 2.2 | 0.25 0.5 4 | 6.32 | 785 / 865 / 709 | 4.96 / 6.12 / 3.97 |
+| s-follower | s | followers at half their current | 0.25 0.5 4 | 6.29 | 692 / 764 / 625 | 4.35 / 5.38 / 3.48 |
+| s-turn | s | CCCII1's turn at 1:1 | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| s-q8 | s | CCCII2's input branch at Iq/8 | 0.25 0.5 4 | 6.31 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
+| s-g2 | s | g2 = 1 and g3 = 8 with CCCII2 at half its current | 0.25 1 8 | 6.30 | 692 / 764 / 625 | 4.36 / 5.39 / 3.49 |
+
+### Study limits, worst over the corners
+
+Each cell is the worst figure of the variant against the limit in its column; a miss is marked with an asterisk.
+
+| variant | thd (≤ 1.5 %) | gain (≤ 0.35 dB) | margin (≥ 0.1 V) | tracking (≤ 1.5 %) | share (≤ 0.5 %) | lag (≤ 2 deg) | spread (≤ 10 %) | rest (≤ 0 points) | peak (≤ 1 dB) | ripple (≤ 10 nA) | conveyors (≤ 86.5 uA) | branches (≤ 8 uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| z | 2.01* | 1.66* | -0.01* | 0.34 | 9.84* | 2.77* | 44.55* | 0.00 | 1.26* | 0.00 | 91.65* | 32.09* |
+| z-rz700 | 1.92* | 1.67* | -0.01* | 0.34 | 9.84* | 2.77* | 44.55* | 0.00 | 22.23* | 490.84* | 91.65* | 32.09* |
+| z-rz700-ideal | 2.17* | 0.21 | 0.03* | 0.34 | 0.38 | 2.71* | 44.55* | 0.00 | 16.70* | 0.00 | 93.06* | 32.09* |
+| z-q4 | 6.67* | 1.75* | 0.03* | 0.34 | 1.35* | 2.96* | 45.62* | 0.00 | 1.95* | 0.00 | 88.76* | 21.05* |
+| z-po | 1.91* | 1.67* | -0.01* | 0.34 | 9.84* | 2.77* | 44.55* | 0.00 | 25.65* | 903.42* | 91.65* | 32.09* |
+| z-turn | 2.02* | 1.66* | -0.01* | 0.34 | 9.84* | 2.77* | 44.55* | 0.00 | 1.27* | 0.00 | 158.72* | 32.09* |
+| z-long | 2.14* | 1.12* | 0.00* | 0.34 | 6.39* | 2.68* | 44.55* | 0.00 | 1.31* | 0.00 | 92.96* | 32.09* |
+| y-q4n | 1.96* | 1.49* | 0.01* | 0.34 | 2.43* | 2.84* | 44.55* | 0.00 | 1.67* | 0.00 | 86.87* | 21.05* |
+| y-q4n-long | 2.22* | 1.48* | -0.01* | 0.34 | 2.89* | 2.79* | 44.55* | 0.00 | 1.67* | 0.00 | 87.25* | 21.05* |
+| y-rz | 1.83* | 0.73* | 0.01* | 0.34 | 2.43* | 2.84* | 44.55* | 0.00 | 13.02* | 0.00 | 86.87* | 21.05* |
+| y-cc2 | 1.88* | 0.96* | 0.01* | 0.34 | 2.43* | 3.21* | 44.55* | 0.00 | 2.49* | 0.00 | 86.87* | 21.05* |
+| y-cc4 | 2.00* | 1.44* | 0.01* | 0.34 | 2.43* | 3.97* | 44.55* | 0.00 | 1.77* | 0.00 | 86.87* | 21.05* |
+| y-cc8 | 2.40* | 2.29* | 0.01* | 0.34 | 2.43* | 5.53* | 44.55* | 0.00 | 2.52* | 0.00 | 86.87* | 21.05* |
+| y-rc2 | 1.88* | 0.96* | 0.01* | 0.34 | 2.43* | 3.21* | 44.55* | 0.00 | 1.77* | 0.00 | 86.87* | 21.05* |
+| y-rc4 | 2.01* | 1.42* | 0.01* | 0.34 | 2.43* | 3.97* | 44.55* | 0.00 | 1.53* | 0.00 | 86.87* | 21.05* |
+| y-bypass | 1.87* | 0.94* | 0.01* | 0.34 | 2.43* | 2.84* | 44.55* | 0.00 | 5.51* | 0.00 | 86.87* | 21.05* |
+| m-pm | 1.64* | 1.02* | 0.01* | 0.81 | 2.38* | 3.50* | 44.51* | 0.00 | 1.55* | 0.00 | 87.90* | 21.05* |
+| m-nm | 1.93* | 0.98* | 0.01* | 0.89 | 2.44* | 3.18* | 44.79* | 0.00 | 1.62* | 0.00 | 84.86 | 21.05* |
+| m-p25 | 3.15* | 1.47* | -0.00* | 0.99 | 3.13* | 4.23* | 17.73* | 0.00 | 1.59* | 0.00 | 73.63 | 21.05* |
+| m-p35 | 3.86* | 1.65* | -0.02* | 0.99 | 8.61* | 4.34* | 16.70* | 0.00 | 1.82* | 0.00 | 72.78 | 21.05* |
+| m-n05 | 7.39* | 1.51* | -0.02* | 0.95 | 5.09* | 4.20* | 18.38* | 0.00 | 1.64* | 0.00 | 73.36 | 21.05* |
+| m-n1 | 2.48* | 1.46* | 0.01* | 1.01 | 2.56* | 4.24* | 17.94* | 0.00 | 1.69* | 0.00 | 73.85 | 21.05* |
+| m-n15 | 2.05* | 1.45* | 0.03* | 1.03 | 2.12* | 4.26* | 17.93* | 0.00 | 1.89* | 0.00 | 74.17 | 21.05* |
+| m-pm05 | 2.22* | 1.09* | 0.01* | 0.23 | 2.61* | 3.08* | 17.93* | 3.00* | 2.67* | 0.02 | 72.50 | 21.05* |
+| m-p20 | 1.95* | 0.97* | 0.01* | 0.24 | 2.09* | 2.90* | 19.55* | 4.00* | 2.97* | 0.01 | 73.95 | 21.05* |
+| m-m4 | 1.50* | 0.71* | 0.01* | 0.24 | 2.45* | 2.88* | 19.40* | 3.00* | 3.72* | 0.02 | 73.27 | 21.05* |
+| m-cc2 | 1.55* | 0.85* | 0.01* | 0.24 | 2.45* | 3.30* | 19.40* | 3.00* | 2.12* | 0.02 | 73.27 | 21.05* |
+| m-cc2two | 1.50* | 0.86* | 0.01* | 0.24 | 2.45* | 2.88* | 19.40* | 3.00* | 3.10* | 0.03 | 73.27 | 21.05* |
+| m-rc | 1.55* | 0.97* | 0.01* | 0.24 | 2.45* | 3.31* | 19.40* | 3.00* | 1.64* | 0.03 | 73.27 | 21.05* |
+| b-replicas | 1.47 | 0.84* | 0.01* | 0.23 | 2.45* | 3.18* | 19.30* | 0.00 | 3.30* | 0.00 | 73.13 | 8.18* |
+| b-cascode | 1.47 | 0.71* | 0.01* | 0.23 | 2.45* | 2.64* | 19.30* | 3.00* | 1.61* | 0.01 | 73.13 | 8.18* |
+| b-zp1 | 1.39 | 0.71* | 0.01* | 3.47* | 2.46* | 2.64* | 19.30* | 0.00 | 1.61* | 0.00 | 73.13 | 8.18* |
+| b-zp2-8 | 1.58* | 0.75* | 0.01* | 0.51 | 2.45* | 2.65* | 19.30* | 0.00 | 1.64* | 0.00 | 73.13 | 8.18* |
+| b-zp2-12 | 1.64* | 0.79* | 0.01* | 0.74 | 2.45* | 2.66* | 19.30* | 0.00 | 1.64* | 0.00 | 73.14 | 8.18* |
+| s | 1.61* | 0.82* | 0.01* | 0.73 | 2.45* | 2.65* | 19.62* | 0.00 | 1.72* | 0.00 | 70.53 | 5.18 |
+| s-zp2-8 | 1.55* | 0.78* | 0.01* | 0.51 | 2.45* | 2.64* | 19.62* | 1.00* | 1.72* | 0.00 | 70.52 | 5.18 |
+| s-r500 | 1.66* | 0.92* | 0.01* | 0.73 | 2.45* | 2.65* | 19.62* | 0.00 | 1.31* | 0.00 | 70.53 | 5.18 |
+| s-r700 | 1.62* | 0.76* | 0.01* | 0.73 | 2.45* | 2.65* | 19.62* | 0.00 | 1.74* | 0.00 | 70.53 | 5.18 |
+| s-r1000 | 1.57* | 0.52* | 0.01* | 0.73 | 2.45* | 2.66* | 19.62* | 0.00 | 2.51* | 0.00 | 70.53 | 5.18 |
+| s-r1400 | 1.51* | 0.66* | 0.01* | 0.73 | 2.45* | 2.66* | 19.62* | 0.00 | 3.70* | 0.00 | 70.53 | 5.18 |
+| s-po22 | 1.59* | 0.75* | 0.01* | 0.73 | 2.45* | 2.65* | 19.62* | 0.00 | 1.94* | 0.00 | 70.53 | 5.18 |
+| s-follower | 1.72* | 0.82* | 0.01* | 0.74 | 2.47* | 2.63* | 19.63* | 0.00 | 2.17* | 0.00 | 64.23 | 5.18 |
+| s-turn | 1.61* | 0.84* | 0.01* | 0.73 | 2.45* | 2.44* | 19.62* | 0.00 | 1.79* | 0.00 | 74.63 | 5.18 |
+| s-q8 | 1.81* | 1.15* | 0.02* | 0.73 | 1.22* | 2.68* | 19.64* | 0.00 | 1.39* | 0.00 | 70.09 | 4.26 |
+| s-g2 | 1.71* | 1.24* | 0.02* | 0.73 | 1.22* | 2.70* | 19.65* | 0.00 | 1.66* | 0.00 | 62.59 | 3.34 |
+
+The limits, in the order of the columns:
+
+- thd: THD of ix1, 20 uApp at f0, code 8
+- gain: largest gain deviation of ix1 from f0/10 to 10 f0, code 8
+- margin: least margin above saturation, slow_cold, code 15, input peak
+- tracking: abs(e1 + e3 - e2), code 8
+- share: CCCII2 Y conductance times Rx2/g2, code 8
+- lag: phase lag of each output path at f0, code 8
+- spread: Iq/IO of either conveyor about its mean over the corners
+- rest: corner and code points with a second rest point or no recovery
+- peak: response of ix1 up to 1 GHz, codes 0, 8, 15, Rz at 1 and 1.3 times
+- ripple: ripple of ix1 in the last us of a rail release, codes 0, 8, 15
+- conveyors: supply of both conveyors at flat bias, fast_hot, code 15
+- branches: supply of their bias branches at flat bias, fast_hot, code 15
+
+### Gain of ix1 between f0/10 and 10 f0 (dB; bench ac_CODE)
+
+Loss is the least gain below f0, negated; peak the greatest gain above it. f0 is the measured 90 degree crossing.
+
+| variant | corner | f0, code 8 (MHz) | code 0 loss | code 0 peak | code 8 loss | code 8 peak | code 15 loss | code 15 peak |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| z | tt | 1.786 | 0.43 | 0.63 | 0.54 | 0.84 | 0.66 | 0.98 |
+| z | slow_cold | 1.435 | 0.89 | 0.50 | 1.66 | 0.69 | 3.62 | 0.72 |
+| z | fast_hot | 2.452 | 0.24 | 0.70 | 0.35 | 1.05 | 0.41 | 1.20 |
+| z-rz700 | tt | 1.786 | 0.44 | 0.38 | 0.55 | 0.14 | 0.67 | -0.04 |
+| z-rz700 | slow_cold | 1.430 | 0.89 | 0.28 | 1.67 | 0.04 | 3.63 | -0.22 |
+| z-rz700 | fast_hot | 2.454 | 0.24 | 0.34 | 0.36 | 0.24 | 0.42 | 0.11 |
+| z-rz700-ideal | tt | 1.838 | 0.02 | 0.34 | 0.01 | 0.12 | 0.09 | 0.02 |
+| z-rz700-ideal | slow_cold | 1.602 | 0.16 | 0.24 | 0.02 | 0.02 | 0.12 | -0.11 |
+| z-rz700-ideal | fast_hot | 2.401 | 0.02 | 0.28 | 0.02 | 0.21 | 0.07 | 0.15 |
+| z-q4 | tt | 1.830 | 0.10 | 1.07 | 0.11 | 1.30 | 0.12 | 1.51 |
+| z-q4 | slow_cold | 1.457 | 0.18 | 0.81 | 0.17 | 1.06 | 0.20 | 1.26 |
+| z-q4 | fast_hot | 2.622 | 0.06 | 1.37 | 0.08 | 1.75 | 0.08 | 1.95 |
+| z-po | tt | 1.785 | 0.44 | 0.37 | 0.55 | 0.14 | 0.67 | -0.04 |
+| z-po | slow_cold | 1.430 | 0.89 | 0.26 | 1.67 | -0.03 | 3.63 | -0.32 |
+| z-po | fast_hot | 2.453 | 0.24 | 0.37 | 0.36 | 0.31 | 0.42 | 0.21 |
+| z-turn | tt | 1.786 | 0.43 | 0.65 | 0.54 | 0.87 | 0.66 | 1.01 |
+| z-turn | slow_cold | 1.435 | 0.88 | 0.52 | 1.66 | 0.72 | 3.62 | 0.75 |
+| z-turn | fast_hot | 2.452 | 0.24 | 0.73 | 0.35 | 1.08 | 0.40 | 1.24 |
+| z-long | tt | 1.791 | 0.17 | 0.67 | 0.19 | 0.94 | 0.24 | 1.16 |
+| z-long | slow_cold | 1.396 | 0.47 | 0.56 | 1.03 | 0.87 | 2.84 | 0.97 |
+| z-long | fast_hot | 2.380 | 0.09 | 0.76 | 0.11 | 1.12 | 0.12 | 1.31 |
+| y-q4n | tt | 1.828 | 0.11 | 0.95 | 0.14 | 1.18 | 0.16 | 1.37 |
+| y-q4n | slow_cold | 1.457 | 0.22 | 0.74 | 0.36 | 0.98 | 0.78 | 1.12 |
+| y-q4n | fast_hot | 2.517 | 0.07 | 1.04 | 0.10 | 1.49 | 0.11 | 1.67 |
+| y-q4n-long | tt | 1.837 | 0.08 | 0.94 | 0.09 | 1.18 | 0.11 | 1.39 |
+| y-q4n-long | slow_cold | 1.475 | 0.17 | 0.73 | 0.43 | 1.00 | 1.19 | 1.13 |
+| y-q4n-long | fast_hot | 2.472 | 0.05 | 1.02 | 0.06 | 1.48 | 0.06 | 1.66 |
+| y-rz | tt | 1.829 | 0.12 | 0.70 | 0.15 | 0.46 | 0.17 | 0.40 |
+| y-rz | slow_cold | 1.457 | 0.22 | 0.50 | 0.37 | 0.28 | 0.79 | 0.17 |
+| y-rz | fast_hot | 2.519 | 0.08 | 0.71 | 0.10 | 0.73 | 0.12 | 0.65 |
+| y-cc2 | tt | 1.839 | 0.12 | 0.84 | 0.15 | 0.68 | 0.17 | 0.76 |
+| y-cc2 | slow_cold | 1.464 | 0.22 | 0.61 | 0.36 | 0.47 | 0.79 | 0.42 |
+| y-cc2 | fast_hot | 2.535 | 0.08 | 0.88 | 0.10 | 0.96 | 0.12 | 1.10 |
+| y-cc4 | tt | 1.859 | 0.11 | 1.11 | 0.14 | 1.09 | 0.16 | 1.36 |
+| y-cc4 | slow_cold | 1.477 | 0.22 | 0.83 | 0.36 | 0.82 | 0.78 | 0.92 |
+| y-cc4 | fast_hot | 2.567 | 0.07 | 1.21 | 0.10 | 1.44 | 0.11 | 1.68 |
+| y-cc8 | tt | 1.897 | 0.11 | 1.61 | 0.13 | 1.81 | 0.15 | 2.01 |
+| y-cc8 | slow_cold | 1.503 | 0.22 | 1.24 | 0.35 | 1.37 | 0.77 | 1.44 |
+| y-cc8 | fast_hot | 2.624 | 0.07 | 1.79 | 0.09 | 2.29 | 0.10 | 2.52 |
+| y-rc2 | tt | 1.839 | 0.12 | 0.84 | 0.15 | 0.67 | 0.17 | 0.74 |
+| y-rc2 | slow_cold | 1.464 | 0.22 | 0.61 | 0.36 | 0.47 | 0.79 | 0.42 |
+| y-rc2 | fast_hot | 2.535 | 0.08 | 0.88 | 0.10 | 0.96 | 0.12 | 1.06 |
+| y-rc4 | tt | 1.859 | 0.11 | 1.11 | 0.14 | 1.08 | 0.16 | 1.25 |
+| y-rc4 | slow_cold | 1.477 | 0.22 | 0.83 | 0.36 | 0.80 | 0.78 | 0.87 |
+| y-rc4 | fast_hot | 2.566 | 0.07 | 1.21 | 0.10 | 1.42 | 0.11 | 1.53 |
+| y-bypass | tt | 1.828 | 0.12 | 0.77 | 0.15 | 0.67 | 0.17 | 0.68 |
+| y-bypass | slow_cold | 1.455 | 0.22 | 0.56 | 0.36 | 0.47 | 0.79 | 0.46 |
+| y-bypass | fast_hot | 2.521 | 0.08 | 0.80 | 0.10 | 0.94 | 0.12 | 0.91 |
+| m-pm | tt | 1.836 | 0.10 | 0.74 | 0.14 | 0.54 | 0.16 | 0.52 |
+| m-pm | slow_cold | 1.463 | 0.22 | 0.50 | 0.36 | 0.30 | 0.77 | 0.20 |
+| m-pm | fast_hot | 2.539 | -0.08 | 0.85 | -0.04 | 1.02 | -0.02 | 0.99 |
+| m-nm | tt | 1.819 | 0.10 | 0.69 | 0.14 | 0.49 | 0.17 | 0.45 |
+| m-nm | slow_cold | 1.444 | 0.24 | 0.47 | 0.37 | 0.26 | 0.75 | 0.14 |
+| m-nm | fast_hot | 2.532 | -0.09 | 0.83 | -0.05 | 0.98 | -0.03 | 0.93 |
+| m-p25 | tt | 1.914 | 0.09 | 0.89 | 0.13 | 0.72 | 0.15 | 0.67 |
+| m-p25 | slow_cold | 1.608 | 0.23 | 0.63 | 0.50 | 0.37 | 1.26 | 0.27 |
+| m-p25 | fast_hot | 2.216 | -0.10 | 1.32 | -0.09 | 1.47 | -0.09 | 1.59 |
+| m-p35 | tt | 1.915 | 0.10 | 1.00 | 0.14 | 0.88 | 0.17 | 0.82 |
+| m-p35 | slow_cold | 1.457 | 0.29 | 0.74 | 1.44 | 0.34 | 3.91 | 0.08 |
+| m-p35 | fast_hot | 2.146 | -0.09 | 1.43 | -0.09 | 1.65 | -0.09 | 1.82 |
+| m-n05 | tt | 1.911 | 0.10 | 0.91 | 0.14 | 0.78 | 0.17 | 0.71 |
+| m-n05 | slow_cold | 1.541 | 0.25 | 0.66 | 0.84 | 0.43 | 2.27 | 0.32 |
+| m-n05 | fast_hot | 2.224 | -0.09 | 1.34 | -0.08 | 1.51 | -0.08 | 1.64 |
+| m-n1 | tt | 1.915 | 0.09 | 0.88 | 0.12 | 0.70 | 0.14 | 0.68 |
+| m-n1 | slow_cold | 1.626 | 0.22 | 0.62 | 0.40 | 0.34 | 0.88 | 0.25 |
+| m-n1 | fast_hot | 2.211 | -0.10 | 1.31 | -0.10 | 1.46 | -0.10 | 1.57 |
+| m-n15 | tt | 1.918 | 0.09 | 0.88 | 0.11 | 0.68 | 0.13 | 0.70 |
+| m-n15 | slow_cold | 1.650 | 0.21 | 0.62 | 0.33 | 0.31 | 0.61 | 0.25 |
+| m-n15 | fast_hot | 2.203 | -0.11 | 1.32 | -0.11 | 1.45 | -0.11 | 1.56 |
+| m-pm05 | tt | 1.907 | 0.11 | 0.86 | 0.14 | 0.66 | 0.16 | 0.60 |
+| m-pm05 | slow_cold | 1.618 | 0.22 | 0.63 | 0.41 | 0.37 | 0.90 | 0.29 |
+| m-pm05 | fast_hot | 2.196 | 0.09 | 1.17 | 0.10 | 1.09 | 0.11 | 1.06 |
+| m-p20 | tt | 1.906 | 0.11 | 0.79 | 0.14 | 0.58 | 0.15 | 0.55 |
+| m-p20 | slow_cold | 1.647 | 0.21 | 0.58 | 0.32 | 0.32 | 0.63 | 0.25 |
+| m-p20 | fast_hot | 2.173 | 0.09 | 1.07 | 0.11 | 0.97 | 0.11 | 0.93 |
+| m-m4 | tt | 1.932 | 0.12 | 0.54 | 0.15 | 0.39 | 0.17 | 0.40 |
+| m-m4 | slow_cold | 1.672 | 0.20 | 0.38 | 0.38 | 0.15 | 0.81 | 0.03 |
+| m-m4 | fast_hot | 2.157 | 0.10 | 0.75 | 0.12 | 0.71 | 0.12 | 0.86 |
+| m-cc2 | tt | 1.945 | 0.12 | 0.58 | 0.15 | 0.53 | 0.16 | 0.67 |
+| m-cc2 | slow_cold | 1.680 | 0.20 | 0.41 | 0.38 | 0.26 | 0.81 | 0.23 |
+| m-cc2 | fast_hot | 2.172 | 0.10 | 0.79 | 0.12 | 0.85 | 0.12 | 1.13 |
+| m-cc2two | tt | 1.932 | 0.12 | 0.64 | 0.15 | 0.53 | 0.17 | 0.58 |
+| m-cc2two | slow_cold | 1.672 | 0.20 | 0.47 | 0.38 | 0.27 | 0.81 | 0.16 |
+| m-cc2two | fast_hot | 2.157 | 0.10 | 0.87 | 0.12 | 0.86 | 0.12 | 1.05 |
+| m-rc | tt | 1.944 | 0.12 | 0.68 | 0.14 | 0.65 | 0.16 | 0.81 |
+| m-rc | slow_cold | 1.680 | 0.20 | 0.50 | 0.38 | 0.37 | 0.81 | 0.36 |
+| m-rc | fast_hot | 2.172 | 0.10 | 0.91 | 0.12 | 0.97 | 0.12 | 1.23 |
+| b-replicas | tt | 1.936 | 0.12 | 0.54 | 0.14 | 0.43 | 0.16 | 0.45 |
+| b-replicas | slow_cold | 1.671 | 0.20 | 0.38 | 0.38 | 0.17 | 0.82 | 0.06 |
+| b-replicas | fast_hot | 2.164 | 0.09 | 0.79 | 0.11 | 0.84 | 0.11 | 1.05 |
+| b-cascode | tt | 1.932 | 0.12 | 0.53 | 0.15 | 0.38 | 0.17 | 0.36 |
+| b-cascode | slow_cold | 1.669 | 0.20 | 0.37 | 0.38 | 0.14 | 0.82 | 0.01 |
+| b-cascode | fast_hot | 2.153 | 0.11 | 0.75 | 0.12 | 0.71 | 0.13 | 0.82 |
+| b-zp1 | tt | 1.933 | 0.26 | 0.53 | 0.38 | 0.38 | 0.49 | 0.36 |
+| b-zp1 | slow_cold | 1.669 | 0.31 | 0.37 | 0.54 | 0.13 | 1.02 | 0.01 |
+| b-zp1 | fast_hot | 2.152 | 0.39 | 0.74 | 0.68 | 0.71 | 1.00 | 0.81 |
+| b-zp2-8 | tt | 1.942 | 0.17 | 0.54 | 0.20 | 0.43 | 0.22 | 0.45 |
+| b-zp2-8 | slow_cold | 1.676 | 0.24 | 0.38 | 0.42 | 0.18 | 0.86 | 0.08 |
+| b-zp2-8 | fast_hot | 2.166 | 0.17 | 0.76 | 0.19 | 0.75 | 0.20 | 0.90 |
+| b-zp2-12 | tt | 1.950 | 0.20 | 0.55 | 0.23 | 0.47 | 0.25 | 0.53 |
+| b-zp2-12 | slow_cold | 1.682 | 0.26 | 0.39 | 0.44 | 0.22 | 0.88 | 0.16 |
+| b-zp2-12 | fast_hot | 2.175 | 0.21 | 0.77 | 0.23 | 0.79 | 0.24 | 0.96 |
+| s | tt | 1.950 | 0.20 | 0.56 | 0.23 | 0.49 | 0.25 | 0.57 |
+| s | slow_cold | 1.681 | 0.25 | 0.40 | 0.43 | 0.24 | 0.87 | 0.19 |
+| s | fast_hot | 2.175 | 0.21 | 0.77 | 0.23 | 0.82 | 0.24 | 1.02 |
+| s-zp2-8 | tt | 1.942 | 0.17 | 0.54 | 0.20 | 0.44 | 0.22 | 0.49 |
+| s-zp2-8 | slow_cold | 1.675 | 0.22 | 0.39 | 0.40 | 0.20 | 0.84 | 0.11 |
+| s-zp2-8 | fast_hot | 2.166 | 0.17 | 0.76 | 0.19 | 0.78 | 0.20 | 0.95 |
+| s-r500 | tt | 1.949 | 0.20 | 0.63 | 0.23 | 0.67 | 0.25 | 0.81 |
+| s-r500 | slow_cold | 1.680 | 0.25 | 0.50 | 0.43 | 0.51 | 0.86 | 0.55 |
+| s-r500 | fast_hot | 2.174 | 0.21 | 0.82 | 0.23 | 0.92 | 0.24 | 1.13 |
+| s-r700 | tt | 1.950 | 0.20 | 0.55 | 0.23 | 0.48 | 0.25 | 0.56 |
+| s-r700 | slow_cold | 1.681 | 0.25 | 0.42 | 0.43 | 0.30 | 0.86 | 0.28 |
+| s-r700 | fast_hot | 2.176 | 0.21 | 0.74 | 0.23 | 0.76 | 0.24 | 0.96 |
+| s-r1000 | tt | 1.953 | 0.20 | 0.44 | 0.23 | 0.19 | 0.37 | 0.19 |
+| s-r1000 | slow_cold | 1.682 | 0.25 | 0.31 | 0.43 | -0.00 | 0.87 | -0.14 |
+| s-r1000 | fast_hot | 2.178 | 0.21 | 0.63 | 0.23 | 0.52 | 0.25 | 0.69 |
+| s-r1400 | tt | 1.957 | 0.20 | 0.30 | 0.42 | -0.20 | 0.79 | -0.31 |
+| s-r1400 | slow_cold | 1.686 | 0.25 | 0.17 | 0.57 | -0.41 | 1.11 | -0.68 |
+| s-r1400 | fast_hot | 2.184 | 0.21 | 0.48 | 0.28 | 0.20 | 0.62 | 0.33 |
+| s-po22 | tt | 1.950 | 0.20 | 0.52 | 0.23 | 0.40 | 0.25 | 0.46 |
+| s-po22 | slow_cold | 1.681 | 0.25 | 0.36 | 0.43 | 0.14 | 0.87 | 0.05 |
+| s-po22 | fast_hot | 2.175 | 0.21 | 0.74 | 0.23 | 0.75 | 0.24 | 0.95 |
+| s-follower | tt | 1.947 | 0.20 | 0.57 | 0.23 | 0.50 | 0.25 | 0.60 |
+| s-follower | slow_cold | 1.676 | 0.25 | 0.41 | 0.43 | 0.25 | 0.87 | 0.21 |
+| s-follower | fast_hot | 2.171 | 0.21 | 0.79 | 0.23 | 0.82 | 0.24 | 1.06 |
+| s-turn | tt | 1.952 | 0.20 | 0.56 | 0.23 | 0.51 | 0.25 | 0.61 |
+| s-turn | slow_cold | 1.682 | 0.25 | 0.40 | 0.43 | 0.26 | 0.86 | 0.22 |
+| s-turn | fast_hot | 2.178 | 0.21 | 0.78 | 0.23 | 0.84 | 0.24 | 1.06 |
+| s-q8 | tt | 1.960 | 0.14 | 0.86 | 0.15 | 0.77 | 0.16 | 0.93 |
+| s-q8 | slow_cold | 1.689 | 0.14 | 0.64 | 0.21 | 0.53 | 0.39 | 0.56 |
+| s-q8 | fast_hot | 2.200 | 0.16 | 1.18 | 0.17 | 1.15 | 0.17 | 1.26 |
+| s-g2 | tt | 1.968 | 0.14 | 0.84 | 0.15 | 0.91 | 0.16 | 1.14 |
+| s-g2 | slow_cold | 1.697 | 0.14 | 0.64 | 0.21 | 0.61 | 0.39 | 0.68 |
+| s-g2 | fast_hot | 2.210 | 0.16 | 1.12 | 0.17 | 1.24 | 0.17 | 1.52 |
+
+### Response of ix1 up to 1 GHz and ripple after a rail release (bench ac_CODE, ac13_CODE, recover_START_CODE, recover13_START_CODE)
+
+The largest response is given in dB at MHz, with Rz as drawn and, where there is an Rz, at 1.3 times. The ripple is the worst peak-to-peak of ix1 in the last microsecond over codes 0, 8 and 15 and both rails (nA).
+
+| variant | corner | code 0 | code 8 | code 15 | code 0, 1.3 Rz | code 8, 1.3 Rz | code 15, 1.3 Rz | ripple | ripple, 1.3 Rz |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| z | tt | 0.63 at 4 | 0.84 at 13 | 1.11 at 93 | none | none | none | 0.0 | none |
+| z | slow_cold | 0.50 at 5 | 0.69 at 14 | 0.85 at 116 | none | none | none | 0.0 | none |
+| z | fast_hot | 0.75 at 29 | 1.05 at 15 | 1.26 at 86 | none | none | none | 0.0 | none |
+| z-rz700 | tt | 0.47 at 31 | 3.36 at 89 | 8.98 at 103 | 0.51 at 32 | 4.58 at 89 | 14.61 at 102 | 0.0 | 0.0 |
+| z-rz700 | slow_cold | 0.38 at 31 | 5.00 at 95 | 20.76 at 122 | 0.42 at 32 | 6.95 at 94 | 22.23 at 121 | 0.0 | 490.8 |
+| z-rz700 | fast_hot | 0.79 at 37 | 2.91 at 89 | 5.57 at 102 | 0.86 at 38 | 3.85 at 90 | 7.91 at 102 | 0.0 | 0.0 |
+| z-rz700-ideal | tt | 0.51 at 34 | 3.02 at 74 | 4.82 at 75 | 0.57 at 35 | 4.03 at 74 | 6.71 at 75 | 0.0 | 0.0 |
+| z-rz700-ideal | slow_cold | 0.45 at 36 | 4.82 at 71 | 9.58 at 72 | 0.52 at 37 | 6.81 at 71 | 16.70 at 72 | 0.0 | 0.0 |
+| z-rz700-ideal | fast_hot | 0.81 at 38 | 2.55 at 80 | 3.45 at 83 | 0.89 at 39 | 3.33 at 80 | 4.56 at 84 | 0.0 | 0.0 |
+| z-q4 | tt | 1.07 at 3 | 1.30 at 8 | 1.51 at 13 | none | none | none | 0.0 | none |
+| z-q4 | slow_cold | 0.81 at 2 | 1.06 at 8 | 1.26 at 12 | none | none | none | 0.0 | none |
+| z-q4 | fast_hot | 1.37 at 4 | 1.75 at 9 | 1.95 at 14 | none | none | none | 0.0 | none |
+| z-po | tt | 0.47 at 31 | 3.39 at 89 | 9.07 at 103 | 0.51 at 33 | 4.61 at 89 | 14.83 at 102 | 0.0 | 0.0 |
+| z-po | slow_cold | 0.39 at 31 | 5.69 at 94 | 25.65 at 122 | 0.44 at 33 | 7.91 at 94 | 17.35 at 121 | 0.0 | 903.4 |
+| z-po | fast_hot | 0.77 at 36 | 2.64 at 89 | 4.95 at 102 | 0.83 at 37 | 3.46 at 89 | 6.89 at 102 | 0.0 | 0.0 |
+| z-turn | tt | 0.65 at 4 | 0.87 at 13 | 1.09 at 92 | none | none | none | 0.0 | none |
+| z-turn | slow_cold | 0.52 at 4 | 0.72 at 14 | 0.75 at 20 | none | none | none | 0.0 | none |
+| z-turn | fast_hot | 0.84 at 28 | 1.08 at 15 | 1.27 at 84 | none | none | none | 0.0 | none |
+| z-long | tt | 0.67 at 4 | 0.94 at 12 | 1.19 at 65 | none | none | none | 0.0 | none |
+| z-long | slow_cold | 0.56 at 4 | 0.87 at 11 | 0.97 at 17 | none | none | none | 0.0 | none |
+| z-long | fast_hot | 0.78 at 26 | 1.12 at 14 | 1.31 at 22 | none | none | none | 0.0 | none |
+| y-q4n | tt | 0.95 at 3 | 1.18 at 8 | 1.37 at 12 | none | none | none | 0.0 | none |
+| y-q4n | slow_cold | 0.74 at 2 | 0.98 at 8 | 1.12 at 12 | none | none | none | 0.0 | none |
+| y-q4n | fast_hot | 1.04 at 5 | 1.49 at 9 | 1.67 at 13 | none | none | none | 0.0 | none |
+| y-q4n-long | tt | 0.94 at 2 | 1.18 at 8 | 1.39 at 12 | none | none | none | 0.0 | none |
+| y-q4n-long | slow_cold | 0.73 at 2 | 1.00 at 8 | 1.13 at 13 | none | none | none | 0.0 | none |
+| y-q4n-long | fast_hot | 1.02 at 5 | 1.48 at 9 | 1.67 at 13 | none | none | none | 0.0 | none |
+| y-rz | tt | 0.70 at 2 | 2.17 at 76 | 4.14 at 82 | 0.63 at 2 | 2.91 at 77 | 5.77 at 82 | 0.0 | 0.0 |
+| y-rz | slow_cold | 0.50 at 2 | 3.27 at 76 | 8.17 at 85 | 0.43 at 2 | 4.55 at 76 | 13.02 at 85 | 0.0 | 0.0 |
+| y-rz | fast_hot | 0.71 at 5 | 1.75 at 79 | 2.81 at 86 | 0.72 at 33 | 2.24 at 79 | 3.69 at 87 | 0.0 | 0.0 |
+| y-cc2 | tt | 0.84 at 3 | 1.09 at 54 | 1.83 at 62 | 0.76 at 3 | 1.33 at 56 | 2.30 at 63 | 0.0 | 0.0 |
+| y-cc2 | slow_cold | 0.61 at 3 | 1.06 at 55 | 1.91 at 65 | 0.54 at 3 | 1.35 at 56 | 2.49 at 65 | 0.0 | 0.0 |
+| y-cc2 | fast_hot | 0.88 at 5 | 1.23 at 56 | 1.83 at 65 | 0.79 at 22 | 1.45 at 58 | 2.22 at 67 | 0.0 | 0.0 |
+| y-cc4 | tt | 1.11 at 3 | 1.09 at 13 | 1.44 at 37 | 1.03 at 3 | 1.07 at 31 | 1.60 at 41 | 0.0 | 0.0 |
+| y-cc4 | slow_cold | 0.83 at 3 | 0.89 at 28 | 1.30 at 41 | 0.76 at 3 | 0.96 at 33 | 1.53 at 44 | 0.0 | 0.0 |
+| y-cc4 | fast_hot | 1.21 at 6 | 1.44 at 11 | 1.68 at 35 | 1.12 at 6 | 1.31 at 31 | 1.77 at 42 | 0.0 | 0.0 |
+| y-cc8 | tt | 1.61 at 2 | 1.81 at 7 | 2.02 at 11 | 1.53 at 2 | 1.62 at 8 | 1.78 at 14 | 0.0 | 0.0 |
+| y-cc8 | slow_cold | 1.24 at 2 | 1.37 at 7 | 1.44 at 13 | 1.17 at 2 | 1.19 at 9 | 1.33 at 21 | 0.0 | 0.0 |
+| y-cc8 | fast_hot | 1.79 at 4 | 2.29 at 8 | 2.52 at 12 | 1.70 at 4 | 2.08 at 9 | 2.26 at 14 | 0.0 | 0.0 |
+| y-rc2 | tt | 0.84 at 3 | 0.88 at 52 | 1.41 at 62 | 0.77 at 3 | 1.06 at 55 | 1.75 at 64 | 0.0 | 0.0 |
+| y-rc2 | slow_cold | 0.61 at 3 | 0.83 at 53 | 1.39 at 65 | 0.54 at 3 | 1.03 at 56 | 1.77 at 66 | 0.0 | 0.0 |
+| y-rc2 | fast_hot | 0.88 at 5 | 1.03 at 53 | 1.47 at 64 | 0.78 at 6 | 1.19 at 57 | 1.75 at 67 | 0.0 | 0.0 |
+| y-rc4 | tt | 1.11 at 3 | 1.08 at 11 | 1.26 at 33 | 1.03 at 3 | 0.96 at 27 | 1.34 at 40 | 0.0 | 0.0 |
+| y-rc4 | slow_cold | 0.83 at 3 | 0.81 at 22 | 1.08 at 40 | 0.76 at 3 | 0.84 at 32 | 1.25 at 44 | 0.0 | 0.0 |
+| y-rc4 | fast_hot | 1.21 at 5 | 1.42 at 11 | 1.53 at 27 | 1.11 at 6 | 1.22 at 15 | 1.52 at 40 | 0.0 | 0.0 |
+| y-bypass | tt | 0.77 at 2 | 1.56 at 74 | 2.91 at 80 | 0.72 at 2 | 1.94 at 74 | 3.67 at 80 | 0.0 | 0.0 |
+| y-bypass | slow_cold | 0.56 at 2 | 2.02 at 75 | 4.43 at 84 | 0.51 at 2 | 2.51 at 75 | 5.51 at 84 | 0.0 | 0.0 |
+| y-bypass | fast_hot | 0.80 at 5 | 1.40 at 75 | 2.21 at 83 | 0.73 at 5 | 1.70 at 76 | 2.73 at 84 | 0.0 | 0.0 |
+| m-pm | tt | 0.74 at 2 | 0.61 at 63 | 0.99 at 78 | 0.66 at 2 | 0.74 at 69 | 1.24 at 82 | 0.0 | 0.0 |
+| m-pm | slow_cold | 0.50 at 2 | 0.65 at 74 | 1.16 at 90 | 0.43 at 2 | 0.86 at 77 | 1.55 at 91 | 0.0 | 0.0 |
+| m-pm | fast_hot | 0.85 at 4 | 1.02 at 9 | 0.99 at 17 | 0.75 at 5 | 0.80 at 9 | 1.01 at 66 | 0.0 | 0.0 |
+| m-nm | tt | 0.69 at 3 | 0.56 at 62 | 0.90 at 79 | 0.62 at 2 | 0.68 at 68 | 1.13 at 83 | 0.0 | 0.0 |
+| m-nm | slow_cold | 0.47 at 3 | 0.65 at 74 | 1.21 at 89 | 0.40 at 3 | 0.85 at 76 | 1.62 at 91 | 0.0 | 0.0 |
+| m-nm | fast_hot | 0.83 at 4 | 0.98 at 9 | 0.93 at 16 | 0.73 at 4 | 0.76 at 9 | 0.86 at 66 | 0.0 | 0.0 |
+| m-p25 | tt | 0.89 at 2 | 0.72 at 7 | 0.94 at 72 | 0.81 at 2 | 0.72 at 66 | 1.17 at 76 | 0.0 | 0.0 |
+| m-p25 | slow_cold | 0.63 at 2 | 0.68 at 81 | 1.10 at 91 | 0.55 at 2 | 0.91 at 83 | 1.48 at 92 | 0.0 | 0.0 |
+| m-p25 | fast_hot | 1.32 at 2 | 1.47 at 6 | 1.59 at 10 | 1.25 at 2 | 1.26 at 6 | 1.28 at 11 | 0.0 | 0.0 |
+| m-p35 | tt | 1.00 at 2 | 0.88 at 6 | 0.87 at 68 | 0.93 at 2 | 0.68 at 65 | 1.08 at 73 | 0.0 | 0.0 |
+| m-p35 | slow_cold | 0.74 at 2 | 0.62 at 73 | 0.66 at 64 | 0.65 at 2 | 0.83 at 75 | 0.82 at 66 | 0.0 | 0.0 |
+| m-p35 | fast_hot | 1.43 at 2 | 1.65 at 6 | 1.82 at 9 | 1.36 at 2 | 1.44 at 6 | 1.51 at 9 | 0.0 | 0.0 |
+| m-n05 | tt | 0.91 at 2 | 0.78 at 7 | 0.84 at 70 | 0.84 at 2 | 0.65 at 67 | 1.05 at 76 | 0.0 | 0.0 |
+| m-n05 | slow_cold | 0.66 at 2 | 0.54 at 80 | 0.70 at 96 | 0.57 at 2 | 0.73 at 83 | 0.96 at 98 | 0.0 | 0.0 |
+| m-n05 | fast_hot | 1.34 at 2 | 1.51 at 6 | 1.64 at 9 | 1.27 at 2 | 1.31 at 6 | 1.34 at 10 | 0.0 | 0.0 |
+| m-n1 | tt | 0.88 at 2 | 0.70 at 7 | 1.00 at 71 | 0.80 at 2 | 0.75 at 65 | 1.25 at 75 | 0.0 | 0.0 |
+| m-n1 | slow_cold | 0.62 at 2 | 0.74 at 79 | 1.27 at 87 | 0.54 at 2 | 0.98 at 81 | 1.69 at 88 | 0.0 | 0.0 |
+| m-n1 | fast_hot | 1.31 at 2 | 1.46 at 6 | 1.57 at 10 | 1.24 at 2 | 1.24 at 7 | 1.25 at 11 | 0.0 | 0.0 |
+| m-n15 | tt | 0.88 at 2 | 0.68 at 8 | 1.08 at 69 | 0.80 at 2 | 0.80 at 62 | 1.36 at 73 | 0.0 | 0.0 |
+| m-n15 | slow_cold | 0.62 at 2 | 0.80 at 76 | 1.43 at 82 | 0.54 at 2 | 1.05 at 78 | 1.89 at 83 | 0.0 | 0.0 |
+| m-n15 | fast_hot | 1.32 at 2 | 1.45 at 6 | 1.56 at 10 | 1.24 at 2 | 1.22 at 7 | 1.23 at 12 | 0.0 | 0.0 |
+| m-pm05 | tt | 0.86 at 2 | 0.95 at 74 | 1.74 at 81 | 0.78 at 2 | 1.24 at 75 | 2.29 at 82 | 0.0 | 0.0 |
+| m-pm05 | slow_cold | 0.63 at 2 | 1.12 at 79 | 1.98 at 84 | 0.55 at 2 | 1.49 at 80 | 2.67 at 84 | 0.0 | 0.0 |
+| m-pm05 | fast_hot | 1.17 at 2 | 1.09 at 7 | 1.27 at 68 | 1.10 at 2 | 0.92 at 62 | 1.58 at 71 | 0.0 | 0.0 |
+| m-p20 | tt | 0.79 at 2 | 1.00 at 75 | 1.85 at 83 | 0.72 at 2 | 1.29 at 77 | 2.44 at 84 | 0.0 | 0.0 |
+| m-p20 | slow_cold | 0.58 at 2 | 1.17 at 81 | 2.19 at 89 | 0.50 at 2 | 1.56 at 82 | 2.97 at 89 | 0.0 | 0.0 |
+| m-p20 | fast_hot | 1.07 at 2 | 0.97 at 8 | 1.33 at 72 | 1.00 at 2 | 0.95 at 65 | 1.66 at 75 | 0.0 | 0.0 |
+| m-m4 | tt | 0.54 at 3 | 1.17 at 74 | 2.29 at 82 | 0.46 at 4 | 1.52 at 76 | 3.05 at 83 | 0.0 | 0.0 |
+| m-m4 | slow_cold | 0.38 at 4 | 1.41 at 79 | 2.73 at 85 | 0.33 at 33 | 1.87 at 80 | 3.72 at 86 | 0.0 | 0.0 |
+| m-m4 | fast_hot | 0.75 at 4 | 0.93 at 59 | 1.62 at 72 | 0.68 at 4 | 1.12 at 64 | 2.02 at 74 | 0.0 | 0.0 |
+| m-cc2 | tt | 0.58 at 3 | 0.98 at 57 | 1.61 at 64 | 0.50 at 4 | 1.19 at 60 | 2.01 at 66 | 0.0 | 0.0 |
+| m-cc2 | slow_cold | 0.41 at 4 | 1.02 at 61 | 1.65 at 67 | 0.35 at 31 | 1.29 at 63 | 2.12 at 68 | 0.0 | 0.0 |
+| m-cc2 | fast_hot | 0.79 at 4 | 0.93 at 43 | 1.42 at 54 | 0.72 at 4 | 1.04 at 50 | 1.65 at 59 | 0.0 | 0.0 |
+| m-cc2two | tt | 0.64 at 4 | 0.95 at 63 | 1.97 at 78 | 0.57 at 4 | 1.19 at 67 | 2.58 at 79 | 0.0 | 0.0 |
+| m-cc2two | slow_cold | 0.47 at 4 | 1.06 at 72 | 2.30 at 82 | 0.38 at 4 | 1.39 at 75 | 3.10 at 83 | 0.0 | 0.0 |
+| m-cc2two | fast_hot | 0.87 at 4 | 0.92 at 41 | 1.49 at 64 | 0.80 at 4 | 1.02 at 51 | 1.82 at 68 | 0.0 | 0.0 |
+| m-rc | tt | 0.68 at 4 | 0.85 at 45 | 1.34 at 59 | 0.60 at 4 | 0.97 at 51 | 1.62 at 62 | 0.0 | 0.0 |
+| m-rc | slow_cold | 0.50 at 4 | 0.82 at 53 | 1.30 at 64 | 0.41 at 4 | 0.99 at 57 | 1.64 at 66 | 0.0 | 0.0 |
+| m-rc | fast_hot | 0.91 at 4 | 0.97 at 24 | 1.31 at 45 | 0.84 at 4 | 0.97 at 39 | 1.46 at 52 | 0.0 | 0.0 |
+| b-replicas | tt | 0.54 at 4 | 1.02 at 71 | 2.03 at 80 | 0.46 at 4 | 1.31 at 73 | 2.68 at 81 | 0.0 | 0.0 |
+| b-replicas | slow_cold | 0.38 at 4 | 1.23 at 78 | 2.43 at 84 | 0.31 at 30 | 1.64 at 79 | 3.30 at 85 | 0.0 | 0.0 |
+| b-replicas | fast_hot | 0.79 at 4 | 0.87 at 37 | 1.35 at 58 | 0.72 at 4 | 0.95 at 50 | 1.60 at 63 | 0.0 | 0.0 |
+| b-cascode | tt | 0.53 at 4 | 0.71 at 67 | 1.24 at 85 | 0.45 at 4 | 0.89 at 73 | 1.61 at 89 | 0.0 | 0.0 |
+| b-cascode | slow_cold | 0.37 at 4 | 0.70 at 75 | 1.18 at 91 | 0.29 at 30 | 0.91 at 79 | 1.58 at 93 | 0.0 | 0.0 |
+| b-cascode | fast_hot | 0.75 at 4 | 0.74 at 39 | 1.12 at 66 | 0.68 at 4 | 0.81 at 57 | 1.34 at 74 | 0.0 | 0.0 |
+| b-zp1 | tt | 0.53 at 4 | 0.72 at 67 | 1.24 at 83 | 0.45 at 4 | 0.89 at 72 | 1.61 at 87 | 0.0 | 0.0 |
+| b-zp1 | slow_cold | 0.37 at 4 | 0.70 at 74 | 1.19 at 90 | 0.29 at 30 | 0.91 at 79 | 1.58 at 92 | 0.0 | 0.0 |
+| b-zp1 | fast_hot | 0.74 at 4 | 0.75 at 40 | 1.12 at 64 | 0.67 at 5 | 0.81 at 56 | 1.33 at 71 | 0.0 | 0.0 |
+| b-zp2-8 | tt | 0.54 at 4 | 0.74 at 63 | 1.27 at 80 | 0.46 at 4 | 0.92 at 70 | 1.64 at 84 | 0.0 | 0.0 |
+| b-zp2-8 | slow_cold | 0.38 at 4 | 0.73 at 70 | 1.21 at 85 | 0.30 at 5 | 0.93 at 75 | 1.59 at 88 | 0.0 | 0.0 |
+| b-zp2-8 | fast_hot | 0.76 at 4 | 0.78 at 37 | 1.16 at 63 | 0.69 at 4 | 0.84 at 54 | 1.39 at 70 | 0.0 | 0.0 |
+| b-zp2-12 | tt | 0.55 at 4 | 0.76 at 60 | 1.28 at 76 | 0.48 at 4 | 0.93 at 66 | 1.64 at 80 | 0.0 | 0.0 |
+| b-zp2-12 | slow_cold | 0.39 at 4 | 0.74 at 66 | 1.21 at 80 | 0.31 at 5 | 0.94 at 71 | 1.58 at 83 | 0.0 | 0.0 |
+| b-zp2-12 | fast_hot | 0.77 at 4 | 0.81 at 34 | 1.20 at 60 | 0.70 at 4 | 0.86 at 52 | 1.41 at 68 | 0.0 | 0.0 |
+| s | tt | 0.56 at 4 | 0.83 at 59 | 1.37 at 73 | 0.48 at 4 | 1.00 at 65 | 1.72 at 77 | 0.0 | 0.0 |
+| s | slow_cold | 0.40 at 4 | 0.81 at 64 | 1.29 at 76 | 0.33 at 29 | 1.01 at 68 | 1.66 at 79 | 0.0 | 0.0 |
+| s | fast_hot | 0.77 at 4 | 0.86 at 38 | 1.28 at 58 | 0.70 at 5 | 0.93 at 51 | 1.49 at 65 | 0.0 | 0.0 |
+| s-zp2-8 | tt | 0.54 at 4 | 0.81 at 62 | 1.36 at 76 | 0.47 at 4 | 0.99 at 68 | 1.72 at 80 | 0.0 | 0.0 |
+| s-zp2-8 | slow_cold | 0.39 at 4 | 0.80 at 68 | 1.29 at 81 | 0.32 at 30 | 1.01 at 72 | 1.68 at 84 | 0.0 | 0.0 |
+| s-zp2-8 | fast_hot | 0.76 at 4 | 0.84 at 41 | 1.25 at 61 | 0.69 at 4 | 0.91 at 53 | 1.47 at 68 | 0.0 | 0.0 |
+| s-r500 | tt | 0.63 at 4 | 0.74 at 43 | 1.11 at 64 | 0.57 at 4 | 0.80 at 57 | 1.31 at 72 | 0.0 | 0.0 |
+| s-r500 | slow_cold | 0.50 at 4 | 0.64 at 50 | 0.93 at 67 | 0.44 at 4 | 0.72 at 60 | 1.12 at 74 | 0.0 | 0.0 |
+| s-r500 | fast_hot | 0.82 at 4 | 0.92 at 22 | 1.20 at 49 | 0.76 at 4 | 0.87 at 41 | 1.30 at 59 | 0.0 | 0.0 |
+| s-r700 | tt | 0.55 at 4 | 0.84 at 59 | 1.38 at 73 | 0.47 at 4 | 1.01 at 65 | 1.74 at 77 | 0.0 | 0.0 |
+| s-r700 | slow_cold | 0.42 at 4 | 0.76 at 62 | 1.19 at 75 | 0.34 at 5 | 0.93 at 67 | 1.52 at 79 | 0.0 | 0.0 |
+| s-r700 | fast_hot | 0.74 at 4 | 0.88 at 45 | 1.36 at 61 | 0.66 at 5 | 0.99 at 54 | 1.62 at 67 | 0.0 | 0.0 |
+| s-r1000 | tt | 0.44 at 5 | 1.09 at 66 | 1.91 at 78 | 0.40 at 29 | 1.39 at 69 | 2.51 at 79 | 0.0 | 0.0 |
+| s-r1000 | slow_cold | 0.33 at 29 | 1.02 at 68 | 1.67 at 79 | 0.37 at 33 | 1.31 at 71 | 2.22 at 81 | 0.0 | 0.0 |
+| s-r1000 | fast_hot | 0.63 at 5 | 1.05 at 56 | 1.76 at 68 | 0.52 at 6 | 1.29 at 60 | 2.24 at 71 | 0.0 | 0.0 |
+| s-r1400 | tt | 0.41 at 30 | 1.50 at 69 | 2.72 at 80 | 0.49 at 33 | 1.96 at 71 | 3.70 at 81 | 0.0 | 0.0 |
+| s-r1400 | slow_cold | 0.39 at 34 | 1.42 at 72 | 2.41 at 82 | 0.48 at 36 | 1.87 at 73 | 3.27 at 82 | 0.0 | 0.0 |
+| s-r1400 | fast_hot | 0.48 at 7 | 1.38 at 61 | 2.42 at 72 | 0.49 at 27 | 1.77 at 63 | 3.22 at 73 | 0.0 | 0.0 |
+| s-po22 | tt | 0.52 at 4 | 0.90 at 62 | 1.52 at 75 | 0.43 at 5 | 1.11 at 66 | 1.94 at 78 | 0.0 | 0.0 |
+| s-po22 | slow_cold | 0.36 at 5 | 0.89 at 66 | 1.45 at 78 | 0.35 at 31 | 1.14 at 70 | 1.89 at 80 | 0.0 | 0.0 |
+| s-po22 | fast_hot | 0.74 at 4 | 0.88 at 46 | 1.37 at 62 | 0.66 at 5 | 0.99 at 55 | 1.64 at 67 | 0.0 | 0.0 |
+| s-follower | tt | 0.57 at 4 | 1.05 at 60 | 1.71 at 70 | 0.49 at 4 | 1.29 at 63 | 2.17 at 72 | 0.0 | 0.0 |
+| s-follower | slow_cold | 0.41 at 4 | 1.03 at 65 | 1.60 at 74 | 0.41 at 27 | 1.30 at 67 | 2.08 at 76 | 0.0 | 0.0 |
+| s-follower | fast_hot | 0.79 at 4 | 1.01 at 48 | 1.54 at 60 | 0.71 at 4 | 1.15 at 53 | 1.84 at 63 | 0.0 | 0.0 |
+| s-turn | tt | 0.56 at 4 | 0.85 at 59 | 1.42 at 72 | 0.48 at 4 | 1.03 at 64 | 1.79 at 76 | 0.0 | 0.0 |
+| s-turn | slow_cold | 0.40 at 4 | 0.83 at 64 | 1.33 at 76 | 0.33 at 29 | 1.04 at 68 | 1.72 at 79 | 0.0 | 0.0 |
+| s-turn | fast_hot | 0.78 at 4 | 0.88 at 38 | 1.32 at 58 | 0.71 at 5 | 0.95 at 51 | 1.54 at 64 | 0.0 | 0.0 |
+| s-q8 | tt | 0.86 at 3 | 0.77 at 16 | 1.16 at 59 | 0.79 at 3 | 0.83 at 54 | 1.39 at 66 | 0.0 | 0.0 |
+| s-q8 | slow_cold | 0.64 at 3 | 0.68 at 52 | 1.07 at 65 | 0.56 at 3 | 0.82 at 59 | 1.33 at 70 | 0.0 | 0.0 |
+| s-q8 | fast_hot | 1.18 at 3 | 1.15 at 11 | 1.26 at 28 | 1.10 at 3 | 0.96 at 14 | 1.29 at 51 | 0.0 | 0.0 |
+| s-g2 | tt | 0.84 at 5 | 1.00 at 32 | 1.41 at 49 | 0.77 at 5 | 1.07 at 40 | 1.66 at 54 | 0.0 | 0.0 |
+| s-g2 | slow_cold | 0.64 at 5 | 0.88 at 39 | 1.26 at 53 | 0.57 at 7 | 1.02 at 44 | 1.55 at 58 | 0.0 | 0.0 |
+| s-g2 | fast_hot | 1.12 at 5 | 1.24 at 19 | 1.52 at 34 | 1.05 at 5 | 1.16 at 27 | 1.58 at 43 | 0.0 | 0.0 |
+
+### Y input conductance of CCCII2 (bench ac_CODE with the probe vsy2, and gy_cccii2_8)
+
+The share is Gcap Rx2/g2 in percent, read in the loop as -Re(iy/ix2)/g2 at 1 kHz. The second figure comes from CCCII2 alone with X held at vcm and Y driven at the loop's operating point: its Gy times Rx2 of bench lone_cccii2_8, over g2.
+
+| variant | corner | code 0 | code 8 | code 15 | Gy alone, code 8 (µS) | Gy Rx2/g2 alone, code 8 |
+| --- | --- | --- | --- | --- | --- | --- |
+| z | tt | 2.50 | 3.17 | 3.84 | 2.17 | 2.90 |
+| z | slow_cold | 5.43 | 9.84 | 20.86 | 6.07 | 8.92 |
+| z | fast_hot | 1.31 | 2.01 | 2.34 | 1.67 | 1.84 |
+| z-rz700 | tt | 2.50 | 3.17 | 3.84 | 2.17 | 2.90 |
+| z-rz700 | slow_cold | 5.43 | 9.84 | 20.86 | 6.07 | 8.92 |
+| z-rz700 | fast_hot | 1.31 | 2.01 | 2.34 | 1.67 | 1.84 |
+| z-rz700-ideal | tt | 0.10 | 0.03 | 0.02 | 0.02 | 0.03 |
+| z-rz700-ideal | slow_cold | 1.28 | 0.38 | 0.24 | 0.27 | 0.35 |
+| z-rz700-ideal | fast_hot | 0.02 | 0.00 | 0.00 | 0.00 | 0.00 |
+| z-q4 | tt | 0.60 | 0.71 | 0.77 | 0.54 | 0.65 |
+| z-q4 | slow_cold | 1.40 | 1.35 | 1.55 | 0.92 | 1.24 |
+| z-q4 | fast_hot | 0.31 | 0.46 | 0.51 | 0.44 | 0.42 |
+| z-po | tt | 2.50 | 3.17 | 3.84 | 2.17 | 2.90 |
+| z-po | slow_cold | 5.43 | 9.84 | 20.86 | 6.07 | 8.92 |
+| z-po | fast_hot | 1.31 | 2.01 | 2.34 | 1.67 | 1.84 |
+| z-turn | tt | 2.50 | 3.17 | 3.84 | 2.17 | 2.90 |
+| z-turn | slow_cold | 5.43 | 9.84 | 20.86 | 6.07 | 8.92 |
+| z-turn | fast_hot | 1.31 | 2.01 | 2.34 | 1.67 | 1.84 |
+| z-long | tt | 0.95 | 1.11 | 1.42 | 0.81 | 1.03 |
+| z-long | slow_cold | 3.08 | 6.39 | 16.64 | 4.36 | 5.88 |
+| z-long | fast_hot | 0.41 | 0.59 | 0.68 | 0.50 | 0.55 |
+| y-q4n | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-q4n | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-q4n | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-q4n-long | tt | 0.47 | 0.58 | 0.71 | 0.40 | 0.54 |
+| y-q4n-long | slow_cold | 1.40 | 2.89 | 7.27 | 1.81 | 2.61 |
+| y-q4n-long | fast_hot | 0.21 | 0.33 | 0.38 | 0.27 | 0.30 |
+| y-rz | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-rz | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-rz | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-cc2 | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-cc2 | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-cc2 | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-cc4 | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-cc4 | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-cc4 | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-cc8 | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-cc8 | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-cc8 | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-rc2 | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-rc2 | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-rc2 | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-rc4 | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-rc4 | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-rc4 | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| y-bypass | tt | 0.67 | 0.85 | 0.99 | 0.57 | 0.78 |
+| y-bypass | slow_cold | 1.64 | 2.43 | 4.81 | 1.46 | 2.21 |
+| y-bypass | fast_hot | 0.36 | 0.55 | 0.65 | 0.45 | 0.51 |
+| m-pm | tt | 0.66 | 0.84 | 0.98 | 0.57 | 0.78 |
+| m-pm | slow_cold | 1.62 | 2.38 | 4.69 | 1.45 | 2.17 |
+| m-pm | fast_hot | 0.35 | 0.55 | 0.64 | 0.45 | 0.51 |
+| m-nm | tt | 0.70 | 0.89 | 1.02 | 0.57 | 0.81 |
+| m-nm | slow_cold | 1.71 | 2.44 | 4.61 | 1.40 | 2.21 |
+| m-nm | fast_hot | 0.37 | 0.57 | 0.67 | 0.45 | 0.53 |
+| m-p25 | tt | 0.65 | 0.83 | 0.97 | 0.65 | 0.80 |
+| m-p25 | slow_cold | 1.59 | 3.13 | 7.52 | 2.33 | 2.91 |
+| m-p25 | fast_hot | 0.50 | 0.60 | 0.67 | 0.48 | 0.58 |
+| m-p35 | tt | 0.68 | 0.91 | 1.12 | 0.74 | 0.88 |
+| m-p35 | slow_cold | 1.94 | 8.61 | 22.66 | 5.96 | 7.30 |
+| m-p35 | fast_hot | 0.52 | 0.63 | 0.69 | 0.50 | 0.61 |
+| m-n05 | tt | 0.67 | 0.89 | 1.09 | 0.67 | 0.86 |
+| m-n05 | slow_cold | 1.73 | 5.09 | 13.26 | 3.47 | 4.61 |
+| m-n05 | fast_hot | 0.51 | 0.63 | 0.71 | 0.48 | 0.61 |
+| m-n1 | tt | 0.64 | 0.80 | 0.92 | 0.65 | 0.77 |
+| m-n1 | slow_cold | 1.53 | 2.56 | 5.30 | 1.98 | 2.40 |
+| m-n1 | fast_hot | 0.49 | 0.59 | 0.64 | 0.48 | 0.57 |
+| m-n15 | tt | 0.62 | 0.75 | 0.84 | 0.63 | 0.72 |
+| m-n15 | slow_cold | 1.44 | 2.12 | 3.79 | 1.72 | 2.00 |
+| m-n15 | fast_hot | 0.48 | 0.56 | 0.61 | 0.48 | 0.54 |
+| m-pm05 | tt | 0.65 | 0.81 | 0.94 | 0.65 | 0.78 |
+| m-pm05 | slow_cold | 1.56 | 2.61 | 5.44 | 1.98 | 2.44 |
+| m-pm05 | fast_hot | 0.50 | 0.60 | 0.66 | 0.48 | 0.58 |
+| m-p20 | tt | 0.66 | 0.79 | 0.90 | 0.61 | 0.76 |
+| m-p20 | slow_cold | 1.48 | 2.09 | 3.87 | 1.56 | 1.96 |
+| m-p20 | fast_hot | 0.50 | 0.60 | 0.66 | 0.47 | 0.58 |
+| m-m4 | tt | 0.68 | 0.83 | 0.95 | 0.63 | 0.80 |
+| m-m4 | slow_cold | 1.43 | 2.45 | 4.94 | 1.81 | 2.29 |
+| m-m4 | fast_hot | 0.53 | 0.64 | 0.70 | 0.48 | 0.61 |
+| m-cc2 | tt | 0.68 | 0.83 | 0.95 | 0.63 | 0.80 |
+| m-cc2 | slow_cold | 1.43 | 2.45 | 4.94 | 1.81 | 2.29 |
+| m-cc2 | fast_hot | 0.53 | 0.64 | 0.70 | 0.48 | 0.61 |
+| m-cc2two | tt | 0.68 | 0.83 | 0.95 | 0.63 | 0.80 |
+| m-cc2two | slow_cold | 1.43 | 2.45 | 4.94 | 1.81 | 2.29 |
+| m-cc2two | fast_hot | 0.53 | 0.64 | 0.70 | 0.48 | 0.61 |
+| m-rc | tt | 0.68 | 0.83 | 0.95 | 0.63 | 0.80 |
+| m-rc | slow_cold | 1.43 | 2.45 | 4.94 | 1.81 | 2.29 |
+| m-rc | fast_hot | 0.53 | 0.64 | 0.70 | 0.48 | 0.61 |
+| b-replicas | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| b-replicas | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| b-replicas | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| b-cascode | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| b-cascode | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| b-cascode | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| b-zp1 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| b-zp1 | slow_cold | 1.42 | 2.46 | 4.99 | 1.82 | 2.30 |
+| b-zp1 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| b-zp2-8 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| b-zp2-8 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| b-zp2-8 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| b-zp2-12 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| b-zp2-12 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| b-zp2-12 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-zp2-8 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-zp2-8 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-zp2-8 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-r500 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-r500 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-r500 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-r700 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-r700 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-r700 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-r1000 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-r1000 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-r1000 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-r1400 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-r1400 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-r1400 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-po22 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-po22 | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-po22 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-follower | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.79 |
+| s-follower | slow_cold | 1.42 | 2.47 | 5.02 | 1.82 | 2.31 |
+| s-follower | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-turn | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| s-turn | slow_cold | 1.42 | 2.45 | 4.97 | 1.82 | 2.30 |
+| s-turn | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| s-q8 | tt | 0.34 | 0.41 | 0.47 | 0.31 | 0.39 |
+| s-q8 | slow_cold | 0.81 | 1.22 | 2.27 | 0.90 | 1.14 |
+| s-q8 | fast_hot | 0.25 | 0.30 | 0.34 | 0.23 | 0.29 |
+| s-g2 | tt | 0.34 | 0.41 | 0.47 | 0.31 | 0.39 |
+| s-g2 | slow_cold | 0.81 | 1.22 | 2.27 | 0.90 | 1.14 |
+| s-g2 | fast_hot | 0.25 | 0.31 | 0.34 | 0.23 | 0.29 |
+
+### THD, output-path lag, tracking and X-stage quiescent (bench tran_8_20, tran_8_80, lone_cccii1_8, lone_cccii2_8)
+
+The lag is the largest of the output paths at the loop's f0, with the path named (conveyor and port). e1, e2 and e3 are the relative gain errors of the g1, g2 and g3 paths. The transfer is vx - vy of CCCII2 alone with 12 uA driven out of and into X, less its value at zero (bench transfer_cccii2_8); unequal magnitudes mean unequal n and p halves.
+
+| variant | corner | THD 20 uApp (%) | THD 80 uApp (%) | largest lag (deg) | path | abs(e1 + e3 - e2) (%) | Iq/IO CCCII1 | Iq/IO CCCII2 | transfer at -12 / +12 uA (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| z | tt | 1.84 | 9.52 | 2.46 | cccii1 zn | 0.044 | 0.84 | 0.80 | -67.0 / 65.6 |
+| z | slow_cold | 2.01 | 20.19 | 2.21 | cccii1 zn | 0.343 | 0.61 | 0.58 | -68.1 / 63.1 |
+| z | fast_hot | 1.17 | 4.51 | 2.77 | cccii1 zn | 0.112 | 1.34 | 1.25 | -61.9 / 60.1 |
+| z-rz700 | tt | 1.77 | 8.93 | 2.46 | cccii1 zn | 0.044 | 0.84 | 0.80 | -67.0 / 65.6 |
+| z-rz700 | slow_cold | 1.92 | 19.49 | 2.20 | cccii1 zn | 0.343 | 0.61 | 0.58 | -68.1 / 63.1 |
+| z-rz700 | fast_hot | 1.14 | 4.25 | 2.77 | cccii1 zn | 0.112 | 1.34 | 1.25 | -61.9 / 60.1 |
+| z-rz700-ideal | tt | 2.17 | 7.97 | 2.53 | cccii1 zn | 0.044 | 0.84 | 0.85 | -64.9 / 62.9 |
+| z-rz700-ideal | slow_cold | 1.77 | 11.08 | 2.46 | cccii1 zn | 0.343 | 0.61 | 0.67 | -63.9 / 58.0 |
+| z-rz700-ideal | fast_hot | 1.46 | 4.53 | 2.71 | cccii1 zn | 0.112 | 1.34 | 1.26 | -61.4 / 59.5 |
+| z-q4 | tt | 6.17 | 16.79 | 2.52 | cccii1 zn | 0.044 | 0.84 | 0.80 | -52.6 / 64.8 |
+| z-q4 | slow_cold | 6.67 | 17.97 | 2.24 | cccii1 zn | 0.343 | 0.61 | 0.58 | -53.2 / 62.9 |
+| z-q4 | fast_hot | 4.16 | 12.99 | 2.96 | cccii1 zn | 0.112 | 1.34 | 1.31 | -48.4 / 56.9 |
+| z-po | tt | 1.77 | 8.93 | 2.46 | cccii1 zn | 0.044 | 0.84 | 0.80 | -67.0 / 65.6 |
+| z-po | slow_cold | 1.91 | 19.42 | 2.20 | cccii1 zn | 0.343 | 0.61 | 0.58 | -68.1 / 63.1 |
+| z-po | fast_hot | 1.14 | 4.28 | 2.77 | cccii1 zn | 0.112 | 1.34 | 1.25 | -61.9 / 60.1 |
+| z-turn | tt | 1.84 | 9.54 | 2.46 | cccii1 zn | 0.044 | 0.84 | 0.80 | -67.0 / 65.6 |
+| z-turn | slow_cold | 2.02 | 20.23 | 2.21 | cccii1 zn | 0.343 | 0.61 | 0.58 | -68.1 / 63.1 |
+| z-turn | fast_hot | 1.17 | 4.52 | 2.77 | cccii1 zn | 0.112 | 1.34 | 1.25 | -61.9 / 60.1 |
+| z-long | tt | 2.14 | 8.26 | 2.47 | cccii1 zn | 0.044 | 0.84 | 0.84 | -65.1 / 63.3 |
+| z-long | slow_cold | 1.43 | 19.26 | 2.15 | cccii1 zn | 0.343 | 0.61 | 0.64 | -65.2 / 59.6 |
+| z-long | fast_hot | 1.38 | 4.51 | 2.68 | cccii1 zn | 0.112 | 1.34 | 1.27 | -61.2 / 59.3 |
+| y-q4n | tt | 1.85 | 10.32 | 2.52 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-q4n | slow_cold | 1.96 | 25.66 | 2.24 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-q4n | fast_hot | 1.25 | 5.35 | 2.84 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-q4n-long | tt | 1.85 | 9.71 | 2.53 | cccii1 zn | 0.044 | 0.84 | 0.82 | -68.9 / 64.3 |
+| y-q4n-long | slow_cold | 2.22 | 25.97 | 2.27 | cccii1 zn | 0.343 | 0.61 | 0.61 | -70.7 / 61.3 |
+| y-q4n-long | fast_hot | 1.30 | 5.30 | 2.79 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.6 / 59.9 |
+| y-rz | tt | 1.79 | 9.62 | 2.52 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-rz | slow_cold | 1.83 | 24.22 | 2.24 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-rz | fast_hot | 1.21 | 5.05 | 2.84 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-cc2 | tt | 1.79 | 9.79 | 2.86 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-cc2 | slow_cold | 1.88 | 24.38 | 2.52 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-cc2 | fast_hot | 1.20 | 5.17 | 3.21 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-cc4 | tt | 1.80 | 10.10 | 3.54 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-cc4 | slow_cold | 2.00 | 24.62 | 3.09 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-cc4 | fast_hot | 1.16 | 5.44 | 3.97 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-cc8 | tt | 1.99 | 10.90 | 4.94 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-cc8 | slow_cold | 2.40 | 25.08 | 4.26 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-cc8 | fast_hot | 1.18 | 5.98 | 5.53 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-rc2 | tt | 1.79 | 9.79 | 2.86 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-rc2 | slow_cold | 1.88 | 24.38 | 2.52 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-rc2 | fast_hot | 1.20 | 5.17 | 3.21 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-rc4 | tt | 1.80 | 10.10 | 3.54 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-rc4 | slow_cold | 2.01 | 24.63 | 3.09 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-rc4 | fast_hot | 1.16 | 5.43 | 3.97 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| y-bypass | tt | 1.80 | 9.80 | 2.52 | cccii1 zn | 0.044 | 0.84 | 0.80 | -70.1 / 65.7 |
+| y-bypass | slow_cold | 1.87 | 24.60 | 2.24 | cccii1 zn | 0.343 | 0.61 | 0.58 | -72.3 / 63.2 |
+| y-bypass | fast_hot | 1.22 | 5.13 | 2.84 | cccii1 zn | 0.112 | 1.34 | 1.26 | -63.9 / 60.2 |
+| m-pm | tt | 1.53 | 9.94 | 2.43 | cccii1 zn | 0.082 | 0.84 | 0.81 | -69.4 / 65.3 |
+| m-pm | slow_cold | 1.64 | 22.75 | 1.93 | cccii1 zn | 0.322 | 0.61 | 0.59 | -71.4 / 62.8 |
+| m-pm | fast_hot | 0.99 | 5.48 | 3.50 | cccii1 zn | 0.815 | 1.35 | 1.27 | -63.4 / 59.8 |
+| m-nm | tt | 1.93 | 10.40 | 2.09 | cccii1 zn | 0.115 | 0.80 | 0.77 | -71.3 / 68.0 |
+| m-nm | slow_cold | 1.55 | 21.28 | 1.62 | cccii1 zn | 0.361 | 0.58 | 0.56 | -73.3 / 65.2 |
+| m-nm | fast_hot | 1.20 | 6.00 | 3.18 | cccii1 zn | 0.885 | 1.29 | 1.21 | -65.3 / 62.1 |
+| m-p25 | tt | 1.96 | 12.84 | 2.60 | cccii1 zn | 0.069 | 0.84 | 0.83 | -67.2 / 56.8 |
+| m-p25 | slow_cold | 2.99 | 16.08 | 1.98 | cccii1 zn | 0.215 | 0.71 | 0.69 | -65.8 / 53.4 |
+| m-p25 | fast_hot | 3.15 | 12.91 | 4.23 | cccii1 zn | 0.993 | 0.99 | 0.98 | -71.6 / 56.9 |
+| m-p35 | tt | 2.56 | 14.26 | 2.69 | cccii1 zn | 0.060 | 0.85 | 0.84 | -66.5 / 54.9 |
+| m-p35 | slow_cold | 3.86 | 21.11 | 1.91 | cccii1 zn | 0.215 | 0.70 | 0.69 | -65.4 / 51.7 |
+| m-p35 | fast_hot | 3.76 | 15.01 | 4.34 | cccii1 zn | 0.994 | 0.97 | 0.96 | -72.4 / 56.6 |
+| m-n05 | tt | 3.48 | 16.00 | 2.59 | cccii1 zn | 0.066 | 0.84 | 0.83 | -75.9 / 57.2 |
+| m-n05 | slow_cold | 7.39 | 31.85 | 1.92 | cccii1 zn | 0.227 | 0.69 | 0.67 | -75.1 / 54.3 |
+| m-n05 | fast_hot | 4.38 | 15.95 | 4.20 | cccii1 zn | 0.947 | 0.99 | 0.98 | -79.9 / 57.5 |
+| m-n1 | tt | 1.28 | 11.65 | 2.61 | cccii1 zn | 0.070 | 0.84 | 0.83 | -62.4 / 56.6 |
+| m-n1 | slow_cold | 1.52 | 7.23 | 2.00 | cccii1 zn | 0.209 | 0.71 | 0.69 | -60.6 / 53.3 |
+| m-n1 | fast_hot | 2.48 | 11.46 | 4.24 | cccii1 zn | 1.010 | 1.00 | 0.98 | -67.2 / 56.6 |
+| m-n15 | tt | 1.43 | 11.15 | 2.64 | cccii1 zn | 0.071 | 0.85 | 0.83 | -56.6 / 56.3 |
+| m-n15 | slow_cold | 2.05 | 7.87 | 2.05 | cccii1 zn | 0.201 | 0.71 | 0.69 | -54.4 / 52.9 |
+| m-n15 | fast_hot | 1.73 | 10.11 | 4.26 | cccii1 zn | 1.031 | 1.00 | 0.99 | -61.7 / 56.1 |
+| m-pm05 | tt | 1.54 | 11.85 | 2.53 | cccii1 zn | 0.044 | 0.83 | 0.82 | -64.1 / 57.2 |
+| m-pm05 | slow_cold | 1.81 | 13.14 | 2.15 | cccii1 zn | 0.234 | 0.70 | 0.68 | -63.0 / 53.8 |
+| m-pm05 | fast_hot | 2.22 | 11.64 | 3.08 | cccii1 zn | 0.097 | 0.98 | 0.97 | -69.0 / 57.2 |
+| m-p20 | tt | 1.34 | 10.79 | 2.45 | cccii1 zn | 0.043 | 0.85 | 0.83 | -64.3 / 59.5 |
+| m-p20 | slow_cold | 1.95 | 20.31 | 2.12 | cccii1 zn | 0.236 | 0.70 | 0.68 | -63.2 / 55.0 |
+| m-p20 | fast_hot | 1.14 | 9.01 | 2.90 | cccii1 zn | 0.098 | 1.01 | 1.00 | -68.7 / 61.3 |
+| m-m4 | tt | 1.05 | 9.85 | 2.48 | cccii1 zn | 0.043 | 0.85 | 0.81 | -65.0 / 60.0 |
+| m-m4 | slow_cold | 1.50 | 13.95 | 2.16 | cccii1 zn | 0.236 | 0.70 | 0.67 | -63.7 / 55.0 |
+| m-m4 | fast_hot | 0.68 | 7.66 | 2.88 | cccii1 zn | 0.098 | 1.01 | 0.98 | -70.0 / 63.9 |
+| m-cc2 | tt | 1.09 | 10.09 | 2.85 | cccii1 zn | 0.043 | 0.85 | 0.81 | -65.0 / 60.0 |
+| m-cc2 | slow_cold | 1.55 | 14.02 | 2.46 | cccii1 zn | 0.236 | 0.70 | 0.67 | -63.7 / 55.0 |
+| m-cc2 | fast_hot | 0.74 | 7.96 | 3.30 | cccii1 zn | 0.098 | 1.01 | 0.98 | -70.0 / 63.9 |
+| m-cc2two | tt | 1.06 | 9.86 | 2.48 | cccii1 zn | 0.043 | 0.85 | 0.81 | -65.0 / 60.0 |
+| m-cc2two | slow_cold | 1.50 | 13.99 | 2.16 | cccii1 zn | 0.236 | 0.70 | 0.67 | -63.7 / 55.0 |
+| m-cc2two | fast_hot | 0.67 | 7.63 | 2.88 | cccii1 zn | 0.098 | 1.01 | 0.98 | -70.0 / 63.9 |
+| m-rc | tt | 1.09 | 10.10 | 2.86 | cccii1 zn | 0.043 | 0.85 | 0.81 | -65.0 / 60.0 |
+| m-rc | slow_cold | 1.55 | 14.06 | 2.46 | cccii1 zn | 0.236 | 0.70 | 0.67 | -63.7 / 55.0 |
+| m-rc | fast_hot | 0.73 | 7.93 | 3.31 | cccii1 zn | 0.098 | 1.01 | 0.98 | -70.0 / 63.9 |
+| b-replicas | tt | 0.95 | 9.75 | 2.52 | cccii1 zn | 0.049 | 0.85 | 0.81 | -64.6 / 60.1 |
+| b-replicas | slow_cold | 1.47 | 12.78 | 2.17 | cccii1 zn | 0.234 | 0.70 | 0.67 | -63.4 / 55.0 |
+| b-replicas | fast_hot | 0.78 | 7.62 | 3.18 | cccii1 zn | 0.064 | 1.01 | 0.98 | -69.4 / 64.2 |
+| b-cascode | tt | 1.06 | 9.60 | 2.27 | cccii1 zn | 0.059 | 0.85 | 0.81 | -64.6 / 60.1 |
+| b-cascode | slow_cold | 1.47 | 12.71 | 1.97 | cccii1 zn | 0.229 | 0.70 | 0.67 | -63.4 / 55.0 |
+| b-cascode | fast_hot | 0.78 | 7.38 | 2.64 | cccii1 zn | 0.140 | 1.01 | 0.98 | -69.4 / 64.2 |
+| b-zp1 | tt | 1.02 | 8.38 | 2.27 | cccii1 zn | 1.407 | 0.85 | 0.81 | -64.6 / 60.1 |
+| b-zp1 | slow_cold | 1.39 | 12.62 | 1.97 | cccii1 zn | 0.699 | 0.70 | 0.67 | -63.4 / 55.0 |
+| b-zp1 | fast_hot | 0.79 | 6.88 | 2.64 | cccii1 zn | 3.473 | 1.01 | 0.98 | -69.4 / 64.2 |
+| b-zp2-8 | tt | 1.09 | 10.94 | 2.28 | cccii1 zn | 0.344 | 0.85 | 0.81 | -64.6 / 60.1 |
+| b-zp2-8 | slow_cold | 1.58 | 15.17 | 1.98 | cccii1 zn | 0.030 | 0.70 | 0.67 | -63.4 / 55.0 |
+| b-zp2-8 | fast_hot | 0.92 | 9.59 | 2.65 | cccii1 zn | 0.511 | 1.01 | 0.98 | -69.4 / 64.2 |
+| b-zp2-12 | tt | 1.12 | 11.37 | 2.29 | cccii1 zn | 0.530 | 0.85 | 0.81 | -64.6 / 60.1 |
+| b-zp2-12 | slow_cold | 1.64 | 15.87 | 1.98 | cccii1 zn | 0.116 | 0.70 | 0.67 | -63.4 / 55.0 |
+| b-zp2-12 | fast_hot | 1.00 | 10.45 | 2.66 | cccii1 zn | 0.737 | 1.01 | 0.98 | -69.4 / 64.2 |
+| s | tt | 1.13 | 11.37 | 2.29 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s | slow_cold | 1.61 | 15.61 | 2.01 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s | fast_hot | 1.00 | 10.43 | 2.65 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-zp2-8 | tt | 1.10 | 10.94 | 2.29 | cccii1 zn | 0.335 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-zp2-8 | slow_cold | 1.55 | 14.87 | 2.00 | cccii1 zn | 0.110 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-zp2-8 | fast_hot | 0.92 | 9.58 | 2.64 | cccii1 zn | 0.509 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-r500 | tt | 1.16 | 11.61 | 2.29 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-r500 | slow_cold | 1.66 | 16.05 | 2.00 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-r500 | fast_hot | 1.02 | 10.58 | 2.65 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-r700 | tt | 1.13 | 11.36 | 2.29 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-r700 | slow_cold | 1.62 | 15.72 | 2.01 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-r700 | fast_hot | 0.99 | 10.35 | 2.65 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-r1000 | tt | 1.09 | 11.02 | 2.30 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-r1000 | slow_cold | 1.57 | 15.24 | 2.01 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-r1000 | fast_hot | 0.94 | 10.02 | 2.66 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-r1400 | tt | 1.04 | 10.60 | 2.30 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-r1400 | slow_cold | 1.51 | 14.64 | 2.01 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-r1400 | fast_hot | 0.89 | 9.63 | 2.66 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-po22 | tt | 1.12 | 11.26 | 2.29 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-po22 | slow_cold | 1.59 | 15.45 | 2.01 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-po22 | fast_hot | 0.98 | 10.34 | 2.65 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-follower | tt | 1.15 | 11.62 | 2.29 | cccii1 zn | 0.515 | 0.84 | 0.81 | -65.0 / 60.3 |
+| s-follower | slow_cold | 1.72 | 19.10 | 2.00 | cccii1 zn | 0.028 | 0.69 | 0.66 | -64.4 / 55.2 |
+| s-follower | fast_hot | 1.05 | 10.48 | 2.63 | cccii1 zn | 0.737 | 1.02 | 0.97 | -69.7 / 64.4 |
+| s-turn | tt | 1.13 | 11.42 | 2.10 | cccii1 zn | 0.518 | 0.85 | 0.81 | -64.6 / 60.1 |
+| s-turn | slow_cold | 1.61 | 15.60 | 1.83 | cccii1 zn | 0.032 | 0.70 | 0.67 | -63.4 / 55.0 |
+| s-turn | fast_hot | 1.00 | 10.54 | 2.44 | cccii1 zn | 0.734 | 1.02 | 0.98 | -69.4 / 64.2 |
+| s-q8 | tt | 1.27 | 11.99 | 2.31 | cccii1 zn | 0.518 | 0.85 | 0.82 | -65.4 / 59.8 |
+| s-q8 | slow_cold | 1.81 | 18.56 | 2.02 | cccii1 zn | 0.032 | 0.70 | 0.67 | -64.1 / 55.0 |
+| s-q8 | fast_hot | 1.16 | 11.07 | 2.68 | cccii1 zn | 0.734 | 1.02 | 0.99 | -69.7 / 63.9 |
+| s-g2 | tt | 1.18 | 11.77 | 2.32 | cccii1 zn | 0.518 | 0.85 | 0.82 | -116.6 / 91.5 |
+| s-g2 | slow_cold | 1.71 | 17.56 | 2.02 | cccii1 zn | 0.032 | 0.70 | 0.67 | -119.5 / 81.1 |
+| s-g2 | fast_hot | 1.07 | 10.96 | 2.70 | cccii1 zn | 0.734 | 1.02 | 0.98 | -123.2 / 102.6 |
+
+### Headroom at code 15 and rest points of node cap (bench window_15, tran_15_20, recover_sweep_CODE, recover_START_CODE)
+
+Margins are volts above saturation: the least of any device at vcm with no signal, and at slow_cold the least at the two peaks of a 20 uApp input. The vcm window is the stretch around vcm where every device keeps 100 mV. A latch is a corner and code point with a second stable rest point or a release that ends more than 10 mV from the wanted one.
+
+| variant | corner | least margin, quiescent | device | least margin, input peak | device | vcm window (V) | latched points (codes) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| z | tt | 0.118 | xc2.xms |  |  | 0.83 to 0.96 | none |
+| z | slow_cold | 0.004 | xc2.xms | -0.012 | xc2.xms | none | none |
+| z | fast_hot | 0.056 | xc1.xm2 |  |  | none | none |
+| z-rz700 | tt | 0.118 | xc2.xms |  |  | 0.83 to 0.96 | none |
+| z-rz700 | slow_cold | 0.004 | xc2.xms | -0.012 | xc2.xms | none | none |
+| z-rz700 | fast_hot | 0.056 | xc1.xm2 |  |  | none | none |
+| z-rz700-ideal | tt | 0.112 | xc2.xpi |  |  | 0.83 to 1.01 | none |
+| z-rz700-ideal | slow_cold | 0.031 | xc1.xms | 0.030 | xc1.xms | none | none |
+| z-rz700-ideal | fast_hot | 0.048 | xc2.xpi |  |  | none | none |
+| z-q4 | tt | 0.121 | xc2.xpi |  |  | 0.82 to 1.01 | none |
+| z-q4 | slow_cold | 0.031 | xc1.xms | 0.030 | xc1.xms | none | none |
+| z-q4 | fast_hot | 0.048 | xc2.xpi |  |  | none | none |
+| z-po | tt | 0.118 | xc2.xms |  |  | 0.83 to 0.96 | none |
+| z-po | slow_cold | 0.004 | xc2.xms | -0.012 | xc2.xms | none | none |
+| z-po | fast_hot | 0.056 | xc1.xm2 |  |  | none | none |
+| z-turn | tt | 0.113 | xc2.xrozn |  |  | 0.83 to 0.96 | none |
+| z-turn | slow_cold | 0.004 | xc2.xms | -0.012 | xc2.xms | none | none |
+| z-turn | fast_hot | 0.045 | xc2.xri |  |  | none | none |
+| z-long | tt | 0.113 | xc2.xpi |  |  | 0.86 to 0.98 | none |
+| z-long | slow_cold | 0.015 | xc2.xms | 0.001 | xc2.xms | none | none |
+| z-long | fast_hot | 0.051 | xc2.xpi |  |  | none | none |
+| y-q4n | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-q4n | slow_cold | 0.022 | xc2.xms | 0.006 | xc2.xms | none | none |
+| y-q4n | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-q4n-long | tt | 0.115 | xc2.xpi |  |  | 0.83 to 0.97 | none |
+| y-q4n-long | slow_cold | 0.002 | xc2.xms | -0.013 | xc2.xms | none | none |
+| y-q4n-long | fast_hot | 0.051 | xc2.xpi |  |  | none | none |
+| y-rz | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-rz | slow_cold | 0.022 | xc2.xms | 0.006 | xc2.xms | none | none |
+| y-rz | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-cc2 | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-cc2 | slow_cold | 0.022 | xc2.xms | 0.005 | xc2.xms | none | none |
+| y-cc2 | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-cc4 | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-cc4 | slow_cold | 0.022 | xc2.xms | 0.005 | xc2.xms | none | none |
+| y-cc4 | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-cc8 | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-cc8 | slow_cold | 0.022 | xc2.xms | 0.005 | xc2.xms | none | none |
+| y-cc8 | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-rc2 | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-rc2 | slow_cold | 0.022 | xc2.xms | 0.005 | xc2.xms | none | none |
+| y-rc2 | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-rc4 | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-rc4 | slow_cold | 0.022 | xc2.xms | 0.005 | xc2.xms | none | none |
+| y-rc4 | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| y-bypass | tt | 0.121 | xc2.xpi |  |  | 0.83 to 0.99 | none |
+| y-bypass | slow_cold | 0.022 | xc2.xms | 0.006 | xc2.xms | none | none |
+| y-bypass | fast_hot | 0.053 | xc2.xpi |  |  | none | none |
+| m-pm | tt | 0.038 | xc1.xpci |  |  | none | none |
+| m-pm | slow_cold | 0.022 | xc2.xms | 0.006 | xc2.xms | none | none |
+| m-pm | fast_hot | -0.019 | xc1.xpci |  |  | none | none |
+| m-nm | tt | 0.034 | xc1.xpci |  |  | none | none |
+| m-nm | slow_cold | 0.025 | xc2.xms | 0.008 | xc2.xms | none | none |
+| m-nm | fast_hot | -0.023 | xc1.xpci |  |  | none | none |
+| m-p25 | tt | 0.029 | xc1.xpci |  |  | none | none |
+| m-p25 | slow_cold | 0.012 | xc2.xms | -0.001 | xc2.xms | none | none |
+| m-p25 | fast_hot | -0.050 | xc1.xpci |  |  | none | none |
+| m-p35 | tt | 0.025 | xc1.xpci |  |  | none | none |
+| m-p35 | slow_cold | -0.011 | xc2.xmk | -0.022 | xc2.xmk | none | none |
+| m-p35 | fast_hot | -0.054 | xc1.xpci |  |  | none | none |
+| m-n05 | tt | 0.030 | xc1.xpci |  |  | none | none |
+| m-n05 | slow_cold | -0.009 | xc2.xms | -0.021 | xc2.xms | none | none |
+| m-n05 | fast_hot | -0.050 | xc1.xpci |  |  | none | none |
+| m-n1 | tt | 0.029 | xc1.xpci |  |  | none | none |
+| m-n1 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| m-n1 | fast_hot | -0.050 | xc1.xpci |  |  | none | none |
+| m-n15 | tt | 0.028 | xc1.xpci |  |  | none | none |
+| m-n15 | slow_cold | 0.039 | xc2.xmk | 0.027 | xc2.xmk | none | none |
+| m-n15 | fast_hot | -0.050 | xc1.xpci |  |  | none | none |
+| m-pm05 | tt | 0.075 | xc2.xpi |  |  | none | 8, 15 |
+| m-pm05 | slow_cold | 0.028 | xc2.xms | 0.014 | xc2.xms | none | none |
+| m-pm05 | fast_hot | 0.034 | xc2.xpi |  |  | none | 15 |
+| m-p20 | tt | 0.074 | xc2.xpi |  |  | none | 8, 15 |
+| m-p20 | slow_cold | 0.028 | xc2.xms | 0.014 | xc2.xms | none | 15 |
+| m-p20 | fast_hot | 0.031 | xc2.xpi |  |  | none | 15 |
+| m-m4 | tt | 0.076 | xc2.xpi |  |  | none | 8, 15 |
+| m-m4 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| m-m4 | fast_hot | 0.033 | xc2.xpi |  |  | none | 15 |
+| m-cc2 | tt | 0.076 | xc2.xpi |  |  | none | 8, 15 |
+| m-cc2 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| m-cc2 | fast_hot | 0.033 | xc2.xpi |  |  | none | 15 |
+| m-cc2two | tt | 0.076 | xc2.xpi |  |  | none | 8, 15 |
+| m-cc2two | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| m-cc2two | fast_hot | 0.033 | xc2.xpi |  |  | none | 15 |
+| m-rc | tt | 0.076 | xc2.xpi |  |  | none | 8, 15 |
+| m-rc | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| m-rc | fast_hot | 0.033 | xc2.xpi |  |  | none | 15 |
+| b-replicas | tt | 0.102 | xc2.xni |  |  | 0.91 to 1.00 | none |
+| b-replicas | slow_cold | 0.029 | xc2.xms | 0.015 | xc2.xms | none | none |
+| b-replicas | fast_hot | 0.029 | xc1.xpci |  |  | none | none |
+| b-cascode | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | 8, 15 |
+| b-cascode | slow_cold | 0.029 | xc2.xms | 0.015 | xc2.xms | none | none |
+| b-cascode | fast_hot | 0.059 | xc2.xni |  |  | none | 15 |
+| b-zp1 | tt | 0.069 | xc2.xno1 |  |  | none | none |
+| b-zp1 | slow_cold | 0.028 | xc2.xms | 0.014 | xc2.xms | none | none |
+| b-zp1 | fast_hot | 0.022 | xc2.xno1 |  |  | none | none |
+| b-zp2-8 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| b-zp2-8 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| b-zp2-8 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| b-zp2-12 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| b-zp2-12 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| b-zp2-12 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-zp2-8 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | 15 |
+| s-zp2-8 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-zp2-8 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-r500 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-r500 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-r500 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-r700 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-r700 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-r700 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-r1000 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-r1000 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-r1000 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-r1400 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-r1400 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-r1400 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-po22 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-po22 | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-po22 | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-follower | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-follower | slow_cold | 0.028 | xc2.xms | 0.014 | xc2.xms | none | none |
+| s-follower | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-turn | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.00 | none |
+| s-turn | slow_cold | 0.028 | xc2.xms | 0.015 | xc2.xms | none | none |
+| s-turn | fast_hot | 0.059 | xc2.xni |  |  | none | none |
+| s-q8 | tt | 0.102 | xc2.xni |  |  | 0.84 to 1.02 | none |
+| s-q8 | slow_cold | 0.034 | xc2.xms | 0.020 | xc2.xms | none | none |
+| s-q8 | fast_hot | 0.058 | xc1.xpci |  |  | none | none |
+| s-g2 | tt | 0.102 | xc2.xni |  |  | 0.85 to 1.02 | none |
+| s-g2 | slow_cold | 0.034 | xc2.xms | 0.020 | xc2.xms | none | none |
+| s-g2 | fast_hot | 0.058 | xc1.xpci |  |  | none | none |
+
+### Supply at fast_hot, code 15 (uA; bench lone_cccii1_8, lone_cccii2_15 and their _high copies with every bias 10% higher)
+
+| variant | CCCII1 | CCCII2 | both conveyors | bias branches | both conveyors, bias +10% | bias branches, bias +10% |
+| --- | --- | --- | --- | --- | --- | --- |
+| z | 30.9 | 60.7 | 91.7 | 32.1 | 99.4 | 35.3 |
+| z-rz700 | 30.9 | 60.7 | 91.7 | 32.1 | 99.4 | 35.3 |
+| z-rz700-ideal | 30.9 | 62.1 | 93.1 | 32.1 | 101.0 | 35.3 |
+| z-q4 | 30.9 | 57.9 | 88.8 | 21.0 | 96.2 | 23.1 |
+| z-po | 30.9 | 60.7 | 91.7 | 32.1 | 99.4 | 35.3 |
+| z-turn | 30.9 | 127.8 | 158.7 | 32.1 | 171.8 | 35.3 |
+| z-long | 30.9 | 62.1 | 93.0 | 32.1 | 100.9 | 35.3 |
+| y-q4n | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-q4n-long | 30.9 | 56.3 | 87.3 | 21.0 | 94.6 | 23.1 |
+| y-rz | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-cc2 | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-cc4 | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-cc8 | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-rc2 | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-rc4 | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| y-bypass | 30.9 | 56.0 | 86.9 | 21.0 | 94.1 | 23.1 |
+| m-pm | 31.2 | 56.7 | 87.9 | 21.0 | 95.3 | 23.1 |
+| m-nm | 30.2 | 54.6 | 84.9 | 21.0 | 92.0 | 23.2 |
+| m-p25 | 25.2 | 48.5 | 73.6 | 21.0 | 80.6 | 23.2 |
+| m-p35 | 24.7 | 48.0 | 72.8 | 21.0 | 79.8 | 23.1 |
+| m-n05 | 25.0 | 48.3 | 73.4 | 21.0 | 80.3 | 23.1 |
+| m-n1 | 25.3 | 48.6 | 73.9 | 21.0 | 80.8 | 23.2 |
+| m-n15 | 25.4 | 48.8 | 74.2 | 21.0 | 81.2 | 23.2 |
+| m-pm05 | 24.8 | 47.7 | 72.5 | 21.0 | 79.4 | 23.2 |
+| m-p20 | 25.4 | 48.6 | 73.9 | 21.0 | 80.9 | 23.2 |
+| m-m4 | 25.4 | 47.9 | 73.3 | 21.0 | 80.1 | 23.2 |
+| m-cc2 | 25.4 | 47.9 | 73.3 | 21.0 | 80.1 | 23.2 |
+| m-cc2two | 25.4 | 47.9 | 73.3 | 21.0 | 80.1 | 23.2 |
+| m-rc | 25.4 | 47.9 | 73.3 | 21.0 | 80.1 | 23.2 |
+| b-replicas | 25.3 | 47.8 | 73.1 | 8.2 | 80.0 | 9.0 |
+| b-cascode | 25.3 | 47.8 | 73.1 | 8.2 | 80.0 | 9.0 |
+| b-zp1 | 25.3 | 47.8 | 73.1 | 8.2 | 80.0 | 9.0 |
+| b-zp2-8 | 25.3 | 47.8 | 73.1 | 8.2 | 80.0 | 9.0 |
+| b-zp2-12 | 25.3 | 47.8 | 73.1 | 8.2 | 80.0 | 9.0 |
+| s | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-zp2-8 | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-r500 | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-r700 | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-r1000 | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-r1400 | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-po22 | 22.7 | 47.8 | 70.5 | 5.2 | 77.1 | 5.7 |
+| s-follower | 20.5 | 43.7 | 64.2 | 5.2 | 70.2 | 5.7 |
+| s-turn | 26.8 | 47.8 | 74.6 | 5.2 | 81.6 | 5.7 |
+| s-q8 | 22.7 | 47.4 | 70.1 | 4.3 | 76.7 | 4.7 |
+| s-g2 | 22.7 | 39.9 | 62.6 | 3.3 | 68.4 | 3.7 |
 <!-- tables end -->
