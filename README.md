@@ -25,9 +25,8 @@ sizing tool follow.
     make         # builds every netlist, bench and layout into build/, then runs signoff run signoff/phaser.toml
     make test    # runs the tests; the last line reads "N passed, N failed"
 
-`make study` reruns the X-stage study and rewrites its tables (about an hour
-on seven cores), and
-`make characterise` runs the conveyor and loop benches on the extracted cells
+`make study` reruns the X-stage study and rewrites its tables (71 minutes on
+seven cores), and `make characterise` runs the conveyor and loop benches on the extracted cells
 at every corner and rewrites the tables of doc/conveyor.md.
 
 ## Tools

@@ -8,7 +8,7 @@ each). The capacitor of each variant is set for 2 MHz at tt, code 8, from its
 own Rx2. `make study` reruns everything (`tclsh study/conveyor/run.tcl`, then
 `tclsh study/conveyor/report.tcl`, which writes the tables below); the decks are
 written by study/conveyor/benches.tcl and land in
-build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir. A whole run took 76 minutes
+build/study/conveyor/VARIANT/CORNER/BENCH/deck.cir. A whole run took 71 minutes
 on seven cores.
 
 The study ran in two passes. The first compared X-stage candidates in the
