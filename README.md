@@ -26,8 +26,8 @@ sizing tool follow.
     make test    # runs the tests; the last line reads "N passed, N failed"
 
 `make study` reruns the X-stage study and rewrites its tables (71 minutes on
-seven cores), and `make characterise` runs the conveyor and loop benches on the extracted cells
-at every corner and rewrites the tables of doc/conveyor.md.
+seven cores), and `make characterise` runs the conveyor and loop benches on the
+extracted cells at every corner and rewrites the tables of doc/conveyor.md.
 
 ## Tools
 
