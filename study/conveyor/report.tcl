@@ -39,28 +39,24 @@ foreach name $names {
     close $channel
 }
 
+# A number, scaled, in a format, or the fallback. Kept out of expr, which
+# would read the formatted text back as a number and drop trailing zeros.
+proc shown {value {format %.2f} {scale 1} {fallback failed}} {
+    if {![string is double -strict $value]} {
+        return $fallback
+    }
+    return [format $format [expr {$value * $scale}]]
+}
+
 proc figure {key name {format %.2f} {scale 1}} {
     global results
     if {![dict exists $results $key $name]} {
         return "not run"
     }
-    set value [dict get $results $key $name]
-    if {![string is double -strict $value]} {
-        return "failed"
-    }
-    return [format $format [expr {$value * $scale}]]
+    return [shown [dict get $results $key $name] $format $scale]
 }
 
 interp alias {} row {} ::wigwag::doc::row
-
-# A number in a format, or the fallback; kept out of expr, which would read
-# the formatted text back as a number and drop its trailing zeros
-proc shown {value format {fallback failed}} {
-    if {![string is double -strict $value]} {
-        return $fallback
-    }
-    return [format $format $value]
-}
 
 # Sum of one figure over several keys {corner conveyor code}, in uA
 proc figure_sum {keys name figure} {
@@ -99,7 +95,7 @@ foreach name $names {
     lappend out [row [list $name [dict get $variant candidate] [join [dict get $two bodies] ", "] \
         [drawn [dict get $two nloop]] [drawn [dict get $two ploop]] [dict get $variant gains] $turn \
         [format %.1f [expr {1e6 * [dict get $one io]}]] [format %.1f [expr {11e6 * [dict get $two dac unit]}]] \
-        [shown [expr {[dict exists $capacitors $name] ? 1e12 * [dict get $capacitors $name] : "none"}] %.2f none]]]
+        [shown [expr {[dict exists $capacitors $name] ? [dict get $capacitors $name] : "none"}] %.2f 1e12 none]]]
 }
 lappend out ""
 

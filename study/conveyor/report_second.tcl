@@ -3,23 +3,12 @@
 
 lappend out "## Second pass: the z+ connection" ""
 
-proc cell {value {format %.2f} {scale 1}} {
-    if {![string is double -strict $value]} {
-        return failed
-    }
-    return [format $format [expr {$value * $scale}]]
-}
-
 proc part {key name part {format %.2f}} {
     global results
     if {![dict exists $results $key $name] || [catch {dict get [dict get $results $key $name] $part} value]} {
         return failed
     }
-    return [cell $value $format]
-}
-
-proc has_rz {name} {
-    return [expr {[llength [dict get $::study::variants $name rz]] > 0}]
+    return [shown $value $format]
 }
 
 # Variants
@@ -34,17 +23,17 @@ foreach name $second {
     set products {}
     foreach corner $corners {
         set key [list $name $corner passives]
-        if {[has_rz $name] && [dict exists $results $key rz] && [dict exists $results $key farads]} {
-            lappend ohms [cell [dict get $results $key rz] %.0f]
+        if {[study::has_rz $variant] && [dict exists $results $key rz] && [dict exists $results $key farads]} {
+            lappend ohms [shown [dict get $results $key rz] %.0f]
             set share [expr {1 - ([dict exists $variant bypass] ? [dict get $variant bypass] : 0)}]
-            lappend products [cell [expr {[dict get $results $key rz] * $share * [dict get $results $key farads]}] %.2f 1e9]
+            lappend products [shown [expr {[dict get $results $key rz] * $share * [dict get $results $key farads]}] %.2f 1e9]
         } else {
             lappend ohms none
             lappend products none
         }
     }
     lappend out [row [list $name {*}$about [dict get $variant gains] \
-        [shown [expr {[dict exists $capacitors $name] ? 1e12 * [dict get $capacitors $name] : "none"}] %.2f none] \
+        [shown [expr {[dict exists $capacitors $name] ? [dict get $capacitors $name] : "none"}] %.2f 1e12 none] \
         [join $ohms " / "] [join $products " / "]]]
 }
 lappend out ""
@@ -140,7 +129,7 @@ foreach name $second {
             if {$worst eq ""} {
                 lappend cells none
             } else {
-                lappend cells [cell $worst %.1f 1e9]
+                lappend cells [shown $worst %.1f 1e9]
             }
         }
         lappend out [row $cells]
@@ -163,7 +152,7 @@ foreach name $second {
         set key [list $name $corner cccii2 8]
         lappend cells [figure $key gy %.2f 1e6]
         set alone failed
-        catch {set alone [cell [expr {[dict get $results $key gy] * [dict get $results $key rx] / $g2}] %.2f 100]}
+        catch {set alone [shown [expr {[dict get $results $key gy] * [dict get $results $key rx] / $g2}] %.2f 100]}
         lappend cells $alone
         lappend out [row $cells]
     }
@@ -205,14 +194,14 @@ foreach name $second {
                 lassign [dict get $paths $gain] conveyor port
                 set sum [expr {$sum + $sign * [dict get $results [list $name $corner $conveyor 8] e_$port]}]
             }
-            set tracking [cell [expr {abs($sum)}] %.3f 100]
+            set tracking [shown [expr {abs($sum)}] %.3f 100]
         }
         set transfer failed
         catch {
             lassign [dict get $results [list $name $corner cccii2 8] transfer] low high
-            set transfer "[cell $low %.1f 1e3] / [cell $high %.1f 1e3]"
+            set transfer "[shown $low %.1f 1e3] / [shown $high %.1f 1e3]"
         }
-        lappend out [row [list $name $corner [figure $key thd20] [figure $key thd80] [cell $worst] $where $tracking \
+        lappend out [row [list $name $corner [figure $key thd20] [figure $key thd80] [shown $worst] $where $tracking \
             [figure [list $name $corner cccii1 8] iq_io] [figure [list $name $corner cccii2 8] iq_io] $transfer]]
     }
 }

@@ -82,10 +82,6 @@ proc variant {name} {
     return [dict get $::study::variants $name]
 }
 
-proc has_rz {name} {
-    return [expr {[llength [dict get [variant $name] rz]] > 0}]
-}
-
 set wrdata_setup {set wr_singlescale
 set wr_vecnames
 option numdgt=10}
@@ -257,7 +253,7 @@ foreach name [dict keys $capacitors] {
         record $key farads {printed $folder farads}
         if {[lindex [dict get [variant $name] rz] 0] eq "res_high_po"} {
             record $key rz {printed $folder rz}
-        } elseif {[has_rz $name]} {
+        } elseif {[study::has_rz [variant $name]]} {
             dict set results $key rz [lindex [dict get [variant $name] rz] 1]
         }
     }
@@ -271,7 +267,7 @@ proc use_pins {name corner} {
 proc rz_cases {name corner} {
     global results
     set cases [list "" {}]
-    if {[has_rz $name]} {
+    if {[study::has_rz [variant $name]]} {
         set extra 0
         if {[lindex [dict get [variant $name] rz] 0] eq "res_high_po"} {
             set extra [expr {0.3 * [dict get $results [list $name $corner passives] rz]}]

@@ -198,7 +198,7 @@ proc ::study::score_peak {results name variant paths} {
 
 # Bench suffixes of Rz as drawn and at 1.3 times, where there is an Rz
 proc ::study::suffixes {variant} {
-    return [expr {[llength [dict get $variant rz]] ? {"" 13} : {""}}]
+    return [expr {[has_rz $variant] ? {"" 13} : {""}}]
 }
 
 # A peak as {frequency dB}, checked

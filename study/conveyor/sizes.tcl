@@ -65,6 +65,11 @@ proc ::study::variant {name candidate bodies gains turn loop io1 io2 {extra {}} 
     dict set variants $name [dict merge [dict create candidate $candidate gains $gains cccii1 $one cccii2 $two] $options]
 }
 
+# Whether a variant has a lead resistor Rz
+proc ::study::has_rz {variant} {
+    return [expr {[llength [dict get $variant rz]] > 0}]
+}
+
 # A copy of a variant with some entries changed, each a key path and a
 # value, and the change in words for the tables
 proc ::study::derive {name base changes {about ""}} {
