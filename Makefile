@@ -42,9 +42,9 @@ build/benches/%.spice: xschem/%.sch xschem/conveyor.sym $(SIZES) wigwag/sizes.tc
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1
 	test -s $@
 
-build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/cccii.place.tcl
+build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/%.place.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/cccii.place.tcl > build/layout/$*.magic.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/$*.place.tcl > build/layout/$*.magic.log 2>&1 \
 	    || { tail -20 build/layout/$*.magic.log; exit 1; }
 	test -s $@
 

@@ -6,12 +6,18 @@ cd $root
 source wigwag/corners.tcl
 source wigwag/figures.tcl
 source wigwag/doc.tcl
+source wigwag/hf.tcl
 
 set corners [dict keys [wigwag::corners::read signoff/phaser.limits.toml]]
+set gains {c1 {alpha1 alpha2 gamma} c2 {alpha1 alpha2}}
 set names {}
-foreach cell {c1 c2} {
-    lappend names ${cell}_rx_low_ohm ${cell}_rx_ohm ${cell}_rx_high_ohm ${cell}_alpha ${cell}_gamma1 ${cell}_gamma2 ${cell}_beta
+dict for {cell outputs} $gains {
+    lappend names ${cell}_rx_low_ohm ${cell}_rx_ohm ${cell}_rx_high_ohm ${cell}_beta
+    foreach output $outputs {
+        lappend names ${cell}_$output
+    }
 }
+set loop_names {cap_offset_mv iin_offset_mv hf_peak_db_0 hf_peak_mhz_0 hf_peak_db_8 hf_peak_mhz_8 hf_peak_db_15 hf_peak_mhz_15 hf_peak_db}
 file mkdir build/characterise
 
 # One bench at one corner on the extracted cells; the figures named
@@ -39,22 +45,24 @@ set figures [dict create]
 set recovery [dict create]
 foreach corner $corners {
     dict set figures $corner [measure conveyor $corner $names]
-    dict set recovery $corner [measure recovery $corner {cap_offset_mv iin_offset_mv}]
+    dict set recovery $corner [measure loop $corner $loop_names]
 }
 
 interp alias {} row {} ::wigwag::doc::row
 set out [list "Tables written by characterise/conveyor.tcl (make characterise) from \`signoff sim signoff/phaser.toml BENCH --corner CORNER\` on the extracted cells; outputs in build/characterise." ""]
+set headings {alpha1 "α, zp1" alpha2 "α, zp2" gamma "γ, zn"}
 foreach cell {c1 c2} title {"CCCII1 (IO1 fixed)" "CCCII2 (IO2 at codes 0, 8 and 15)"} {
+    set outputs [dict get $gains $cell]
     lappend out "### $title" ""
-    lappend out [row {corner "Rx, low bias (kΩ)" "Rx, design bias (kΩ)" "Rx, high bias (kΩ)" α γ1 γ2 β}]
-    lappend out [row [lrepeat 8 ---]]
+    lappend out [row [concat {corner "Rx, low bias (kΩ)" "Rx, design bias (kΩ)" "Rx, high bias (kΩ)"} [lmap output $outputs {dict get $headings $output}] β]]
+    lappend out [row [lrepeat [expr {[llength $outputs] + 5}] ---]]
     foreach corner $corners {
         set values [dict get $figures $corner]
         set cells [list $corner]
         foreach name {rx_low_ohm rx_ohm rx_high_ohm} {
             lappend cells [format %.2f [expr {[dict get $values ${cell}_$name] / 1e3}]]
         }
-        foreach name {alpha gamma1 gamma2 beta} {
+        foreach name [concat $outputs beta] {
             lappend cells [format %.4f [dict get $values ${cell}_$name]]
         }
         lappend out [row $cells]
@@ -62,15 +70,21 @@ foreach cell {c1 c2} title {"CCCII1 (IO1 fixed)" "CCCII2 (IO2 at codes 0, 8 and 
     lappend out ""
 }
 
-lappend out "### Both conveyors in the allpass loop, node cap released from either rail (bench recovery)" ""
-lappend out "Largest distance from vcm 20 us after release, over codes 0, 8 and 15 and both rails." ""
-lappend out [row {corner "node cap (mV)" "node iin (mV)"}]
-lappend out [row [lrepeat 3 ---]]
+lappend out "### Both conveyors in the allpass loop (bench loop)" ""
+lappend out "Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequency, and the largest distance from vcm 20 us after node cap is released from either rail, over codes 0, 8 and 15." ""
+lappend out [row {corner "code 0 (dB at MHz)" "code 8" "code 15" "node cap (mV)" "node iin (mV)"}]
+lappend out [row [lrepeat 6 ---]]
 foreach corner $corners {
     set values [dict get $recovery $corner]
-    lappend out [row [list $corner [format %.1f [dict get $values cap_offset_mv]] [format %.1f [dict get $values iin_offset_mv]]]]
+    set cells [list $corner]
+    foreach code {0 8 15} {
+        lappend cells [format "%.2f at %.0f" [dict get $values hf_peak_db_$code] [dict get $values hf_peak_mhz_$code]]
+    }
+    lappend cells [format %.1f [dict get $values cap_offset_mv]] [format %.1f [dict get $values iin_offset_mv]]
+    lappend out [row $cells]
 }
-lappend out ""
+set worst [::wigwag::hf::worst [concat {*}[lmap corner $corners {list $corner [dict get $recovery $corner hf_peak_db]}]]]
+lappend out "" "The worst response is [format %.2f [lindex $worst 1]] dB at [lindex $worst 0]." ""
 
 if {[catch {wigwag::doc::splice doc/conveyor.md $out} message]} {
     puts stderr "characterise: $message"

@@ -1,34 +1,42 @@
-# Conveyor sizes, chosen from the X-stage study (variant 1f-wide of
+# Conveyor sizes, chosen by hand from the conveyor study (variant w2 of
 # doc/conveyor_study.md), not written by the sizing tool; the tool will write
 # this file later.
 # Each group is a finger width and length in um and the fingers of one
-# unit, as drawn; currents in A, the local bias voltages in V
-# (loop wells forward biased around vcm, mirror drains below the rails) and
-# the node capacitance of the allpass in F (the study's C at tt, code 8).
-# Both conveyors take their cascode gates from a replica device of W/L
-# replica at one unit's current. CCCII1's p cascodes are four times wider
-# than the replica, so its z- outputs keep up with CCCII2's z+ output far from
-# the operating point and the loop cannot latch at a rail.
+# unit, as drawn. Units are mirror units: an output of zero units is left out
+# of the drawing and the layout, and so is the turn where no z- output needs it.
+# Currents in A, the local bias voltages in V (loop wells forward biased
+# around vcm, cascode replica sources below the rails), the node capacitance
+# in F and the lead resistor Rz as a res_high_po width and length in um.
+# The source and sink replicas carry replica_share of IO with as few
+# fingers; the cascode replica carries cascode_share of one unit's current
+# and is that much longer.
+# Neither conveyor has the gate capacitor on d3 (compensation, zero fingers):
+# on the extracted cells it only added lag to the allpass loop.
+# IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop.
+# The same current keeps the loop out of its latch: with node cap far from
+# vcm, CCCII1's g1 output (zp2) still carries more than CCCII2's g2 output.
 
 set sizes {
     cccii1 {
         groups {
-            nloop {3 0.5 1} ploop {6.25 0.15 16} source {4 0.5 2} sink {4 0.5 1}
-            pmirror {4 0.5 1} pcascode {16 0.5 1} nmirror {2 0.5 1} ncascode {4 0.5 1}
-            follower {5 0.15 8} compensation {3 2 1}
+            nloop {1 0.5 1} ploop {6.25 0.2 1} source {4 0.5 2} sink {2 0.5 2}
+            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {1.4 0.35 1} ncascode {4 0.35 1}
+            follower {5 0.15 8} compensation {3 1 0}
         }
-        units {xstage 1 input 4 zp 4 turn 3 zn1 1 zn2 4 follower 1}
-        bias {io 4e-6}
+        units {xstage 4 input 4 zp1 4 zp2 1 zn 4 turn 2 follower 2}
+        cascodes {}
+        bias {io 2e-6}
     }
     cccii2 {
         groups {
-            nloop {3 0.5 1} ploop {6.25 0.15 16} source {4 0.5 2} sink {4 0.5 1}
-            pmirror {4 0.5 1} pcascode {4 0.5 1} nmirror {2 0.5 1} ncascode {4 0.5 1}
-            follower {5 0.15 8} compensation {3 2 1}
+            nloop {1 0.5 1} ploop {6.25 0.2 2} source {4 0.5 2} sink {2 0.5 2}
+            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {1.4 0.35 1} ncascode {4 0.35 1}
+            follower {5 0.15 8} compensation {3 1 0}
         }
-        units {xstage 1 input 2 zp 1 turn 4 zn1 4 zn2 4 follower 1}
-        bias {a 3 unit 4.0909e-7}
+        units {xstage 4 input 2 zp1 1 zp2 8 zn 0 turn 0 follower 4}
+        cascodes {}
+        bias {a 3 unit 1.0227e-7}
     }
-    local_bias {forward 0.3 cascode_drop 0.22 replica {4 0.5}}
-    allpass {capacitance 5.95e-12}
+    local_bias {forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25}
+    allpass {capacitance 6.31e-12 rz {2.85 1.8}}
 }

@@ -18,7 +18,16 @@ test splice-no-markers {a document without markers fails and stays as it was} -b
     set text [read $channel]
     close $channel
     list $message [string trim $text]
-} -match glob -result {{*no table markers} {# Title}}
+} -match glob -result {{*no tables markers} {# Title}}
+
+test splice-named {named markers take the lines and leave the table markers alone} {
+    set path [makeFile "<!-- tables begin -->\nkept\n<!-- tables end -->\n<!-- extracted begin -->\nold\n<!-- extracted end -->\n" named.md]
+    wigwag::doc::splice $path {new} extracted
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [string match "*begin -->\nkept\n*" $text] [string match "*extracted begin -->\nnew\n<!-- extracted end*" $text] [string match *old* $text]
+} {1 1 0}
 
 test splice-missing {a missing document fails} -body {
     wigwag::doc::splice [file join [temporaryDirectory] none.md] {x}

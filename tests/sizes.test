@@ -37,37 +37,91 @@ test load-unsafe {the file runs in a safe interpreter} -body {
 } -returnCodes error -match glob -result {sizes: *exec*}
 
 test width-limit {a width just under the kit's 0.42 um fails, one at it loads} -body {
-    list [catch {wigwag::sizes::load [variant "sink {4 0.5 1}" "sink {0.419 0.5 1}"]}] \
-        [catch {wigwag::sizes::load [variant "sink {4 0.5 1}" "sink {0.42 0.5 1}"]}]
+    list [catch {wigwag::sizes::load [variant "sink {2 0.5 2}" "sink {0.419 0.5 2}"]}] \
+        [catch {wigwag::sizes::load [variant "sink {2 0.5 2}" "sink {0.42 0.5 2}"]}]
 } -result {1 0}
 
 test length-limit {a length just under 0.15 um fails} -body {
-    wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {6.25 0.149 16}"]
+    wigwag::sizes::load [variant "ploop {6.25 0.2 1}" "ploop {6.25 0.149 4}"]
 } -returnCodes error -match glob -result {*ploop length 0.149 lies outside*}
 
 test fingers-missing {a group without its finger count fails} -body {
-    wigwag::sizes::load [variant "nloop {3 0.5 1}" "nloop {3 0.5}"]
+    wigwag::sizes::load [variant "nloop {1 0.5 1}" "nloop {1 0.5}"]
 } -returnCodes error -match glob -result {*nloop needs a finger width, a length and a finger count*}
 
 test fingers-limit {65 fingers fail, 64 load} -body {
-    list [catch {wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {6.25 0.15 65}"]}] \
-        [catch {wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {6.25 0.15 64}"]}]
+    list [catch {wigwag::sizes::load [variant "ploop {6.25 0.2 1}" "ploop {6.25 0.2 65}"]}] \
+        [catch {wigwag::sizes::load [variant "ploop {6.25 0.2 1}" "ploop {6.25 0.2 64}"]}]
 } -result {1 0}
 
-test units-zero {zero units fail} -body {
-    wigwag::sizes::load [variant "zn1 1 zn2 4" "zn1 0 zn2 4"]
-} -returnCodes error -match glob -result {*units of zn1*}
+test units-zero {zero units of the X stage fail, zero units of an output load} -body {
+    list [catch {wigwag::sizes::load [variant "xstage 4 input 4" "xstage 0 input 4"]} message] $message \
+        [catch {wigwag::sizes::load [variant "zp1 4 zp2 1 zn 4" "zp1 0 zp2 1 zn 4"]}]
+} -match glob -result {1 {*units of xstage must be a whole number from 1 to 64*} 0}
 
 test units-fraction {a fraction of a unit fails} -body {
-    wigwag::sizes::load [variant "zn1 1 zn2 4" "zn1 0.5 zn2 4"]
+    wigwag::sizes::load [variant "zp2 1 zn 4" "zp2 0.5 zn 4"]
 } -returnCodes error -match glob -result {*whole number*}
 
+test units-limit {65 output units fail, 64 load} -body {
+    list [catch {wigwag::sizes::load [variant "zp2 8 zn 0" "zp2 65 zn 0"]}] \
+        [catch {wigwag::sizes::load [variant "zp2 8 zn 0" "zp2 64 zn 0"]}]
+} -result {1 0}
+
+test zn-without-turn {a z- output without a turn fails} -body {
+    wigwag::sizes::load [variant "zn 4 turn 2" "zn 4 turn 0"]
+} -returnCodes error -match glob -result {*cccii1 has a z- output but no turn*}
+
+test turn-without-zn {a turn with no z- output fails} -body {
+    wigwag::sizes::load [variant "zn 0 turn 0" "zn 0 turn 1"]
+} -returnCodes error -match glob -result {*cccii2 has a turn but no z- output*}
+
+test no-output {a set with every output at zero units fails} -body {
+    wigwag::sizes::load [variant "zp1 1 zp2 8 zn 0" "zp1 0 zp2 0 zn 0"]
+} -returnCodes error -match glob -result {*cccii2 has no output*}
+
+test absent {zero units leave CCCII2's z- output and turn out, and nothing of CCCII1} {
+    wigwag::sizes::use $design cccii2
+    set two [lmap key {zp1 zp2 zn turn} {wigwag::sizes::absent $key}]
+    wigwag::sizes::use $design cccii1
+    list $two [lmap key {zp1 zp2 zn turn} {wigwag::sizes::absent $key}]
+} {{false false true true} {false false false false}}
+
+test cascodes-own {an output's own cascode widths are used, the others take the group's} {
+    wigwag::sizes::use [variant "cascodes {}\n        bias {io 2e-6}" "cascodes {zp2 {12 3}}\n        bias {io 2e-6}"] cccii1
+    list [wigwag::sizes::cascode_w zp2 p] [wigwag::sizes::cascode_w zp2 n] [wigwag::sizes::cascode_w zp1 p] [wigwag::sizes::cascode_w zp1 n]
+} {12 3 4 4}
+
+test cascodes-z-minus {own cascodes on the z- output fail} -body {
+    wigwag::sizes::load [variant "cascodes {}\n        bias {io 2e-6}" "cascodes {zn {12 4}}\n        bias {io 2e-6}"]
+} -returnCodes error -match glob -result {*'zn' is not a z+ output*}
+
+test cascodes-absent {own cascodes on an output of zero units fail} -body {
+    wigwag::sizes::load [variant "cascodes {}\n        bias {io 2e-6}" "cascodes {zp2 {12 4}}\n        units {xstage 4 input 4 zp1 4 zp2 0 zn 4 turn 2 follower 2}\n        bias {io 2e-6}"]
+} -returnCodes error -match glob -result {*cccii1 cascodes: zp2 has no units*}
+
+test cascodes-width {an own cascode just under 0.42 um fails} -body {
+    wigwag::sizes::load [variant "cascodes {}\n        bias {io 2e-6}" "cascodes {zp2 {12 0.419}}\n        bias {io 2e-6}"]
+} -returnCodes error -match glob -result {*zp2 n cascode width 0.419 lies outside*}
+
+test cascodes-shape {own cascodes without the n width fail} -body {
+    wigwag::sizes::load [variant "cascodes {}\n        bias {io 2e-6}" "cascodes {zp2 12}\n        bias {io 2e-6}"]
+} -returnCodes error -match glob -result {*need a p and an n finger width*}
+
+test zero-fingers {only the gate capacitor on d3 may have zero fingers, and is then left out} -body {
+    set data [wigwag::sizes::load $design]
+    wigwag::sizes::use $design cccii1
+    list [wigwag::sizes::unused compensation] [wigwag::sizes::unused follower] \
+        [catch {wigwag::sizes::load [variant "follower {5 0.15 8}" "follower {5 0.15 0}"]} message] $message \
+        [catch {wigwag::sizes::load [variant "compensation {3 1 0}" "compensation {3 1 1}"]}]
+} -match glob -result {true false 1 {*follower finger count must be a whole number from 1 to 64*} 0}
+
 test unknown-group {a group the drawing does not know fails} -body {
-    wigwag::sizes::load [variant "compensation {3 2 1}" "compensation {3 2 1} spare {1 1 1}"]
+    wigwag::sizes::load [variant "compensation {3 1 0}" "compensation {3 1 0} spare {1 1 1}"]
 } -returnCodes error -match glob -result {*unknown group 'spare'*}
 
 test missing-group {a missing group fails} -body {
-    wigwag::sizes::load [variant " compensation {3 2 1}" ""]
+    wigwag::sizes::load [variant " compensation {3 1 0}" ""]
 } -returnCodes error -match glob -result {*cccii1 has no group compensation*}
 
 test forward-limit {a well bias just past 0.4 V fails} -body {
@@ -75,11 +129,11 @@ test forward-limit {a well bias just past 0.4 V fails} -body {
 } -returnCodes error -match glob -result {*forward 0.401 lies outside*}
 
 test bias-garbled {a bias current that is no number fails} -body {
-    wigwag::sizes::load [variant "io 4e-6" "io 4u"]
-} -returnCodes error -match glob -result {*io '4u' is not a number*}
+    wigwag::sizes::load [variant "io 2e-6" "io 2u"]
+} -returnCodes error -match glob -result {*io '2u' is not a number*}
 
 test width-nan {a width of nan fails} -body {
-    wigwag::sizes::load [variant "ploop {6.25 0.15 16}" "ploop {nan 0.15 16}"]
+    wigwag::sizes::load [variant "ploop {6.25 0.2 1}" "ploop {nan 0.2 4}"]
 } -returnCodes error -match glob -result {*ploop width 'nan' is not a number*}
 
 test code-range {codes 0 and 15 are accepted and 16 fails} -body {
@@ -99,15 +153,32 @@ test dac-law {IO2 follows (a + code) times the unit} {
 
 test accessors {the accessors read the selected set} {
     wigwag::sizes::use $design cccii2
-    list [wigwag::sizes::w nloop] [wigwag::sizes::l ploop] [wigwag::sizes::units zp] [wigwag::sizes::gain cccii1 zn1] \
-        [wigwag::sizes::count ploop xstage] [wigwag::sizes::count pmirror zn1]
-} {3 0.15 1 0.25 16 4}
+    list [wigwag::sizes::w nloop] [wigwag::sizes::l ploop] [wigwag::sizes::units zp2] [wigwag::sizes::gain cccii1 zp2] \
+        [wigwag::sizes::gain cccii2 zp2] [wigwag::sizes::count ploop xstage] [wigwag::sizes::count pmirror zp2] [wigwag::sizes::w pmirror]
+} {1 0.2 8 0.25 4.0 8 8 1.4}
 
-test bench-replicas {the bench bias takes the selected set's source and sink and the replica} {
+test bench-replicas {the bench bias scales the source and sink replicas and the cascode replica by their shares} {
     wigwag::sizes::use $design cccii2
     set lines [split [wigwag::sizes::bench_replicas 2 k*io2 k*unit2] \n]
-    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 4] [lindex $lines 6]
-} {10 {ibp2 bp2 0 {k*io2}} {xbp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2} {vcr2 vdd rp2 0.22} {xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5}}
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 3] [lindex $lines 4] [lindex $lines 5] [lindex $lines 6]
+} {10 {ibp2 bp2 0 {0.5*k*io2}} {xbp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=1} {xbn2 bn2 bn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1} {vcr2 vdd rp2 0.22} {icp2 vcp2 0 {0.25*k*unit2}} {xcp2 vcp2 vcp2 rp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.0}}
+
+test replica-share-whole {a replica share that leaves a fraction of a finger fails} -body {
+    wigwag::sizes::load [variant "replica_share 0.5" "replica_share 0.3"]
+} -returnCodes error -match glob -result {*source of 2 fingers has no replica at a share of 0.3*}
+
+test replica-share-limit {a replica share just over 1 fails} -body {
+    wigwag::sizes::load [variant "replica_share 0.5" "replica_share 1.01"]
+} -returnCodes error -match glob -result {*replica_share 1.01 lies outside*}
+
+test cascode-share-limit {a cascode share that stretches the replica past 20 um fails, one that reaches 20 um loads} -body {
+    list [catch {wigwag::sizes::load [variant "cascode_share 0.25" "cascode_share 0.0249"]}] \
+        [catch {wigwag::sizes::load [variant "cascode_share 0.25" "cascode_share 0.025"]}]
+} -result {1 0}
+
+test share-missing {local bias without its cascode share fails} -body {
+    wigwag::sizes::load [variant " cascode_share 0.25" ""]
+} -returnCodes error -match glob -result {*local_bias has no cascode_share*}
 
 test no-set {a set that is not in the file fails} -body {
     wigwag::sizes::use $design cccii3
@@ -123,15 +194,38 @@ test replica-limit {a replica length just under 0.15 um fails, one at it loads} 
 } -result {1 0}
 
 test capacitance-missing {sizes without the node capacitance fail} -body {
-    wigwag::sizes::load [variant "allpass {capacitance 5.95e-12}" ""]
+    wigwag::sizes::load [variant "capacitance 6.31e-12 " ""]
 } -returnCodes error -match glob -result {*allpass has no capacitance*}
 
 test capacitance-limit {a node capacitance just over 100 pF fails} -body {
-    wigwag::sizes::load [variant "capacitance 5.95e-12" "capacitance 1.01e-10"]
+    wigwag::sizes::load [variant "capacitance 6.31e-12" "capacitance 1.01e-10"]
 } -returnCodes error -match glob -result {*capacitance 1.01e-10 lies outside*}
 
 test capacitance-garbled {a capacitance with a unit suffix fails} -body {
-    wigwag::sizes::load [variant "capacitance 5.95e-12" "capacitance 5.91p"]
+    wigwag::sizes::load [variant "capacitance 6.31e-12" "capacitance 5.91p"]
 } -returnCodes error -match glob -result {*'5.91p' is not a number*}
+
+test capacitor-side {the MIM side gives the node capacitance at 2 fF/um2 with the 0.15 um edge allowance} {
+    wigwag::sizes::load $design
+    set side [wigwag::sizes::capacitor_side]
+    list $side [expr {abs(2e-15 * ($side + 0.15) ** 2 - 6.31e-12) < 1e-16}]
+} {56.019 1}
+
+test rz-missing {sizes without Rz fail} -body {
+    wigwag::sizes::load [variant " rz {2.85 1.8}" ""]
+} -returnCodes error -match glob -result {*allpass has no rz*}
+
+test rz-width {a width the kit does not draw fails, one it draws loads} -body {
+    list [catch {wigwag::sizes::load [variant "rz {2.85 1.8}" "rz {1.4 1.8}"]} message] $message \
+        [catch {wigwag::sizes::load [variant "rz {2.85 1.8}" "rz {5.73 1.8}"]}]
+} -match glob -result {1 {*rz width 1.4 is none of the kit's res_high_po widths*} 0}
+
+test rz-length {an Rz just shorter than 0.5 um fails} -body {
+    wigwag::sizes::load [variant "rz {2.85 1.8}" "rz {2.85 0.49}"]
+} -returnCodes error -match glob -result {*rz length 0.49 lies outside*}
+
+test rz-garbled {an Rz given in ohms fails} -body {
+    wigwag::sizes::load [variant "rz {2.85 1.8}" "rz 692"]
+} -returnCodes error -match glob -result {*rz must be a res_high_po width and length*}
 
 cleanupTests

@@ -1,18 +1,16 @@
 # Generated tables in committed documents
 
-namespace eval ::wigwag::doc {
-    variable begin "<!-- tables begin -->"
-    variable end "<!-- tables end -->"
-}
+namespace eval ::wigwag::doc {}
 
 proc ::wigwag::doc::row {cells} {
     return "| [join $cells { | }] |"
 }
 
-# Replaces what lies between the table markers of a document
-proc ::wigwag::doc::splice {document lines} {
-    variable begin
-    variable end
+# Replaces what lies between the markers <!-- NAME begin --> and
+# <!-- NAME end --> of a document
+proc ::wigwag::doc::splice {document lines {name tables}} {
+    set begin "<!-- $name begin -->"
+    set end "<!-- $name end -->"
     if {![file readable $document]} {
         error "doc: cannot read $document"
     }
@@ -22,7 +20,7 @@ proc ::wigwag::doc::splice {document lines} {
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {
-        error "doc: $document has no table markers"
+        error "doc: $document has no $name markers"
     }
     set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
     set text "$head\n[join $lines \n]\n[string range $text $last end]"

@@ -4,7 +4,9 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ::wigwag::sizes {
     variable groups {nloop ploop source sink pmirror pcascode nmirror ncascode follower compensation}
-    variable unit_keys {xstage input zp turn zn1 zn2 follower}
+    variable unit_keys {xstage input zp1 zp2 zn turn follower}
+    variable outputs {zp1 zp2 zn}
+    variable resistor_widths {0.35 0.69 1.41 2.85 5.73}
     variable current {}
     variable data {}
 }
@@ -40,7 +42,7 @@ proc ::wigwag::sizes::load {path} {
         }
         check $path $name [dict get $data $name]
     }
-    foreach key {forward cascode_drop replica} {
+    foreach key {forward cascode_drop replica replica_share cascode_share} {
         if {![dict exists $data local_bias $key]} {
             error "sizes: $path: local_bias has no $key"
         }
@@ -53,10 +55,42 @@ proc ::wigwag::sizes::load {path} {
     }
     number $path "local_bias replica width" [lindex $replica 0] 0.42 100
     number $path "local_bias replica length" [lindex $replica 1] 0.15 20
-    if {![dict exists $data allpass capacitance]} {
-        error "sizes: $path: allpass has no capacitance"
+    set share [dict get $data local_bias replica_share]
+    number $path "local_bias replica_share" $share 0.01 1
+    foreach name {cccii1 cccii2} {
+        foreach group {source sink} {
+            set fingers [lindex [dict get $data $name groups $group] 2]
+            set count [expr {$share * $fingers}]
+            if {abs($count - round($count)) > 1e-9 || round($count) < 1} {
+                error "sizes: $path: $name $group of $fingers fingers has no replica at a share of $share"
+            }
+        }
+    }
+    set share [dict get $data local_bias cascode_share]
+    number $path "local_bias cascode_share" $share 0.01 1
+    number $path "cascode replica length" [expr {[lindex $replica 1] / $share}] 0.15 20
+    foreach key {capacitance rz} {
+        if {![dict exists $data allpass $key]} {
+            error "sizes: $path: allpass has no $key"
+        }
     }
     number $path "allpass capacitance" [dict get $data allpass capacitance] 1e-13 1e-10
+    set rz [dict get $data allpass rz]
+    if {[llength $rz] != 2} {
+        error "sizes: $path: allpass rz must be a res_high_po width and length"
+    }
+    lassign $rz width length
+    number $path "allpass rz width" $width 0.35 5.73
+    variable resistor_widths
+    if {$width ni $resistor_widths} {
+        error "sizes: $path: allpass rz width $width is none of the kit's res_high_po widths ($resistor_widths)"
+    }
+    number $path "allpass rz length" $length 0.5 50
+    foreach key [dict keys [dict get $data allpass]] {
+        if {$key ni {capacitance rz}} {
+            error "sizes: $path: allpass has an unknown entry '$key'"
+        }
+    }
     foreach key [dict keys $data] {
         if {$key ni {cccii1 cccii2 local_bias allpass}} {
             error "sizes: $path: unknown entry '$key'"
@@ -77,12 +111,13 @@ proc ::wigwag::sizes::number {path what value low high} {
 proc ::wigwag::sizes::check {path name set} {
     variable groups
     variable unit_keys
+    variable outputs
     foreach key [dict keys $set] {
-        if {$key ni {groups units bias}} {
+        if {$key ni {groups units cascodes bias}} {
             error "sizes: $path: $name has an unknown entry '$key'"
         }
     }
-    foreach key {groups units bias} {
+    foreach key {groups units cascodes bias} {
         if {![dict exists $set $key]} {
             error "sizes: $path: $name has no $key"
         }
@@ -99,8 +134,10 @@ proc ::wigwag::sizes::check {path name set} {
         lassign $triple width length fingers
         number $path "$name $group width" $width 0.42 20
         number $path "$name $group length" $length 0.15 20
-        if {![string is integer -strict $fingers] || $fingers < 1 || $fingers > 64} {
-            error "sizes: $path: $name $group finger count must be a whole number from 1 to 64, not '$fingers'"
+        # only the gate capacitor on d3 may be left out
+        set least [expr {$group eq "compensation" ? 0 : 1}]
+        if {![string is integer -strict $fingers] || $fingers < $least || $fingers > 64} {
+            error "sizes: $path: $name $group finger count must be a whole number from $least to 64, not '$fingers'"
         }
     }
     foreach group [dict keys $given] {
@@ -114,14 +151,41 @@ proc ::wigwag::sizes::check {path name set} {
             error "sizes: $path: $name has no units for $key"
         }
         set value [dict get $units $key]
-        if {![string is integer -strict $value] || $value < 1 || $value > 64} {
-            error "sizes: $path: $name units of $key must be a whole number from 1 to 64, not '$value'"
+        set least [expr {$key in $outputs || $key eq "turn" ? 0 : 1}]
+        if {![string is integer -strict $value] || $value < $least || $value > 64} {
+            error "sizes: $path: $name units of $key must be a whole number from $least to 64, not '$value'"
         }
     }
     foreach key [dict keys $units] {
         if {$key ni $unit_keys} {
             error "sizes: $path: $name has unknown units '$key'"
         }
+    }
+    if {[dict get $units zp1] + [dict get $units zp2] + [dict get $units zn] == 0} {
+        error "sizes: $path: $name has no output"
+    }
+    if {[dict get $units zn] > 0 && [dict get $units turn] == 0} {
+        error "sizes: $path: $name has a z- output but no turn"
+    }
+    if {[dict get $units zn] == 0 && [dict get $units turn] > 0} {
+        error "sizes: $path: $name has a turn but no z- output"
+    }
+    set cascodes [dict get $set cascodes]
+    if {[catch {dict size $cascodes}]} {
+        error "sizes: $path: $name cascodes is not a dict"
+    }
+    dict for {port pair} $cascodes {
+        if {$port ni {zp1 zp2}} {
+            error "sizes: $path: $name cascodes: '$port' is not a z+ output"
+        }
+        if {[dict get $units $port] == 0} {
+            error "sizes: $path: $name cascodes: $port has no units"
+        }
+        if {[llength $pair] != 2} {
+            error "sizes: $path: $name cascodes of $port need a p and an n finger width"
+        }
+        number $path "$name $port p cascode width" [lindex $pair 0] 0.42 20
+        number $path "$name $port n cascode width" [lindex $pair 1] 0.42 20
     }
     set bias [dict get $set bias]
     if {$name eq "cccii1"} {
@@ -205,6 +269,34 @@ proc ::wigwag::sizes::count {group key} {
     return [expr {$fingers * [units $key]}]
 }
 
+# Whether a group of devices is left out of the selected set: true where the
+# units of key are zero (xschem's spice_ignore reads the word)
+proc ::wigwag::sizes::absent {key} {
+    return [expr {[units $key] == 0 ? "true" : "false"}]
+}
+
+# Whether a group of zero fingers is left out of the selected set
+proc ::wigwag::sizes::unused {group} {
+    return [expr {[lindex [dict get [selected] groups $group] 2] == 0 ? "true" : "false"}]
+}
+
+# Finger width of an output's p or n cascode: its own where the set gives
+# one, else the group's
+proc ::wigwag::sizes::cascode_w {port polarity} {
+    set index [dict get {p 0 n 1} $polarity]
+    set cascodes [dict get [selected] cascodes]
+    if {[dict exists $cascodes $port]} {
+        return [lindex [dict get $cascodes $port] $index]
+    }
+    return [w [dict get {p pcascode n ncascode} $polarity]]
+}
+
+# Side in um of a square cap_mim_m3_1 of the allpass capacitance, at the
+# kit's nominal 2 fF/um2 with its edge allowance
+proc ::wigwag::sizes::capacitor_side {} {
+    return [format %.3f [expr {sqrt([get allpass capacitance] / 2e-15) - 0.15}]]
+}
+
 # Bias current of a set at a DAC code: fixed IO, or (a + code) * Iu
 proc ::wigwag::sizes::bias_current {set code} {
     set bias [dict get $set bias]
@@ -218,8 +310,9 @@ proc ::wigwag::sizes::bias_current {set code} {
 }
 
 # Bench bias of one conveyor: ideal references into diode replicas of its
-# source and sink, and the cascode gate replicas at one unit's current.
-# Currents may be numbers or ngspice expressions; tag names the nets.
+# source and sink, and the cascode gate replicas. Currents may be numbers or
+# ngspice expressions; tag names the nets. Each group is {width length
+# fingers} as the replica is drawn.
 proc ::wigwag::sizes::replicas {tag current unit drop source sink replica} {
     lassign $source ws ls fs
     lassign $sink wk lk fk
@@ -239,9 +332,20 @@ proc ::wigwag::sizes::replicas {tag current unit drop source sink replica} {
         "xcn$tag vcn$tag vcn$tag rn$tag 0 $n w=$wr l=$lr"]
 }
 
-# The same for a testbench drawing, from the selected size set
+# The same for a testbench drawing, from the selected size set: the source
+# and sink replicas at replica_share of current with as few fingers, the
+# cascode replicas at cascode_share of unit and that much longer
 proc ::wigwag::sizes::bench_replicas {tag current unit} {
     set groups [dict get [selected] groups]
-    return [join [replicas $tag $current $unit [get local_bias cascode_drop] \
-        [dict get $groups source] [dict get $groups sink] [get local_bias replica]] \n]
+    set share [get local_bias replica_share]
+    set cascode [get local_bias cascode_share]
+    set scaled {}
+    foreach name {source sink} {
+        lassign [dict get $groups $name] width length fingers
+        lappend scaled [list $width $length [expr {round($share * $fingers)}]]
+    }
+    lassign [get local_bias replica] width length
+    set replica [list $width [expr {$length / $cascode}]]
+    return [join [replicas $tag "$share*$current" "$cascode*$unit" [get local_bias cascode_drop] \
+        {*}$scaled $replica] \n]
 }

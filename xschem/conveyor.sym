@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 K {type=primitive
 format="@spiceprefix@name @pinlist @cell"
-template="name=x1 cell=cccii2 spiceprefix=X"}
+template="name=x1 cell=cccii1 spiceprefix=X"}
 G {}
 V {}
 S {}
@@ -16,14 +16,14 @@ L 4 -100 -120 -80 -120 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=x dir=inout}
 T {x} -75 -126 0 0 0.2 0.2 {}
 L 4 80 -40 100 -40 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=zp dir=out}
-T {zp} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=zp1 dir=out}
+T {zp1} 75 -46 0 1 0.2 0.2 {}
 L 4 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=zn1 dir=out}
-T {zn1} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=zp2 dir=out}
+T {zp2} 75 -6 0 1 0.2 0.2 {}
 L 4 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=zn2 dir=out}
-T {zn2} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=zn dir=out}
+T {zn} 75 34 0 1 0.2 0.2 {}
 L 4 -20 -200 -20 -180 {}
 B 5 -22.5 -202.5 -17.5 -197.5 {name=vdd dir=inout}
 T {vdd} -28 -175 0 0 0.2 0.2 {}

@@ -21,17 +21,17 @@ C {devices/lab_pin.sym} -100 80 0 0 {name=l7 sig_type=std_logic lab=wn}
 C {devices/noconn.sym} -100 80 0 0 {name=n7}
 C {devices/lab_pin.sym} -100 120 0 0 {name=l8 sig_type=std_logic lab=wp}
 C {devices/noconn.sym} -100 120 0 0 {name=n8}
-C {devices/lab_pin.sym} 100 -40 0 1 {name=l9 sig_type=std_logic lab=zp1}
+C {devices/lab_pin.sym} 100 -40 0 1 {name=l9 sig_type=std_logic lab=za1}
 C {devices/noconn.sym} 100 -40 0 1 {name=n9}
-C {devices/lab_pin.sym} 100 0 0 1 {name=l10 sig_type=std_logic lab=zna1}
+C {devices/lab_pin.sym} 100 0 0 1 {name=l10 sig_type=std_logic lab=zb1}
 C {devices/noconn.sym} 100 0 0 1 {name=n10}
-C {devices/lab_pin.sym} 100 40 0 1 {name=l11 sig_type=std_logic lab=znb1}
+C {devices/lab_pin.sym} 100 40 0 1 {name=l11 sig_type=std_logic lab=zc1}
 C {devices/noconn.sym} 100 40 0 1 {name=n11}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/noconn.sym} -20 -200 0 0 {name=n12}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l13 sig_type=std_logic lab=0}
 C {devices/noconn.sym} 20 200 0 1 {name=n13}
-C {conveyor.sym} 600 0 0 0 {name=x2 cell=cccii2}
+C {conveyor_zp.sym} 600 0 0 0 {name=x2 cell=cccii2}
 C {devices/lab_pin.sym} 500 -160 0 0 {name=l14 sig_type=std_logic lab=y2}
 C {devices/noconn.sym} 500 -160 0 0 {name=n14}
 C {devices/lab_pin.sym} 500 -120 0 0 {name=l15 sig_type=std_logic lab=x2}
@@ -48,12 +48,10 @@ C {devices/lab_pin.sym} 500 80 0 0 {name=l20 sig_type=std_logic lab=wn}
 C {devices/noconn.sym} 500 80 0 0 {name=n20}
 C {devices/lab_pin.sym} 500 120 0 0 {name=l21 sig_type=std_logic lab=wp}
 C {devices/noconn.sym} 500 120 0 0 {name=n21}
-C {devices/lab_pin.sym} 700 -40 0 1 {name=l22 sig_type=std_logic lab=zp2}
+C {devices/lab_pin.sym} 700 -40 0 1 {name=l22 sig_type=std_logic lab=za2}
 C {devices/noconn.sym} 700 -40 0 1 {name=n22}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l23 sig_type=std_logic lab=zna2}
+C {devices/lab_pin.sym} 700 0 0 1 {name=l23 sig_type=std_logic lab=zb2}
 C {devices/noconn.sym} 700 0 0 1 {name=n23}
-C {devices/lab_pin.sym} 700 40 0 1 {name=l24 sig_type=std_logic lab=znb2}
-C {devices/noconn.sym} 700 40 0 1 {name=n24}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/noconn.sym} 580 -200 0 0 {name=n25}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l26 sig_type=std_logic lab=0}
@@ -61,13 +59,13 @@ C {devices/noconn.sym} 620 200 0 1 {name=n26}
 C {devices/code_shown.sym} -200 300 0 0 {name=sizes only_toplevel=false value="tcleval(.param io1=[::wigwag::sizes::get cccii1 bias io] io2=[::wigwag::sizes::bias_current [::wigwag::sizes::get cccii2] 8]
 .param unit1=[::wigwag::sizes::unit_current cccii1 8] unit2=[::wigwag::sizes::unit_current cccii2 8]
 .param forward=[::wigwag::sizes::get local_bias forward]
-.param g1zp=[::wigwag::sizes::gain cccii1 zp] g1zn1=[::wigwag::sizes::gain cccii1 zn1] g1zn2=[::wigwag::sizes::gain cccii1 zn2]
-.param g2zp=[::wigwag::sizes::gain cccii2 zp] g2zn1=[::wigwag::sizes::gain cccii2 zn1] g2zn2=[::wigwag::sizes::gain cccii2 zn2]
+.param c1zp1=[::wigwag::sizes::gain cccii1 zp1] c1zp2=[::wigwag::sizes::gain cccii1 zp2] c1zn=[::wigwag::sizes::gain cccii1 zn]
+.param c2zp1=[::wigwag::sizes::gain cccii2 zp1] c2zp2=[::wigwag::sizes::gain cccii2 zp2]
 .param low=[expr [::wigwag::sizes::get cccii2 bias a] / ([::wigwag::sizes::get cccii2 bias a] + 8.0)] high=[expr ([::wigwag::sizes::get cccii2 bias a] + 15.0) / ([::wigwag::sizes::get cccii2 bias a] + 8.0)]
 [::wigwag::sizes::bench_replicas 1 bias_scale*io1 bias_scale*unit1]
 [::wigwag::sizes::bench_replicas 2 bias_scale*io2 bias_scale*unit2])"}
 C {devices/code_shown.sym} 400 300 0 0 {name=bench only_toplevel=false value="* the nominal gains and the code-0 and code-15 bias ratios, for the control section
-.csparam g1zp=\{g1zp\} g1zn1=\{g1zn1\} g1zn2=\{g1zn2\} g2zp=\{g2zp\} g2zn1=\{g2zn1\} g2zn2=\{g2zn2\}
+.csparam c1zp1=\{c1zp1\} c1zp2=\{c1zp2\} c1zn=\{c1zn\} c2zp1=\{c2zp1\} c2zp2=\{c2zp2\}
 .csparam low=\{low\} high=\{high\}
 * bias_scale sets the bias of both conveyors, whose replicas are above
 .param bias_scale=1
@@ -80,12 +78,11 @@ vy1 y1 vcm dc 0 ac 0
 vy2 y2 vcm dc 0 ac 0
 ix1 vcm x1 dc 0 ac 1
 ix2 vcm x2 dc 0 ac 1
-vzp1 vcm zp1 0
-vzna1 vcm zna1 0
-vznb1 vcm znb1 0
-vzp2 vcm zp2 0
-vzna2 vcm zna2 0
-vznb2 vcm znb2 0
+vza1 vcm za1 0
+vzb1 vcm zb1 0
+vzc1 vcm zc1 0
+vza2 vcm za2 0
+vzb2 vcm zb2 0
 .control
 * Rx at the bias of codes 0, 15 and 8
 alterparam bias_scale = $&low
@@ -105,13 +102,12 @@ reset
 ac lin 1 1e3 1e3
 let c1_rx_ohm = real(v(x1))
 let c2_rx_ohm = real(v(x2))
-let c1_alpha = real(i(vzp1)) / g1zp
-let c1_gamma1 = -real(i(vzna1)) / g1zn1
-let c1_gamma2 = -real(i(vznb1)) / g1zn2
-let c2_alpha = real(i(vzp2)) / g2zp
-let c2_gamma1 = -real(i(vzna2)) / g2zn1
-let c2_gamma2 = -real(i(vznb2)) / g2zn2
-print c1_rx_ohm c2_rx_ohm c1_alpha c1_gamma1 c1_gamma2 c2_alpha c2_gamma1 c2_gamma2
+let c1_alpha1 = real(i(vza1)) / c1zp1
+let c1_alpha2 = real(i(vzb1)) / c1zp2
+let c1_gamma = -real(i(vzc1)) / c1zn
+let c2_alpha1 = real(i(vza2)) / c2zp1
+let c2_alpha2 = real(i(vzb2)) / c2zp2
+print c1_rx_ohm c2_rx_ohm c1_alpha1 c1_alpha2 c1_gamma c2_alpha1 c2_alpha2
 * beta with Y driven and no current into X
 alter @ix1[acmag] = 0
 alter @ix2[acmag] = 0
@@ -122,4 +118,4 @@ let c1_beta = real(v(x1))
 let c2_beta = real(v(x2))
 print c1_beta c2_beta
 .endc"}
-T {Conveyor characterisation: Rx at three bias currents, alpha, beta and gamma at the design bias} -200 -300 0 0 0.4 0.4 {}
+T {Conveyor characterisation: Rx at three bias currents, the gain of each output over its nominal gain and beta at the design bias} -200 -300 0 0 0.4 0.4 {}

@@ -7,7 +7,7 @@ E {}
 C {conveyor.sym} 0 0 0 0 {name=x1 cell=cccii1}
 C {devices/lab_pin.sym} -100 -160 0 0 {name=l1 sig_type=std_logic lab=vcm}
 C {devices/noconn.sym} -100 -160 0 0 {name=n1}
-C {devices/lab_pin.sym} -100 -120 0 0 {name=l2 sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} -100 -120 0 0 {name=l2 sig_type=std_logic lab=x1}
 C {devices/noconn.sym} -100 -120 0 0 {name=n2}
 C {devices/lab_pin.sym} -100 -80 0 0 {name=l3 sig_type=std_logic lab=bp1}
 C {devices/noconn.sym} -100 -80 0 0 {name=n3}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/noconn.sym} -20 -200 0 0 {name=n12}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l13 sig_type=std_logic lab=0}
 C {devices/noconn.sym} 20 200 0 1 {name=n13}
-C {conveyor.sym} 600 0 0 0 {name=x2 cell=cccii2}
+C {conveyor_zp.sym} 600 0 0 0 {name=x2 cell=cccii2}
 C {devices/lab_pin.sym} 500 -160 0 0 {name=l14 sig_type=std_logic lab=cap}
 C {devices/noconn.sym} 500 -160 0 0 {name=n14}
 C {devices/lab_pin.sym} 500 -120 0 0 {name=l15 sig_type=std_logic lab=x2}
@@ -52,16 +52,30 @@ C {devices/lab_pin.sym} 700 -40 0 1 {name=l22 sig_type=std_logic lab=cap}
 C {devices/noconn.sym} 700 -40 0 1 {name=n22}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l23 sig_type=std_logic lab=iin}
 C {devices/noconn.sym} 700 0 0 1 {name=n23}
-C {devices/lab_pin.sym} 700 40 0 1 {name=l24 sig_type=std_logic lab=iin}
-C {devices/noconn.sym} 700 40 0 1 {name=n24}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/noconn.sym} 580 -200 0 0 {name=n25}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l26 sig_type=std_logic lab=0}
 C {devices/noconn.sym} 620 200 0 1 {name=n26}
+C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=RZ
+W="tcleval([lindex [::wigwag::sizes::get allpass rz] 0])"
+L="tcleval([lindex [::wigwag::sizes::get allpass rz] 1])"
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -130 0 0 {name=l27 sig_type=std_logic lab=cap}
+C {devices/lab_pin.sym} 300 -70 0 0 {name=l28 sig_type=std_logic lab=crz}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l29 sig_type=std_logic lab=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 20 0 0 {name=CN
+W="tcleval([::wigwag::sizes::capacitor_side])"
+L="tcleval([::wigwag::sizes::capacitor_side])"
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 -10 0 0 {name=l30 sig_type=std_logic lab=crz}
+C {devices/lab_pin.sym} 300 50 0 0 {name=l31 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -200 300 0 0 {name=sizes only_toplevel=false value="tcleval(.param io1=[::wigwag::sizes::get cccii1 bias io] io2=[::wigwag::sizes::bias_current [::wigwag::sizes::get cccii2] 8]
 .param unit1=[::wigwag::sizes::unit_current cccii1 8] unit2=[::wigwag::sizes::unit_current cccii2 8]
 .param forward=[::wigwag::sizes::get local_bias forward]
-.param cnode=[::wigwag::sizes::get allpass capacitance]
 .param code0=[expr [::wigwag::sizes::get cccii2 bias a] / ([::wigwag::sizes::get cccii2 bias a] + 8.0)] code15=[expr ([::wigwag::sizes::get cccii2 bias a] + 15.0) / ([::wigwag::sizes::get cccii2 bias a] + 8.0)]
 [::wigwag::sizes::bench_replicas 1 io1 unit1]
 [::wigwag::sizes::bench_replicas 2 code_scale*io2 code_scale*unit2])"}
@@ -73,17 +87,23 @@ vdd vdd 0 \{vdd\}
 vcm vcm 0 \{vcm\}
 vwn wn vcm \{forward\}
 vwp vcm wp \{forward\}
-* the allpass loop with its node capacitance; X2 and both outputs of CCCII1 at vcm
+* the allpass loop: ix1 sensed between iin and X1, X2 and both outputs of CCCII1 at vcm
+iin 0 iin dc 0 ac 1
+vsx1 iin x1 0
 vsx2 vcm x2 0
 vapp app vcm 0
 vapn apn vcm 0
-cnode cap 0 \{cnode\}
-* node cap held at a rail for the first microsecond, then let go
+* The loop also rests with node cap near a rail, so the operating point
+* starts from vcm on the loop nodes.
+.nodeset v(cap)=\{vcm\} v(crz)=\{vcm\} v(iin)=\{vcm\} v(x1)=\{vcm\}
+* node cap held at a rail for the first microsecond of a transient, then let go
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 shold cap hold release 0 hold_switch
 vhold hold 0 0
-vrelease release 0 pwl(0 1 1u 1 1.1u 0)
+vrelease release 0 dc 0 pwl(0 1 1u 1 1.1u 0)
 .control
+set wr_singlescale
+set wr_vecnames
 let worst_cap = 0
 let worst_iin = 0
 foreach code 0 8 15
@@ -95,6 +115,18 @@ foreach code 0 8 15
   end
   if $code = 15
     alterparam code_scale = $&code15
+  end
+  * response of ix1 to iin up to 1 GHz, written only from the rest point at vcm
+  reset
+  op
+  let rest = abs(v(cap) - vcm_level)
+  if rest < 0.1
+    ac dec 400 30e6 1e9
+    let ixr = real(i(vsx1))
+    let ixi = imag(i(vsx1))
+    wrdata hf_\{$code\}.txt ixr ixi
+  else
+    echo code $code rests with node cap $&rest V from vcm; no response written
   end
   foreach high 0 1
     reset
@@ -111,10 +143,11 @@ foreach code 0 8 15
     if iin_offset > worst_iin
       let worst_iin = iin_offset
     end
+    alter vhold dc = 0
   end
 end
 let cap_offset_mv = 1000 * worst_cap
 let iin_offset_mv = 1000 * worst_iin
 print cap_offset_mv iin_offset_mv
 .endc"}
-T {Recovery of the conveyor loop: node cap released from either rail at codes 0, 8 and 15 must come back to vcm} -200 -300 0 0 0.4 0.4 {}
+T {Conveyor loop at codes 0, 8 and 15: response of ix1 to iin from 30 MHz to 1 GHz, and node cap released from either rail must come back to vcm} -200 -300 0 0 0.4 0.4 {}

@@ -73,10 +73,13 @@ proc ::study::outputs {sizes} {
     lappend list [device xfk gp bn vss vss $n $wk $lk [expr {$fk * $follower}]]
     # The follower closes a local loop around the p mirror, whose second pole
     # is the p gates at gp. A gate capacitor on d3 makes d3 the dominant pole
-    # and removes a 3x peak near 250 MHz.
+    # and removed a 3x peak near 250 MHz in the first pass; zero fingers leave
+    # it out.
     lassign [finger [dict get $sizes compensation]] wc lc fc
     set plate [expr {[dict exists $sizes damping] ? "dc3" : "d3"}]
-    lappend list [device xcc vss $plate vss vss $n $wc $lc $fc]
+    if {$fc > 0} {
+        lappend list [device xcc vss $plate vss vss $n $wc $lc $fc]
+    }
     foreach port $sources {
         set tag [string range $port 2 end]
         set count [dict get $units $port]

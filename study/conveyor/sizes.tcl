@@ -177,3 +177,27 @@ foreach ohms {500 700 1000 1400} {
 ::study::derive s-g2 s [list gains {0.25 1 8} {cccii2 units zp1} 2 {cccii2 units zp2} 16 \
     {cccii2 dac unit} [expr {4.5e-6 / 88}] {cccii2 nloop} {0.5 0.5 1} {cccii2 ploop} {6.25 0.2 1} \
     {cccii2 pmirror} {1 0.5 1} {cccii2 nmirror} {1 0.5 1}] "g2 = 1 and g3 = 8 with CCCII2 at half its current"
+
+# Cell pass: the loop lag on the extracted cells. t-lean takes the cheap
+# steps (narrower p halves, half the gate capacitor on d3, CCCII2's mirror
+# units 1.4/0.35), t doubles IO1 as well with the follower current kept.
+::study::derive t-lean s {{cccii1 ploop} {6.25 0.2 1} {cccii2 ploop} {6.25 0.2 1}
+    {cccii1 compensation} {3 1 1} {cccii2 compensation} {3 1 1}
+    {cccii2 pmirror} {1.4 0.35 1} {cccii2 nmirror} {1.4 0.35 1}} \
+    "p halves a quarter and half as wide, gate capacitor on d3 half, CCCII2's mirror units 1.4/0.35"
+::study::derive t t-lean {{cccii1 io} 2e-6 {cccii1 units follower} 2 rz {res_high_po 2.85 0.5}} \
+    "IO1 doubled with the follower current kept, Rz as res_high_po w = 2.85, l = 0.5"
+::study::derive t-r1 t {rz {res_high_po 1.41 0.5}} "Rz as res_high_po w = 1.41, l = 0.5"
+::study::derive u t {{cccii2 ploop} {6.25 0.2 2}} "CCCII2's p half back at the width of s, for its Y conductance and headroom"
+::study::derive u-io25 u {{cccii1 io} 2.5e-6} "IO1 at 2.5 uA"
+::study::derive u-r2 u {rz {res_high_po 2.85 1.8}} "Rz as res_high_po w = 2.85, l = 1.8"
+
+# Loop lag on the extracted cells, second step: smaller mirror units and
+# shorter cascodes in both conveyors, and IO1 a tenth higher, which also
+# keeps the loop out of its latch without CCCII1's wide g1 cascodes
+::study::derive v u-r2 {{cccii1 pmirror} {1.4 0.35 1} {cccii1 nmirror} {1.4 0.35 1}
+    {cccii1 pcascode} {4 0.35 1} {cccii1 ncascode} {4 0.35 1} {cccii2 pcascode} {4 0.35 1} {cccii2 ncascode} {4 0.35 1}
+    {cccii1 io} 2.2e-6 {cccii1 cascodes} {}} \
+    "mirror units 1.4/0.35 and cascodes at L = 0.35 in both, IO1 2.2 uA, CCCII1's g1 cascodes as wide as the others"
+::study::derive w v {{cccii1 compensation} {3 1 0} {cccii2 compensation} {3 1 0}} "no gate capacitor on d3 in either conveyor"
+::study::derive w2 w {{cccii1 io} 2e-6} "IO1 back at 2 uA: the extracted loop keeps the response up to 1 GHz below 0.8 dB and no latch"

@@ -1,0 +1,100 @@
+# Largest response of ix1 to iin from 30 MHz to 1 GHz, from the loop bench's
+# AC files hf_CODE.txt (frequency, real and imaginary part of ix1 for 1 A in)
+# tclsh wigwag/hf.tcl [FOLDER]   (the folder defaults to $SIGNOFF_DIR)
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval ::wigwag::hf {
+    variable codes {0 8 15}
+    variable low 30e6
+    variable high 1e9
+}
+
+# Peak gain in dB of one response file within the band, as {frequency dB}
+proc ::wigwag::hf::file_peak {path} {
+    variable low
+    variable high
+    set columns [::wigwag::measure::read_table $path]
+    foreach name {frequency ixr ixi} {
+        if {![dict exists $columns $name]} {
+            error "hf: $path has no column $name"
+        }
+    }
+    set frequencies [dict get $columns frequency]
+    # a decade sweep may stop a rounding error short of its end
+    if {[lindex $frequencies 0] > $low * 1.000001 || [lindex $frequencies end] < $high * 0.999999} {
+        error "hf: $path covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high"
+    }
+    set gains [::wigwag::measure::gain_db [dict get $columns ixr] [dict get $columns ixi]]
+    return [::wigwag::measure::peak $frequencies $gains [expr {$low * 0.999999}] [expr {$high * 1.000001}]]
+}
+
+# The greatest of {key value ...}, as {key value}; ties keep the first
+proc ::wigwag::hf::worst {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "hf: no peaks to compare"
+    }
+    set best {}
+    foreach {key value} $pairs {
+        if {![::wigwag::finite $value]} {
+            error "hf: peak of $key is '$value', not a number"
+        }
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $key $value]
+        }
+    }
+    return $best
+}
+
+# Figure lines for every code and the worst over the codes. The deck writes
+# no file for a code whose loop rests away from vcm; with missing set to
+# skip, such a code is left out together with the worst, which then goes
+# unmeasured, while a file that is there but unreadable is still an error.
+proc ::wigwag::hf::report {folder {missing error}} {
+    variable codes
+    set pairs {}
+    set lines {}
+    set absent {}
+    foreach code $codes {
+        set path [file join $folder hf_$code.txt]
+        if {$missing eq "skip" && ![file exists $path]} {
+            lappend absent $code
+            continue
+        }
+        lassign [file_peak $path] frequency gain
+        lappend pairs $code $gain
+        lappend lines [format "hf_peak_db_%d = %.4f" $code $gain] \
+            [format "hf_peak_mhz_%d = %.2f" $code [expr {$frequency / 1e6}]]
+    }
+    if {[llength $absent] == 0} {
+        lassign [worst $pairs] code gain
+        lappend lines [format "hf_peak_db = %.4f" $gain]
+    }
+    return [list $lines $absent]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh wigwag/hf.tcl \[FOLDER\]"
+        exit 2
+    }
+    set folder [lindex $argv 0]
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "hf: give a folder or set SIGNOFF_DIR"
+            exit 2
+        }
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {[catch {::wigwag::hf::report $folder skip} result]} {
+        puts stderr $result
+        exit 1
+    }
+    lassign $result lines absent
+    if {[llength $lines] > 0} {
+        puts [join $lines \n]
+    }
+    if {[llength $absent] > 0} {
+        puts stderr "hf: no response for codes $absent, so no hf_peak_db; the loop rests away from vcm there"
+    }
+}

@@ -80,28 +80,30 @@ Tables written by characterise/conveyor.tcl (make characterise) from `signoff si
 
 ### CCCII1 (IO1 fixed)
 
-| corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
+| corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | γ, zn | β |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 20.51 | 7.09 | 4.79 | 1.0006 | 1.0009 | 1.0009 | 0.9304 |
-| slow_cold | 24.05 | 7.89 | 5.33 | 1.0004 | 1.0002 | 1.0002 | 0.9164 |
-| fast_hot | 13.09 | 5.66 | 4.01 | 0.9886 | 0.9899 | 0.9899 | 0.8991 |
+| tt | 11.95 | 3.82 | 2.55 | 1.0013 | 1.0013 | 1.0015 | 0.9558 |
+| slow_cold | 12.03 | 3.94 | 2.87 | 1.0009 | 1.0009 | 0.9997 | 0.8414 |
+| fast_hot | 11.83 | 3.99 | 2.69 | 0.9931 | 0.9931 | 0.9956 | 0.9505 |
 
 ### CCCII2 (IO2 at codes 0, 8 and 15)
 
-| corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α | γ1 | γ2 | β |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 19.21 | 6.69 | 4.54 | 1.0008 | 1.0010 | 1.0010 | 0.9283 |
-| slow_cold | 22.29 | 7.38 | 5.05 | 1.0004 | 1.0001 | 1.0001 | 0.9066 |
-| fast_hot | 12.80 | 5.47 | 3.90 | 0.9906 | 0.9928 | 0.9928 | 0.8985 |
+| corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | β |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 19.82 | 6.30 | 4.13 | 1.0013 | 1.0013 | 0.9593 |
+| slow_cold | 20.38 | 6.35 | 4.18 | 1.0008 | 1.0008 | 0.9383 |
+| fast_hot | 18.58 | 6.33 | 4.23 | 0.9881 | 0.9881 | 0.9474 |
 
-### Both conveyors in the allpass loop, node cap released from either rail (bench recovery)
+### Both conveyors in the allpass loop (bench loop)
 
-Largest distance from vcm 20 us after release, over codes 0, 8 and 15 and both rails.
+Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequency, and the largest distance from vcm 20 us after node cap is released from either rail, over codes 0, 8 and 15.
 
-| corner | node cap (mV) | node iin (mV) |
-| --- | --- | --- |
-| tt | 11.8 | 30.5 |
-| slow_cold | 19.8 | 47.8 |
-| fast_hot | 24.9 | 13.0 |
+| corner | code 0 (dB at MHz) | code 8 | code 15 | node cap (mV) | node iin (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.23 at 30 | 0.48 at 30 | 0.70 at 131 | 4.1 | 3.2 |
+| slow_cold | 0.20 at 30 | 0.41 at 113 | 0.64 at 147 | 6.2 | 5.9 |
+| fast_hot | 0.21 at 30 | 0.67 at 30 | 0.77 at 30 | 1.1 | 4.5 |
+
+The worst response is 0.77 dB at fast_hot.
 
 <!-- tables end -->

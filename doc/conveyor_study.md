@@ -790,6 +790,15 @@ Each variant is its parent with the change named. Rz is the lead resistor at eac
 | s-turn | s | CCCII1's turn at 1:1 | 0.25 0.5 4 | 6.32 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
 | s-q8 | s | CCCII2's input branch at Iq/8 | 0.25 0.5 4 | 6.31 | 692 / 764 / 625 | 4.37 / 5.40 / 3.50 |
 | s-g2 | s | g2 = 1 and g3 = 8 with CCCII2 at half its current | 0.25 1 8 | 6.30 | 692 / 764 / 625 | 4.36 / 5.39 / 3.49 |
+| t-lean | s | p halves a quarter and half as wide, gate capacitor on d3 half, CCCII2's mirror units 1.4/0.35 | 0.25 0.5 4 | 6.25 | 692 / 764 / 625 | 4.32 / 5.34 / 3.46 |
+| t | t-lean | IO1 doubled with the follower current kept, Rz as res_high_po w = 2.85, l = 0.5 | 0.25 0.5 4 | 6.25 | 200 / 223 / 178 | 1.25 / 1.56 / 0.99 |
+| t-r1 | t | Rz as res_high_po w = 1.41, l = 0.5 | 0.25 0.5 4 | 6.25 | 393 / 436 / 352 | 2.45 / 3.04 / 1.95 |
+| u | t | CCCII2's p half back at the width of s, for its Y conductance and headroom | 0.25 0.5 4 | 6.31 | 200 / 223 / 178 | 1.26 / 1.57 / 1.00 |
+| u-io25 | u | IO1 at 2.5 uA | 0.25 0.5 4 | 6.31 | 200 / 223 / 178 | 1.26 / 1.57 / 1.00 |
+| u-r2 | u | Rz as res_high_po w = 2.85, l = 1.8 | 0.25 0.5 4 | 6.31 | 348 / 386 / 313 | 2.20 / 2.73 / 1.75 |
+| v | u-r2 | mirror units 1.4/0.35 and cascodes at L = 0.35 in both, IO1 2.2 uA, CCCII1's g1 cascodes as wide as the others | 0.25 0.5 4 | 6.31 | 348 / 386 / 313 | 2.20 / 2.73 / 1.75 |
+| w | v | no gate capacitor on d3 in either conveyor | 0.25 0.5 4 | 6.31 | 348 / 386 / 313 | 2.20 / 2.73 / 1.75 |
+| w2 | w | IO1 back at 2 uA: the extracted loop keeps the response up to 1 GHz below 0.8 dB and no latch | 0.25 0.5 4 | 6.31 | 348 / 386 / 313 | 2.20 / 2.73 / 1.75 |
 
 ### Study limits, worst over the corners
 
@@ -842,6 +851,15 @@ Each cell is the worst figure of the variant against the limit in its column; a 
 | s-turn | 1.61* | 0.84* | 0.01* | 0.73 | 2.45* | 2.44* | 19.62* | 0.00 | 1.79* | 0.00 | 74.63 | 5.18 |
 | s-q8 | 1.81* | 1.15* | 0.02* | 0.73 | 1.22* | 2.68* | 19.64* | 0.00 | 1.39* | 0.00 | 70.09 | 4.26 |
 | s-g2 | 1.71* | 1.24* | 0.02* | 0.73 | 1.22* | 2.70* | 19.65* | 0.00 | 1.66* | 0.00 | 62.59 | 3.34 |
+| t-lean | 1.18 | 0.68* | 0.00* | 0.74 | 3.72* | 2.10* | 19.35* | 0.00 | 2.45* | 0.00 | 69.31 | 5.18 |
+| t | 1.18 | 0.69* | 0.00* | 0.90 | 3.72* | 1.25 | 20.23* | 0.00 | 0.76 | 0.00 | 85.33 | 6.68 |
+| t-r1 | 1.17 | 0.69* | 0.00* | 0.90 | 3.72* | 1.25 | 20.23* | 0.00 | 1.26* | 0.00 | 85.33 | 6.68 |
+| u | 1.39 | 0.78* | 0.02* | 0.90 | 2.46* | 1.26 | 20.23* | 0.00 | 0.84 | 0.00 | 85.98 | 6.68 |
+| u-io25 | 1.37 | 0.74* | 0.00* | 1.00 | 2.46* | 1.09 | 22.12* | 0.00 | 0.77 | 0.00 | 94.88* | 7.43 |
+| u-r2 | 1.37 | 0.63* | 0.02* | 0.90 | 2.46* | 1.26 | 20.23* | 0.00 | 0.96 | 0.00 | 85.98 | 6.68 |
+| v | 1.28 | 0.55* | 0.01* | 0.13 | 2.46* | 1.00 | 20.97* | 0.00 | 0.67 | 0.00 | 89.67* | 6.98 |
+| w | 1.27 | 0.45* | 0.01* | 0.13 | 2.46* | 0.78 | 20.97* | 0.00 | 0.77 | 0.00 | 89.67* | 6.98 |
+| w2 | 1.27 | 0.46* | 0.02* | 0.13 | 2.46* | 0.81 | 20.30* | 0.00 | 0.78 | 0.00 | 86.09 | 6.68 |
 
 The limits, in the order of the columns:
 
@@ -999,6 +1017,33 @@ Loss is the least gain below f0, negated; peak the greatest gain above it. f0 is
 | s-g2 | tt | 1.968 | 0.14 | 0.84 | 0.15 | 0.91 | 0.16 | 1.14 |
 | s-g2 | slow_cold | 1.697 | 0.14 | 0.64 | 0.21 | 0.61 | 0.39 | 0.68 |
 | s-g2 | fast_hot | 2.210 | 0.16 | 1.12 | 0.17 | 1.24 | 0.17 | 1.52 |
+| t-lean | tt | 1.946 | 0.21 | 0.29 | 0.24 | 0.04 | 0.32 | -0.09 |
+| t-lean | slow_cold | 1.646 | 0.30 | 0.17 | 0.68 | -0.16 | 1.65 | -0.36 |
+| t-lean | fast_hot | 2.128 | 0.22 | 0.46 | 0.24 | 0.34 | 0.25 | 0.34 |
+| t | tt | 1.929 | 0.22 | 0.42 | 0.25 | 0.44 | 0.27 | 0.47 |
+| t | slow_cold | 1.636 | 0.31 | 0.33 | 0.69 | 0.32 | 1.66 | 0.28 |
+| t | fast_hot | 2.111 | 0.25 | 0.57 | 0.26 | 0.63 | 0.27 | 0.69 |
+| t-r1 | tt | 1.930 | 0.22 | 0.35 | 0.25 | 0.21 | 0.28 | 0.12 |
+| t-r1 | slow_cold | 1.636 | 0.31 | 0.25 | 0.69 | 0.07 | 1.66 | -0.06 |
+| t-r1 | fast_hot | 2.111 | 0.25 | 0.50 | 0.26 | 0.43 | 0.28 | 0.40 |
+| u | tt | 1.917 | 0.21 | 0.56 | 0.24 | 0.57 | 0.26 | 0.60 |
+| u | slow_cold | 1.659 | 0.30 | 0.44 | 0.47 | 0.44 | 0.90 | 0.44 |
+| u | fast_hot | 2.139 | 0.24 | 0.74 | 0.25 | 0.78 | 0.27 | 0.84 |
+| u-io25 | tt | 1.915 | 0.22 | 0.55 | 0.25 | 0.54 | 0.27 | 0.54 |
+| u-io25 | slow_cold | 1.658 | 0.30 | 0.44 | 0.48 | 0.42 | 0.91 | 0.39 |
+| u-io25 | fast_hot | 2.137 | 0.26 | 0.72 | 0.27 | 0.74 | 0.28 | 0.77 |
+| u-r2 | tt | 1.917 | 0.21 | 0.51 | 0.24 | 0.40 | 0.26 | 0.35 |
+| u-r2 | slow_cold | 1.659 | 0.30 | 0.38 | 0.47 | 0.26 | 0.90 | 0.17 |
+| u-r2 | fast_hot | 2.139 | 0.24 | 0.68 | 0.26 | 0.63 | 0.27 | 0.63 |
+| v | tt | 1.901 | 0.14 | 0.48 | 0.16 | 0.32 | 0.18 | 0.22 |
+| v | slow_cold | 1.648 | 0.25 | 0.36 | 0.42 | 0.18 | 0.85 | 0.06 |
+| v | fast_hot | 2.113 | 0.12 | 0.67 | 0.13 | 0.55 | 0.13 | 0.50 |
+| w | tt | 1.897 | 0.14 | 0.42 | 0.16 | 0.22 | 0.18 | 0.10 |
+| w | slow_cold | 1.646 | 0.25 | 0.31 | 0.42 | 0.10 | 0.85 | -0.04 |
+| w | fast_hot | 2.108 | 0.12 | 0.59 | 0.13 | 0.45 | 0.13 | 0.36 |
+| w2 | tt | 1.898 | 0.14 | 0.42 | 0.16 | 0.23 | 0.18 | 0.11 |
+| w2 | slow_cold | 1.646 | 0.25 | 0.31 | 0.42 | 0.11 | 0.85 | -0.03 |
+| w2 | fast_hot | 2.109 | 0.12 | 0.60 | 0.12 | 0.46 | 0.13 | 0.37 |
 
 ### Response of ix1 up to 1 GHz and ripple after a rail release (bench ac_CODE, ac13_CODE, recover_START_CODE, recover13_START_CODE)
 
@@ -1141,6 +1186,33 @@ The largest response is given in dB at MHz, with Rz as drawn and, where there is
 | s-g2 | tt | 0.84 at 5 | 1.00 at 32 | 1.41 at 49 | 0.77 at 5 | 1.07 at 40 | 1.66 at 54 | 0.0 | 0.0 |
 | s-g2 | slow_cold | 0.64 at 5 | 0.88 at 39 | 1.26 at 53 | 0.57 at 7 | 1.02 at 44 | 1.55 at 58 | 0.0 | 0.0 |
 | s-g2 | fast_hot | 1.12 at 5 | 1.24 at 19 | 1.52 at 34 | 1.05 at 5 | 1.16 at 27 | 1.58 at 43 | 0.0 | 0.0 |
+| t-lean | tt | 0.31 at 15 | 1.06 at 95 | 1.89 at 108 | 0.31 at 39 | 1.33 at 97 | 2.45 at 110 | 0.0 | 0.0 |
+| t-lean | slow_cold | 0.28 at 43 | 1.08 at 101 | 1.64 at 108 | 0.32 at 47 | 1.38 at 102 | 2.13 at 110 | 0.0 | 0.0 |
+| t-lean | fast_hot | 0.47 at 9 | 0.88 at 77 | 1.48 at 92 | 0.40 at 11 | 1.05 at 81 | 1.84 at 95 | 0.0 | 0.0 |
+| t | tt | 0.43 at 8 | 0.47 at 43 | 0.67 at 122 | 0.40 at 8 | 0.46 at 92 | 0.76 at 133 | 0.0 | 0.0 |
+| t | slow_cold | 0.34 at 8 | 0.37 at 87 | 0.54 at 136 | 0.31 at 9 | 0.42 at 111 | 0.64 at 143 | 0.0 | 0.0 |
+| t | fast_hot | 0.57 at 7 | 0.63 at 28 | 0.73 at 61 | 0.55 at 7 | 0.58 at 33 | 0.72 at 93 | 0.0 | 0.0 |
+| t-r1 | tt | 0.36 at 9 | 0.56 at 115 | 1.01 at 142 | 0.31 at 10 | 0.68 at 121 | 1.26 at 145 | 0.0 | 0.0 |
+| t-r1 | slow_cold | 0.26 at 11 | 0.55 at 124 | 0.90 at 149 | 0.22 at 16 | 0.69 at 129 | 1.14 at 151 | 0.0 | 0.0 |
+| t-r1 | fast_hot | 0.50 at 8 | 0.53 at 76 | 0.85 at 116 | 0.46 at 8 | 0.58 at 95 | 1.01 at 123 | 0.0 | 0.0 |
+| u | tt | 0.56 at 4 | 0.57 at 14 | 0.60 at 31 | 0.54 at 4 | 0.50 at 15 | 0.65 at 130 | 0.0 | 0.0 |
+| u | slow_cold | 0.44 at 4 | 0.44 at 15 | 0.49 at 127 | 0.42 at 4 | 0.37 at 19 | 0.58 at 140 | 0.0 | 0.0 |
+| u | fast_hot | 0.74 at 4 | 0.78 at 14 | 0.84 at 24 | 0.72 at 4 | 0.72 at 14 | 0.75 at 28 | 0.0 | 0.0 |
+| u-io25 | tt | 0.55 at 4 | 0.54 at 14 | 0.54 at 30 | 0.53 at 4 | 0.46 at 15 | 0.57 at 145 | 0.0 | 0.0 |
+| u-io25 | slow_cold | 0.44 at 4 | 0.42 at 15 | 0.43 at 135 | 0.41 at 4 | 0.34 at 18 | 0.51 at 152 | 0.0 | 0.0 |
+| u-io25 | fast_hot | 0.72 at 4 | 0.74 at 14 | 0.77 at 24 | 0.70 at 4 | 0.68 at 14 | 0.69 at 28 | 0.0 | 0.0 |
+| u-r2 | tt | 0.51 at 4 | 0.45 at 109 | 0.78 at 138 | 0.46 at 4 | 0.54 at 117 | 0.96 at 142 | 0.0 | 0.0 |
+| u-r2 | slow_cold | 0.38 at 4 | 0.44 at 119 | 0.73 at 146 | 0.34 at 4 | 0.54 at 125 | 0.93 at 150 | 0.0 | 0.0 |
+| u-r2 | fast_hot | 0.68 at 4 | 0.63 at 16 | 0.69 at 105 | 0.65 at 4 | 0.53 at 19 | 0.80 at 116 | 0.0 | 0.0 |
+| v | tt | 0.48 at 4 | 0.35 at 116 | 0.55 at 156 | 0.44 at 4 | 0.41 at 127 | 0.66 at 163 | 0.0 | 0.0 |
+| v | slow_cold | 0.36 at 4 | 0.33 at 127 | 0.50 at 163 | 0.32 at 4 | 0.40 at 135 | 0.63 at 170 | 0.0 | 0.0 |
+| v | fast_hot | 0.67 at 4 | 0.55 at 15 | 0.51 at 95 | 0.63 at 4 | 0.45 at 18 | 0.56 at 121 | 0.0 | 0.0 |
+| w | tt | 0.42 at 4 | 0.38 at 189 | 0.60 at 239 | 0.38 at 4 | 0.47 at 194 | 0.77 at 244 | 0.0 | 0.0 |
+| w | slow_cold | 0.31 at 4 | 0.36 at 205 | 0.56 at 260 | 0.26 at 4 | 0.48 at 210 | 0.75 at 265 | 0.0 | 0.0 |
+| w | fast_hot | 0.59 at 4 | 0.45 at 14 | 0.44 at 166 | 0.56 at 4 | 0.34 at 16 | 0.53 at 179 | 0.0 | 0.0 |
+| w2 | tt | 0.42 at 4 | 0.39 at 184 | 0.61 at 226 | 0.38 at 4 | 0.48 at 189 | 0.78 at 233 | 0.0 | 0.0 |
+| w2 | slow_cold | 0.31 at 4 | 0.38 at 202 | 0.57 at 248 | 0.27 at 4 | 0.49 at 207 | 0.77 at 253 | 0.0 | 0.0 |
+| w2 | fast_hot | 0.60 at 4 | 0.46 at 14 | 0.46 at 156 | 0.56 at 4 | 0.35 at 16 | 0.54 at 169 | 0.0 | 0.0 |
 
 ### Y input conductance of CCCII2 (bench ac_CODE with the probe vsy2, and gy_cccii2_8)
 
@@ -1283,6 +1355,33 @@ The share is Gcap Rx2/g2 in percent, read in the loop as -Re(iy/ix2)/g2 at 1 kHz
 | s-g2 | tt | 0.34 | 0.41 | 0.47 | 0.31 | 0.39 |
 | s-g2 | slow_cold | 0.81 | 1.22 | 2.27 | 0.90 | 1.14 |
 | s-g2 | fast_hot | 0.25 | 0.31 | 0.34 | 0.23 | 0.29 |
+| t-lean | tt | 0.69 | 0.87 | 1.02 | 0.65 | 0.83 |
+| t-lean | slow_cold | 1.51 | 3.72 | 9.38 | 2.67 | 3.41 |
+| t-lean | fast_hot | 0.53 | 0.64 | 0.70 | 0.46 | 0.61 |
+| t | tt | 0.69 | 0.87 | 1.02 | 0.65 | 0.83 |
+| t | slow_cold | 1.51 | 3.72 | 9.37 | 2.66 | 3.41 |
+| t | fast_hot | 0.53 | 0.64 | 0.70 | 0.46 | 0.61 |
+| t-r1 | tt | 0.69 | 0.87 | 1.02 | 0.65 | 0.83 |
+| t-r1 | slow_cold | 1.51 | 3.72 | 9.37 | 2.66 | 3.41 |
+| t-r1 | fast_hot | 0.53 | 0.64 | 0.70 | 0.46 | 0.61 |
+| u | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| u | slow_cold | 1.42 | 2.46 | 4.96 | 1.81 | 2.30 |
+| u | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| u-io25 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| u-io25 | slow_cold | 1.42 | 2.46 | 4.96 | 1.81 | 2.30 |
+| u-io25 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| u-r2 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| u-r2 | slow_cold | 1.42 | 2.46 | 4.96 | 1.81 | 2.30 |
+| u-r2 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| v | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| v | slow_cold | 1.42 | 2.46 | 4.96 | 1.81 | 2.30 |
+| v | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| w | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| w | slow_cold | 1.42 | 2.46 | 4.96 | 1.81 | 2.30 |
+| w | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
+| w2 | tt | 0.66 | 0.82 | 0.94 | 0.62 | 0.78 |
+| w2 | slow_cold | 1.42 | 2.46 | 4.96 | 1.81 | 2.30 |
+| w2 | fast_hot | 0.50 | 0.61 | 0.67 | 0.45 | 0.58 |
 
 ### THD, output-path lag, tracking and X-stage quiescent (bench tran_8_20, tran_8_80, lone_cccii1_8, lone_cccii2_8)
 
@@ -1425,6 +1524,33 @@ The lag is the largest of the output paths at the loop's f0, with the path named
 | s-g2 | tt | 1.18 | 11.77 | 2.32 | cccii1 zn | 0.518 | 0.85 | 0.82 | -116.6 / 91.5 |
 | s-g2 | slow_cold | 1.71 | 17.56 | 2.02 | cccii1 zn | 0.032 | 0.70 | 0.67 | -119.5 / 81.1 |
 | s-g2 | fast_hot | 1.07 | 10.96 | 2.70 | cccii1 zn | 0.734 | 1.02 | 0.98 | -123.2 / 102.6 |
+| t-lean | tt | 1.00 | 10.47 | 1.82 | cccii1 zn | 0.525 | 0.82 | 0.80 | -65.0 / 61.1 |
+| t-lean | slow_cold | 1.18 | 8.43 | 1.57 | cccii1 zn | 0.217 | 0.67 | 0.65 | -63.6 / 56.2 |
+| t-lean | fast_hot | 0.78 | 9.60 | 2.10 | cccii1 zn | 0.737 | 0.99 | 0.96 | -70.4 / 66.7 |
+| t | tt | 0.95 | 10.53 | 1.07 | cccii1 zn | 0.595 | 0.79 | 0.80 | -65.0 / 61.1 |
+| t | slow_cold | 1.18 | 9.57 | 0.96 | cccii1 zn | 0.314 | 0.63 | 0.65 | -63.6 / 56.2 |
+| t | fast_hot | 0.72 | 9.02 | 1.25 | cccii1 zn | 0.902 | 0.94 | 0.96 | -70.4 / 66.7 |
+| t-r1 | tt | 0.93 | 10.30 | 1.07 | cccii1 zn | 0.595 | 0.79 | 0.80 | -65.0 / 61.1 |
+| t-r1 | slow_cold | 1.17 | 9.44 | 0.96 | cccii1 zn | 0.314 | 0.63 | 0.65 | -63.6 / 56.2 |
+| t-r1 | fast_hot | 0.70 | 8.85 | 1.25 | cccii1 zn | 0.902 | 0.94 | 0.96 | -70.4 / 66.7 |
+| u | tt | 1.07 | 11.38 | 1.07 | cccii1 zn | 0.595 | 0.79 | 0.81 | -64.4 / 60.2 |
+| u | slow_cold | 1.39 | 12.66 | 0.98 | cccii1 zn | 0.314 | 0.63 | 0.67 | -63.1 / 55.2 |
+| u | fast_hot | 0.88 | 9.68 | 1.26 | cccii1 zn | 0.902 | 0.94 | 0.98 | -69.3 / 64.3 |
+| u-io25 | tt | 1.06 | 11.21 | 0.91 | cccii1 zn | 0.642 | 0.78 | 0.81 | -64.4 / 60.2 |
+| u-io25 | slow_cold | 1.37 | 12.38 | 0.86 | cccii1 zn | 0.342 | 0.60 | 0.67 | -63.1 / 55.2 |
+| u-io25 | fast_hot | 0.87 | 9.43 | 1.09 | cccii1 zn | 0.997 | 0.92 | 0.98 | -69.3 / 64.3 |
+| u-r2 | tt | 1.05 | 11.18 | 1.07 | cccii1 zn | 0.595 | 0.79 | 0.81 | -64.4 / 60.2 |
+| u-r2 | slow_cold | 1.37 | 12.42 | 0.98 | cccii1 zn | 0.314 | 0.63 | 0.67 | -63.1 / 55.2 |
+| u-r2 | fast_hot | 0.87 | 9.52 | 1.26 | cccii1 zn | 0.902 | 0.94 | 0.98 | -69.3 / 64.3 |
+| v | tt | 1.04 | 9.69 | 0.82 | cccii2 zp2 | 0.129 | 0.79 | 0.81 | -64.3 / 60.2 |
+| v | slow_cold | 1.28 | 9.62 | 0.73 | cccii2 zp1 | 0.000 | 0.62 | 0.67 | -62.9 / 55.1 |
+| v | fast_hot | 0.77 | 7.55 | 1.00 | cccii2 zp1 | 0.130 | 0.93 | 0.98 | -69.1 / 64.2 |
+| w | tt | 1.03 | 9.62 | 0.62 | cccii2 zp2 | 0.129 | 0.79 | 0.81 | -64.3 / 60.2 |
+| w | slow_cold | 1.27 | 9.57 | 0.57 | cccii1 zn | 0.000 | 0.62 | 0.67 | -62.9 / 55.1 |
+| w | fast_hot | 0.77 | 7.49 | 0.78 | cccii2 zp1 | 0.130 | 0.93 | 0.98 | -69.1 / 64.2 |
+| w2 | tt | 1.03 | 9.63 | 0.66 | cccii1 zn | 0.129 | 0.79 | 0.81 | -64.3 / 60.2 |
+| w2 | slow_cold | 1.27 | 9.55 | 0.61 | cccii1 zn | 0.005 | 0.63 | 0.67 | -62.9 / 55.1 |
+| w2 | fast_hot | 0.76 | 7.50 | 0.81 | cccii1 zn | 0.121 | 0.94 | 0.98 | -69.1 / 64.2 |
 
 ### Headroom at code 15 and rest points of node cap (bench window_15, tran_15_20, recover_sweep_CODE, recover_START_CODE)
 
@@ -1567,6 +1693,33 @@ Margins are volts above saturation: the least of any device at vcm with no signa
 | s-g2 | tt | 0.102 | xc2.xni |  |  | 0.85 to 1.02 | none |
 | s-g2 | slow_cold | 0.034 | xc2.xms | 0.020 | xc2.xms | none | none |
 | s-g2 | fast_hot | 0.058 | xc1.xpci |  |  | none | none |
+| t-lean | tt | 0.104 | xc2.xni |  |  | 0.87 to 1.01 | none |
+| t-lean | slow_cold | 0.013 | xc2.xmk | 0.000 | xc2.xmk | none | none |
+| t-lean | fast_hot | 0.041 | xc2.xpci |  |  | none | none |
+| t | tt | 0.104 | xc2.xni |  |  | 0.87 to 0.99 | none |
+| t | slow_cold | 0.013 | xc2.xmk | 0.000 | xc2.xmk | none | none |
+| t | fast_hot | 0.041 | xc2.xpci |  |  | none | none |
+| t-r1 | tt | 0.104 | xc2.xni |  |  | 0.87 to 0.99 | none |
+| t-r1 | slow_cold | 0.013 | xc2.xmk | 0.000 | xc2.xmk | none | none |
+| t-r1 | fast_hot | 0.041 | xc2.xpci |  |  | none | none |
+| u | tt | 0.103 | xc2.xni |  |  | 0.87 to 0.99 | none |
+| u | slow_cold | 0.016 | xc1.xmk | 0.015 | xc2.xms | none | none |
+| u | fast_hot | 0.043 | xc2.xpci |  |  | none | none |
+| u-io25 | tt | 0.103 | xc2.xni |  |  | 0.89 to 0.97 | none |
+| u-io25 | slow_cold | 0.001 | xc1.xms | 0.001 | xc1.xms | none | none |
+| u-io25 | fast_hot | 0.043 | xc2.xpci |  |  | none | none |
+| u-r2 | tt | 0.103 | xc2.xni |  |  | 0.87 to 0.99 | none |
+| u-r2 | slow_cold | 0.016 | xc1.xmk | 0.015 | xc2.xms | none | none |
+| u-r2 | fast_hot | 0.043 | xc2.xpci |  |  | none | none |
+| v | tt | 0.087 | xc2.xpci |  |  | none | none |
+| v | slow_cold | 0.010 | xc1.xms | 0.010 | xc1.xms | none | none |
+| v | fast_hot | 0.006 | xc2.xpci |  |  | none | none |
+| w | tt | 0.087 | xc2.xpci |  |  | none | none |
+| w | slow_cold | 0.010 | xc1.xms | 0.010 | xc1.xms | none | none |
+| w | fast_hot | 0.006 | xc2.xpci |  |  | none | none |
+| w2 | tt | 0.087 | xc2.xpci |  |  | none | none |
+| w2 | slow_cold | 0.016 | xc1.xmk | 0.015 | xc2.xms | none | none |
+| w2 | fast_hot | 0.006 | xc2.xpci |  |  | none | none |
 
 ### Supply at fast_hot, code 15 (uA; bench lone_cccii1_8, lone_cccii2_15 and their _high copies with every bias 10% higher)
 
@@ -1617,4 +1770,13 @@ Margins are volts above saturation: the least of any device at vcm with no signa
 | s-turn | 26.8 | 47.8 | 74.6 | 5.2 | 81.6 | 5.7 |
 | s-q8 | 22.7 | 47.4 | 70.1 | 4.3 | 76.7 | 4.7 |
 | s-g2 | 22.7 | 39.9 | 62.6 | 3.3 | 68.4 | 3.7 |
+| t-lean | 22.1 | 47.2 | 69.3 | 5.2 | 75.8 | 5.7 |
+| t | 38.1 | 47.2 | 85.3 | 6.7 | 93.3 | 7.3 |
+| t-r1 | 38.1 | 47.2 | 85.3 | 6.7 | 93.3 | 7.3 |
+| u | 38.1 | 47.9 | 86.0 | 6.7 | 94.0 | 7.3 |
+| u-io25 | 47.0 | 47.9 | 94.9 | 7.4 | 103.8 | 8.2 |
+| u-r2 | 38.1 | 47.9 | 86.0 | 6.7 | 94.0 | 7.3 |
+| v | 41.7 | 47.9 | 89.7 | 7.0 | 98.1 | 7.7 |
+| w | 41.7 | 47.9 | 89.7 | 7.0 | 98.1 | 7.7 |
+| w2 | 38.2 | 47.9 | 86.1 | 6.7 | 94.2 | 7.3 |
 <!-- tables end -->
