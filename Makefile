@@ -5,6 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONVEYORS := cccii1 cccii2
 SIZES := design/sizes.tcl
+# the study variant that design/sizes.tcl holds
+DRAWN := w2
 
 # Many xschem runs started in one second can exit 1 unless undo stays in memory.
 XSCHEM := xschem -q -x -n -s -r --rcfile $(XSCHEMRC)
@@ -36,7 +38,7 @@ build/netlist/%.spice: xschem/cccii.sch $(SIZES) wigwag/sizes.tcl | $(HOME)/.xsc
 	sed -e 's/^\.subckt cccii /.subckt $* /' -e 's/^\.ends$$/.ends $*/' build/netlist/$*/cccii.spice > $@
 	grep -q '^\.subckt $* ' $@
 
-build/benches/%.spice: xschem/%.sch xschem/conveyor.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
+build/benches/%.spice: xschem/%.sch xschem/conveyor.sym xschem/conveyor_zp.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
 	mkdir -p build/benches
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); wigwag::sizes::use $(SIZES) cccii2' \
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1
@@ -65,3 +67,4 @@ clean:
 
 characterise: views
 	tclsh characterise/conveyor.tcl
+	tclsh study/conveyor/extracted.tcl $(DRAWN)

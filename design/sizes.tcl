@@ -1,6 +1,6 @@
-# Conveyor sizes, chosen by hand from the conveyor study (variant w2 of
-# doc/conveyor_study.md), not written by the sizing tool; the tool will write
-# this file later.
+# Conveyor sizes of variant w2 of the conveyor study (doc/conveyor_study.md),
+# chosen from the study's variants and not written by the sizing tool, which
+# will write this file later.
 # Each group is a finger width and length in um and the fingers of one
 # unit, as drawn. Units are mirror units: an output of zero units is left out
 # of the drawing and the layout, and so is the turn where no z- output needs it.

@@ -29,18 +29,19 @@ yet" means exactly that: the part that would show the fault does not exist.
      - high
      - Conveyor study on schematic: candidate 1 with both loop halves in
        forward-biased wells and current division (g1 = 1/4, g2 = 1/2, g3 = 4).
-       The second pass (variant s, z+ connection, p halves at L = 0.2, n
-       fingers matched to them) gives 1.13%, 1.61% and 1.00% at the three
-       corners, still over the study's 1.5% at slow_cold; listed in
-       signoff/pending.
-     - doc/conveyor_study.md (make study). The thd rows and the tool's THD
-       model: not run yet.
+       The drawn variant w2 (z+ connection, p halves at L = 0.2, n fingers
+       matched to them, mirror units 1.4/0.35) gives 1.03%, 1.27% and 0.76%
+       at the three corners on schematic and 1.05%, 1.31% and 0.84% with the
+       extracted cells, within the study's 1.5%.
+     - doc/conveyor_study.md (make study) and the extracted check in
+       doc/conveyor.md (study/conveyor/extracted.tcl). The thd rows and the
+       tool's THD model: not run yet.
    * - DR3
      - No headroom at slow_cold: the sink leaves saturation at the input peak.
      - high
      - Forward well bias of 0.3 V on both loop halves lowers each VGS by about
        80 mV at slow_cold. The least margin at code 15, input peak, is still
-       15 mV against 100 mV in variant s (CCCII2's input-branch source);
+       15 mV against 100 mV in variant w2 (CCCII2's input-branch source);
        listed in signoff/pending.
      - doc/conveyor_study.md (headroom table, make study). The tool's margin
        check and the thd bench at slow_cold: not run yet.
@@ -50,36 +51,43 @@ yet" means exactly that: the part that would show the fault does not exist.
      - high
      - Every mirror is cascoded with its input at its outputs' drain voltage;
        the upper X device's mirror is driven by a follower so its input can
-       sit high. abs(eγ1 + eγ2 - eα2) is 0.10%, 0.40% and 0.46%.
-     - doc/conveyor_study.md (mirror table); the conveyor bench on the
+       sit high. In the z+ connection abs(e1 + e3 - e2) is 0.13%, 0.01% and
+       0.12% in variant w2.
+     - doc/conveyor_study.md (tracking table); the conveyor bench on the
        extracted cells (make characterise). Gain rows: not run yet.
    * - DR5
      - Frequency limits budgeted as corners: Rx1 Cin peaks the gain near
        5 f0.
      - medium
      - The second pass traced the peak to the lag of the two loop paths, not
-       to Rx1 Cin, and added the lead resistor Rz (DR11, DR12). Variant s
-       deviates by 0.49, -0.43 and 0.82 dB at code 8 against the study's
-       0.35 dB; listed in signoff/pending.
+       to Rx1 Cin, and added the lead resistor Rz (DR11, DR12). The cell pass
+       cut the lag on the extracted cells (IO1 at 2 uA, smaller mirror units,
+       no gate capacitor on d3). Variant w2 deviates by 0.23, -0.42 and
+       0.46 dB at code 8 on schematic and 0.55, -0.42 and 0.81 dB with the
+       extracted cells, against the study's 0.35 dB; listed in
+       signoff/pending.
      - Study loop ac decks (make study), split into the loss below f0 and
-       the peak above it. Gain rows and the tool's response: not run yet.
+       the peak above it, and the same decks on the extracted cells
+       (study/conveyor/extracted.tcl). Gain rows and the tool's response: not
+       run yet.
    * - DR6
      - Phase rows read at the measured f0 pass a design 28% off.
      - medium
      - Phase rows read at the predicted f0; output-path lag at most 2 degrees.
-       In variant s the loop paths keep 1.84 degrees at worst and CCCII1's z-
-       output (app) lags 2.29, 2.01 and 2.65 degrees; listed in
-       signoff/pending.
+       In variant w2 the largest, CCCII1's z- output (app), lags 0.66, 0.61
+       and 0.81 degrees on schematic.
      - doc/conveyor_study.md (lag table). The post script and its tests: not
        run yet.
    * - DR7
      - Supply over 120 uA at fast_hot, code 15.
      - high
      - The z+ connection, input branches at Iq/4, longer p halves and
-       reduced replicas (DR14): in variant s the two conveyors draw 70.5 uA at
-       fast_hot, code 15, and their bias branches 5.2 uA, 77.1 uA and 5.7 uA
-       with every bias 10% higher. Iq/IO varies from 0.70 to 1.02 over the
-       corners (19.6% about its mean); listed in signoff/pending.
+       reduced replicas (DR14): in variant w2 the two conveyors draw 86.1 uA
+       at fast_hot, code 15, and their bias branches 6.7 uA, 94.2 uA and
+       7.3 uA with every bias 10% higher, which leaves 8.5 uA of the 110 uA
+       target. The cell pass spent about 16 uA on IO1 against the loop lag.
+       Iq/IO varies from 0.63 to 0.94 over the corners (20.3% about its
+       mean); listed in signoff/pending.
      - doc/conveyor_study.md (supply and Iq/IO tables). The supply row: not
        run yet.
    * - DR8
@@ -95,7 +103,7 @@ yet" means exactly that: the part that would show the fault does not exist.
    * - DR10
      - Area budget that did not follow the sizing.
      - low
-     - C follows the sizing (5.95 pF for the chosen conveyor at g2 = 1/2, in
+     - C follows the sizing (6.31 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl).
      - core_area row: not run yet.
 
@@ -121,14 +129,16 @@ entered here, and all three held for the plan as written.
        0.35 V and 0.74 V from vss at eight of nine corner and code points, and
        at 1.17 V from vdd at fast_hot, code 15. The start-up rows would still
        pass, because a latched loop draws plenty of current.
-     - CCCII1's p cascodes are four times as wide as their bias replica, so its
-       z- outputs outrun CCCII2's z+ output at any cap voltage. The loop then
-       has one rest point at every corner and code and comes back from both
-       rails.
-     - Rows loop_recovery_cap and loop_recovery_iin (bench recovery on the
+     - In the z+ connection CCCII1's g1 output pulls node cap back against
+       CCCII2's g2 output. In variant w2 IO1 = 2 uA makes it strong enough
+       with cascodes of the replica's width (the second pass had widened
+       them three times at IO1 = 1 uA). The loop then has one rest point at
+       every corner and code and comes back from both rails; at IO1 = 1 uA it
+       latches again at fast_hot.
+     - Rows loop_recovery_cap and loop_recovery_iin (bench loop on the
        extracted cells) in signoff/phaser.toml, the planted fault
-       tests/faults/cccii1_narrow_cascodes.patch, which must fail the cap
-       row, and the study's recovery table. The start-up bench with the
+       tests/faults/cccii1_half_io.patch, which must fail the cap row, and
+       the study's recovery table. The start-up bench with the
        reference must also check cap and iin: not built yet, listed under
        startup_settle.
    * - 2
@@ -173,16 +183,20 @@ named by its variant.
        z-po).
      - high
      - The resonance is mostly in CCCII1's follower loop, loaded by its p
-       cascodes at four times the replica's width. With them at the
-       replica's width and CCCII1's g1 output alone wider, variant s peaks at
-       1.72 dB at worst (tt, code 15, Rz 1.3 times) and shows no ripple.
-       Wider or resistor-damped gate capacitors on d3 bring the peak to
-       1.53 dB only at 1 degree more lag. The peak is still over the study's
-       +1 dB; listed in signoff/pending.
-     - Study variants z-po, y-rz, y-cc2 to y-rc4, m-cc2, m-cc2two, b-cascode
-       and s: the response up to 1 GHz at codes 0, 8 and 15 with Rz at 1 and
-       1.3 times, and the ripple of six releases per corner. The loop bench
-       on the extracted cells: not built yet.
+       cascodes at four times the replica's width; variant s took them back
+       to the replica's width. On the extracted cells of s the response then
+       peaked at 1.64, 1.43 and 1.72 dB, at 35 to 50 MHz: the top of the
+       allpass band at code 15, lifted by the lag of the loop paths. The cell
+       pass cut that lag and found that the gate capacitor on d3 only adds
+       lag once the cells are extracted, so variant w2 has none and a
+       shorter Rz (348 Ohm). The loop bench reads 0.70, 0.64 and 0.77 dB up
+       to 1 GHz on the extracted cells, and the study loop of w2 0.78 dB at
+       worst with Rz 1.3 times and no ripple.
+     - Row loop_hf_peak (bench loop on the extracted cells, codes 0, 8 and
+       15, 30 MHz to 1 GHz) in signoff/phaser.toml, with the planted fault
+       tests/faults/long_rz.patch (Rz four times as long), which must fail
+       it; tests/hf.test for its post script. Study variants z-po, y-rz,
+       y-cc2 to y-rc4, m-cc2, m-cc2two, b-cascode, s, t-lean to w2.
    * - DR12
      - One drawn Rz cannot match the loop-path lag at every corner: Rz C of
        res_high_po is 4.19, 5.17 and 3.35 ns at tt, slow_cold and fast_hot
@@ -190,11 +204,15 @@ named by its variant.
      - medium
      - An ideal Rz sweep on variant s puts the flat band edge near 1000 Ohm at
        tt and slow_cold and beyond 1400 Ohm at fast_hot, and every step up
-       raises the 1 GHz peak. s keeps 692 Ohm at tt (Rz C 4.37, 5.40 and
-       3.50 ns) and deviates by 0.82 dB at fast_hot; the lag was not cut at
-       its source in this pass. Listed in signoff/pending.
-     - Study variants s-r500, s-r700, s-r1000, s-r1400 and s-po22, and the
-       Rz C column of the variant table.
+       raises the 1 GHz peak. The cell pass cut the lag at its source (IO1,
+       mirror units, no gate capacitor on d3) and then chose one drawn Rz
+       from six values between 200 and 462 Ohm on the extracted loop at all
+       three corners: 348 Ohm at tt (Rz C 2.20, 2.73 and 1.75 ns). w2
+       deviates by 0.46 dB at fast_hot on schematic and 0.81 dB with the
+       extracted cells; listed in signoff/pending.
+     - Study variants s-r500, s-r700, s-r1000, s-r1400, s-po22, u and u-r2,
+       the Rz C column of the variant table, and the cell pass table of
+       doc/conveyor_study.md.
    * - DR13
      - Longer devices do not cure CCCII2's Y input conductance at
        slow_cold: pfet 100/4 and nfet 50/4 leave Gcap Rx2/g2 at 6.39%
@@ -202,9 +220,10 @@ named by its variant.
      - high
      - The input branch at Iq/4 with M1 a quarter of M3 (not M3 four times
        M1, which costs THD through the n half's density) gives 0.82%, 2.45%
-       and 0.61% in variant s at unchanged THD. Iq/8, and g2 = 1 with CCCII2
-       at half its current, halve it again but cost 0.3 to 0.4 dB at the
-       band edge. Listed in signoff/pending.
+       and 0.61% in variant s at unchanged THD, and 0.82%, 2.46% and 0.61% in
+       w2. Iq/8, and g2 = 1 with CCCII2 at half its current, halve it again
+       but cost 0.3 to 0.4 dB at the band edge; a narrower p half in CCCII2
+       (t) raised it to 3.72%. Listed in signoff/pending.
      - The study's Gcap Rx2/g2 figure from a probe in CCCII2's Y lead at
        codes 0, 8 and 15, checked against CCCII2 alone (variants z, z-long,
        z-q4, y-q4n, y-q4n-long, s, s-q8, s-g2); tests/checks.test for the
@@ -215,11 +234,15 @@ named by its variant.
        99.4 uA with every bias 10% higher, and 158.7 uA when CCCII2 keeps its
        turn and a z- output (variants z and z-turn).
      - medium
-     - Budget at the ceiling. CCCII2 has no turn (a unit count of zero leaves
-       it out), both input branches run at Iq/4, the longer p halves take
-       Iq/IO at fast_hot from 1.34 to 1.02, and the replicas run at half and a
-       quarter of their current: variant s draws 70.5 uA and 5.2 uA of bias
-       branches at flat bias, 77.1 uA and 5.7 uA at the ceiling, which leaves
-       27.2 uA of the 110 uA target for the reference, the DAC and start-up.
-     - The study's supply table at flat bias and at the ceiling. The supply
+     - Budget at the ceiling. CCCII2 has no turn and no z- output (a unit
+       count of zero leaves them out of the drawing, the netlist and the
+       layout), both input branches run at Iq/4, the longer p halves take
+       Iq/IO at fast_hot from 1.34 to 0.94, and the replicas run at half
+       and a quarter of their current. Variant w2 draws 86.1 uA and 6.7 uA of
+       bias branches at flat bias, 94.2 uA and 7.3 uA at the ceiling, which
+       leaves 8.5 uA of the 110 uA target for the reference, the DAC and
+       start-up (variant s left 27.2 uA; the cell pass spent the difference
+       on IO1 against the loop lag).
+     - The study's supply table at flat bias and at the ceiling; cccii2's
+       netlist and layout without the turn (lvs in signoff run). The supply
        row: not run yet.

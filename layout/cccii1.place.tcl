@@ -1,4 +1,5 @@
-# cccii1 rows, bottom first; | leaves a feedthrough slot
+# cccii1 rows, bottom first; | leaves a feedthrough slot and ?NAME
+# places NAME only where the netlist has it
 substrate vss
 supply vdd
 rows {
@@ -7,7 +8,7 @@ rows {
     }
     {
         {loop_n XM1 XM3} {follower XMF}
-        {nbias XMK XMFK}
+        {nbias XMK XMFK ?XMCC}
         {ploop XM2 XM4}
     }
     {

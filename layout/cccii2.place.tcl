@@ -7,7 +7,7 @@ rows {
     }
     {
         {loop_n XM1 XM3} {follower XMF}
-        {nbias XMK XMFK}
+        {nbias XMK XMFK ?XMCC}
         {ploop XM2 XM4}
     }
     {

@@ -229,6 +229,28 @@ proc layout::read_placement {path circuit} {
         }
     }
 
+    # A member written ?NAME is placed only where the netlist has it, such as
+    # a device that a size set of zero fingers leaves out.
+    set rows {}
+    foreach row [dict get $placement rows] {
+        set kept {}
+        foreach group $row {
+            set entries [list [lindex $group 0]]
+            foreach entry [lrange $group 1 end] {
+                if {[string index $entry 0] eq "?"} {
+                    set entry [string range $entry 1 end]
+                    if {![dict exists $circuit devices $entry]} {
+                        continue
+                    }
+                }
+                lappend entries $entry
+            }
+            lappend kept $entries
+        }
+        lappend rows $kept
+    }
+    dict set placement rows $rows
+
     set placed {}
     foreach row [dict get $placement rows] {
         foreach group $row {

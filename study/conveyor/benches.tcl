@@ -220,3 +220,93 @@ proc ::study::read_nodesets {log} {
     }
     return $lines
 }
+
+# Kit devices of one subcircuit as a sorted list of {drain gate source body
+# model w l m}, for comparing two netlists of a cell
+proc ::study::devices {text cell} {
+    set inside 0
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} continue
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {!$inside || [string index [lindex $words 0] 0] ne "x"} continue
+        set nodes {}
+        set values [dict create m 1]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([a-z]+)=(\S+)$} $word -> key value]} {
+                dict set values $key $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        foreach key {w l m} {
+            if {![string is double -strict [dict get $values $key]]} {
+                error "study: [lindex $words 0] of $cell has no number for $key"
+            }
+        }
+        lappend result [list {*}$nodes [expr {double([dict get $values w])}] [expr {double([dict get $values l])}] \
+            [expr {int([dict get $values m])}]]
+    }
+    if {!$found} {
+        error "study: no subcircuit $cell"
+    }
+    return [lsort $result]
+}
+
+# A study deck with extracted subcircuits in place of its own. extracted is a
+# dict from cell to {text ports nets}. A cell without a z- output has no zn
+# port, so its instance loses that terminal, and node voltages of inner nets
+# that the layout does not keep are dropped.
+proc ::study::swap_cells {extracted variant deck} {
+    foreach cell {cccii1 cccii2} instance {xc1 xc2} {
+        set pattern "\\.subckt $cell .*?\\.ends $cell"
+        if {[regsub $pattern $deck [string map {\\ \\\\ & \\&} [string trim [dict get $extracted $cell text]]] deck] != 1} {
+            error "study: the deck has no subcircuit $cell"
+        }
+        set ports [ports [dict get $variant $cell]]
+        set lines {}
+        foreach line [split $deck \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] eq $instance} {
+                set keep [list $instance]
+                foreach port $ports net [lrange $words 1 [llength $ports]] {
+                    if {$port in [dict get $extracted $cell ports]} {
+                        lappend keep $net
+                    }
+                }
+                set line [join [concat $keep [lrange $words [expr {[llength $ports] + 1}] end]] " "]
+            }
+            if {[regexp {^\.nodeset v\(xc([12])\.([^)]+)\)} $line -> which net]
+                    && $net ni [dict get $extracted cccii$which nets]} {
+                continue
+            }
+            lappend lines $line
+        }
+        set deck [join $lines \n]
+    }
+    return $deck
+}
+
+# A deck in a fresh folder with its own .spiceinit
+proc ::study::write_deck {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.cir] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+}
+
+# One ngspice process per deck, one thread each, jobs at a time
+proc ::study::run_all {folders jobs} {
+    set script {cd "$1" && ngspice -b deck.cir > run.log 2>&1 || echo "$1: ngspice failed" >&2}
+    exec xargs -P $jobs -I @ sh -c $script sh @ << [join $folders \n] 2>@ stderr
+}

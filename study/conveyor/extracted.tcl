@@ -33,33 +33,6 @@ set folder [file join $build $name extracted]
 set jobs [expr {max(1, [exec nproc] - 1)}]
 set corners [wigwag::corners::read [file join $root signoff phaser.limits.toml]]
 
-# Kit devices of one subcircuit as sorted {drain gate source body model w l m}
-proc devices {text cell} {
-    set inside 0
-    set result {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] == 0} continue
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            continue
-        }
-        if {!$inside || [string index [lindex $words 0] 0] ne "x"} continue
-        set nodes {}
-        set values [dict create m 1]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([a-z]+)=(\S+)$} $word -> key value]} {
-                dict set values $key $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        lappend result [list {*}$nodes [expr {double([dict get $values w])}] [expr {double([dict get $values l])}] \
-            [expr {int([dict get $values m])}]]
-    }
-    return [lsort $result]
-}
-
 proc read_text {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
@@ -72,8 +45,8 @@ proc read_text {path} {
 
 # The drawn cells must be the variant's devices, or the comparison means nothing
 foreach cell {cccii1 cccii2} {
-    set drawn [devices [read_text [file join build netlist $cell.spice]] $cell]
-    set studied [devices [::study::subcircuit $cell [dict get $variant candidate] [dict get $variant $cell]] $cell]
+    set drawn [::study::devices [read_text [file join build netlist $cell.spice]] $cell]
+    set studied [::study::devices [::study::subcircuit $cell [dict get $variant candidate] [dict get $variant $cell]] $cell]
     if {$drawn ne $studied} {
         fail "build/netlist/$cell.spice does not hold the devices of variant $name"
     }
@@ -122,57 +95,6 @@ foreach cell {cccii1 cccii2} {
     dict set extracted $cell nets [lsort -unique $nets]
 }
 
-# The study deck with the extracted subcircuits in place of its own. A cell
-# without a z- output has no zn port, so its instance loses that terminal.
-proc swap {deck} {
-    global extracted variant
-    foreach cell {cccii1 cccii2} instance {xc1 xc2} {
-        set pattern "\\.subckt $cell .*?\\.ends $cell"
-        if {[regsub $pattern $deck [string map {\\ \\\\ & \\&} [string trim [dict get $extracted $cell text]]] deck] != 1} {
-            fail "the study deck has no subcircuit $cell"
-        }
-        set ports [::study::ports [dict get $variant $cell]]
-        set lines {}
-        foreach line [split $deck \n] {
-            set words [regexp -all -inline {\S+} $line]
-            if {[lindex $words 0] eq $instance} {
-                set keep [list $instance]
-                foreach port $ports net [lrange $words 1 [llength $ports]] {
-                    if {$port in [dict get $extracted $cell ports]} {
-                        lappend keep $net
-                    }
-                }
-                set line [join [concat $keep [lrange $words [expr {[llength $ports] + 1}] end]] " "]
-            }
-            # node voltages of inner nets the layout does not keep are dropped
-            if {[regexp {^\.nodeset v\(xc([12])\.([^)]+)\)} $line -> which net]
-                    && $net ni [dict get $extracted cccii$which nets]} {
-                continue
-            }
-            lappend lines $line
-        }
-        set deck [join $lines \n]
-    }
-    return $deck
-}
-
-proc write_deck {path text} {
-    file delete -force $path
-    file mkdir $path
-    set channel [open [file join $path deck.cir] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $path .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-}
-
-proc run_all {folders} {
-    global jobs
-    set script {cd "$1" && ngspice -b deck.cir > run.log 2>&1 || echo "$1: ngspice failed" >&2}
-    exec xargs -P $jobs -I @ sh -c $script sh @ << [join $folders \n] 2>@ stderr
-}
-
 proc table {path} {
     return [wigwag::measure::read_table [file join $path data.txt]]
 }
@@ -180,18 +102,25 @@ proc table {path} {
 set wrdata {set wr_singlescale
 set wr_vecnames}
 
+# The study's loop deck of one corner at code 8 with the extracted cells;
+# returns its folder
+proc extracted_deck {corner bench control} {
+    global build name folder corners extracted variant farads
+    set header [wigwag::corners::header [dict get $corners $corner]]
+    set ::study::nodesets [study::read_nodesets [file join $build $name $corner pin_8 run.log]]
+    set path [file join $folder $corner $bench]
+    ::study::write_deck $path [::study::swap_cells $extracted $variant \
+        [study::loop_deck "$name loop $bench on the extracted cells, $corner" $header $variant $farads 8 $control]]
+    return $path
+}
+
 # AC at code 8
 set folders {}
 foreach corner [dict keys $corners] {
-    set header [wigwag::corners::header [dict get $corners $corner]]
-    set ::study::nodesets [study::read_nodesets [file join $build $name $corner pin_8 run.log]]
-    set control [list "iin 0 iin dc 0 ac 1" .control $wrdata "ac dec 40 1e3 1e9" \
-        "let ixr = real(i(vsx1))" "let ixi = imag(i(vsx1))" "wrdata data.txt ixr ixi" .endc]
-    set path [file join $folder $corner ac_8]
-    write_deck $path [swap [study::loop_deck "$name loop ac on the extracted cells, $corner, code 8" $header $variant $farads 8 $control]]
-    lappend folders $path
+    lappend folders [extracted_deck $corner ac_8 [list "iin 0 iin dc 0 ac 1" .control $wrdata "ac dec 40 1e3 1e9" \
+        "let ixr = real(i(vsx1))" "let ixi = imag(i(vsx1))" "wrdata data.txt ixr ixi" .endc]]
 }
-run_all $folders
+::study::run_all $folders $jobs
 
 set figures [dict create]
 foreach corner [dict keys $corners] {
@@ -210,18 +139,13 @@ foreach corner [dict keys $corners] {
 # THD at code 8, 20 uA peak-to-peak at the extracted f0, as the study runs it
 set folders {}
 foreach corner [dict keys $corners] {
-    set header [wigwag::corners::header [dict get $corners $corner]]
-    set ::study::nodesets [study::read_nodesets [file join $build $name $corner pin_8 run.log]]
     set f0 [dict get $figures $corner f0]
     set period [expr {1.0 / $f0}]
     set step [expr {$period / 400}]
-    set control [list "iin 0 iin dc 0 sin(0 10e-6 $f0)" .control $wrdata "save i(vsx1)" \
-        "tran $step [expr {16 * $period}] [expr {12 * $period}] $step" "linearize" "wrdata data.txt i(vsx1)" .endc]
-    set path [file join $folder $corner tran_8_20]
-    write_deck $path [swap [study::loop_deck "$name loop tran on the extracted cells, $corner, code 8" $header $variant $farads 8 $control]]
-    lappend folders $path
+    lappend folders [extracted_deck $corner tran_8_20 [list "iin 0 iin dc 0 sin(0 10e-6 $f0)" .control $wrdata "save i(vsx1)" \
+        "tran $step [expr {16 * $period}] [expr {12 * $period}] $step" "linearize" "wrdata data.txt i(vsx1)" .endc]]
 }
-run_all $folders
+::study::run_all $folders $jobs
 
 foreach corner [dict keys $corners] {
     set data [table [file join $folder $corner tran_8_20]]

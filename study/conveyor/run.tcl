@@ -21,23 +21,12 @@ foreach name $names {
     }
 }
 
-# One ngspice process per deck, one thread each
 proc run_all {folders} {
     global jobs
-    set script {cd "$1" && ngspice -b deck.cir > run.log 2>&1 || echo "$1: ngspice failed" >&2}
-    exec xargs -P $jobs -I @ sh -c $script sh @ << [join $folders \n] 2>@ stderr
+    ::study::run_all $folders $jobs
 }
 
-proc write_deck {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.cir] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-}
+interp alias {} write_deck {} ::study::write_deck
 
 proc printed {folder name} {
     set path [file join $folder run.log]

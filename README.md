@@ -8,17 +8,18 @@ conveyors" (two current-controlled conveyors and one grounded cap_mim_m3_1) and
 its current reference with a 4-bit bias DAC that sets the pole.
 
 This release holds the conveyor cells. The X stage was chosen in a schematic
-study (doc/conveyor_study.md). Its second pass moves the allpass to the z+
-feedback connection, with a lead resistor in series with the capacitor, and
-chooses the conveyor sizes that the next cells will carry. The cells built
-now are still those of the first pass: the two conveyors are drawn once in xschem
-(xschem/cccii.sch) with two size sets from design/sizes.tcl, laid out by a
-Magic generator (layout/), and taken through sign-off. A loop bench
-(xschem/tb_loop.sch) puts both extracted conveyors in the allpass loop and
-checks that node cap comes back to vcm from either rail. Its two rows are the
-project's own (signoff/phaser.toml), and a planted fault in tests/faults/ must
-make them fail. The allpass core, the reference and DAC, the top cell and the
-sizing tool follow.
+study (doc/conveyor_study.md), whose second pass moved the allpass to the z+
+feedback connection with a lead resistor in series with the capacitor, and
+whose cell pass cut the loop lag that the extracted cells showed. The two
+conveyors are drawn once in xschem (xschem/cccii.sch) with two size sets from
+design/sizes.tcl (variant w2 of the study), laid out by a Magic generator
+(layout/), and taken through sign-off. A loop bench (xschem/tb_loop.sch) puts
+both extracted conveyors in the allpass loop with Rz and C drawn as kit
+devices, reads the response up to 1 GHz and checks that node cap comes back
+to vcm from either rail. Its three rows are the project's own
+(signoff/phaser.toml), and two planted faults in tests/faults/ must make them
+fail. The allpass core, the reference and DAC, the top cell and the sizing
+tool follow.
 
 ## Setting up
 
@@ -26,8 +27,11 @@ sizing tool follow.
     make test    # runs the tests; the last line reads "N passed, N failed"
 
 `make study` reruns the X-stage study and rewrites its tables (71 minutes on
-seven cores), and `make characterise` runs the conveyor and loop benches on the
-extracted cells at every corner and rewrites the tables of doc/conveyor.md.
+seven cores for the first two passes), and `make characterise` runs the
+conveyor and loop benches on the extracted cells at every corner, runs the
+study's loop decks of the drawn variant once more with the extracted cells
+(study/conveyor/extracted.tcl, which needs the results of `make study`) and
+rewrites the tables of doc/conveyor.md.
 
 ## Tools
 
@@ -61,7 +65,7 @@ built yet and the study limits we missed.
 | design/ | sizes.tcl, the size sets of the conveyors |
 | study/conveyor/ | X-stage study decks and their report |
 | xschem/ | drawings, symbols and testbenches |
-| layout/ | Magic Tcl generator and the conveyor placement |
+| layout/ | Magic Tcl generator and the placement of each conveyor |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | tcltest suites; faults/ holds the planted faults |
 | doc/ | study report, characterisation, design review table, CI time |

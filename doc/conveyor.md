@@ -2,12 +2,20 @@
 
 The conveyor (CCCII) is drawn once, in xschem/cccii.sch, and built in two size
 sets from design/sizes.tcl: cccii1, the input conveyor biased by IO1, and
-cccii2, the tuning conveyor biased by IO2 from the DAC. The X stage is
-candidate 1 of the study (doc/conveyor_study.md): a mixed translinear loop
-with a stacked input branch, both halves in forward-biased wells. I3, the
-current of the upper X device, is copied by a p mirror whose gate is driven by
-an nfet follower from M3's drain; I4 is copied by a low-voltage cascode n
-mirror; the z- outputs take both through one turn each.
+cccii2, the tuning conveyor biased by IO2 from the DAC. The sizes are variant
+w2 of the conveyor study (doc/conveyor_study.md). The X stage is a mixed
+translinear loop with a stacked input branch at a quarter of the X-stage
+current, both halves in forward-biased wells. I3, the current of the upper X
+device, is copied by a p mirror whose gate is driven by an nfet follower from
+M3's drain; I4 is copied by a low-voltage cascode n mirror. Each z+ output
+takes a copy of both, and the z- output takes both through one turn each.
+
+Every output group and the turn have a unit count in the size file, and a
+count of zero leaves the group out of the netlist and the layout (xschem's
+spice_ignore on its devices and its pin). So cccii2, which the allpass needs
+only for its z+ outputs, has no zn port, no turn and no z- devices, and the
+gate capacitor on d3 (group compensation, zero fingers in w2) is left out of
+both cells.
 
 ## Ports
 
@@ -15,65 +23,98 @@ mirror; the z- outputs take both through one turn each.
 |---|---|---|
 | y | in | Y input, high impedance |
 | x | inout | X terminal; vx = vy + Rx ix |
-| zp | out | z+ output, delivers -g ix to its node |
-| zn1, zn2 | out | z- outputs, deliver +g ix to their nodes |
+| zp1, zp2 | out | z+ outputs, each delivers -g ix to its node |
+| zn | out | z- output, delivers +g ix to its node (cccii1 only) |
 | vdd, vss | supply | 1.8 V and ground |
-| bp, bn | in | gates of the input-branch source and sink (and the follower sink), from diode-connected replicas of those devices carrying IO |
-| vcp, vcn | in | cascode gates, from a 4/0.5 replica at one unit's current whose source sits one cascode drop (0.22 V) inside the rail |
+| bp, bn | in | gates of the input-branch source and sink (and the follower sink), from diode-connected replicas carrying half of IO with half the fingers |
+| vcp, vcn | in | cascode gates, from a 4/2 replica at a quarter of one unit's current whose source sits one cascode drop (0.22 V) inside the rail |
 | wn | in | p-well of the n loop devices, held 0.3 V above vcm |
 | wp | in | n-well of the p loop devices, held 0.3 V below vcm |
 
-The gains are mirror unit ratios. cccii1 has g = 1 on zp and zn2 and 1/4 on
-zn1 (g1); cccii2 has g2 = 1/2 on zp and g3/2 = 2 on each z- output. The bias
-inputs are driven by the allpass core's local bias; the benches drive them
-from ideal references through replica devices.
+The gains are mirror unit ratios, each output's units over the mirror input's:
 
-The two size sets differ in one more place. In cccii1 every p cascode (group
-pcascode) is 16 um wide per unit against the 4 um replica, so at full gate
-drive it passes about four times the current of cccii2's. In the allpass loop CCCII2's z+ output pushes node cap
-away from vcm and CCCII1's z- output must pull it back with four times the
-current (g3). With equal cascodes CCCII1 clips first and the loop latches with
-cap 0.2 V to 0.6 V below vcm; doc/conveyor_study.md shows the rest points.
+| cell | zp1 | zp2 | zn | IO |
+|---|---|---|---|---|
+| cccii1 | 1 (to apn) | g1 = 1/4 (to cap) | 1 (to app) | 2 uA |
+| cccii2 | g2 = 1/2 (to cap) | g3 = 4 (to iin) | none | (3 + code) x 102.3 nA |
+
+g1 g3 = 2 g2, as the allpass connection needs. The bias inputs are driven by
+the allpass core's local bias; the benches drive them from ideal references
+through replica devices (wigwag::sizes::bench_replicas), the way the core will.
 
 ## Layout
 
-layout/generator.tcl builds both cells from the netlist that xschem writes
-(build/netlist/CELL.spice) and one placement file for both (layout/cccii.place.tcl). The
-n loop devices and the follower sit in isolated p-wells inside deep n-well,
-the p loop devices in their own n-well on wp; every other device sits on the
-substrate or on a vdd n-well, with guard rings. Signals run on met1 and met2;
-met3 and above stay free for the allpass core's capacitor. The wide turn
-cascodes make cccii1 taller than cccii2.
+layout/generator.tcl builds each cell from the netlist that xschem writes
+(build/netlist/CELL.spice) and its own placement file (layout/CELL.place.tcl),
+since cccii2 has no turn row. A member written ?NAME in a placement is placed
+only where the netlist has it, which is how the gate capacitor on d3 follows
+its finger count. The n loop devices and the follower sit in isolated p-wells
+inside deep n-well, the p loop devices in their own n-well on wp; every other
+device sits on the substrate or on a vdd n-well, with guard rings. Signals
+run on met1 and met2; met3 and above stay free for the allpass core's
+capacitor.
 
-| cell | size (um) | area (um²) |
-|---|---|---|
-| cccii1 | 42.35 x 42.63 | 1810.9 |
-| cccii2 | 42.78 x 31.43 | 1348.7 |
+| cell | size (um) | area (um²) | wiring (fF) |
+|---|---|---|---|
+| cccii1 | 33.90 x 31.04 | 1051.9 | 248.8 |
+| cccii2 | 34.20 x 30.64 | 1047.6 | 209.1 |
 
-Areas are the figures cccii1.area_um2 and cccii2.area_um2 of `signoff run
-signoff/phaser.toml`.
+Areas and wiring are the figures CELL.area_um2 and CELL.wiring_fF of `signoff
+run signoff/phaser.toml` on this commit; both cells pass drc, lvs and pex
+there.
 
 ## Characterisation
 
 The conveyor bench (xschem/tb_cccii.sch) holds Y and the outputs at vcm
 through sense sources and feeds X from a current source. It prints Rx at the
-bias of codes 0, 8 and 15 (IO1 scaled by the same ratios for cccii1), and α,
-γ1 and γ2 (each output's gain over its nominal gain) and β at the design bias.
-Rx of the schematic cccii2 is compared with 1/(gm + gmbs + gds) of its two X
-devices at every corner in tests/rx.test and agrees within 10% (1/(gm3 + gm4)
-alone reads about 30% high, because the wells are held, not tied to X).
+bias of codes 0, 8 and 15 (IO1 scaled by the same ratios for cccii1), the
+gain of each output over its nominal gain (α for z+, γ for z-) and β at the
+design bias. Rx of the schematic cccii2 is compared with 1/(gm + gmbs + gds)
+of its two X devices at every corner in tests/rx.test.
 
 The loop bench (xschem/tb_loop.sch) wires both extracted cells as the allpass
-loop, with the node capacitance from design/sizes.tcl as an ideal capacitor
-and no input. Node cap is held at vss or at vdd for 1 us and released, at codes
-0, 8 and 15, and after 20 us cap and iin must lie within 100 mV of vcm (rows
-loop_recovery_cap and loop_recovery_iin of signoff/phaser.toml). The operating
-point lies within 53 mV of vcm at every corner, and a latched loop sits 200 mV
-or more away. The end values move by a few mV from run to run with the time
-steps (a change of C alone moved iin at fast_hot from 7 mV to 13 mV), which is
-the transient's tolerance, far inside the bound. The planted fault
-tests/faults/cccii1_narrow_cascodes.patch narrows cccii1's p cascodes to the
-replica width and must fail the cap row.
+loop in the z+ connection, with Rz drawn as the kit's res_high_po and C as
+the kit's cap_mim_m3_1, both from design/sizes.tcl. At codes 0, 8 and 15 it
+first finds the operating point from node voltages at vcm, and only if node
+cap rests within 100 mV of vcm runs an AC sweep of ix1 for a 1 A input from
+30 MHz to 1 GHz at 400 points a decade. wigwag/hf.tcl reads those files and
+prints the largest response of each code and over all three, hf_peak_db (row
+loop_hf_peak, at most +1 dB). A code whose loop rests away from vcm writes no
+file, and the row then goes unmeasured and fails. Then node cap is held at
+vss or at vdd for 1 us and released, and after 20 us cap and iin must lie
+within 100 mV of vcm (rows loop_recovery_cap and loop_recovery_iin).
+
+Two planted faults guard the bench. tests/faults/cccii1_half_io.patch halves
+IO1 and must fail the cap row: node cap latches at fast_hot. It replaces the
+fault that narrowed CCCII1's p cascodes, because w2 no longer has wide
+cascodes and IO1 is what keeps its loop out of the latch.
+tests/faults/long_rz.patch draws Rz four times as long and must fail the
+response row. The issue asked for a fault that removes the follower loop's
+damping, but w2 has no gate capacitor on d3 to remove: on the extracted cells
+that capacitor only added lag, and taking it out of variant v lowered the
+response from 0.91 dB to 0.74 dB at worst. Rz is what can now
+bring a resonance into the band (DR11), so the fault targets it.
+
+### Extracted check
+
+study/conveyor/extracted.tcl runs the study's own loop decks for the drawn
+variant once more with the extracted cells in place of the study's
+netlists (same Rz, C, bias and starting node voltages) and compares the gain
+deviation of ix1 between f0/10 and 10 f0 at code 8 and THD at 20 uApp with
+the schematic study. It refuses to run unless the drawn netlists hold exactly
+the variant's devices and design/sizes.tcl holds its Rz. The wiring and
+junction capacitance add lag above f0: the deviation rises by about a third of
+a dB at tt and fast_hot, while THD moves by less than a tenth of a point.
+
+<!-- extracted begin -->
+Written by `tclsh study/conveyor/extracted.tcl w2` from the study's loop decks at code 8, once with the study's own netlists (`make study`) and once with the cells extracted by `signoff extract`; Rz and C as in the study, decks in build/study/conveyor/w2/extracted.
+
+| corner | f0, schematic (MHz) | f0, extracted (MHz) | gain deviation, schematic (dB) | gain deviation, extracted (dB) | moved (dB) | THD 20 uApp, schematic (%) | THD, extracted (%) | moved (points) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.898 | 1.881 | +0.23 | +0.55 | +0.32 | 1.03 | 1.05 | +0.02 |
+| slow_cold | 1.646 | 1.635 | -0.42 | -0.42 | +0.01 | 1.27 | 1.31 | +0.04 |
+| fast_hot | 2.109 | 2.069 | +0.46 | +0.81 | +0.35 | 0.76 | 0.84 | +0.07 |
+<!-- extracted end -->
 
 <!-- tables begin -->
 Tables written by characterise/conveyor.tcl (make characterise) from `signoff sim signoff/phaser.toml BENCH --corner CORNER` on the extracted cells; outputs in build/characterise.

@@ -16,7 +16,10 @@ paper's connection and chose variant 1f-wide. Its own loop decks then showed
 that 1f-wide cannot carry the gain, THD and supply rows, so the second pass
 moved the allpass to the z+ connection, added a lead resistor Rz in series with
 the capacitor and worked through the Y input conductance, the follower loop,
-the mirrors and the supply. The second pass chooses variant s.
+the mirrors and the supply. The second pass chose variant s. When the cells of
+s were laid out, the loop on the extracted cells lagged far more than on
+schematic, and a short cell pass on the extracted loop moved the choice to
+variant w2.
 
 ## First pass: candidates
 
@@ -297,51 +300,101 @@ Within the plan's 110 uA target that leaves 27.2 uA for the reference core,
 the DAC inputs, start-up and leakage at fast_hot; against the 120 uA row, 37.2
 uA.
 
+## Cell pass: lag on the extracted cells
+
+The loop bench reads the response of ix1 from 30 MHz to 1 GHz on the extracted
+cells (row loop_hf_peak, at most +1 dB). With the cells of s it reached 1.64,
+1.43 and 1.72 dB at tt, slow_cold and fast_hot, against 1.28 to 1.72 dB on
+schematic (Rz at 1 and 1.3 times), and the peak sat at 35 to 50 MHz, not at the follower resonance
+near 117 MHz. At code 15, 10 f0 is 33 MHz, so this is the top of the allpass
+band. There a lag τ of the loop paths lifts the magnitude of the response
+above 1 by about 2 ω0 τ, and on the extracted cells the paths of s lagged
+37.8 degrees (CCCII1 from X to its g1 output), 19.4 degrees (CCCII2 from Y to
+X) and 17.6 degrees (CCCII2's g3 output) at 30 MHz, code 15, tt. Taking the
+wiring capacitance out of the extracted netlist took the peak without Rz from
+2.15 dB to 1.74 dB, and the junction areas from there to the schematic's
+1.55 dB. Probing the nodes put most of CCCII1's lag on its mirror gates (d4
+and gp) at 1 uA a unit, and most of CCCII2's Y to X lag on the gate node b of
+its p half, which the input branch drives at IO2. A partial cut makes it
+worse, because the plateau then reaches further above 30 MHz, so the steps
+below were kept only where the extracted figure fell at all three corners.
+These runs used the loop bench of signoff/phaser.toml on cells built from
+edited copies of design/sizes.tcl; each row below is a study variant with the
+same devices, so its schematic figures are in the tables.
+
+| variant | change | response up to 1 GHz, extracted, tt / slow_cold / fast_hot (dB) |
+| --- | --- | --- |
+| s | as chosen in the second pass | 1.64 / 1.43 / 1.72 |
+| t-lean | p halves a quarter (CCCII1) and half (CCCII2) as wide, half the gate capacitor on d3, CCCII2's mirror units 1.4/0.35 | 2.36 / 1.92 / 2.03 |
+| t | IO1 doubled with the follower current kept, Rz 200 Ω | 1.06 / 0.86 / 1.11 |
+| u | CCCII2's p half back at the width of s, which t had cost in Gcap Rx2/g2 (3.72%) and margin | 0.98 / 0.77 / 1.24 |
+| u-r2 | Rz 348 Ω, the best of six drawn values from 200 Ω to 462 Ω | 1.13 / 0.99 / 1.11 |
+| v | CCCII1's mirror units 1.4/0.35, cascodes at L = 0.35 in both, IO1 2.2 uA, no wide g1 cascode | 0.85 / 0.74 / 0.91 |
+| w | no gate capacitor on d3 | 0.67 / 0.61 / 0.74 |
+| w2 | IO1 back at 2 uA | 0.70 / 0.64 / 0.77 |
+
+Two findings changed parts of s. The gate capacitor on d3, which the first pass
+added against a peak near 250 MHz, only adds lag on the extracted cells:
+without it the response stays flat to about 170 MHz at every corner and falls
+from there, and the schematic loop of w2 peaks at 0.78 dB at worst with no
+ripple. And at IO1 = 2 uA CCCII1's g1 output holds node cap against CCCII2's
+g2 output by itself, so its three-times-wide cascode went; the loop still
+recovered at 1.3 uA and latched at 1 uA (at fast_hot). Other steps were
+tried on the extracted loop and not kept: CCCII2's input branch at Iq/2 (on t,
+0.83 dB without Rz at tt, but Gcap Rx2/g2 doubles and the loss below f0 rose
+from 0.28 to 0.63 dB), IO1 at 2.5 uA (0.93, 0.76 and 1.00 dB on t, about
+9 uA more),
+narrower n and p mirror units in CCCII1 alone, smaller gate capacitors, and
+n mirror units 1/0.25 (whose mismatch we did not want in the gains).
+
 ## Choice
 
-We chose variant s: the z+ connection, both input branches at Iq/4 with M1 a
-quarter of M3 and M2 a quarter of M4, p halves at L = 0.2 (CCCII2's at half
-width), n fingers 1 um wide, p mirror units 2/0.5, replicas at reduced current,
-p cascodes at the replica's width except CCCII1's g1 output at three times,
-and Rz as res_high_po w = 1.41, l = 1.8. Its figures against the study limits:
+We chose variant w2: the z+ connection, both input branches at Iq/4 with M1 a
+quarter of M3 and M2 a quarter of M4, p halves at L = 0.2 (CCCII1's at a
+quarter and CCCII2's at half the width of the second pass), n fingers 1 um
+wide, mirror units 1.4/0.35 with cascodes at L = 0.35, no gate capacitor on
+d3, replicas at reduced current, IO1 = 2 uA with the follower current of s,
+and Rz as res_high_po w = 2.85, l = 1.8 (348 Ω at tt). Its figures against the
+study limits, on schematic:
 
 | limit | tt | slow_cold | fast_hot | verdict |
 | --- | --- | --- | --- | --- |
-| THD of ix1, 20 uApp at f0, at most 1.5% | 1.13% | 1.61% | 1.00% | missed by 0.11 points at slow_cold |
-| gain deviation of ix1, f0/10 to 10 f0, code 8, at most 0.35 dB | 0.49 (peak) | -0.43 (loss) | 0.82 (peak) | missed |
+| THD of ix1, 20 uApp at f0, at most 1.5% | 1.03% | 1.27% | 0.76% | met |
+| gain deviation of ix1, f0/10 to 10 f0, code 8, at most 0.35 dB | 0.23 (peak) | -0.42 (loss) | 0.46 (peak) | missed at slow_cold and fast_hot |
 | margin above saturation, slow_cold, code 15, input peak, at least 100 mV | | 15 mV (CCCII2's source) | | missed |
-| abs(e1 + e3 - e2), at most 1.5% | 0.52% | 0.03% | 0.73% | met |
-| Gcap Rx2/g2, code 8, at most 0.5% | 0.82% | 2.45% | 0.61% | missed |
-| output-path lag at f0, at most 2 degrees | 2.29 | 2.01 | 2.65 | missed on CCCII1's z- output (app); the loop paths keep 1.84 |
-| Iq/IO about its mean, within 10% | 0.85 | 0.70 | 1.02 | missed, 19.6% |
+| abs(e1 + e3 - e2), at most 1.5% | 0.13% | 0.01% | 0.12% | met |
+| Gcap Rx2/g2, code 8, at most 0.5% | 0.82% | 2.46% | 0.61% | missed |
+| output-path lag at f0, at most 2 degrees | 0.66 | 0.61 | 0.81 | met |
+| Iq/IO about its mean, within 10% | 0.79 | 0.63 | 0.94 | missed, 20.3% |
 | one rest point and recovery, codes 0, 8, 15 | yes | yes | yes | met |
-| response of ix1 up to 1 GHz, Rz at 1 and 1.3 times, at most +1 dB | 1.72 | 1.66 | 1.49 | missed |
+| response of ix1 up to 1 GHz, Rz at 1 and 1.3 times, at most +1 dB | 0.78 | 0.77 | 0.60 | met |
 | ripple of ix1 in the last us of a release, at most 10 nA | below 0.05 nA | below 0.05 nA | below 0.05 nA | met |
-| both conveyors, flat bias, fast_hot, code 15, at most 86.5 uA | | | 70.5 uA | met |
-| their bias branches, at most 8 uA | | | 5.2 uA | met |
+| both conveyors, flat bias, fast_hot, code 15, at most 86.5 uA | | | 86.1 uA | met |
+| their bias branches, at most 8 uA | | | 6.7 uA | met |
+
+On the extracted cells the loop bench gives 0.70, 0.64 and 0.77 dB up to
+1 GHz, and study/conveyor/extracted.tcl moves the gain deviation at code 8 by
+0.32 dB at tt and 0.35 dB at fast_hot (to 0.55 and 0.81 dB) and THD by less
+than 0.1 point (doc/conveyor.md). With every bias 10% higher the conveyors
+draw 94.2 uA and their bias branches 7.3 uA, which leaves 8.5 uA of the
+110 uA target, and 18.5 uA of the 120 uA row, for the reference core, the DAC
+inputs, start-up and leakage; the reference must stay within that.
 
 Each miss is listed in signoff/pending with its best figure. The attempts are
-the variants named above; for each miss at least three are recorded with their
-figures in the tables:
+the variants named above and in the second pass; for each miss at least three
+are recorded with their figures in the tables:
 
-- THD: m-pm (1.64%), b-zp1 (1.39%, at a tracking error of 3.47%), b-zp2-8
-  (1.58%), s (1.61%). The last tenth of a point at slow_cold comes from the g1
-  cascode that keeps the loop out of its latch.
 - Gain deviation: y-rz (0.73 dB), b-cascode (0.71 dB), s-r1000 (0.52 dB with an
-  ideal 1000 Ω), s-po22 (0.75 dB). slow_cold is set by the Y conductance
-  (0.43 dB below f0) and fast_hot by the lag that the drawn Rz falls short of.
+  ideal 1000 Ω), w2 (0.46 dB). slow_cold is set by the Y conductance (0.42 dB
+  below f0), and on the extracted cells the lag adds about a third of a dB
+  above f0 at tt and fast_hot.
 - Margin: y-q4n (6 mV), m-n15 (27 mV), s-q8 (20 mV). The source of CCCII2's
   input branch has vdd - v(cap) - VGS1 at slow_cold, and a weak-inversion
   source needs about 4 UT plus the 100 mV; no vcm window exists at slow_cold
-  or fast_hot in any second-pass variant.
+  or fast_hot in any second-pass variant. In w2 the cascode of CCCII2's p
+  mirror input also keeps only 6 mV at fast_hot with no input.
 - Gcap Rx2/g2: y-q4n-long, s-q8, s-g2 and z-long, above.
-- Lag: CCCII1's z- output, which drives app outside the loop, lags through its
-  1:2 turn. s-turn (1:1) gives 2.44 degrees, m-nm (n mirror units 1/0.25) 3.18,
-  b-cascode 2.64.
-- Iq/IO: m-p25 (17.7%), m-p35 (16.7%), s (19.6%).
-- Response up to 1 GHz: y-rc4 (1.53 dB, lag 3.97 degrees), m-rc (1.64 dB),
-  s-r500 (1.31 dB with an ideal 500 Ω, at 0.92 dB of gain deviation), s
-  (1.72 dB).
+- Iq/IO: m-p25 (17.7%), m-p35 (16.7%), s (19.6%), w2 (20.3%).
 
 <!-- tables begin -->
 Tables written by study/conveyor/report.tcl from the results of `make study`.
