@@ -40,13 +40,14 @@ The gains are mirror unit ratios, each output's units over the mirror input's:
 
 g1 g3 = 2 g2, as the allpass connection needs. The bias inputs are driven by
 the allpass core's local bias; the benches drive them from ideal references
-through replica devices (wigwag::sizes::bench_replicas), the way the core will.
+through replica devices (wigwag::sizes::bench_replicas), as the core's local
+bias is planned.
 
 ## Layout
 
 layout/generator.tcl builds each cell from the netlist that xschem writes
 (build/netlist/CELL.spice) and its own placement file (layout/CELL.place.tcl),
-since cccii2 has no turn row. A member written ?NAME in a placement is placed
+since cccii2 has no turn and no z- devices in its mirror rows. A member written ?NAME in a placement is placed
 only where the netlist has it, which is how the gate capacitor on d3 follows
 its finger count. The n loop devices and the follower sit in isolated p-wells
 inside deep n-well, the p loop devices in their own n-well on wp; every other

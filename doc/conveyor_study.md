@@ -305,8 +305,8 @@ uA.
 The loop bench reads the response of ix1 from 30 MHz to 1 GHz on the extracted
 cells (row loop_hf_peak, at most +1 dB). With the cells of s it reached 1.64,
 1.43 and 1.72 dB at tt, slow_cold and fast_hot, against 1.28 to 1.72 dB on
-schematic (Rz at 1 and 1.3 times), and the peak sat at 35 to 50 MHz, not at the follower resonance
-near 117 MHz. At code 15, 10 f0 is 33 MHz, so this is the top of the allpass
+schematic (Rz at 1 and 1.3 times), and the peak sat at 35 to 50 MHz, not at
+the follower resonance near 117 MHz. At code 15, 10 f0 is 33 MHz, so this is the top of the allpass
 band. There a lag τ of the loop paths lifts the magnitude of the response
 above 1 by about 2 ω0 τ, and on the extracted cells the paths of s lagged
 37.8 degrees (CCCII1 from X to its g1 output), 19.4 degrees (CCCII2 from Y to
@@ -315,9 +315,11 @@ wiring capacitance out of the extracted netlist took the peak without Rz from
 2.15 dB to 1.74 dB, and the junction areas from there to the schematic's
 1.55 dB. Probing the nodes put most of CCCII1's lag on its mirror gates (d4
 and gp) at 1 uA a unit, and most of CCCII2's Y to X lag on the gate node b of
-its p half, which the input branch drives at IO2. A partial cut makes it
-worse, because the plateau then reaches further above 30 MHz, so the steps
-below were kept only where the extracted figure fell at all three corners.
+its p half, which the input branch drives at IO2. A partial cut can make the
+figure worse, because the plateau then reaches further above 30 MHz, so each
+step below was judged by the extracted figure at all three corners and not by
+the lag alone: the cheap steps of t-lean raised it on their own, and paid off
+only with IO1 doubled (t).
 These runs used the loop bench of signoff/phaser.toml on cells built from
 edited copies of design/sizes.tcl; each row below is a study variant with the
 same devices, so its schematic figures are in the tables.
@@ -343,9 +345,9 @@ recovered at 1.3 uA and latched at 1 uA (at fast_hot). Other steps were
 tried on the extracted loop and not kept: CCCII2's input branch at Iq/2 (on t,
 0.83 dB without Rz at tt, but Gcap Rx2/g2 doubles and the loss below f0 rose
 from 0.28 to 0.63 dB), IO1 at 2.5 uA (0.93, 0.76 and 1.00 dB on t, about
-9 uA more),
-narrower n and p mirror units in CCCII1 alone, smaller gate capacitors, and
-n mirror units 1/0.25 (whose mismatch we did not want in the gains).
+9 uA more), narrower n and p mirror units in CCCII1 alone, smaller gate
+capacitors, and n mirror units 1/0.25 (whose mismatch we did not want in the
+gains).
 
 ## Choice
 
