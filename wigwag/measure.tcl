@@ -110,6 +110,18 @@ proc ::wigwag::measure::last_periods {times values frequency periods} {
     return $tail
 }
 
+# Two equal lists of at least two finite numbers, or an error naming caller
+proc ::wigwag::measure::series {caller xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "measure: $caller needs two equal lists of at least two points"
+    }
+    foreach value [concat $xs $ys] {
+        if {![::wigwag::finite $value]} {
+            error "measure: $caller got '$value', not a number"
+        }
+    }
+}
+
 # Frequency where a phase curve (degrees, unwrapped) first crosses target,
 # interpolated linearly in log frequency
 proc ::wigwag::measure::crossing {frequencies phases target} {
@@ -228,14 +240,7 @@ proc ::wigwag::measure::window {xs values centre floor} {
 # circuit drives into the node at each. A point where that current falls
 # through zero is stable, one where it rises is not. Returns {voltage kind ...}.
 proc ::wigwag::measure::rest_points {voltages currents} {
-    if {[llength $voltages] != [llength $currents] || [llength $voltages] < 2} {
-        error "measure: rest_points needs two equal lists of at least two points"
-    }
-    foreach value [concat $voltages $currents] {
-        if {![::wigwag::finite $value]} {
-            error "measure: rest_points got '$value', not a number"
-        }
-    }
+    series rest_points $voltages $currents
     set points {}
     set last_v {}
     set last_i 0
@@ -290,14 +295,7 @@ proc ::wigwag::measure::gain_db {reals imaginaries} {
 # value of largest magnitude, loss the negated least value below f0, peak the
 # greatest value above f0. Each stretch counts its ends, interpolated.
 proc ::wigwag::measure::band_split {frequencies values f0} {
-    if {[llength $frequencies] != [llength $values] || [llength $frequencies] < 2} {
-        error "measure: band_split needs two equal lists of at least two points"
-    }
-    foreach value [concat $frequencies $values] {
-        if {![::wigwag::finite $value]} {
-            error "measure: band_split got '$value', not a number"
-        }
-    }
+    series band_split $frequencies $values
     set previous 0
     foreach f $frequencies {
         if {$f <= $previous} {
@@ -367,14 +365,7 @@ proc ::wigwag::measure::peak {xs values low high} {
 
 # Peak-to-peak of a waveform over the last window of the run
 proc ::wigwag::measure::ripple {times values window} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "measure: ripple needs two equal lists of at least two samples"
-    }
-    foreach value [concat $times $values] {
-        if {![::wigwag::finite $value]} {
-            error "measure: ripple got '$value', not a number"
-        }
-    }
+    series ripple $times $values
     set previous [lindex $times 0]
     foreach time [lrange $times 1 end] {
         if {$time <= $previous} {

@@ -70,6 +70,9 @@ foreach line [split [string trim [read_text [file join $build $name.results]]] \
 if {![string is double -strict $farads]} {
     fail "the study results of $name hold no capacitor"
 }
+if {abs([dict get $sizes allpass capacitance] / $farads - 1) > 0.005} {
+    fail "C of design/sizes.tcl is not the $farads F of variant $name"
+}
 
 if {[catch {exec signoff extract signoff/phaser.toml cccii1 cccii2 2>@1} output]} {
     fail "signoff extract failed: $output"
