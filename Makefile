@@ -12,7 +12,7 @@ DRAWN := w2
 XSCHEM := xschem -q -x -n -s -r --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :[pwd]/xschem; source wigwag/sizes.tcl
 
-NETLISTS := $(CONVEYORS:%=build/netlist/%.spice)
+NETLISTS := $(CONVEYORS:%=build/netlist/%.spice) build/netlist/allpass.spice
 LAYOUTS := $(CONVEYORS:%=build/layout/%.gds)
 BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice
 
@@ -37,6 +37,15 @@ build/netlist/%.spice: xschem/cccii.sch $(SIZES) wigwag/sizes.tcl | $(HOME)/.xsc
 	    -o build/netlist/$* --netlist_filename cccii.spice $< > build/netlist/$*/xschem.log 2>&1
 	sed -e 's/^\.subckt cccii /.subckt $* /' -e 's/^\.ends$$/.ends $*/' build/netlist/$*/cccii.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# The allpass core instantiates both conveyor cells by name; signoff takes
+# their subcircuits from their own netlists.
+build/netlist/allpass.spice: xschem/allpass.sch xschem/conveyor.sym xschem/conveyor_zp.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
+	mkdir -p build/netlist/allpass
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); wigwag::sizes::use $(SIZES) cccii1; set lvs_netlist 1' \
+	    -o build/netlist/allpass --netlist_filename allpass.spice $< > build/netlist/allpass/xschem.log 2>&1
+	cp build/netlist/allpass/allpass.spice $@
+	grep -q '^\.subckt allpass ' $@
 
 build/benches/%.spice: xschem/%.sch xschem/conveyor.sym xschem/conveyor_zp.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
 	mkdir -p build/benches

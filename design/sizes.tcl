@@ -10,6 +10,11 @@
 # The source and sink replicas carry replica_share of IO with as few
 # fingers; the cascode replica carries cascode_share of one unit's current
 # and is that much longer.
+# The allpass core makes the bias of both conveyors from IO1 and IO2. Its
+# cascode gate and well branches run at one CCCII1 sink finger's current
+# (1 uA), so the drop and well resistors are res_high_po of 220 and 300 kOhm
+# at tt (995 Ohm per um at 0.35 um, 958 Ohm in the heads): a 0.22 V drop
+# and a 0.3 V well bias.
 # Neither conveyor has the gate capacitor on d3 (compensation, zero fingers):
 # on the extracted cells it only added lag to the allpass loop.
 # IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop.
@@ -37,6 +42,9 @@ set sizes {
         cascodes {}
         bias {a 3 unit 1.0227e-7}
     }
-    local_bias {forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25}
+    local_bias {
+        forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25
+        drop_resistor {0.35 220} well_resistor {0.35 300}
+    }
     allpass {capacitance 6.31e-12 rz {2.85 1.8}}
 }

@@ -42,9 +42,14 @@ proc ::wigwag::sizes::load {path} {
         }
         check $path $name [dict get $data $name]
     }
-    foreach key {forward cascode_drop replica replica_share cascode_share} {
+    foreach key {forward cascode_drop replica replica_share cascode_share drop_resistor well_resistor} {
         if {![dict exists $data local_bias $key]} {
             error "sizes: $path: local_bias has no $key"
+        }
+    }
+    foreach key [dict keys [dict get $data local_bias]] {
+        if {$key ni {forward cascode_drop replica replica_share cascode_share drop_resistor well_resistor}} {
+            error "sizes: $path: local_bias has an unknown entry '$key'"
         }
     }
     number $path "local_bias forward" [dict get $data local_bias forward] 0 0.4
@@ -69,23 +74,22 @@ proc ::wigwag::sizes::load {path} {
     set share [dict get $data local_bias cascode_share]
     number $path "local_bias cascode_share" $share 0.01 1
     number $path "cascode replica length" [expr {[lindex $replica 1] / $share}] 0.15 20
+    foreach key {drop_resistor well_resistor} {
+        resistor $path "local_bias $key" [dict get $data local_bias $key] 1000
+    }
+    set fingers [core_fingers $data]
+    dict for {what count} $fingers {
+        if {abs($count - round($count)) > 1e-9 || round($count) < 1} {
+            error "sizes: $path: the core's [string map {_ " "} $what] take [format %.3g $count] fingers, not a whole number"
+        }
+    }
     foreach key {capacitance rz} {
         if {![dict exists $data allpass $key]} {
             error "sizes: $path: allpass has no $key"
         }
     }
     number $path "allpass capacitance" [dict get $data allpass capacitance] 1e-13 1e-10
-    set rz [dict get $data allpass rz]
-    if {[llength $rz] != 2} {
-        error "sizes: $path: allpass rz must be a res_high_po width and length"
-    }
-    lassign $rz width length
-    number $path "allpass rz width" $width 0.35 5.73
-    variable resistor_widths
-    if {$width ni $resistor_widths} {
-        error "sizes: $path: allpass rz width $width is none of the kit's res_high_po widths ($resistor_widths)"
-    }
-    number $path "allpass rz length" $length 0.5 50
+    resistor $path "allpass rz" [dict get $data allpass rz] 50
     foreach key [dict keys [dict get $data allpass]] {
         if {$key ni {capacitance rz}} {
             error "sizes: $path: allpass has an unknown entry '$key'"
@@ -97,6 +101,20 @@ proc ::wigwag::sizes::load {path} {
         }
     }
     return $data
+}
+
+# A res_high_po as {width length}, at one of the kit's widths
+proc ::wigwag::sizes::resistor {path what pair longest} {
+    variable resistor_widths
+    if {[llength $pair] != 2} {
+        error "sizes: $path: $what must be a res_high_po width and length"
+    }
+    lassign $pair width length
+    number $path "$what width" $width 0.35 5.73
+    if {$width ni $resistor_widths} {
+        error "sizes: $path: $what width $width is none of the kit's res_high_po widths ($resistor_widths)"
+    }
+    number $path "$what length" $length 0.5 $longest
 }
 
 proc ::wigwag::sizes::number {path what value low high} {
@@ -348,4 +366,55 @@ proc ::wigwag::sizes::bench_replicas {tag current unit} {
     set replica [list $width [expr {$length / $cascode}]]
     return [join [replicas $tag "$share*$current" "$cascode*$unit" [get local_bias cascode_drop] \
         {*}$scaled $replica] \n]
+}
+
+# Finger counts of the allpass core's local bias that must come out whole.
+# Its branches (cascode gates and wells) carry the current of one finger of
+# CCCII1's sink, taken from the sink and source gates of CCCII1.
+proc ::wigwag::sizes::core_fingers {data} {
+    set groups [dict get $data cccii1 groups]
+    set units [dict get $data cccii1 units]
+    set sink [lindex [dict get $groups sink] 2]
+    set source [lindex [dict get $groups source] 2]
+    set share [dict get $data local_bias cascode_share]
+    return [dict create \
+        source_branches [expr {double($source) / $sink}] \
+        cascode_replicas [expr {double([dict get $units input]) / ($sink * $share * [dict get $units xstage])}]]
+}
+
+# Width, length or finger count (key w, l or m) of a device of the allpass
+# core's drawing: the bias inputs' diodes (MB1, MB2), the source gate
+# replicas and their feeds (MB3 to MB6), the cascode gate branches (MB7 to
+# MB10, RP, RN), the well branch (MB11, MB12, RWN, RWP) and Rz
+proc ::wigwag::sizes::core {device key} {
+    variable data
+    set bias [get local_bias]
+    set share [dict get $bias replica_share]
+    set fingers [core_fingers $data]
+    lassign [dict get $bias replica] replica_w replica_l
+    set cascode [list $replica_w [expr {$replica_l / [dict get $bias cascode_share]}] \
+        [expr {round([dict get $fingers cascode_replicas])}]]
+    set branch [expr {round([dict get $fingers source_branches])}]
+    switch -- $device {
+        MB1 {set size [get cccii1 groups sink]}
+        MB2 {set size [get cccii2 groups sink]}
+        MB3 - MB5 - MB4 - MB6 {
+            set name [dict get {MB3 cccii1 MB4 cccii1 MB5 cccii2 MB6 cccii2} $device]
+            set group [expr {$device in {MB3 MB5} ? "sink" : "source"}]
+            lassign [get $name groups $group] width length count
+            set size [list $width $length [expr {round($share * $count)}]]
+        }
+        MB7 - MB12 {set size [lreplace [get cccii1 groups sink] 2 2 1]}
+        MB9 - MB11 {set size [lreplace [get cccii1 groups source] 2 2 $branch]}
+        MB8 - MB10 {set size $cascode}
+        RP - RN {set size [dict get $bias drop_resistor]}
+        RWN - RWP {set size [dict get $bias well_resistor]}
+        RZ {set size [get allpass rz]}
+        default {error "sizes: the allpass core has no device $device"}
+    }
+    set index [dict get {w 0 l 1 m 2} $key]
+    if {$index >= [llength $size]} {
+        error "sizes: $device of the allpass core has no $key"
+    }
+    return [lindex $size $index]
 }
