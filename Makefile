@@ -14,7 +14,8 @@ XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; append XSCHEM_LI
 
 NETLISTS := $(CONVEYORS:%=build/netlist/%.spice) build/netlist/allpass.spice
 LAYOUTS := $(CONVEYORS:%=build/layout/%.gds)
-BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice
+BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice \
+    build/benches/tb_ac.spice build/benches/tb_thd.spice build/benches/tb_step.spice
 
 .PHONY: all views netlists layouts benches signoff test study characterise clean
 
@@ -47,7 +48,7 @@ build/netlist/allpass.spice: xschem/allpass.sch xschem/conveyor.sym xschem/conve
 	cp build/netlist/allpass/allpass.spice $@
 	grep -q '^\.subckt allpass ' $@
 
-build/benches/%.spice: xschem/%.sch xschem/conveyor.sym xschem/conveyor_zp.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
+build/benches/%.spice: xschem/%.sch xschem/conveyor.sym xschem/conveyor_zp.sym xschem/allpass.sym $(SIZES) wigwag/sizes.tcl | $(HOME)/.xschem
 	mkdir -p build/benches
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); wigwag::sizes::use $(SIZES) cccii2' \
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1

@@ -40,7 +40,7 @@ set sizes {
         }
         units {xstage 4 input 2 zp1 1 zp2 8 zn 0 turn 0 follower 4}
         cascodes {}
-        bias {a 3 unit 1.0227e-7}
+        bias {a 2 unit 1.12497e-7}
     }
     local_bias {
         forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25

@@ -1,0 +1,80 @@
+# Types out design/prediction.csv until the sizing tool writes it:
+# f0 = g2 / (2 pi Rx2 C) for every lock corner and code.
+# tclsh design/hand_prediction.tcl [OUTPUT]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source wigwag/sizes.tcl
+source wigwag/corners.tcl
+
+# Rx2 in ohm at codes 0, 8 and 15, from the conveyor bench on the extracted
+# cccii2 (characterise/conveyor.tcl, signoff sim conveyor at each corner,
+# with a = 2 and Iu = 112.5 nA)
+set measured {
+    tt        {0 26113 8 6302.3 15 3999.4}
+    slow_cold {0 27024 8 6347.3 15 4055.7}
+    fast_hot  {0 23992 8 6326.5 15 4102.8}
+}
+set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
+
+# Rx2 between two measured codes, as a power of IO2 through both
+proc rx2 {points data code} {
+    foreach {low high} {0 8 8 15} {
+        if {$code >= $low && $code <= $high} break
+    }
+    set io_low [::wigwag::sizes::bias_current $data $low]
+    set io_high [::wigwag::sizes::bias_current $data $high]
+    set io [::wigwag::sizes::bias_current $data $code]
+    set exponent [expr {log([dict get $points $low] / [dict get $points $high]) / log($io_high / $io_low)}]
+    return [expr {[dict get $points $low] * ($io / $io_low) ** (-$exponent)}]
+}
+
+# C of the drawn capacitor at one corner, from an AC run of the kit device
+proc capacitance {corner name side} {
+    set folder [file join build prediction $name]
+    file mkdir $folder
+    set deck [list "* cap_mim_m3_1 at $name" [::wigwag::corners::header $corner] \
+        "xc top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" "vt top 0 dc 0 ac 1" \
+        .control "ac lin 1 1e6 1e6" "let farads = -imag(i(vt)) / (2 * pi * 1e6)" "print farads" .endc .end]
+    set channel [open [file join $folder deck.cir] w]
+    puts $channel [join $deck \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck"
+    close $channel
+    set log [exec sh -c "cd $folder && ngspice -b deck.cir 2>&1"]
+    if {![regexp -line {^farads = (\S+)} $log -> farads] || ![::wigwag::finite $farads]} {
+        error "hand_prediction: no capacitance from the run in $folder"
+    }
+    return $farads
+}
+
+set output [expr {$argc > 0 ? [lindex $argv 0] : "design/prediction.csv"}]
+::wigwag::sizes::use design/sizes.tcl cccii2
+set data [::wigwag::sizes::get cccii2]
+set gain [::wigwag::sizes::gain cccii2 zp1]
+set side [::wigwag::sizes::capacitor_side]
+set corners [::wigwag::corners::read signoff/phaser.limits.toml]
+set pi [expr {acos(-1)}]
+
+set lines [list \
+    "# Hand calculation, not the sizing tool: predicted f0 = g2 / (2 pi Rx2 C), the plan's formula, with g2 = $gain." \
+    "# Rx2 at codes 0, 8 and 15 from $source_run, between them as a power of IO2 through both." \
+    "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives." \
+    "# Typed out by tclsh design/hand_prediction.tcl." \
+    "corner,code,io2_a,rx2_ohm,capacitance_f,f0_hz"]
+foreach name [dict keys $corners] {
+    if {![dict exists $measured $name]} {
+        error "hand_prediction: no Rx2 for corner $name"
+    }
+    set farads [capacitance [dict get $corners $name] $name $side]
+    for {set code 0} {$code <= 15} {incr code} {
+        set rx [rx2 [dict get $measured $name] $data $code]
+        set f0 [expr {$gain / (2 * $pi * $rx * $farads)}]
+        lappend lines [format "%s,%d,%.5g,%.5g,%.5g,%.5g" $name $code \
+            [::wigwag::sizes::bias_current $data $code] $rx $farads $f0]
+    }
+}
+set channel [open $output w]
+puts $channel [join $lines \n]
+close $channel

@@ -36,7 +36,7 @@ The gains are mirror unit ratios, each output's units over the mirror input's:
 | cell | zp1 | zp2 | zn | IO |
 |---|---|---|---|---|
 | cccii1 | 1 (to apn) | g1 = 1/4 (to cap) | 1 (to app) | 2 uA |
-| cccii2 | g2 = 1/2 (to cap) | g3 = 4 (to iin) | none | (3 + code) x 102.3 nA |
+| cccii2 | g2 = 1/2 (to cap) | g3 = 4 (to iin) | none | (2 + code) x 112.5 nA |
 
 g1 g3 = 2 g2, as the allpass connection needs. The bias inputs are driven by
 the allpass core's local bias; the benches drive them from ideal references
@@ -124,17 +124,17 @@ Tables written by characterise/conveyor.tcl (make characterise) from `signoff si
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | γ, zn | β |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 11.95 | 3.82 | 2.55 | 1.0013 | 1.0013 | 1.0015 | 0.9558 |
-| slow_cold | 12.03 | 3.94 | 2.87 | 1.0009 | 1.0009 | 0.9997 | 0.8414 |
-| fast_hot | 11.83 | 3.99 | 2.69 | 0.9931 | 0.9931 | 0.9956 | 0.9505 |
+| tt | 15.80 | 3.82 | 2.48 | 1.0013 | 1.0013 | 1.0015 | 0.9558 |
+| slow_cold | 15.97 | 3.94 | 2.81 | 1.0009 | 1.0009 | 0.9997 | 0.8414 |
+| fast_hot | 15.38 | 3.99 | 2.61 | 0.9931 | 0.9931 | 0.9956 | 0.9505 |
 
 ### CCCII2 (IO2 at codes 0, 8 and 15)
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | β |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 19.82 | 6.30 | 4.13 | 1.0013 | 1.0013 | 0.9593 |
-| slow_cold | 20.38 | 6.35 | 4.18 | 1.0008 | 1.0008 | 0.9383 |
-| fast_hot | 18.58 | 6.33 | 4.23 | 0.9881 | 0.9881 | 0.9474 |
+| tt | 26.11 | 6.30 | 4.00 | 1.0013 | 1.0013 | 0.9593 |
+| slow_cold | 27.02 | 6.35 | 4.06 | 1.0008 | 1.0008 | 0.9383 |
+| fast_hot | 23.99 | 6.33 | 4.10 | 0.9881 | 0.9881 | 0.9474 |
 
 ### Both conveyors in the allpass loop (bench loop)
 
@@ -142,9 +142,9 @@ Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequ
 
 | corner | code 0 (dB at MHz) | code 8 | code 15 | node cap (mV) | node iin (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.23 at 30 | 0.48 at 30 | 0.70 at 131 | 4.1 | 3.2 |
-| slow_cold | 0.20 at 30 | 0.41 at 113 | 0.64 at 147 | 6.2 | 5.9 |
-| fast_hot | 0.21 at 30 | 0.67 at 30 | 0.77 at 30 | 1.1 | 4.5 |
+| tt | 0.16 at 30 | 0.48 at 30 | 0.72 at 133 | 4.2 | 3.3 |
+| slow_cold | 0.17 at 30 | 0.41 at 113 | 0.66 at 148 | 6.2 | 6.0 |
+| fast_hot | 0.09 at 30 | 0.67 at 30 | 0.77 at 30 | 1.1 | 4.6 |
 
 The worst response is 0.77 dB at fast_hot.
 
