@@ -1,0 +1,335 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root wigwag ac.tcl]
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# Measured f0 of codes 0..15: first at code 0, then each step in turn
+proc tuning {first steps} {
+    set result [list $first]
+    foreach step $steps {
+        lappend result [expr {[lindex $result end] * $step}]
+    }
+    return $result
+}
+
+set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+# 0.8 MHz at code 0 and 12% a step, so code 8 sits near 2 MHz
+set plain [tuning 0.8e6 [lrepeat 15 1.12]]
+
+# Log sweep at density points a decade through anchor, from start to stop
+proc sweep {anchor start stop density} {
+    set first [expr {int(ceil(log10($start / $anchor) * $density - 1e-9))}]
+    set last [expr {int(floor(log10($stop / $anchor) * $density + 1e-9))}]
+    set result {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend result [expr {$anchor * 10 ** ($index / double($density))}]
+    }
+    return $result
+}
+
+# One response file as the ac bench writes it, AP+ = (s/w0 - 1)/(s/w0 + 1)
+# and AP- its negative, with options to bend it:
+#   anchor      a frequency the sweep passes through exactly (default f0)
+#   app_db      gain of AP+ in dB, apn_db that of AP-
+#   edge_db     gain added to both outputs beyond a factor 15 from anchor
+#   swap        AP+ and AP- exchanged
+#   apn_sign    -1 for an AP- equal to AP+
+#   lowpass     AP+ = -1/(1 + s/w0), whose phase only tends to 90 deg
+#   rx, pole    vin = rx/(1 + j f/pole), pole 0 for a flat rx
+proc response {folder code f0 args} {
+    set options [dict merge {anchor {} app_db 0 apn_db 0 edge_db 0 swap 0 apn_sign 1 lowpass 0
+        rx 1000 pole 0 start 1e4 stop 1e8 density 100} $args]
+    dict with options {}
+    if {$anchor eq ""} {
+        set anchor $f0
+    }
+    set lines [list " frequency app_re app_im apn_re apn_im vin_re vin_im"]
+    foreach frequency [sweep $anchor $start $stop $density] {
+        set x [expr {$frequency / $f0}]
+        if {$lowpass} {
+            set re [expr {-1.0 / (1 + $x * $x)}]
+            set im [expr {$x / (1 + $x * $x)}]
+        } else {
+            set re [expr {($x * $x - 1) / ($x * $x + 1)}]
+            set im [expr {2 * $x / ($x * $x + 1)}]
+        }
+        set edge [expr {$frequency < $anchor / 15 || $frequency > $anchor * 15 ? $edge_db : 0}]
+        set app [expr {10 ** (($app_db + $edge) / 20.0)}]
+        set apn [expr {-$apn_sign * 10 ** (($apn_db + $edge) / 20.0)}]
+        set parts [list [expr {$app * $re}] [expr {$app * $im}] [expr {$apn * $re}] [expr {$apn * $im}]]
+        if {$swap} {
+            set parts [concat [lrange $parts 2 3] [lrange $parts 0 1]]
+        }
+        set y [expr {$pole > 0 ? $frequency / $pole : 0.0}]
+        lappend parts [expr {$rx / (1 + $y * $y)}] [expr {-$rx * $y / (1 + $y * $y)}]
+        lappend lines [format " %.12e %.12e %.12e %.12e %.12e %.12e %.12e" $frequency {*}$parts]
+    }
+    set channel [open [file join $folder ac_$code.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# A prediction file for corner tt with the given f0 of codes 0..15
+proc prediction {folder predicted} {
+    global codes
+    set lines [list "# f0 predicted by the sizing model" corner,code,f0_hz,io2_a]
+    foreach frequency $predicted code $codes {
+        lappend lines [format "tt,%d,%.12e,%.3e" $code $frequency [expr {1e-6 * (1 + $code)}]]
+    }
+    set path [file join $folder prediction.csv]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# A bench folder: every code at its measured f0 with the sweep anchored at
+# its predicted f0, and the options on code 8 only
+proc bench {name measured {predicted {}} {nominal {}}} {
+    global codes
+    file delete -force [file join [temporaryDirectory] $name]
+    set folder [makeDirectory $name]
+    if {$predicted eq ""} {
+        set predicted $measured
+    }
+    foreach f0 $measured anchor $predicted code $codes {
+        response $folder $code $f0 anchor $anchor {*}[expr {$code == 8 ? $nominal : {}}]
+    }
+    prediction $folder $predicted
+    return $folder
+}
+
+# Figures of a bench folder, as a dict
+proc figures {folder {corner tt}} {
+    set result [dict create]
+    foreach line [wigwag::ac::report $folder [file join $folder prediction.csv] $corner] {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        dict set result $name $value
+    }
+    return $result
+}
+
+# The predicted f0 of code 8 that puts the AP+ phase there at degrees
+proc offset {f0 degrees} {
+    set pi [expr {acos(-1)}]
+    return [expr {$f0 * tan((180.0 - $degrees) / 2 * $pi / 180)}]
+}
+
+# Predictions equal to the measured f0 but for code 8
+proc nominal {measured f0} {
+    return [lreplace $measured 8 8 $f0]
+}
+
+test ideal {the exact allpass reads +90 and -90 deg and 0 dB at f0 and every f0 as written} {
+    set result [figures [bench ideal $plain]]
+    set matches [lmap code {0 8 15} {near [dict get $result f0_hz_$code] [lindex $plain $code] 0.5}]
+    list {*}$matches [dict get $result phase_app_deg] [dict get $result phase_apn_deg] \
+        [near [dict get $result gain_app_dev_db] 0 1e-4] [near [dict get $result gain_apn_dev_db] 0 1e-4] \
+        [near [dict get $result f0_error_max_pct] 0 1e-3] [dict get $result rx1_ohm]
+} {1 1 1 90.000 -90.000 1 1 1 1000.00}
+
+set f0 [lindex $plain 8]
+foreach degrees {96.1 95.9 84.1 83.9} {
+    test phase-$degrees "a predicted f0 off so that AP+ reads $degrees deg there" {
+        set result [figures [bench phase-$degrees $plain [nominal $plain [offset $f0 $degrees]]]]
+        list [near [dict get $result phase_app_deg] $degrees 0.002] \
+            [near [dict get $result phase_apn_deg] [expr {$degrees - 180}] 0.002]
+    } {1 1}
+}
+
+test phase-bounds {96.1 deg lands above the 96 deg bound and 83.9 deg below 84} {
+    set high [figures [bench bound-high $plain [nominal $plain [offset $f0 96.1]]]]
+    set low [figures [bench bound-low $plain [nominal $plain [offset $f0 83.9]]]]
+    list [expr {[dict get $high phase_app_deg] > 96}] [expr {[dict get $high phase_apn_deg] > -84}] \
+        [expr {[dict get $low phase_app_deg] < 84}] [expr {[dict get $low phase_apn_deg] < -96}]
+} {1 1 1 1}
+
+test swapped {AP+ and AP- swapped fail and the message says so} -body {
+    figures [bench swapped $plain {} {swap 1}]
+} -returnCodes error -match glob -result {ac: ac_8.txt: AP+ starts with real part *, not negative, so AP+ and AP- are swapped*}
+
+test inverted-apn {an AP- that follows AP+ fails} -body {
+    figures [bench inverted $plain {} {apn_sign -1}]
+} -returnCodes error -match glob -result {ac: ac_8.txt: AP- starts with real part *, not positive*AP- is inverted}
+
+test gain-just-past {gains 0.501 dB and -0.499 dB read as such, and the other way round} {
+    set one [figures [bench gain-one $plain {} {app_db 0.501 apn_db -0.499}]]
+    set two [figures [bench gain-two $plain {} {app_db -0.499 apn_db 0.501}]]
+    list [dict get $one gain_app_dev_db] [dict get $one gain_apn_dev_db] [dict get $two gain_app_dev_db] [dict get $two gain_apn_dev_db]
+} {0.5010 -0.4990 -0.4990 0.5010}
+
+test gain-band {a gain of 3 dB beyond a factor 15 from f0 lies outside f0/10 to 10*f0 and does not count} {
+    set result [figures [bench gain-band $plain {} {edge_db 3 app_db 0.2}]]
+    list [dict get $result gain_app_dev_db] [near [dict get $result gain_apn_dev_db] 0 1e-4]
+} {0.2000 1}
+
+test error-order {the largest prediction error is found on the first code and on the last} {
+    set first [lmap f0 $plain error {-0.12 0.01 0.01 0.01 0.01 0.01 0.01 0.09 0.01 0.01 0.01 0.01 0.01 0.01 0.01 0.03} {
+        expr {$f0 * (1 + $error)}
+    }]
+    set last [lmap f0 $plain error {0.03 0.01 0.01 0.01 0.01 0.01 0.01 -0.09 0.01 0.01 0.01 0.01 0.01 0.01 0.01 0.12} {
+        expr {$f0 * (1 + $error)}
+    }]
+    list [dict get [figures [bench error-first $plain $first]] f0_error_max_pct] \
+        [dict get [figures [bench error-last $plain $last]] f0_error_max_pct]
+} {12.000 12.000}
+
+# 1.12^14 * 1.05 = 5.1315 and 1.12^14 * 0.98 = 4.7894
+test steps {the smallest step is found on the first and on the last step, and a falling step reads below 1} {
+    set first [figures [bench step-first [tuning 0.8e6 [concat 1.05 [lrepeat 14 1.12]]]]]
+    set last [figures [bench step-last [tuning 0.8e6 [concat [lrepeat 14 1.12] 1.05]]]]
+    set falling [figures [bench step-falling [tuning 0.8e6 [concat [lrepeat 7 1.12] 0.98 [lrepeat 7 1.12]]]]]
+    list [dict get $first f0_step_min] [dict get $first f0_ratio] [dict get $last f0_step_min] [dict get $last f0_ratio] \
+        [dict get $falling f0_step_min] [dict get $falling f0_ratio]
+} {1.0500 5.1315 1.0500 5.1315 0.9800 4.7894}
+
+test nominal-ratio {f0_nominal_hz is code 8 and f0_ratio is 1.12^15 = 5.4736} {
+    set result [figures [bench nominal $plain]]
+    list [near [dict get $result f0_nominal_hz] [expr {0.8e6 * 1.12 ** 8}] 0.5] [dict get $result f0_ratio]
+} {1 5.4736}
+
+# vin = 25 kohm with a pole at 1 MHz, read at 220 kHz: 25000/sqrt(1 + 0.22^2)
+test rx1 {rx1_ohm is |vin| at a tenth of the predicted f0 of code 8} {
+    set result [figures [bench rx1 $plain [nominal $plain 2.2e6] {rx 25e3 pole 1e6}]]
+    near [dict get $result rx1_ohm] 24416.11 0.05
+} 1
+
+test missing-corner {a corner missing from the prediction fails} -body {
+    figures [bench corner $plain] fast_hot
+} -returnCodes error -match glob -result {prediction: *prediction.csv has no rows for corner fast_hot}
+
+test no-crossing {an AP+ whose phase never reaches 90 deg fails} -body {
+    set folder [bench crossing $plain]
+    response $folder 3 [lindex $plain 3] lowpass 1
+    figures $folder
+} -returnCodes error -result {ac: ac_3.txt: the AP+ phase never crosses 90 deg}
+
+test short-sweep {a sweep of code 8 that stops below ten times its f0 fails} -body {
+    figures [bench short $plain {} {stop 15e6}]
+} -returnCodes error -match glob -result {ac: ac_8.txt covers * Hz, not 1.981e+05 to 1.981e+07 Hz around the predicted f0}
+
+test coarse-sweep {a sweep of 5 points a decade is too coarse} -body {
+    figures [bench coarse $plain {} {density 5}]
+} -returnCodes error -match glob -result {ac: ac_8.txt has 11 points from * Hz, fewer than 20}
+
+test missing-column {a file without vin_im fails} -body {
+    set folder [bench column $plain]
+    set channel [open [file join $folder ac_15.txt] w]
+    puts $channel " frequency app_re app_im apn_re apn_im vin_re\n 1e4 -1 0 1 0 1000\n 1e8 1 0 -1 0 1000"
+    close $channel
+    figures $folder
+} -returnCodes error -result {ac: ac_15.txt has no column vin_im}
+
+# The post script as signoff runs it: exit code, output and error output
+proc post {folder args} {
+    global root
+    set status 0
+    set output [file join $folder post.out]
+    set errors [file join $folder post.err]
+    if {[catch {exec tclsh [file join $root wigwag ac.tcl] {*}$args $folder > $output 2> $errors}]} {
+        set status [lindex $::errorCode 2]
+    }
+    return [list $status [string trim [viewFile $output]] [string trim [viewFile $errors]]]
+}
+
+# A bench folder with one response file rewritten by script, which takes
+# the file's text and returns the new text
+proc spoilt {name code script} {
+    global plain
+    set folder [bench $name $plain]
+    set path [file join $folder ac_$code.txt]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [apply [list text $script] $text]
+    close $channel
+    return $folder
+}
+
+set env(SIGNOFF_CORNER) tt
+foreach {name code script pattern} {
+    empty 0 {return ""} {ac: *ac_0.txt holds no data}
+    garbled 8 {regsub {(\n \S+ \S+ )\S+} $text {\1-1.2.3e-4}} {ac: *ac_8.txt line 2: '-1.2.3e-4' is not a number}
+    truncated 8 {
+        set lines [split $text \n]
+        set cut [join [lrange [lindex $lines 199] 0 2]]
+        join [concat [lrange $lines 0 198] [list $cut]] \n
+    } {ac: *ac_8.txt line 200 has 3 values for 7 columns}
+    cut 12 {join [lrange [split $text \n] 0 250] \n} {ac: ac_12.txt covers * Hz, not * Hz around the predicted f0}
+} {
+    test post-$name "a $name response file prints no figure and exits 1 with one line" {
+        set folder [spoilt $name $code $script]
+        lassign [post $folder --prediction [file join $folder prediction.csv]] status output errors
+        list $status $output [llength [split $errors \n]] [string match $pattern $errors]
+    } {1 {} 1 1}
+}
+
+test post-missing {a missing response file prints no figure and exits 1} {
+    set folder [bench post-missing $plain]
+    file delete [file join $folder ac_5.txt]
+    lassign [post $folder --prediction [file join $folder prediction.csv]] status output errors
+    list $status $output [string match {ac: no data file *ac_5.txt} $errors]
+} {1 {} 1}
+
+test post-whole {the post script prints every figure of a good bench} {
+    set folder [bench post-whole $plain]
+    lassign [post $folder --prediction [file join $folder prediction.csv]] status output errors
+    list $status [llength [split $output \n]] [lindex [split $output \n] 0] [lindex [split $output \n] end] $errors
+} {0 25 {f0_hz_0 = 800000.0} {rx1_ohm = 1000.00} {}}
+
+test post-defaults {the folder comes from SIGNOFF_DIR and the prediction from design/prediction.csv} {
+    set folder [bench post-defaults $plain]
+    file mkdir [file join $folder design]
+    file rename [file join $folder prediction.csv] [file join $folder design prediction.csv]
+    set status [catch {exec sh -c {cd "$1" && SIGNOFF_DIR="$1" tclsh "$2" 2>&1} sh $folder [file join $root wigwag ac.tcl]} output]
+    list $status [regexp {^f0_hz_8 = (\S+)$} [lindex [split $output \n] 8] -> value] [near $value [lindex $plain 8] 0.5]
+} {0 1 1}
+
+test post-corner {a missing SIGNOFF_CORNER stops the post script} {
+    set folder [bench post-corner $plain]
+    unset env(SIGNOFF_CORNER)
+    lassign [post $folder --prediction [file join $folder prediction.csv]] status output errors
+    set env(SIGNOFF_CORNER) tt
+    list $status $output $errors
+} {2 {} {ac: set SIGNOFF_CORNER to the corner of the run}}
+
+# Cross-check on ngspice's own files: a lattice of two RC halves, v(h) - v(l)
+# = (sRC - 1)/(sRC + 1), buffered from node iin where 1 A AC meets 12 kohm.
+# Its f0 is 1/(2 pi R C) with R = 1 kohm, C stepped 12% a code.
+test ngspice-allpass {ac.tcl reads f0 from ngspice within 0.5% of 1/(2 pi R C), +90/-90 deg there and rx1 = 12 kohm} {
+    set folder [makeDirectory spice]
+    set pi [expr {acos(-1)}]
+    set formula {}
+    set control {}
+    for {set code 0} {$code < 16} {incr code} {
+        set capacitance [format %.6e [expr {79.577e-12 * 1.12 ** (8 - $code)}]]
+        lappend formula [expr {1.0 / (2 * $pi * 1e3 * $capacitance)}]
+        lappend control "alter c1 = $capacitance" "alter c2 = $capacitance" "ac dec 100 10k 100meg" \
+            "let app_re = real((v(h) - v(l)) / 12e3)" "let app_im = imag((v(h) - v(l)) / 12e3)" \
+            "let apn_re = -app_re" "let apn_im = -app_im" "let vin_re = real(v(iin))" "let vin_im = imag(v(iin))" \
+            "wrdata ac_$code.txt app_re app_im apn_re apn_im vin_re vin_im"
+    }
+    set channel [open [file join $folder deck.cir] w]
+    puts $channel [join [list "* allpass cross-check" "iin 0 iin dc 0 ac 1" "r1 iin 0 12k" "e1 drive 0 iin 0 1" \
+        "c1 drive h 1p" "r2 h 0 1k" "r3 drive l 1k" "c2 l 0 1p" \
+        .control "set wr_singlescale" "set wr_vecnames" "option numdgt=10" {*}$control .endc .end] \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    exec sh -c {cd "$1" && ngspice -b deck.cir > run.log 2>&1} sh $folder
+    prediction $folder $formula
+    set result [figures $folder]
+    list [expr {[dict get $result f0_error_max_pct] < 0.5}] \
+        [near [dict get $result f0_nominal_hz] [lindex $formula 8] [expr {0.005 * [lindex $formula 8]}]] \
+        [near [dict get $result phase_app_deg] 90 0.5] [near [dict get $result phase_apn_deg] -90 0.5] \
+        [near [dict get $result gain_app_dev_db] 0 0.01] [near [dict get $result rx1_ohm] 12000 1]
+} {1 1 1 1 1 1}
+
+cleanupTests

@@ -1,0 +1,178 @@
+# Allpass f0, gain and phase of every code from the ac bench's files ac_CODE.txt
+# tclsh wigwag/ac.tcl [--prediction PATH] [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, the corner is $SIGNOFF_CORNER)
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] prediction.tcl]
+
+namespace eval ::wigwag::ac {
+    variable columns {frequency app_re app_im apn_re apn_im vin_re vin_im}
+    variable nominal 8
+    variable density 10
+}
+
+# Phases shifted by whole turns so the first lies in (floor, floor + 360]
+proc ::wigwag::ac::branch {phases floor} {
+    set turns [expr {ceil(([lindex $phases 0] - $floor) / 360.0) - 1}]
+    return [lmap phase $phases {expr {$phase - 360.0 * $turns}}]
+}
+
+# One response file, checked, as its columns plus the phases app_deg and
+# apn_deg. The sweep must run from a decade below the predicted f0 to twice
+# it, or to ten times it when wide is set, with at least density points a
+# decade over that stretch.
+proc ::wigwag::ac::response {path predicted wide} {
+    variable columns
+    variable density
+    set name [file tail $path]
+    set table [::wigwag::measure::read_table $path]
+    foreach column $columns {
+        if {![dict exists $table $column]} {
+            error "ac: $name has no column $column"
+        }
+    }
+
+    # sweep
+    set frequencies [dict get $table frequency]
+    set previous 0
+    foreach frequency $frequencies {
+        if {$frequency <= $previous} {
+            error "ac: $name: frequencies must be positive and rising"
+        }
+        set previous $frequency
+    }
+    set low [expr {$predicted / 10.0}]
+    set high [expr {$predicted * ($wide ? 10.0 : 2.0)}]
+    if {[lindex $frequencies 0] > $low || [lindex $frequencies end] < $high} {
+        error [format "ac: %s covers %.4g to %.4g Hz, not %.4g to %.4g Hz around the predicted f0" \
+            $name [lindex $frequencies 0] [lindex $frequencies end] $low $high]
+    }
+    set inside [llength [lmap frequency $frequencies {
+        if {$frequency < $low || $frequency > $high} continue
+        set frequency
+    }]]
+    set needed [expr {int(ceil($density * log10($high / $low)))}]
+    if {$inside < $needed} {
+        error [format "ac: %s has %d points from %.4g to %.4g Hz, fewer than %d" $name $inside $low $high $needed]
+    }
+
+    # sense of both outputs well below f0
+    set app_re [lindex [dict get $table app_re] 0]
+    set apn_re [lindex [dict get $table apn_re] 0]
+    if {$app_re >= 0} {
+        error "ac: $name: AP+ starts with real part $app_re, not negative, so AP+ and AP- are swapped or AP+ is inverted"
+    }
+    if {$apn_re <= 0} {
+        error "ac: $name: AP- starts with real part $apn_re, not positive, so AP+ and AP- are swapped or AP- is inverted"
+    }
+
+    foreach output {app apn} floor {0 -180} {
+        set phases [::wigwag::measure::unwrap [dict get $table ${output}_re] [dict get $table ${output}_im]]
+        dict set table ${output}_deg [branch $phases $floor]
+    }
+    return $table
+}
+
+# Frequency where the AP+ phase first crosses +90 degrees
+proc ::wigwag::ac::measured_f0 {table name} {
+    if {[catch {::wigwag::measure::crossing [dict get $table frequency] [dict get $table app_deg] 90} frequency]} {
+        error "ac: $name: the AP+ phase never crosses 90 deg"
+    }
+    return $frequency
+}
+
+# Figure lines of one corner
+proc ::wigwag::ac::report {folder prediction corner} {
+    variable nominal
+    set predicted [::wigwag::prediction::corner $prediction $corner]
+
+    # measured f0 of every code
+    set measured {}
+    for {set code 0} {$code < 16} {incr code} {
+        set path [file join $folder ac_$code.txt]
+        set table [response $path [dict get $predicted $code] [expr {$code == $nominal}]]
+        lappend measured [measured_f0 $table [file tail $path]]
+        if {$code == $nominal} {
+            set centre $table
+        }
+    }
+
+    # tuning
+    set step_min {}
+    foreach lower [lrange $measured 0 end-1] upper [lrange $measured 1 end] {
+        set step [expr {$upper / $lower}]
+        if {$step_min eq "" || $step < $step_min} {
+            set step_min $step
+        }
+    }
+    set error_max 0.0
+    foreach code [lsort -integer [dict keys $predicted]] frequency $measured {
+        set error [expr {100.0 * abs([dict get $predicted $code] - $frequency) / $frequency}]
+        set error_max [expr {max($error_max, $error)}]
+    }
+
+    # nominal code around its predicted f0
+    set f0 [dict get $predicted $nominal]
+    set frequencies [dict get $centre frequency]
+    foreach output {app apn} {
+        set gains [::wigwag::measure::gain_db [dict get $centre ${output}_re] [dict get $centre ${output}_im]]
+        set gain($output) [dict get [::wigwag::measure::band_split $frequencies $gains $f0] deviation]
+        set phase($output) [::wigwag::measure::at $frequencies [dict get $centre ${output}_deg] $f0]
+    }
+    set magnitudes [lmap re [dict get $centre vin_re] im [dict get $centre vin_im] {expr {hypot($re, $im)}}]
+    set rx1 [::wigwag::measure::at $frequencies $magnitudes [expr {$f0 / 10.0}]]
+
+    set lines {}
+    foreach code [lsort -integer [dict keys $predicted]] frequency $measured {
+        lappend lines [format "f0_hz_%d = %.1f" $code $frequency]
+    }
+    lappend lines \
+        [format "f0_nominal_hz = %.1f" [lindex $measured $nominal]] \
+        [format "f0_ratio = %.4f" [expr {[lindex $measured end] / [lindex $measured 0]}]] \
+        [format "f0_step_min = %.4f" $step_min] \
+        [format "f0_error_max_pct = %.3f" $error_max] \
+        [format "gain_app_dev_db = %.4f" $gain(app)] \
+        [format "gain_apn_dev_db = %.4f" $gain(apn)] \
+        [format "phase_app_deg = %.3f" $phase(app)] \
+        [format "phase_apn_deg = %.3f" $phase(apn)] \
+        [format "rx1_ohm = %.2f" $rx1]
+    return $lines
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh wigwag/ac.tcl \[--prediction PATH\] \[FOLDER\]"
+    set prediction design/prediction.csv
+    set folder {}
+    set arguments $argv
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments argument]
+        if {$argument eq "--prediction" && [llength $arguments] > 0} {
+            set arguments [lassign $arguments prediction]
+        } elseif {$folder eq "" && ![string match -* $argument]} {
+            set folder $argument
+        } else {
+            puts stderr $usage
+            exit 2
+        }
+    }
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "ac: give a folder or set SIGNOFF_DIR"
+            exit 2
+        }
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+        puts stderr "ac: set SIGNOFF_CORNER to the corner of the run"
+        exit 2
+    }
+    if {[catch {::wigwag::ac::report $folder $prediction $env(SIGNOFF_CORNER)} result]} {
+        regsub -all {\s*\n\s*} $result { } result
+        regsub {^measure: } $result {} result
+        if {![string match "ac: *" $result]} {
+            set result "ac: $result"
+        }
+        puts stderr $result
+        exit 1
+    }
+    puts [join $result \n]
+}
