@@ -157,11 +157,16 @@ test inverted-apn {an AP- that follows AP+ fails} -body {
     figures [bench inverted $plain {} {apn_sign -1}]
 } -returnCodes error -match glob -result {ac: ac_8.txt: AP- starts with real part *, not positive*AP- is inverted}
 
-test gain-just-past {gains 0.501 dB and -0.499 dB read as such, and the other way round} {
+test gain-just-past {gains 0.501 dB and -0.499 dB read as their sizes, and the other way round} {
     set one [figures [bench gain-one $plain {} {app_db 0.501 apn_db -0.499}]]
     set two [figures [bench gain-two $plain {} {app_db -0.499 apn_db 0.501}]]
     list [dict get $one gain_app_dev_db] [dict get $one gain_apn_dev_db] [dict get $two gain_app_dev_db] [dict get $two gain_apn_dev_db]
-} {0.5010 -0.4990 -0.4990 0.5010}
+} {0.5010 0.4990 0.4990 0.5010}
+
+test loss-just-past {a loss of 0.501 dB reads past the 0.5 dB bound, not under it as a negative number} {
+    set result [figures [bench loss $plain {} {app_db -0.501 apn_db -0.501}]]
+    list [dict get $result gain_app_dev_db] [dict get $result gain_apn_dev_db]
+} {0.5010 0.5010}
 
 test gain-band {a gain of 3 dB beyond a factor 15 from f0 lies outside f0/10 to 10*f0 and does not count} {
     set result [figures [bench gain-band $plain {} {edge_db 3 app_db 0.2}]]

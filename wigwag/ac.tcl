@@ -115,7 +115,9 @@ proc ::wigwag::ac::report {folder prediction corner} {
     set frequencies [dict get $centre frequency]
     foreach output {app apn} {
         set gains [::wigwag::measure::gain_db [dict get $centre ${output}_re] [dict get $centre ${output}_im]]
-        set gain($output) [dict get [::wigwag::measure::band_split $frequencies $gains $f0] deviation]
+        # The rows bound the deviation's size alone, and signoff refuses a
+        # figure that meets a lone max only by being negative.
+        set gain($output) [expr {abs([dict get [::wigwag::measure::band_split $frequencies $gains $f0] deviation])}]
         set phase($output) [::wigwag::measure::at $frequencies [dict get $centre ${output}_deg] $f0]
     }
     set magnitudes [lmap re [dict get $centre vin_re] im [dict get $centre vin_im] {expr {hypot($re, $im)}}]
