@@ -1,5 +1,5 @@
 # Types out design/prediction.csv until the sizing tool writes it:
-# f0 = g2 / (2 pi Rx2 C) for every lock corner and code.
+# f0 = alpha2 beta2 g2 / (2 pi Rx2 C) for every lock corner and code.
 # tclsh design/hand_prediction.tcl [OUTPUT]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -7,13 +7,20 @@ cd $root
 source wigwag/sizes.tcl
 source wigwag/corners.tcl
 
-# Rx2 in ohm at codes 0, 8 and 15, from the conveyor bench on the extracted
-# cccii2 (characterise/conveyor.tcl, signoff sim conveyor at each corner,
-# with a = 2 and Iu = 112.5 nA)
+# Rx2 in ohm at codes 0, 8 and 15, and alpha of the g2 output and beta at
+# code 8, from the conveyor bench on the extracted cccii2
+# (characterise/conveyor.tcl, signoff sim conveyor at each corner, with
+# a = 2 and Iu = 112.5 nA). X2 follows Y2 by beta, which lengthens Rx2 to
+# Rx2 / beta in the loop, so beta enters the formula with alpha.
 set measured {
     tt        {0 26113 8 6302.3 15 3999.4}
     slow_cold {0 27024 8 6347.3 15 4055.7}
     fast_hot  {0 23992 8 6326.5 15 4102.8}
+}
+set gains {
+    tt        {alpha 1.0013 beta 0.95934}
+    slow_cold {alpha 1.0008 beta 0.93826}
+    fast_hot  {alpha 0.98806 beta 0.94743}
 }
 set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
 
@@ -58,19 +65,20 @@ set corners [::wigwag::corners::read signoff/phaser.limits.toml]
 set pi [expr {acos(-1)}]
 
 set lines [list \
-    "# Hand calculation, not the sizing tool: predicted f0 = g2 / (2 pi Rx2 C), the plan's formula, with g2 = $gain." \
-    "# Rx2 at codes 0, 8 and 15 from $source_run, between them as a power of IO2 through both." \
+    "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the plan's formula with the conveyor's own gains, g2 = $gain." \
+    "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
     "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives." \
     "# Typed out by tclsh design/hand_prediction.tcl." \
     "corner,code,io2_a,rx2_ohm,capacitance_f,f0_hz"]
 foreach name [dict keys $corners] {
-    if {![dict exists $measured $name]} {
-        error "hand_prediction: no Rx2 for corner $name"
+    if {![dict exists $measured $name] || ![dict exists $gains $name]} {
+        error "hand_prediction: no Rx2 or gains for corner $name"
     }
     set farads [capacitance [dict get $corners $name] $name $side]
     for {set code 0} {$code <= 15} {incr code} {
         set rx [rx2 [dict get $measured $name] $data $code]
-        set f0 [expr {$gain / (2 * $pi * $rx * $farads)}]
+        set scale [expr {[dict get $gains $name alpha] * [dict get $gains $name beta]}]
+        set f0 [expr {$scale * $gain / (2 * $pi * $rx * $farads)}]
         lappend lines [format "%s,%d,%.5g,%.5g,%.5g,%.5g" $name $code \
             [::wigwag::sizes::bias_current $data $code] $rx $farads $f0]
     }
