@@ -13,7 +13,7 @@ XSCHEM := xschem -q -x -n -s -r --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :[pwd]/xschem; source wigwag/sizes.tcl
 
 NETLISTS := $(CONVEYORS:%=build/netlist/%.spice) build/netlist/allpass.spice
-LAYOUTS := $(CONVEYORS:%=build/layout/%.gds)
+LAYOUTS := $(CONVEYORS:%=build/layout/%.gds) build/layout/allpass.gds
 BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice
 
 .PHONY: all views netlists layouts benches signoff test study characterise clean
@@ -57,6 +57,14 @@ build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl 
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/$*.place.tcl > build/layout/$*.magic.log 2>&1 \
 	    || { tail -20 build/layout/$*.magic.log; exit 1; }
+	test -s $@
+
+# The allpass core is drawn flat, so the generator reads the conveyor
+# netlists as well.
+build/layout/allpass.gds: build/netlist/allpass.spice $(CONVEYORS:%=build/netlist/%.spice) layout/generator.tcl layout/build.tcl layout/allpass.place.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl allpass $< layout/allpass.place.tcl $(CONVEYORS:%=build/netlist/%.spice) \
+	    > build/layout/allpass.magic.log 2>&1 || { tail -20 build/layout/allpass.magic.log; exit 1; }
 	test -s $@
 
 signoff: views

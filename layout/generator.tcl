@@ -25,6 +25,17 @@ namespace eval layout {
         mcon_end     0.06 \
         pin_overlap  0.26 \
         far_feed     2.0 \
+        res_gap      0.48 \
+        res_ring     0.48 \
+        via2         0.28 \
+        via2_end     0.045 \
+        via2_cover   0.025 \
+        mim_via      0.1 \
+        mim_space    1.34 \
+        wide_space   0.4 \
+        stack        1.0 \
+        via3         0.32 \
+        stack_pitch  0.5 \
     ]
 
     # Outer edge to outer edge of two well groups, in microns
@@ -91,6 +102,14 @@ proc layout::touches {a b} {
     return [expr {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2}]
 }
 
+proc layout::distance {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b a1 b1 a2 b2
+    set dx [expr {max(0, $a1 - $x2, $x1 - $a2)}]
+    set dy [expr {max(0, $b1 - $y2, $y1 - $b2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
 proc layout::mean {values} {
     return [expr {round([tcl::mathop::+ {*}$values] / double([llength $values]))}]
 }
@@ -104,7 +123,8 @@ proc layout::number {text what} {
     return $text
 }
 
-proc layout::read_subckt {path cell} {
+# SPICE lines with continuations joined and comments dropped
+proc layout::read_lines {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -122,81 +142,237 @@ proc layout::read_subckt {path cell} {
             }
             continue
         }
+        regsub -all {\s*=\s*} $line {=} line
         lappend lines $line
     }
+    return $lines
+}
 
-    set inside 0
-    set ports {}
-    set devices [dict create]
-    foreach line $lines {
-        regsub -all {\s*=\s*} $line {=} line
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-                set inside 1
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} {
-                        break
+# Every subcircuit of the files by its name in lower case, with its ports
+# and element lines; the first definition of a name counts
+proc layout::read_subckts {paths} {
+    set subckts [dict create]
+    foreach path $paths {
+        set inside ""
+        foreach line [read_lines $path] {
+            set words [regexp -all -inline {\S+} $line]
+            set keyword [string tolower [lindex $words 0]]
+            if {$inside eq ""} {
+                if {$keyword eq ".subckt"} {
+                    set inside [string tolower [lindex $words 1]]
+                    set ports {}
+                    foreach word [lrange $words 2 end] {
+                        if {[string first = $word] >= 0} {
+                            break
+                        }
+                        lappend ports $word
                     }
-                    lappend ports $word
+                    set elements {}
                 }
+                continue
             }
-            continue
+            if {$keyword eq ".ends"} {
+                if {![dict exists $subckts $inside]} {
+                    dict set subckts $inside [dict create name [lindex $words 1] ports $ports elements $elements]
+                }
+                set inside ""
+                continue
+            }
+            lappend elements $words
         }
-        if {$keyword eq ".ends"} {
-            break
+    }
+    return $subckts
+}
+
+proc layout::read_subckt {paths cell} {
+    set subckts [read_subckts $paths]
+    if {![dict exists $subckts [string tolower $cell]]} {
+        fail "no subcircuit $cell in [join $paths {, }]"
+    }
+    set devices [dict create]
+    expand $subckts $cell "" {} devices
+    set ports [dict get $subckts [string tolower $cell] ports]
+    return [dict create ports $ports devices $devices stacks [stack_nets $ports $devices]]
+}
+
+# Devices of one subcircuit into the dict named by variable, instances of
+# other subcircuits flattened. Inside an instance Xx1 the net n becomes
+# Xx1/n and the device XM1 becomes Xx1/XM1.
+proc layout::expand {subckts cell prefix bound variable} {
+    upvar 1 $variable devices
+    if {[regexp -all / $prefix] > 20} {
+        fail "$prefix holds itself"
+    }
+    foreach words [dict get $subckts [string tolower $cell] elements] {
+        set name $prefix[lindex $words 0]
+        if {[string tolower [string index $name [string length $prefix]]] ne "x"} {
+            fail "$cell: $name is neither a kit device nor a subcircuit instance"
         }
-        set name [lindex $words 0]
-        if {[string index $keyword 0] ne "x"} {
-            fail "$cell: $name is not a kit MOS instance"
-        }
-        set nodes {}
+        set plain {}
         set parameters [dict create]
         foreach word [lrange $words 1 end] {
             if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
                 dict set parameters [string tolower $key] $value
             } else {
-                lappend nodes $word
+                lappend plain $word
             }
         }
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        if {[llength $nodes] != 4} {
-            fail "$cell: $name needs drain, gate, source and body"
-        }
-        if {![regexp {^sky130_fd_pr__([np])fet_} $model -> polarity]} {
-            fail "$cell: $name uses $model, which is not a kit MOS device"
-        }
-        if {[info commands ::sky130::${model}_draw] eq ""} {
-            fail "$cell: the kit has no generator for $model"
-        }
-        foreach key {w l} {
-            if {![dict exists $parameters $key]} {
-                fail "$cell: $name has no $key"
-            }
-        }
-        set device [dict create model $model type $polarity \
-            d [lindex $nodes 0] g [lindex $nodes 1] s [lindex $nodes 2] b [lindex $nodes 3] \
-            w [number [dict get $parameters w] "w of $name"] \
-            l [number [dict get $parameters l] "l of $name"] \
-            m 1 nf 1]
-        foreach key {m nf} {
-            if {[dict exists $parameters $key]} {
-                set value [number [dict get $parameters $key] "$key of $name"]
-                if {$value != int($value) || $value < 1} {
-                    fail "$cell: $key of $name must be a whole number"
+        set model [lindex $plain end]
+        set nodes [lmap node [lrange $plain 0 end-1] {
+            expr {[dict exists $bound $node] ? [dict get $bound $node] : "$prefix$node"}
+        }]
+
+        if {[dict exists $subckts [string tolower $model]]} {
+            foreach key {m mult} {
+                if {[dict exists $parameters $key] && [dict get $parameters $key] != 1} {
+                    fail "$cell: $name repeats $model, which is drawn only once"
                 }
-                dict set device $key [expr {int($value)}]
-                dict set device ${key}_given 1
             }
+            set ports [dict get $subckts [string tolower $model] ports]
+            if {[llength $ports] != [llength $nodes]} {
+                fail "$cell: $name connects [llength $nodes] nets to the [llength $ports] ports of $model"
+            }
+            set inner [dict create]
+            foreach port $ports node $nodes {
+                dict set inner $port $node
+            }
+            expand $subckts $model $name/ $inner devices
+            continue
         }
-        dict set devices $name $device
+        if {[regexp {^sky130_fd_pr__([np])fet_} $model -> polarity]} {
+            dict set devices $name [mos_device $cell $name $model $polarity $nodes $parameters]
+        } elseif {[regexp {^sky130_fd_pr__res_} $model]} {
+            dict set devices $name [resistor_device $cell $name $model $nodes $parameters]
+        } elseif {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+            dict set devices $name [capacitor_device $cell $name $model $nodes $parameters]
+        } else {
+            fail "$cell: $name uses $model, which is neither a kit device that we draw nor a subcircuit"
+        }
     }
-    if {!$inside} {
-        fail "no subcircuit $cell in $path"
+}
+
+proc layout::sizes {cell name parameters keys} {
+    set values {}
+    foreach key $keys {
+        if {![dict exists $parameters $key]} {
+            fail "$cell: $name has no $key"
+        }
+        lappend values [number [dict get $parameters $key] "$key of $name"]
     }
-    return [dict create ports $ports devices $devices]
+    return $values
+}
+
+proc layout::drawable {cell name model} {
+    if {[info commands ::sky130::${model}_draw] eq ""} {
+        fail "$cell: the kit has no generator for $model ($name)"
+    }
+}
+
+proc layout::mos_device {cell name model polarity nodes parameters} {
+    if {[llength $nodes] != 4} {
+        fail "$cell: $name needs drain, gate, source and body"
+    }
+    drawable $cell $name $model
+    lassign [sizes $cell $name $parameters {w l}] w l
+    set device [dict create kind mos model $model type $polarity \
+        d [lindex $nodes 0] g [lindex $nodes 1] s [lindex $nodes 2] b [lindex $nodes 3] \
+        w $w l $l m 1 nf 1]
+    foreach key {m nf} {
+        if {[dict exists $parameters $key]} {
+            set value [number [dict get $parameters $key] "$key of $name"]
+            if {$value != int($value) || $value < 1} {
+                fail "$cell: $key of $name must be a whole number"
+            }
+            dict set device $key [expr {int($value)}]
+            dict set device ${key}_given 1
+        }
+    }
+    return $device
+}
+
+proc layout::single {cell name parameters} {
+    foreach key {m mult nf} {
+        if {[dict exists $parameters $key] && [dict get $parameters $key] != 1} {
+            fail "$cell: $name has $key=[dict get $parameters $key]; only one device is drawn"
+        }
+    }
+}
+
+# The kit draws a high-resistance poly resistor in a few fixed widths, each
+# its own model, so W picks the model.
+proc layout::resistor_device {cell name model nodes parameters} {
+    if {[llength $nodes] != 3} {
+        fail "$cell: $name needs two ends and a body"
+    }
+    single $cell $name $parameters
+    if {[regexp {_(\d)p(\d\d)$} $model -> whole part]} {
+        set w $whole.$part
+    } else {
+        lassign [sizes $cell $name $parameters w] w
+        set model ${model}_[string map {. p} [format %.2f $w]]
+    }
+    drawable $cell $name $model
+    lassign [sizes $cell $name $parameters l] l
+    if {abs($l * 100 - round($l * 100)) > 1e-6} {
+        fail "$cell: l of $name is $l; lengths are drawn on a 0.01 um grid"
+    }
+    return [dict create kind res model $model a [lindex $nodes 0] b [lindex $nodes 1] \
+        body [lindex $nodes 2] w $w l $l]
+}
+
+proc layout::capacitor_device {cell name model nodes parameters} {
+    if {[llength $nodes] != 2} {
+        fail "$cell: $name needs a top and a bottom plate"
+    }
+    single $cell $name $parameters
+    drawable $cell $name $model
+    lassign [sizes $cell $name $parameters {w l}] w l
+    return [dict create kind cap model $model top [lindex $nodes 0] bottom [lindex $nodes 1] w $w l $l]
+}
+
+# The nets of the terminals of every device
+proc layout::terminals {device} {
+    switch [dict get $device kind] {
+        mos {set keys {d g s b}}
+        res {set keys {a b body}}
+        cap {set keys {top bottom}}
+    }
+    return [lmap key $keys {dict get $device $key}]
+}
+
+# A capacitor's top plate is drawn on metal4, which the channels never
+# reach, so it must meet one resistor end and nothing else. That end gets a
+# via stack up to metal4.
+proc layout::stack_nets {ports devices} {
+    set stacks [dict create]
+    dict for {name device} $devices {
+        if {[dict get $device kind] ne "cap"} {
+            continue
+        }
+        set top [dict get $device top]
+        set ends {}
+        set others 0
+        dict for {other part} $devices {
+            set nets [terminals $part]
+            if {[dict get $part kind] eq "res"} {
+                foreach key {a b} {
+                    if {[dict get $part $key] eq $top} {
+                        lappend ends [list $other $key]
+                    }
+                }
+                set nets [lrange $nets 2 end]
+            }
+            if {$other eq $name} {
+                set nets [lrange $nets 1 end]
+            }
+            incr others [llength [lsearch -all -exact $nets $top]]
+        }
+        if {[llength $ends] != 1 || $others > 0 || $top in $ports} {
+            fail "the top plate of $name ($top) must meet exactly one resistor end and nothing else"
+        }
+        dict set stacks $top $name
+    }
+    return $stacks
 }
 
 # Placement
@@ -217,9 +393,9 @@ proc layout::read_placement {path circuit} {
     if {[catch {dict size $text}]} {
         fail "$path is not a list of keys and values"
     }
-    set placement [dict merge [dict create fingers {} supply {}] $text]
+    set placement [dict merge [dict create fingers {} supply {} segments {} capacitors {}] $text]
     foreach key [dict keys $placement] {
-        if {$key ni {substrate supply rows fingers}} {
+        if {$key ni {substrate supply rows fingers segments capacitors}} {
             fail "$path: unknown key $key"
         }
     }
@@ -261,6 +437,9 @@ proc layout::read_placement {path circuit} {
                 if {![dict exists $circuit devices $member]} {
                     fail "$path: $member is not in the netlist"
                 }
+                if {[kind $circuit $member] eq "cap"} {
+                    fail "$path: $member is a capacitor, which goes under capacitors"
+                }
                 if {$member in $placed} {
                     fail "$path: $member is placed twice"
                 }
@@ -268,17 +447,37 @@ proc layout::read_placement {path circuit} {
             }
         }
     }
+    dict for {member align} [dict get $placement capacitors] {
+        if {![dict exists $circuit devices $member] || [kind $circuit $member] ne "cap"} {
+            fail "$path: $member is not a capacitor of the netlist"
+        }
+        if {$align ni {bottom middle top}} {
+            fail "$path: $member is aligned '$align', not bottom, middle or top"
+        }
+        lappend placed $member
+    }
     foreach member [dict keys [dict get $circuit devices]] {
         if {$member ni $placed} {
             fail "$path: $member is not placed"
         }
     }
-    dict for {member count} [dict get $placement fingers] {
-        if {![string is integer -strict $count] || $count < 1} {
-            fail "$path: fingers of $member must be a whole number"
+    foreach key {fingers segments} {
+        dict for {member count} [dict get $placement $key] {
+            if {![string is integer -strict $count] || $count < 1} {
+                fail "$path: $key of $member must be a whole number"
+            }
+        }
+    }
+    dict for {member count} [dict get $placement segments] {
+        if {![dict exists $circuit devices $member] || [kind $circuit $member] ne "res"} {
+            fail "$path: $member has segments but is not a resistor"
         }
     }
     return $placement
+}
+
+proc layout::kind {circuit name} {
+    return [dict get $circuit devices $name kind]
 }
 
 # Kit devices
@@ -368,15 +567,7 @@ proc layout::device_cell {device fingers outdir} {
     if {abs([dict get $parameters w] - $finger) > 1e-9 || abs([dict get $parameters l] - $length) > 1e-9} {
         fail "the kit's generator takes $model at w=[dict get $parameters w] l=[dict get $parameters l], not w=$finger l=$length"
     }
-    cellname create $name
-    pushstack $name
-    sky130::${model}_draw $parameters
-    property library sky130
-    property gencell $model
-    property parameters $parameters
-    popstack
-    cellname filepath $name $outdir
-    writeall force $name
+    write_device $name $model $parameters $outdir
     set shapes [read_mag [file join $outdir $name.mag]]
 
     set all {}
@@ -439,27 +630,145 @@ proc layout::strap {info} {
     return [dict create metal $metal poly $poly local $local]
 }
 
+# Lengths of the segments of a resistor on a 0.01 um grid, which keeps the
+# kit's body, centred on its origin, on Magic's grid
+proc layout::segment_lengths {length count} {
+    set total [expr {round($length * 100)}]
+    set base [expr {$total / $count}]
+    set extra [expr {$total % $count}]
+    set lengths {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lengths [expr {($base + ($index < $extra)) / 100.0}]
+    }
+    return $lengths
+}
+
+proc layout::write_device {name model parameters outdir} {
+    cellname create $name
+    pushstack $name
+    sky130::${model}_draw $parameters
+    property library sky130
+    property gencell $model
+    property parameters $parameters
+    popstack
+    cellname filepath $name $outdir
+    writeall force $name
+}
+
+proc layout::shapes_box {shapes} {
+    set all {}
+    dict for {layer boxes} $shapes {
+        if {$layer ne "checkpaint"} {
+            lappend all {*}$boxes
+        }
+    }
+    return [union $all]
+}
+
+# One segment of a resistor, with the metal1 of its two heads, bottom first
+proc layout::resistor_cell {model width length outdir} {
+    variable cells
+    set name [format %s_l%s [string map {sky130_fd_pr__ {}} $model] [string map {. p} [format %g $length]]]
+    if {[info exists cells($name)]} {
+        return $cells($name)
+    }
+    set parameters [magic::gencell_defaults $model sky130 [dict create l $length nx 1 m 1 guard 0]]
+    set parameters [sky130::${model}_check $parameters]
+    if {abs([dict get $parameters w] - $width) > 1e-9 || abs([dict get $parameters l] - $length) > 1e-9} {
+        fail "the kit's generator takes $model at w=[dict get $parameters w] l=[dict get $parameters l], not w=$width l=$length"
+    }
+    write_device $name $model $parameters $outdir
+    set shapes [read_mag [file join $outdir $name.mag]]
+
+    set bbox [shapes_box $shapes]
+    set heads {}
+    foreach below {1 0} {
+        set boxes {}
+        foreach box [concat [dict get $shapes metal1] [dict get $shapes viali]] {
+            if {([lindex $box 3] <= 0) == $below} {
+                lappend boxes $box
+            }
+        }
+        lappend heads [union $boxes]
+    }
+    set half_wire [expr {[rule vertical] / 2}]
+    set center [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
+    set metal [list [expr {min([lindex $heads 0 0], $center - $half_wire)}] \
+        [expr {max([lindex $heads 0 2], $center + $half_wire)}]]
+    set cells($name) [dict create cell $name bbox $bbox core $bbox heads $heads metal $metal]
+    return $cells($name)
+}
+
+# The kit's capacitor, with the plates read back. Its bottom plate reaches
+# metal4 too, through a column of via3 on the right, which nothing here uses.
+proc layout::capacitor_cell {device outdir} {
+    variable cells
+    set model [dict get $device model]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set name [format %s_w%s_l%s [string map {sky130_fd_pr__ {}} $model] [string map {. p} $w] [string map {. p} $l]]
+    if {[info exists cells($name)]} {
+        return $cells($name)
+    }
+
+    # The kit's dialog stops at 30 um, a limit that neither rule deck has,
+    # so the schematic's size is passed through its check.
+    set parameters [magic::gencell_defaults $model sky130 [dict create w $w l $l wmax $w lmax $l]]
+    set parameters [sky130::${model}_check $parameters]
+    if {abs([dict get $parameters w] - $w) > 1e-9 || abs([dict get $parameters l] - $l) > 1e-9} {
+        fail "the kit's generator takes $model at w=[dict get $parameters w] l=[dict get $parameters l], not w=$w l=$l"
+    }
+    write_device $name $model $parameters $outdir
+    pushstack $name
+    set fixed [property FIXED_BBOX]
+    popstack
+    set shapes [read_mag [file join $outdir $name.mag]]
+
+    set bbox [shapes_box $shapes]
+    set contact [union [dict get $shapes mimcapcontact]]
+    set top [around $shapes metal4 $contact]
+    set column [dict get $shapes via3]
+    foreach box [dict get $shapes metal4] {
+        if {![touches $box $contact]} {
+            lappend column $box
+        }
+    }
+    # getcell puts the fixed box, where the kit sets one, on the box corner
+    set origin [lrange [expr {$fixed eq "" ? $bbox : $fixed}] 0 1]
+    set cells($name) [dict create cell $name bbox $bbox origin $origin capm [union [dict get $shapes mimcap]] \
+        plate [union [dict get $shapes metal3]] top $top column [union $column]]
+    return $cells($name)
+}
+
 # Well groups
 
 # A group is drawn as sub (nfets on the substrate, p-tap ring), well (pfets,
 # own n-well with n-tap ring on the body) or iso (nfets on another body,
 # p-well in a deep n-well whose ring is tied to the supply).
 proc layout::group_kind {circuit placement name members} {
-    set devices [dict get $circuit devices]
-    set first [dict get $devices [lindex $members 0]]
-    set type [dict get $first type]
-    set body [dict get $first b]
+    set sort {}
     foreach member $members {
-        set device [dict get $devices $member]
-        if {[dict get $device type] ne $type || [dict get $device b] ne $body} {
+        set device [dict get $circuit devices $member]
+        if {[dict get $device kind] eq "res"} {
+            set this [list r [dict get $device body]]
+        } else {
+            set this [list [dict get $device type] [dict get $device b]]
+        }
+        if {$sort eq ""} {
+            set sort $this
+        } elseif {$this ne $sort} {
             fail "group $name mixes device types or bodies ($member)"
         }
     }
+    lassign $sort type body
     if {$type eq "p"} {
         return [list well $body $body]
     }
     if {$body eq [dict get $placement substrate]} {
         return [list sub $body $body]
+    }
+    if {$type eq "r"} {
+        fail "group $name: a resistor body must be the substrate"
     }
     set supply [dict get $placement supply]
     if {$supply eq ""} {
@@ -480,6 +789,9 @@ proc layout::pin {net kind x y args} {
 # upwards. A | between two devices leaves room for one feedthrough.
 proc layout::build_group {circuit placement group outdir} {
     set name [lindex $group 0]
+    if {[kind $circuit [lindex [members $group] 0]] eq "res"} {
+        return [build_resistor_group $circuit $placement $group $outdir]
+    }
     lassign [group_kind $circuit $placement $name [members $group]] kind body well
 
     set devices {}
@@ -582,7 +894,109 @@ proc layout::build_group {circuit placement group outdir} {
 
     return [dict create name $name kind $kind body $body well $well devices $devices \
         ring $ring deep $deep outer $outer core [grow $ring $half] metal $metal \
-        width [lindex $outer 2] height [lindex $outer 3] pins $pins]
+        width [lindex $outer 2] height [lindex $outer 3] pins $pins stacks {}]
+}
+
+# Resistors as bars in a line inside a p-tap ring, each one cut into
+# segments in series whose joined ends alternate. The first end of a
+# resistor is at the top of its first bar, and the second is at the top of
+# its last where the count is even. An end on a capacitor's top plate gets
+# a via stack in place of a pin.
+proc layout::build_resistor_group {circuit placement group outdir} {
+    set name [lindex $group 0]
+    lassign [group_kind $circuit $placement $name [members $group]] kind body well
+
+    set devices {}
+    set core_edge {}
+    set metal_edge {}
+    set slots 0
+    foreach member [lrange $group 1 end] {
+        if {$member eq "|"} {
+            incr slots
+            continue
+        }
+        set device [dict get $circuit devices $member]
+        set count 1
+        if {[dict exists $placement segments $member]} {
+            set count [dict get $placement segments $member]
+        }
+        set bars {}
+        foreach length [segment_lengths [dict get $device l] $count] {
+            set info [resistor_cell [dict get $device model] [dict get $device w] $length $outdir]
+            lassign [dict get $info core] c1 c2 c3
+            set dx [expr {$core_edge eq "" ? -$c1 : $core_edge + [rule res_gap] - $c1}]
+            if {$slots && [llength $bars] == 0} {
+                set room [expr {[rule pad] + 2 * [rule space] + ($slots - 1) * [pitch]}]
+                set dx [expr {max($dx, $metal_edge + $room - [lindex [dict get $info metal] 0])}]
+            }
+            lappend bars [dict create info $info dx $dx dy [expr {-$c2}]]
+            set core_edge [expr {$c3 + $dx}]
+        }
+        set last [lindex $bars end]
+        set metal_edge [expr {[lindex [dict get $last info metal] 1] + [dict get $last dx]}]
+        set slots 0
+        lappend devices [dict create name $member bars $bars dx 0 dy 0]
+    }
+    set content [union [concat {*}[lmap placed $devices {
+        lmap bar [dict get $placed bars] {
+            move [dict get $bar info core] [dict get $bar dx] [dict get $bar dy]
+        }
+    }]]]
+
+    set half [rule tap_half]
+    set ring [grow $content [expr {[rule res_ring] + $half}]]
+    set outer [grow $ring $half]
+    set sx [expr {-[lindex $outer 0]}]
+    set sy [expr {-[lindex $outer 1]}]
+    set ring [move $ring $sx $sy]
+    set outer [move $outer $sx $sy]
+
+    set pins {}
+    set metal {}
+    set stacks {}
+    set shifted {}
+    foreach placed $devices {
+        dict incr placed dx $sx
+        dict incr placed dy $sy
+        set device [dict get $circuit devices [dict get $placed name]]
+        set heads {}
+        foreach bar [dict get $placed bars] {
+            set dx [expr {[dict get $bar dx] + $sx}]
+            set dy [expr {[dict get $bar dy] + $sy}]
+            lappend heads [lmap head [dict get $bar info heads] {move $head $dx $dy}]
+        }
+        set jumpers {}
+        for {set index 1} {$index < [llength $heads]} {incr index} {
+            set side [expr {($index + 1) % 2}]
+            lappend jumpers [union [list [lindex $heads $index-1 $side] [lindex $heads $index $side]]]
+        }
+        dict set placed jumpers $jumpers
+        lappend shifted $placed
+
+        set last_side [expr {1 - [llength $heads] % 2}]
+        foreach key {a b} head [list [lindex $heads 0 1] [lindex $heads end $last_side]] side [list 1 $last_side] {
+            set net [dict get $device $key]
+            lassign $head h1 h2 h3 h4
+            set x [expr {($h1 + $h3) / 2}]
+            if {[dict exists $circuit stacks $net]} {
+                lappend stacks [dict create net $net head $head]
+            } elseif {$side == 0} {
+                lappend pins [pin $net sd $x $h2 end $h4 side down]
+            } else {
+                lappend pins [pin $net gate $x $h2 end $h4 side up]
+            }
+        }
+        set first [lindex [dict get $placed bars] 0]
+        set last [lindex [dict get $placed bars] end]
+        lappend metal [list [expr {[lindex [dict get $first info metal] 0] + [dict get $first dx] + $sx}] \
+            [expr {[lindex [dict get $last info metal] 1] + [dict get $last dx] + $sx}]]
+    }
+    lassign $ring r1 - r3 r4
+    lappend pins [pin $body tap $r1 $r4 side up low $r1 high $r3]
+
+    return [dict create name $name kind $kind body $body well $well devices $shifted \
+        ring $ring deep {} outer $outer core [grow $ring $half] metal $metal \
+        width [lindex $outer 2] height [lindex $outer 3] pins $pins stacks $stacks]
 }
 
 # Neighbours in a row whose wells share a net merge. Two n-wells abut, and
@@ -1017,6 +1431,30 @@ proc layout::plan {circuit placement outdir} {
     }
     set channel_pins [lmap pins $channel_pins {settle_pins $pins}]
     lassign [feedthroughs $rows $channel_pins] feeds channel_pins
+
+    # The net of a bottom plate runs out past every pin in each channel it
+    # is in, to the capacitor's contacts beyond the rows
+    set plates [lsort -unique [lmap {name align} [dict get $placement capacitors] {
+        dict get $circuit devices $name bottom
+    }]]
+    if {[llength $plates] > 0} {
+        set far 0
+        foreach pins $channel_pins {
+            foreach pin $pins {
+                set far [expr {max($far, [dict get $pin x])}]
+            }
+        }
+        incr far [pitch]
+        set channel_pins [lmap pins $channel_pins {
+            set nets [lmap pin $pins {dict get $pin net}]
+            foreach net $plates {
+                if {$net in $nets} {
+                    lappend pins [pin $net plate $far 0 side none row 0]
+                }
+            }
+            set pins
+        }]
+    }
     set tracks [lmap pins $channel_pins {assign_tracks $pins}]
     return [dict create rows $rows channel_pins $channel_pins feeds $feeds tracks $tracks]
 }
@@ -1071,15 +1509,35 @@ proc layout::via {x y} {
     paint_box via1 [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
 
+proc layout::instance_name {name} {
+    return [string map {/ _} $name]
+}
+
 proc layout::draw_group {group x y} {
     foreach placed [dict get $group devices] {
+        if {[dict exists $placed bars]} {
+            set index 0
+            foreach bar [dict get $placed bars] {
+                set info [dict get $bar info]
+                lassign [dict get $info bbox] b1 b2
+                set dx [expr {[dict get $bar dx] + [dict get $placed dx] + $x}]
+                set dy [expr {[dict get $bar dy] + [dict get $placed dy] + $y}]
+                box values [expr {$b1 + $dx}] [expr {$b2 + $dy}] [expr {$b1 + $dx}] [expr {$b2 + $dy}]
+                getcell [dict get $info cell]
+                identify [instance_name [dict get $placed name]]_[incr index]
+            }
+            foreach jumper [dict get $placed jumpers] {
+                paint_box metal1 [move $jumper $x $y]
+            }
+            continue
+        }
         set info [dict get $placed info]
         set dx [expr {[dict get $placed dx] + $x}]
         set dy [expr {[dict get $placed dy] + $y}]
         lassign [dict get $info bbox] b1 b2
         box values [expr {$b1 + $dx}] [expr {$b2 + $dy}] [expr {$b1 + $dx}] [expr {$b2 + $dy}]
         getcell [dict get $info cell]
-        identify [dict get $placed name]
+        identify [instance_name [dict get $placed name]]
         set straps [strap $info]
         paint_box poly [move [dict get $straps poly] $dx $dy]
         paint_box locali [move [dict get $straps local] $dx $dy]
@@ -1123,6 +1581,9 @@ proc layout::draw_channel {pins tracks high bases} {
 
     set landing [dict create]
     foreach pin $pins {
+        if {[dict get $pin kind] eq "plate"} {
+            continue
+        }
         set x [dict get $pin x]
         set net [dict get $pin net]
         set ty [dict get $track_y $net]
@@ -1164,6 +1625,101 @@ proc layout::draw_channel {pins tracks high bases} {
         }
     }
     return $track_y
+}
+
+# The capacitor lies over the rows and past their right side, where each
+# track of the bottom net that its plate covers ends in a via2. Its top
+# plate takes metal4 to the via stack on its resistor.
+proc layout::draw_capacitor {name device align tracks track_y height stacks outdir} {
+    set info [capacitor_cell $device $outdir]
+    set half_via [expr {[rule via] / 2}]
+    set reach [expr {$half_via + [rule track_end]}]
+    set cut [expr {[rule via2] / 2}]
+
+    set right 0
+    foreach result $tracks {
+        dict for {net span} [dict get $result span] {
+            set right [expr {max($right, [lindex $span 1] + $reach)}]
+        }
+    }
+    set via_x [expr {$right + [rule space] + $cut + [rule via2_end]}]
+    lassign [dict get $info plate] - p2 - p4
+    set dx [expr {$via_x - $cut - [rule mim_via] - [lindex [dict get $info capm] 2]}]
+    switch $align {
+        bottom {set dy [expr {-$p2}]}
+        middle {set dy [expr {($height - $p4 - $p2) / 2}]}
+        top {set dy [expr {$height - $p4}]}
+    }
+    lassign [dict get $info origin] o1 o2
+    box values [expr {$o1 + $dx}] [expr {$o2 + $dy}] [expr {$o1 + $dx}] [expr {$o2 + $dy}]
+    getcell [dict get $info cell]
+    identify [instance_name $name]
+    foreach key {capm plate top column} {
+        set $key [move [dict get $info $key] $dx $dy]
+    }
+
+    # Bottom plate
+    set bottom [dict get $device bottom]
+    set cover [expr {$cut + [rule via2_cover]}]
+    set count 0
+    foreach result $tracks ys $track_y {
+        if {![dict exists $result line $bottom]} {
+            continue
+        }
+        set y [dict get $ys $bottom]
+        if {$y - $cover < [lindex $plate 1] || $y + $cover > [lindex $plate 3]} {
+            continue
+        }
+        set end [lindex [dict get $result span $bottom] 1]
+        paint_box metal2 [list $end [expr {$y - $half_via}] $via_x [expr {$y + $half_via}]]
+        paint_box metal2 [list [expr {$via_x - $cut - [rule via2_end]}] [expr {$y - $cut}] \
+            [expr {$via_x + $cut + [rule via2_end]}] [expr {$y + $cut}]]
+        paint_box via2 [list [expr {$via_x - $cut}] [expr {$y - $cut}] [expr {$via_x + $cut}] [expr {$y + $cut}]]
+        incr count
+    }
+    if {$count == 0} {
+        fail "no track of $bottom reaches the bottom plate of $name"
+    }
+
+    # Via stack on the resistor end, at the far side of its head
+    set net [dict get $device top]
+    set head [lindex [lmap stack $stacks {expr {[dict get $stack net] eq $net ? [dict get $stack head] : [continue]}}] 0]
+    set size [rule stack]
+    set half [expr {$size / 2}]
+    lassign $head h1 h2 h3 h4
+    if {$h3 - $h1 < $size || $h4 - $h2 < $size} {
+        fail "the head of the resistor on $net is too small for a via stack"
+    }
+    set cx [expr {$h1 + $h3 < [lindex $capm 0] + [lindex $capm 2] ? $h1 + $half : $h3 - $half}]
+    set cy [expr {($h2 + $h4) / 2}]
+    set pad [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+    if {[distance $pad $capm] < [rule mim_space] || [distance $pad $plate] < [rule wide_space]} {
+        fail "the via stack of $net lies too near $name; place its resistor further from the capacitor"
+    }
+    foreach layer {metal2 metal3 metal4} {
+        paint_box $layer $pad
+    }
+    set offset [expr {[rule stack_pitch] / 2}]
+    foreach {layer side} [list via1 [rule via] via2 [rule via2] via3 [rule via3]] {
+        foreach ox [list -$offset $offset] {
+            foreach oy [list -$offset $offset] {
+                paint_box $layer [grow [list [expr {$cx + $ox}] [expr {$cy + $oy}] [expr {$cx + $ox}] [expr {$cy + $oy}]] [expr {$side / 2}]]
+            }
+        }
+    }
+
+    # Metal4 to the top plate
+    lassign $top t1 t2 t3 t4
+    set tx [expr {max($t1 + $half, min($t3 - $half, $cx))}]
+    set ty [expr {max($t2 + $half, min($t4 - $half, $cy))}]
+    foreach leg [list \
+        [list [expr {min($cx, $tx) - $half}] [expr {$cy - $half}] [expr {max($cx, $tx) + $half}] [expr {$cy + $half}]] \
+        [list [expr {$tx - $half}] [expr {min($cy, $ty) - $half}] [expr {$tx + $half}] [expr {max($cy, $ty) + $half}]]] {
+        if {[distance $leg $column] < [rule wide_space]} {
+            fail "metal4 from the via stack of $net would pass the bottom plate contacts of $name"
+        }
+        paint_box metal4 $leg
+    }
 }
 
 # Build
@@ -1261,6 +1817,20 @@ proc layout::build {cell netlist placement_path outdir} {
         box values [expr {$x - $half_via}] [expr {$y - $half_via}] [expr {$x + $half_via}] [expr {$y + $half_via}]
         label $port c metal2
         port make $index
+    }
+
+    # Capacitors over the rows
+    set stacks {}
+    foreach row $rows base $bases {
+        foreach group [dict get $row groups] {
+            foreach stack [dict get $group stacks] {
+                dict set stack head [move [dict get $stack head] [dict get $group x] $base]
+                lappend stacks $stack
+            }
+        }
+    }
+    dict for {name align} [dict get $placement capacitors] {
+        draw_capacitor $name [dict get $circuit devices $name] $align $tracks $track_y $height $stacks $outdir
     }
 
     select top cell
