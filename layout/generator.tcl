@@ -173,7 +173,7 @@ proc layout::read_subckts {paths} {
             }
             if {$keyword eq ".ends"} {
                 if {![dict exists $subckts $inside]} {
-                    dict set subckts $inside [dict create name [lindex $words 1] ports $ports elements $elements]
+                    dict set subckts $inside [dict create ports $ports elements $elements]
                 }
                 set inside ""
                 continue
@@ -205,7 +205,7 @@ proc layout::expand {subckts cell prefix bound variable} {
     }
     foreach words [dict get $subckts [string tolower $cell] elements] {
         set name $prefix[lindex $words 0]
-        if {[string tolower [string index $name [string length $prefix]]] ne "x"} {
+        if {[string tolower [string index [lindex $words 0] 0]] ne "x"} {
             fail "$cell: $name is neither a kit device nor a subcircuit instance"
         }
         set plain {}
@@ -350,24 +350,16 @@ proc layout::stack_nets {ports devices} {
             continue
         }
         set top [dict get $device top]
-        set ends {}
-        set others 0
+        set uses 0
+        set ends 0
         dict for {other part} $devices {
             set nets [terminals $part]
+            incr uses [llength [lsearch -all -exact $nets $top]]
             if {[dict get $part kind] eq "res"} {
-                foreach key {a b} {
-                    if {[dict get $part $key] eq $top} {
-                        lappend ends [list $other $key]
-                    }
-                }
-                set nets [lrange $nets 2 end]
+                incr ends [llength [lsearch -all -exact [lrange $nets 0 1] $top]]
             }
-            if {$other eq $name} {
-                set nets [lrange $nets 1 end]
-            }
-            incr others [llength [lsearch -all -exact $nets $top]]
         }
-        if {[llength $ends] != 1 || $others > 0 || $top in $ports} {
+        if {$uses != 2 || $ends != 1 || $top in $ports} {
             fail "the top plate of $name ($top) must meet exactly one resistor end and nothing else"
         }
         dict set stacks $top $name
@@ -446,6 +438,9 @@ proc layout::read_placement {path circuit} {
                 lappend placed $member
             }
         }
+    }
+    if {[dict size [dict get $placement capacitors]] > 1} {
+        fail "$path: only one capacitor can lie over the rows"
     }
     dict for {member align} [dict get $placement capacitors] {
         if {![dict exists $circuit devices $member] || [kind $circuit $member] ne "cap"} {
@@ -733,7 +728,7 @@ proc layout::capacitor_cell {device outdir} {
             lappend column $box
         }
     }
-    # getcell puts the fixed box, where the kit sets one, on the box corner
+    # Magic places a cell by the fixed box that the kit gives it
     set origin [lrange [expr {$fixed eq "" ? $bbox : $fixed}] 0 1]
     set cells($name) [dict create cell $name bbox $bbox origin $origin capm [union [dict get $shapes mimcap]] \
         plate [union [dict get $shapes metal3]] top $top column [union $column]]
@@ -777,9 +772,10 @@ proc layout::group_kind {circuit placement name members} {
     return [list iso $body $supply]
 }
 
-# Pins are dicts: net, kind (sd, gate, tap or feed), x, y where the metal1
-# starts, end of the stripe, side (down when the pin enters its channel from
-# the row above), the x range that a gate or tap may move in, and row.
+# Pins are dicts: net, kind (sd, gate, tap, feed or plate), x, y where the
+# metal1 starts, end of the stripe, side (down when the pin enters its
+# channel from the row above), the x range that a gate or tap may move in,
+# and row.
 proc layout::pin {net kind x y args} {
     return [dict merge [dict create net $net kind $kind x $x y $y end $y low $x high $x] [dict create {*}$args]]
 }
@@ -900,8 +896,9 @@ proc layout::build_group {circuit placement group outdir} {
 # Resistors as bars in a line inside a p-tap ring, each one cut into
 # segments in series whose joined ends alternate. The first end of a
 # resistor is at the top of its first bar, and the second is at the top of
-# its last where the count is even. An end on a capacitor's top plate gets
-# a via stack in place of a pin.
+# its last where the count is even. In the top row the group is turned
+# over, so that its ends face the rows below. An end on a capacitor's top
+# plate gets a via stack in place of a pin.
 proc layout::build_resistor_group {circuit placement group outdir} {
     set name [lindex $group 0]
     lassign [group_kind $circuit $placement $name [members $group]] kind body well
@@ -955,6 +952,7 @@ proc layout::build_resistor_group {circuit placement group outdir} {
     set metal {}
     set stacks {}
     set shifted {}
+    set up [expr {$group ni [lindex [dict get $placement rows] end]}]
     foreach placed $devices {
         dict incr placed dx $sx
         dict incr placed dy $sy
@@ -967,14 +965,20 @@ proc layout::build_resistor_group {circuit placement group outdir} {
         }
         set jumpers {}
         for {set index 1} {$index < [llength $heads]} {incr index} {
-            set side [expr {($index + 1) % 2}]
+            set side [expr {($up + $index) % 2}]
             lappend jumpers [union [list [lindex $heads $index-1 $side] [lindex $heads $index $side]]]
         }
         dict set placed jumpers $jumpers
         lappend shifted $placed
 
-        set last_side [expr {1 - [llength $heads] % 2}]
-        foreach key {a b} head [list [lindex $heads 0 1] [lindex $heads end $last_side]] side [list 1 $last_side] {
+        # With an odd count the ends lie on opposite sides, and a via stack
+        # takes the one away from the channel
+        set keys {a b}
+        if {[dict exists $circuit stacks [dict get $device a]]} {
+            set keys {b a}
+        }
+        set last_side [expr {($up + [llength $heads]) % 2}]
+        foreach key $keys head [list [lindex $heads 0 $up] [lindex $heads end $last_side]] side [list $up $last_side] {
             set net [dict get $device $key]
             lassign $head h1 h2 h3 h4
             set x [expr {($h1 + $h3) / 2}]
@@ -991,8 +995,12 @@ proc layout::build_resistor_group {circuit placement group outdir} {
         lappend metal [list [expr {[lindex [dict get $first info metal] 0] + [dict get $first dx] + $sx}] \
             [expr {[lindex [dict get $last info metal] 1] + [dict get $last dx] + $sx}]]
     }
-    lassign $ring r1 - r3 r4
-    lappend pins [pin $body tap $r1 $r4 side up low $r1 high $r3]
+    lassign $ring r1 r2 r3 r4
+    if {$up} {
+        lappend pins [pin $body tap $r1 $r4 side up low $r1 high $r3]
+    } else {
+        lappend pins [pin $body tap $r1 $r2 side down low $r1 high $r3]
+    }
 
     return [dict create name $name kind $kind body $body well $well devices $shifted \
         ring $ring deep {} outer $outer core [grow $ring $half] metal $metal \
@@ -1603,7 +1611,11 @@ proc layout::draw_channel {pins tracks high bases} {
             tap {
                 set cut [rule tap_half]
                 paint_box mcon [list [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]]
-                paint_box metal1 [list $x1 [expr {$y - $cut - [rule mcon_end]}] $x2 [expr {$ty + $half_via}]]
+                if {[dict get $pin side] eq "down"} {
+                    paint_box metal1 [list $x1 [expr {$ty - $half_via}] $x2 [expr {$y + $cut + [rule mcon_end]}]]
+                } else {
+                    paint_box metal1 [list $x1 [expr {$y - $cut - [rule mcon_end]}] $x2 [expr {$ty + $half_via}]]
+                }
             }
         }
     }

@@ -1,0 +1,96 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. layout generator.tcl]
+
+# The netlist reader only asks whether the kit has a generator for a model
+namespace eval ::sky130 {}
+foreach model {nfet_01v8 pfet_01v8 res_high_po_0p35 res_high_po_2p85 cap_mim_m3_1} {
+    proc ::sky130::sky130_fd_pr__${model}_draw {parameters} {}
+}
+
+set conveyor [makeFile {.subckt conv y x vdd vss
+XM1 a a y vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1
+XM2 x a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 m=2
+.ends conv
+} conv.spice]
+
+set core [makeFile {.subckt core vdd vss in out
+Xx1 in out vdd vss conv
+XRZ crz out vss sky130_fd_pr__res_high_po W=2.85 L=1.8 mult=1 m=1
+XRP out vdd vss sky130_fd_pr__res_high_po W=0.35 L=220 mult=1 m=1
+XCN crz vss sky130_fd_pr__cap_mim_m3_1 W=56.019 L=56.019 m=1
+.ends
+} core.spice]
+
+proc devices {} {
+    global core conveyor
+    return [dict get [layout::read_subckt [list $core $conveyor] core] devices]
+}
+
+test expand-names {devices of an instance take its name and inner nets its prefix} {
+    set devices [devices]
+    list [lsort [dict keys $devices]] [dict get $devices Xx1/XM1 d] [dict get $devices Xx1/XM1 s] \
+        [dict get $devices Xx1/XM2 d] [dict get $devices Xx1/XM2 m]
+} {{XCN XRP XRZ Xx1/XM1 Xx1/XM2} Xx1/a in out 2}
+
+test expand-missing {an instance of a subcircuit that no file holds fails} -body {
+    layout::read_subckt [list $core] core
+} -returnCodes error -match glob -result {layout: core: Xx1 uses conv, which is neither*}
+
+test expand-ports {an instance with too few nets fails} -body {
+    layout::read_subckt [list [makeFile [string map {{Xx1 in out vdd vss conv} {Xx1 in out vdd conv}} \
+        [viewFile core.spice]] short.spice] $conveyor] core
+} -returnCodes error -match glob -result {*Xx1 connects 3 nets to the 4 ports of conv}
+
+test resistor-model {W picks the kit's fixed-width model} {
+    set devices [devices]
+    list [dict get $devices XRZ model] [dict get $devices XRP model] [dict get $devices XRP l]
+} {sky130_fd_pr__res_high_po_2p85 sky130_fd_pr__res_high_po_0p35 220}
+
+test resistor-width {a width that the kit does not draw fails} -body {
+    layout::read_subckt [list [makeFile [string map {W=0.35 W=0.5} [viewFile core.spice]] wide.spice] $conveyor] core
+} -returnCodes error -match glob -result {*no generator for sky130_fd_pr__res_high_po_0p50*}
+
+test resistor-repeated {a resistor with m=2 fails} -body {
+    layout::read_subckt [list [makeFile [string map {{L=220 mult=1 m=1} {L=220 mult=1 m=2}} \
+        [viewFile core.spice]] twice.spice] $conveyor] core
+} -returnCodes error -match glob -result {*XRP has m=2*}
+
+test stack-net {the top plate's net is carried up on its resistor end} {
+    dict get [layout::read_subckt [list $core $conveyor] core] stacks
+} {crz XCN}
+
+test stack-shared {a top plate that also meets a transistor fails} -body {
+    layout::read_subckt [list [makeFile [string map {{Xx1 in out} {Xx1 crz out}} [viewFile core.spice]] shared.spice] \
+        $conveyor] core
+} -returnCodes error -match glob -result {*top plate of XCN (crz) must meet exactly one resistor end*}
+
+test segments-sum {segments add up to the length and differ by 0.01 um at most} {
+    set lengths [layout::segment_lengths 220 16]
+    set short [layout::segment_lengths 300.05 22]
+    list [llength $lengths] [lsort -unique $lengths] [format %.2f [tcl::mathop::+ {*}$short]] \
+        [format %.2f [expr {[tcl::mathfunc::max {*}$short] - [tcl::mathfunc::min {*}$short]}]]
+} {16 13.75 300.05 0.01}
+
+test segments-one {one segment keeps the whole length} {
+    layout::segment_lengths 1.8 1
+} {1.8}
+
+proc placement {text} {
+    global core conveyor
+    set circuit [layout::read_subckt [list $core $conveyor] core]
+    return [layout::read_placement [makeFile $text core.place.tcl] $circuit]
+}
+
+test placement-capacitor {the capacitor goes under capacitors, never in a row} -body {
+    list [dict get [placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2}} {{r XRZ XRP}}}
+        segments {XRP 16} capacitors {XCN top}}] segments] \
+        [catch {placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2}} {{r XRZ XRP XCN}}}}} message] $message
+} -match glob -result {{XRP 16} 1 {*XCN is a capacitor, which goes under capacitors}}
+
+test placement-segments {segments of a transistor fail} -body {
+    placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2}} {{r XRZ XRP}}} segments {Xx1/XM1 2} capacitors {XCN top}}
+} -returnCodes error -match glob -result {*Xx1/XM1 has segments but is not a resistor}
+
+cleanupTests

@@ -1,20 +1,31 @@
 # Layout generator
 
-The generator reads one subcircuit of SKY130 MOS devices from a SPICE file and draws it in Magic as rows of devices with their tap rings, routed on fixed tracks. Every device comes from the kit's own generator, so a cell only needs its netlist and a short placement file that puts the devices in rows. The result is meant to pass signoff's drc, lvs and pex checks without any editing.
+The generator reads one subcircuit of SKY130 devices from SPICE files and draws it flat in Magic as rows of devices with their tap rings, routed on fixed tracks. Every device comes from the kit's own generator, so a cell only needs its netlist and a short placement file that puts the devices in rows. The result is meant to pass signoff's drc, lvs and pex checks without any editing. The conveyor cells hold MOS devices only, and the allpass core adds both conveyors as subcircuit instances, high-resistance poly resistors and a MIM capacitor over the rows.
 
 ## Running
 
 We run it from the folder that should hold the build, normally the project root:
 
 ```
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl CELL NETLIST [PLACEMENT]
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl CELL NETLIST [PLACEMENT [NETLIST ...]]
 ```
 
-The placement defaults to `layout/CELL.place.tcl`. The top cell and the device cells are written to `build/layout` as `.mag` files, and the whole hierarchy to `build/layout/CELL.gds`, which is the file to name as the layout in a signoff configuration. The last line of the output gives the size of the cell, the tracks in each channel and the number of feedthroughs. On an error the message starts with `layout:` and the exit status is 1.
+The placement defaults to `layout/CELL.place.tcl`. The netlists after it hold the subcircuits that CELL instantiates, so the allpass core is built with `build/netlist/cccii1.spice` and `build/netlist/cccii2.spice` as well. The top cell and the device cells are written to `build/layout` as `.mag` files, and the whole hierarchy to `build/layout/CELL.gds`, which is the file to name as the layout in a signoff configuration. The last line of the output gives the size of the cell, the tracks in each channel and the number of feedthroughs. On an error the message starts with `layout:` and the exit status is 1.
 
 ## Netlist
 
-The subcircuit may only hold kit MOS devices as X instances (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the other `nfet` and `pfet` models that the kit can draw). Sizes are plain numbers in microns. A device with `m` is drawn as one device with `m` times as many fingers, and `nf` sets the fingers per unit where it is given. Otherwise the generator picks the finger count that makes the device closest to square.
+Every element of the subcircuit is an X instance of one of these:
+
+| Model | Drawn as |
+|---|---|
+| `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and the other `nfet` and `pfet` models that the kit can draw | one device with all its fingers |
+| `sky130_fd_pr__res_high_po` with W, or one of its fixed-width models such as `sky130_fd_pr__res_high_po_0p35` | bars in series (see Resistors) |
+| `sky130_fd_pr__cap_mim_m3_1` | one capacitor over the rows (see Capacitor) |
+| a subcircuit in any of the netlists | its devices, flattened into the cell |
+
+Sizes are plain numbers in microns. A MOS device with `m` is drawn as one device with `m` times as many fingers, and `nf` sets the fingers per unit where it is given. Otherwise the generator picks the finger count that makes the device closest to square. Resistors and capacitors must have `m=1`, and a resistor length must lie on a 0.01 um grid.
+
+Inside an instance `Xx1`, a device `XM1` is placed as `Xx1/XM1`, and an inner net `d3` becomes `Xx1/d3`. The layout carries no labels on inner nets, and signoff names that net `xx1_d3` in the extracted netlist.
 
 ## Placement file
 
@@ -41,6 +52,8 @@ fingers {xm2 8}
 | supply | Net that ties the n-well ring of every deep n-well, needed when an nfet body is not the substrate |
 | rows | The rows of groups (required) |
 | fingers | Total finger count for some devices, in place of the generator's choice |
+| segments | Number of series segments for some resistors (1 by default) |
+| capacitors | Each capacitor with its alignment to the rows: `bottom`, `middle` or `top` |
 
 A `|` between two devices of a group leaves room for one feedthrough there.
 
@@ -53,12 +66,13 @@ All devices of a group must share their type and body net. The group then gets o
 | nfet | the substrate | p-tap ring |
 | nfet | any other net | p-well with a p-tap ring on the body, inside a deep n-well whose n-tap ring goes to the supply |
 | pfet | any net | own n-well with an n-tap ring on the body |
+| resistor | the substrate | p-tap ring, 0.48 um from the bars |
 
 Neighbouring groups in a row merge their wells when the well net is the same. Two n-wells then abut, and two deep n-wells share one ring with an n-well wall between their p-wells. Otherwise groups keep the well spacing of the kit, which is 4.5 um from a deep n-well to any other n-well, so isolated groups are best kept next to each other or next to substrate groups.
 
 ## Routing
 
-Every device has its gate contacts on top, joined by a strap of poly, li and metal1. Sources and drains leave downwards on metal1 into the channel below the row, and gates and taps leave upwards into the channel above it. Each channel holds metal2 tracks, one per net, and a net that reaches several channels crosses the rows between them on a metal1 feedthrough. A feedthrough takes a free place between groups, a `|` slot, or the free space beyond the end of a row. When one lands more than 2 um from its pins, the generator adds a slot next to the nearest device and plans the cell again. Nothing is drawn on metal3 or above, which stays free for a capacitor over the devices.
+Every device has its gate contacts on top, joined by a strap of poly, li and metal1. Sources and drains leave downwards on metal1 into the channel below the row, and gates and taps leave upwards into the channel above it. Each channel holds metal2 tracks, one per net, and a net that reaches several channels crosses the rows between them on a metal1 feedthrough. A feedthrough takes a free place between groups, a `|` slot, or the free space beyond the end of a row. When one lands more than 2 um from its pins, the generator adds a slot next to the nearest device and plans the cell again. The rows and channels use nothing above metal2, so a capacitor can lie over them.
 
 | Item | Size |
 |---|---|
@@ -69,6 +83,20 @@ Every device has its gate contacts on top, joined by a strap of poly, li and met
 The gate and tap positions are chosen so that no two nets block each other in a channel. Where that is impossible, the generator stops and names the nets, and a different order of devices in the rows is needed.
 
 Every port of the subcircuit is labelled on metal2 at the left end of its lowest track, with the port order of the subcircuit.
+
+## Resistors
+
+A resistor is cut into as many segments as the placement gives it, of equal length to 0.01 um, and each segment is one bar from the kit's generator. The bars of a group stand side by side at the kit's spacing of 0.48 um and are joined in series by metal1 at alternate ends, so a resistor of 220 um in 16 segments is a serpentine of 16 bars of 13.75 um. signoff's lvs merges resistors in series and compares the summed length.
+
+The first end of a resistor is at the top of its first bar, and the second end is at the top of its last bar when the count is even, at the bottom when it is odd. A group in the top row is turned over, so that its ends face the rows below. An end at the bottom leaves downwards into the channel like a drain, and an end at the top leaves upwards like a gate. Even counts therefore keep a whole resistor group off the channel on its far side. With an odd count, an end on the capacitor's top plate takes the side away from the channel, since it needs no pin.
+
+## Capacitor
+
+The MIM capacitor is drawn by the kit's generator as one device at the schematic's size. The kit's dialog stops at 30 um, but neither rule deck has such a limit, so the allpass capacitor of 56 um is not split. It lies over the rows against their right side, with the kit's via3 column of the bottom plate just beyond the last track. Metal1 and metal2 run beneath it.
+
+The net of the bottom plate (vss in the allpass core) runs out past every pin in each channel that holds it, and a via2 joins each such track to the plate where it leaves the capacitor edge. The top plate must meet one resistor end and nothing else (net crz and Rz in the allpass core). That end gets a stack of vias from its head up to metal4, and metal4 runs from there to the top plate. The stack keeps 1.34 um from the capacitor, so the resistor is placed beside it, at the left end of its row, and the generator stops with a message when it is too close.
+
+Note that Magic extracts some capacitance between the two plates as wiring, about 4.4 % of the device (275 fF on crz in the allpass core). Every drawn cap_mim_m3_1 gets it, wherever it lies, and it shows in the cell's wiring figure.
 
 ## Checking a cell
 
