@@ -1736,7 +1736,7 @@ proc layout::draw_capacitor {name device align tracks track_y height stacks outd
 
 # Build
 
-proc layout::build {cell netlist placement_path outdir} {
+proc layout::build {cell netlists placement_path outdir} {
     variable cells
     variable scale
     array unset cells
@@ -1744,7 +1744,7 @@ proc layout::build {cell netlist placement_path outdir} {
     snap internal
     units internal
 
-    set circuit [read_subckt $netlist $cell]
+    set circuit [read_subckt $netlists $cell]
     set placement [read_placement $placement_path $circuit]
 
     cellname create $cell
