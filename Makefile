@@ -5,8 +5,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONVEYORS := cccii1 cccii2
 SIZES := design/sizes.tcl
-# the study variant that design/sizes.tcl holds
-DRAWN := w2
 
 # Many xschem runs started in one second can exit 1 unless undo stays in memory.
 XSCHEM := xschem -q -x -n -s -r --rcfile $(XSCHEMRC)
@@ -85,4 +83,3 @@ clean:
 
 characterise: views
 	tclsh characterise/conveyor.tcl
-	tclsh study/conveyor/extracted.tcl $(DRAWN)

@@ -22,6 +22,10 @@ set gains {
     slow_cold {alpha 1.0008 beta 0.93826}
     fast_hot  {alpha 0.98806 beta 0.94743}
 }
+# Wiring capacitance of the top plate (net crz) to vss in the allpass
+# layout, from signoff extract signoff/phaser.toml allpass; it adds to C at
+# every corner
+set plate 2.5708e-13
 set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
 
 # Rx2 between two measured codes, as a power of IO2 through both
@@ -67,14 +71,14 @@ set pi [expr {acos(-1)}]
 set lines [list \
     "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the plan's formula with the conveyor's own gains, g2 = $gain." \
     "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
-    "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives." \
+    "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of top plate wiring from signoff extract of the allpass layout." \
     "# Typed out by tclsh design/hand_prediction.tcl." \
     "corner,code,io2_a,rx2_ohm,capacitance_f,f0_hz"]
 foreach name [dict keys $corners] {
     if {![dict exists $measured $name] || ![dict exists $gains $name]} {
         error "hand_prediction: no Rx2 or gains for corner $name"
     }
-    set farads [capacitance [dict get $corners $name] $name $side]
+    set farads [expr {[capacitance [dict get $corners $name] $name $side] + $plate}]
     for {set code 0} {$code <= 15} {incr code} {
         set rx [rx2 [dict get $measured $name] $data $code]
         set scale [expr {[dict get $gains $name alpha] * [dict get $gains $name beta]}]

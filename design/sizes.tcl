@@ -46,5 +46,5 @@ set sizes {
         forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25
         drop_resistor {0.35 220} well_resistor {0.35 300}
     }
-    allpass {capacitance 6.31e-12 rz {2.85 1.8}}
+    allpass {capacitance 5.9e-12 rz {2.85 2.0}}
 }

@@ -194,38 +194,38 @@ test replica-limit {a replica length just under 0.15 um fails, one at it loads} 
 } -result {1 0}
 
 test capacitance-missing {sizes without the node capacitance fail} -body {
-    wigwag::sizes::load [variant "capacitance 6.31e-12 " ""]
+    wigwag::sizes::load [variant "capacitance 5.9e-12 " ""]
 } -returnCodes error -match glob -result {*allpass has no capacitance*}
 
 test capacitance-limit {a node capacitance just over 100 pF fails} -body {
-    wigwag::sizes::load [variant "capacitance 6.31e-12" "capacitance 1.01e-10"]
+    wigwag::sizes::load [variant "capacitance 5.9e-12" "capacitance 1.01e-10"]
 } -returnCodes error -match glob -result {*capacitance 1.01e-10 lies outside*}
 
 test capacitance-garbled {a capacitance with a unit suffix fails} -body {
-    wigwag::sizes::load [variant "capacitance 6.31e-12" "capacitance 5.91p"]
+    wigwag::sizes::load [variant "capacitance 5.9e-12" "capacitance 5.91p"]
 } -returnCodes error -match glob -result {*'5.91p' is not a number*}
 
 test capacitor-side {the MIM side gives the node capacitance at 2 fF/um2 with the 0.15 um edge allowance} {
     wigwag::sizes::load $design
     set side [wigwag::sizes::capacitor_side]
-    list $side [expr {abs(2e-15 * ($side + 0.15) ** 2 - 6.31e-12) < 1e-16}]
-} {56.019 1}
+    list $side [expr {abs(2e-15 * ($side + 0.15) ** 2 - 5.9e-12) < 1e-16}]
+} {54.164 1}
 
 test rz-missing {sizes without Rz fail} -body {
-    wigwag::sizes::load [variant " rz {2.85 1.8}" ""]
+    wigwag::sizes::load [variant " rz {2.85 2.0}" ""]
 } -returnCodes error -match glob -result {*allpass has no rz*}
 
 test rz-width {a width the kit does not draw fails, one it draws loads} -body {
-    list [catch {wigwag::sizes::load [variant "rz {2.85 1.8}" "rz {1.4 1.8}"]} message] $message \
-        [catch {wigwag::sizes::load [variant "rz {2.85 1.8}" "rz {5.73 1.8}"]}]
+    list [catch {wigwag::sizes::load [variant "rz {2.85 2.0}" "rz {1.4 1.8}"]} message] $message \
+        [catch {wigwag::sizes::load [variant "rz {2.85 2.0}" "rz {5.73 1.8}"]}]
 } -match glob -result {1 {*rz width 1.4 is none of the kit's res_high_po widths*} 0}
 
 test rz-length {an Rz just shorter than 0.5 um fails} -body {
-    wigwag::sizes::load [variant "rz {2.85 1.8}" "rz {2.85 0.49}"]
+    wigwag::sizes::load [variant "rz {2.85 2.0}" "rz {2.85 0.49}"]
 } -returnCodes error -match glob -result {*rz length 0.49 lies outside*}
 
 test rz-garbled {an Rz given in ohms fails} -body {
-    wigwag::sizes::load [variant "rz {2.85 1.8}" "rz 692"]
+    wigwag::sizes::load [variant "rz {2.85 2.0}" "rz 692"]
 } -returnCodes error -match glob -result {*rz must be a res_high_po width and length*}
 
 test core-resistor-missing {local bias without its drop resistor fails} -body {
