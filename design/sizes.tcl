@@ -12,9 +12,10 @@
 # and is that much longer.
 # The allpass core makes the bias of both conveyors from IO1 and IO2. Its
 # cascode gate and well branches run at one CCCII1 sink finger's current
-# (1 uA), so the drop and well resistors are res_high_po of 220 and 300 kOhm
-# at tt (995 Ohm per um at 0.35 um, 958 Ohm in the heads): a 0.22 V drop
-# and a 0.3 V well bias.
+# (1 uA), so the drop and well resistors are res_high_po near 220 and
+# 300 kOhm at tt (995 Ohm per um at 0.35 um) for a 0.22 V drop and a 0.3 V
+# well bias. They are drawn as 16 and 22 bars in series, whose heads add
+# about 7%, so the lengths are that much shorter.
 # Neither conveyor has the gate capacitor on d3 (compensation, zero fingers):
 # on the extracted cells it only added lag to the allpass loop.
 # IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop.
@@ -44,7 +45,7 @@ set sizes {
     }
     local_bias {
         forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25
-        drop_resistor {0.35 220} well_resistor {0.35 300}
+        drop_resistor {0.35 207} well_resistor {0.35 285}
     }
     allpass {capacitance 5.9e-12 rz {2.85 2.0}}
 }

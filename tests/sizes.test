@@ -229,20 +229,20 @@ test rz-garbled {an Rz given in ohms fails} -body {
 } -returnCodes error -match glob -result {*rz must be a res_high_po width and length*}
 
 test core-resistor-missing {local bias without its drop resistor fails} -body {
-    wigwag::sizes::load [variant " drop_resistor {0.35 220}" ""]
+    wigwag::sizes::load [variant " drop_resistor {0.35 207}" ""]
 } -returnCodes error -match glob -result {*local_bias has no drop_resistor*}
 
 test core-unknown {an unknown local bias entry fails} -body {
-    wigwag::sizes::load [variant "well_resistor {0.35 300}" "well_resistor {0.35 300} spare 1"]
+    wigwag::sizes::load [variant "well_resistor {0.35 285}" "well_resistor {0.35 285} spare 1"]
 } -returnCodes error -match glob -result {*local_bias has an unknown entry 'spare'*}
 
 test core-resistor-width {a drop resistor at a width the kit does not draw fails} -body {
-    wigwag::sizes::load [variant "drop_resistor {0.35 220}" "drop_resistor {0.5 220}"]
+    wigwag::sizes::load [variant "drop_resistor {0.35 207}" "drop_resistor {0.5 220}"]
 } -returnCodes error -match glob -result {*drop_resistor width 0.5 is none of the kit's*}
 
 test core-resistor-length {a well resistor just past 1000 um fails, one at it loads} -body {
-    list [catch {wigwag::sizes::load [variant "well_resistor {0.35 300}" "well_resistor {0.35 1000.1}"]}] \
-        [catch {wigwag::sizes::load [variant "well_resistor {0.35 300}" "well_resistor {0.35 1000}"]}]
+    list [catch {wigwag::sizes::load [variant "well_resistor {0.35 285}" "well_resistor {0.35 1000.1}"]}] \
+        [catch {wigwag::sizes::load [variant "well_resistor {0.35 285}" "well_resistor {0.35 1000}"]}]
 } -result {1 0}
 
 test core-fingers-whole {mirror units that leave the cascode replicas a fraction of a finger fail} -body {
@@ -259,7 +259,7 @@ test core-devices {the core's bias devices follow CCCII1's and CCCII2's groups a
 test core-resistors {the core's resistors are width and length, with no finger count} -body {
     wigwag::sizes::use $design cccii1
     list [wigwag::sizes::core RP l] [wigwag::sizes::core RWN l] [wigwag::sizes::core RZ w] [catch {wigwag::sizes::core RN m} message] $message
-} -result {220 300 2.85 1 {sizes: RN of the allpass core has no m}}
+} -result {207 285 2.85 1 {sizes: RN of the allpass core has no m}}
 
 test core-unknown-device {a device the core does not have fails} -body {
     wigwag::sizes::use $design cccii1

@@ -42,6 +42,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   op
+  if $code = 8
+    let drop_p_v = v(vdd) - v(xdut.rp)
+    let drop_n_v = v(xdut.rn)
+    let well_n_v = v(xdut.wn) - v(vcm)
+    let well_p_v = v(vcm) - v(xdut.wp)
+    let idd_ua = -1e6 * i(vdd)
+    print drop_p_v drop_n_v well_n_v well_p_v idd_ua
+  end
   ac dec 100 10e3 100e6
   let app_re = real(i(vapp))
   let app_im = imag(i(vapp))
