@@ -10,6 +10,10 @@ SIZES := design/sizes.tcl
 XSCHEM := xschem -q -x -n -s -r --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :[pwd]/xschem; source wigwag/sizes.tcl
 
+# GDS is written from the saved cells by a second Magic: writing it in the
+# session that drew the allpass core crashed Magic for some size sets.
+GDS := magic -dnull -noconsole -rcfile $(MAGICRC) layout/gds.tcl
+
 NETLISTS := $(CONVEYORS:%=build/netlist/%.spice) build/netlist/allpass.spice
 LAYOUTS := $(CONVEYORS:%=build/layout/%.gds) build/layout/allpass.gds
 BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice \
@@ -52,18 +56,20 @@ build/benches/%.spice: xschem/%.sch xschem/conveyor.sym xschem/conveyor_zp.sym x
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1
 	test -s $@
 
-build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/%.place.tcl
+build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/gds.tcl layout/%.place.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/$*.place.tcl > build/layout/$*.magic.log 2>&1 \
 	    || { tail -20 build/layout/$*.magic.log; exit 1; }
+	$(GDS) $* >> build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; exit 1; }
 	test -s $@
 
 # The allpass core is drawn flat, so the generator reads the conveyor
 # netlists as well.
-build/layout/allpass.gds: build/netlist/allpass.spice $(CONVEYORS:%=build/netlist/%.spice) layout/generator.tcl layout/build.tcl layout/allpass.place.tcl
+build/layout/allpass.gds: build/netlist/allpass.spice $(CONVEYORS:%=build/netlist/%.spice) layout/generator.tcl layout/build.tcl layout/gds.tcl layout/allpass.place.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl allpass $< layout/allpass.place.tcl $(CONVEYORS:%=build/netlist/%.spice) \
 	    > build/layout/allpass.magic.log 2>&1 || { tail -20 build/layout/allpass.magic.log; exit 1; }
+	$(GDS) allpass >> build/layout/allpass.magic.log 2>&1 || { tail -20 build/layout/allpass.magic.log; exit 1; }
 	test -s $@
 
 signoff: views

@@ -1848,7 +1848,6 @@ proc layout::build {cell netlists placement_path outdir} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     writeall force $cell
-    gds write [file join $outdir $cell.gds]
     puts [format "layout: %s is %.2f x %.2f um, %d devices in %d rows, tracks %s, %d feedthroughs" \
         $cell [expr {double($x2 - $x1) / $scale}] [expr {double($y2 - $y1) / $scale}] \
         [dict size [dict get $circuit devices]] $row_count \

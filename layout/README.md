@@ -10,7 +10,7 @@ We run it from the folder that should hold the build, normally the project root:
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl CELL NETLIST [PLACEMENT [NETLIST ...]]
 ```
 
-The placement defaults to `layout/CELL.place.tcl`. The netlists after it hold the subcircuits that CELL instantiates, so the allpass core is built with `build/netlist/cccii1.spice` and `build/netlist/cccii2.spice` as well. The top cell and the device cells are written to `build/layout` as `.mag` files, and the whole hierarchy to `build/layout/CELL.gds`, which is the file to name as the layout in a signoff configuration. The last line of the output gives the size of the cell, the tracks in each channel and the number of feedthroughs. On an error the message starts with `layout:` and the exit status is 1.
+The placement defaults to `layout/CELL.place.tcl`. The netlists after it hold the subcircuits that CELL instantiates, so the allpass core is built with `build/netlist/cccii1.spice` and `build/netlist/cccii2.spice` as well. The top cell and the device cells are written to `build/layout` as `.mag` files. A second Magic run, `layout/gds.tcl CELL` with the same options, then writes the whole hierarchy to `build/layout/CELL.gds`, which is the file to name as the layout in a signoff configuration. The GDS is written in a fresh session because Magic crashed while writing it in the session that drew the allpass core, for one size set (CCCII2's X devices at half width); the saved cells wrote cleanly. The last line of the output gives the size of the cell, the tracks in each channel and the number of feedthroughs. On an error the message starts with `layout:` and the exit status is 1.
 
 ## Netlist
 
