@@ -3,9 +3,8 @@
 # tclsh design/hand_prediction.tcl [OUTPUT]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-source wigwag/sizes.tcl
-source wigwag/corners.tcl
+source [file join $root wigwag sizes.tcl]
+source [file join $root wigwag corners.tcl]
 
 # Rx2 in ohm at codes 0, 8 and 15, and alpha of the g2 output and beta at
 # code 8, from the conveyor bench on the extracted cccii2
@@ -60,33 +59,36 @@ proc capacitance {corner name side} {
     return $farads
 }
 
-set output [expr {$argc > 0 ? [lindex $argv 0] : "design/prediction.csv"}]
-::wigwag::sizes::use design/sizes.tcl cccii2
-set data [::wigwag::sizes::get cccii2]
-set gain [::wigwag::sizes::gain cccii2 zp1]
-set side [::wigwag::sizes::capacitor_side]
-set corners [::wigwag::corners::read signoff/phaser.limits.toml]
-set pi [expr {acos(-1)}]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd $root
+    set output [expr {$argc > 0 ? [lindex $argv 0] : "design/prediction.csv"}]
+    ::wigwag::sizes::use design/sizes.tcl cccii2
+    set data [::wigwag::sizes::get cccii2]
+    set gain [::wigwag::sizes::gain cccii2 zp1]
+    set side [::wigwag::sizes::capacitor_side]
+    set corners [::wigwag::corners::read signoff/phaser.limits.toml]
+    set pi [expr {acos(-1)}]
 
-set lines [list \
-    "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the plan's formula with the conveyor's own gains, g2 = $gain." \
-    "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
-    "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of top plate wiring from signoff extract of the allpass layout." \
-    "# Typed out by tclsh design/hand_prediction.tcl." \
-    "corner,code,io2_a,rx2_ohm,capacitance_f,f0_hz"]
-foreach name [dict keys $corners] {
-    if {![dict exists $measured $name] || ![dict exists $gains $name]} {
-        error "hand_prediction: no Rx2 or gains for corner $name"
+    set lines [list \
+        "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the plan's formula with the conveyor's own gains, g2 = $gain." \
+        "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
+        "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of top plate wiring from signoff extract of the allpass layout." \
+        "# Typed out by tclsh design/hand_prediction.tcl." \
+        "corner,code,io2_a,rx2_ohm,capacitance_f,f0_hz"]
+    foreach name [dict keys $corners] {
+        if {![dict exists $measured $name] || ![dict exists $gains $name]} {
+            error "hand_prediction: no Rx2 or gains for corner $name"
+        }
+        set farads [expr {[capacitance [dict get $corners $name] $name $side] + $plate}]
+        for {set code 0} {$code <= 15} {incr code} {
+            set rx [rx2 [dict get $measured $name] $data $code]
+            set scale [expr {[dict get $gains $name alpha] * [dict get $gains $name beta]}]
+            set f0 [expr {$scale * $gain / (2 * $pi * $rx * $farads)}]
+            lappend lines [format "%s,%d,%.5g,%.5g,%.5g,%.5g" $name $code \
+                [::wigwag::sizes::bias_current $data $code] $rx $farads $f0]
+        }
     }
-    set farads [expr {[capacitance [dict get $corners $name] $name $side] + $plate}]
-    for {set code 0} {$code <= 15} {incr code} {
-        set rx [rx2 [dict get $measured $name] $data $code]
-        set scale [expr {[dict get $gains $name alpha] * [dict get $gains $name beta]}]
-        set f0 [expr {$scale * $gain / (2 * $pi * $rx * $farads)}]
-        lappend lines [format "%s,%d,%.5g,%.5g,%.5g,%.5g" $name $code \
-            [::wigwag::sizes::bias_current $data $code] $rx $farads $f0]
-    }
+    set channel [open $output w]
+    puts $channel [join $lines \n]
+    close $channel
 }
-set channel [open $output w]
-puts $channel [join $lines \n]
-close $channel

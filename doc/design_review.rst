@@ -22,8 +22,10 @@ yet" means exactly that: the part that would show the fault does not exist.
        process section and the corner's res and cap files swapped in
        (wigwag/corners.tcl).
      - tests/corners.test (the slow_cold and fast_hot headers carry the high
-       and low passive files). The tool's C and R check and f0_prediction at
-       three corners: not run yet.
+       and low passive files). Row f0_prediction at three corners against
+       the hand prediction, whose C per corner comes from such a header
+       (design/hand_prediction.tcl, doc/allpass.md): 3.7%, 7.8% and 2.9% in
+       signoff run. The tool's C and R check: not run yet.
    * - DR2
      - Weak-inversion translinear loop: THD 11.7% at tt, 4.5 uA.
      - high
@@ -34,8 +36,10 @@ yet" means exactly that: the part that would show the fault does not exist.
        at the three corners on schematic and 1.05%, 1.31% and 0.84% with the
        extracted cells, within the study's 1.5%.
      - doc/conveyor_study.md (make study) and the extracted check in
-       doc/conveyor.md (study/conveyor/extracted.tcl). The thd rows and the
-       tool's THD model: not run yet.
+       doc/conveyor.md (study/conveyor/extracted.tcl). Rows thd_app and
+       thd_apn on the extracted allpass core (thd bench, signoff run): 1.05%,
+       1.60% and 0.72% for AP+, within 2%. The 80 uA stretch rows miss
+       (9.8%, 13.8% and 7.3%). The tool's THD model: not run yet.
    * - DR3
      - No headroom at slow_cold: the sink leaves saturation at the input peak.
      - high
@@ -54,7 +58,10 @@ yet" means exactly that: the part that would show the fault does not exist.
        sit high. In the z+ connection abs(e1 + e3 - e2) is 0.13%, 0.01% and
        0.12% in variant w2.
      - doc/conveyor_study.md (tracking table); the conveyor bench on the
-       extracted cells (make characterise). Gain rows: not run yet.
+       extracted cells (make characterise). Gain rows on the extracted
+       allpass core (ac bench, signoff run): 0.82, 0.63 and 1.12 dB for AP+
+       against 0.5 dB, missed, but from the loop lag above f0 (DR5), not
+       from tracking; listed in signoff/pending.
    * - DR5
      - Frequency limits budgeted as corners: Rx1 Cin peaks the gain near
        5 f0.
@@ -68,16 +75,22 @@ yet" means exactly that: the part that would show the fault does not exist.
        signoff/pending.
      - Study loop ac decks (make study), split into the loss below f0 and
        the peak above it, and the same decks on the extracted cells
-       (study/conveyor/extracted.tcl). Gain rows and the tool's response: not
-       run yet.
+       (study/conveyor/extracted.tcl). Gain rows on the extracted allpass
+       core (ac bench, signoff run): 0.82, 0.63 and 1.12 dB for AP+, missed;
+       Rz lengths up to 6.0 um and a netlist without wiring still leave
+       0.66 dB or more at fast_hot (doc/allpass.md). The tool's response:
+       not run yet.
    * - DR6
      - Phase rows read at the measured f0 pass a design 28% off.
      - medium
      - Phase rows read at the predicted f0; output-path lag at most 2 degrees.
        In variant w2 the largest, CCCII1's z- output (app), lags 0.66, 0.61
        and 0.81 degrees on schematic.
-     - doc/conveyor_study.md (lag table). The post script and its tests: not
-       run yet.
+     - doc/conveyor_study.md (lag table). wigwag/ac.tcl reads the phase at
+       the predicted f0 of code 8 from design/prediction.csv, with
+       tests/ac.test (bounds just past 84 and 96 degrees, AP+ and AP-
+       swapped). Rows phase_app and phase_apn on the extracted core: 88.4,
+       87.9 and 89.4 degrees for AP+ (signoff run).
    * - DR7
      - Supply over 120 uA at fast_hot, code 15.
      - high
@@ -94,7 +107,9 @@ yet" means exactly that: the part that would show the fault does not exist.
      - Planted faults that could pass uncaught.
      - medium
      - The faults come with the prediction and the tables they guard.
-     - Not run yet; listed in signoff/pending.
+     - tests/faults/cccii2_x_half_width.patch fails f0_prediction in signoff
+       run against the hand prediction. The table fault: not built yet,
+       listed in signoff/pending.
    * - DR9
      - CI time argument for 2 cores.
      - medium
@@ -103,9 +118,10 @@ yet" means exactly that: the part that would show the fault does not exist.
    * - DR10
      - Area budget that did not follow the sizing.
      - low
-     - C follows the sizing (6.31 pF for the chosen conveyor at g2 = 1/2, in
-       design/sizes.tcl).
-     - core_area row: not run yet.
+     - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2, in
+       design/sizes.tcl), and the capacitor lies over the device rows.
+     - Row core_area: allpass is 3909.3 um² against 12000 um² (signoff
+       run, doc/allpass.md).
 
 Second review of the plan
 -------------------------
@@ -189,9 +205,10 @@ named by its variant.
        allpass band at code 15, lifted by the lag of the loop paths. The cell
        pass cut that lag and found that the gate capacitor on d3 only adds
        lag once the cells are extracted, so variant w2 has none and a
-       shorter Rz (348 Ohm). The loop bench reads 0.70, 0.64 and 0.77 dB up
-       to 1 GHz on the extracted cells, and the study loop of w2 0.78 dB at
-       worst with Rz 1.3 times and no ripple.
+       shorter Rz (348 Ohm). The allpass core then took C to 5.9 pF and Rz
+       to 371 Ohm (doc/allpass.md); the loop bench reads 0.77, 0.71 and
+       0.83 dB up to 1 GHz on the extracted cells, and the study loop of w2
+       (at 348 Ohm) 0.78 dB at worst with Rz 1.3 times and no ripple.
      - Row loop_hf_peak (bench loop on the extracted cells, codes 0, 8 and
        15, 30 MHz to 1 GHz) in signoff/phaser.toml, with the planted fault
        tests/faults/long_rz.patch (Rz four times as long), which must fail
@@ -209,7 +226,9 @@ named by its variant.
        from six values between 200 and 462 Ohm on the extracted loop at all
        three corners: 348 Ohm at tt (Rz C 2.20, 2.73 and 1.75 ns). w2
        deviates by 0.46 dB at fast_hot on schematic and 0.81 dB with the
-       extracted cells; listed in signoff/pending.
+       extracted cells. The extracted allpass core, at 371 Ohm and 5.9 pF,
+       deviates by 1.12 dB at fast_hot, and Rz up to 6.0 um still leaves
+       0.70 dB there (doc/allpass.md); listed in signoff/pending.
      - Study variants s-r500, s-r700, s-r1000, s-r1400, s-po22, u and u-r2,
        the Rz C column of the variant table, and the cell pass table of
        doc/conveyor_study.md.

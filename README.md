@@ -7,19 +7,24 @@ of "Cascadable current-mode first-order allpass filter using current controlled
 conveyors" (two current-controlled conveyors and one grounded cap_mim_m3_1) and
 its current reference with a 4-bit bias DAC that sets the pole.
 
-This release holds the conveyor cells. The X stage was chosen in a schematic
-study (doc/conveyor_study.md), whose second pass moved the allpass to the z+
-feedback connection with a lead resistor in series with the capacitor, and
-whose cell pass cut the loop lag that the extracted cells showed. The two
-conveyors are drawn once in xschem (xschem/cccii.sch) with two size sets from
-design/sizes.tcl (variant w2 of the study), laid out by a Magic generator
-(layout/), and taken through sign-off. A loop bench (xschem/tb_loop.sch) puts
-both extracted conveyors in the allpass loop with Rz and C drawn as kit
-devices, reads the response up to 1 GHz and checks that node cap comes back
-to vcm from either rail. Its three rows are the project's own
-(signoff/phaser.toml), and two planted faults in tests/faults/ must make them
-fail. The allpass core, the reference and DAC, the top cell and the sizing
-tool follow.
+This release holds the conveyor cells and the allpass core. The X stage was
+chosen in a schematic study (doc/conveyor_study.md), whose second pass moved
+the allpass to the z+ feedback connection with a lead resistor in series
+with the capacitor, and whose cell pass cut the loop lag that the extracted
+cells showed. The two conveyors are drawn once in xschem (xschem/cccii.sch)
+with two size sets from design/sizes.tcl, laid out by a Magic generator
+(layout/), and taken through sign-off. The allpass core (xschem/allpass.sch,
+doc/allpass.md) holds both conveyors, Rz, the MIM capacitor over the device
+rows and the local bias that turns IO1 and IO2 into the conveyors' gate
+voltages; the generator lays it out whole. Its ac, thd and step benches run
+on the extracted core with ideal sources standing in for the DAC, and their
+post scripts (wigwag/ac.tcl, thd.tcl, step.tcl) read the hand prediction in
+design/prediction.csv. A loop bench (xschem/tb_loop.sch) puts both extracted
+conveyors in the allpass loop, reads the response up to 1 GHz and checks
+that node cap comes back to vcm from either rail; its three rows are the
+project's own (signoff/phaser.toml). Three planted faults in tests/faults/
+must each make a row fail. The reference and DAC, the top cell and the
+sizing tool follow.
 
 ## Setting up
 
@@ -28,10 +33,9 @@ tool follow.
 
 `make study` reruns the X-stage study and rewrites its tables (71 minutes on
 seven cores for the first two passes), and `make characterise` runs the
-conveyor and loop benches on the extracted cells at every corner, runs the
-study's loop decks of the drawn variant once more with the extracted cells
-(study/conveyor/extracted.tcl, which needs the results of `make study`) and
-rewrites the tables of doc/conveyor.md.
+conveyor and loop benches on the extracted cells at every corner and
+rewrites the tables of doc/conveyor.md. `tclsh design/hand_prediction.tcl`
+types out design/prediction.csv from the figures of that characterisation.
 
 ## Tools
 
@@ -61,11 +65,11 @@ built yet and the study limits we missed.
 
 | folder | contents |
 |---|---|
-| wigwag/ | Tcl package: corners, sizes loader, measurements |
-| design/ | sizes.tcl, the size sets of the conveyors |
+| wigwag/ | Tcl package: corners, sizes loader, measurements, bench post scripts |
+| design/ | sizes.tcl, the size sets of the conveyors and the core; prediction.csv and its generator |
 | study/conveyor/ | X-stage study decks and their report |
 | xschem/ | drawings, symbols and testbenches |
-| layout/ | Magic Tcl generator and the placement of each conveyor |
+| layout/ | Magic Tcl generator and the placement of each cell |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | tcltest suites; faults/ holds the planted faults |
-| doc/ | study report, characterisation, design review table, CI time |
+| doc/ | study report, conveyor characterisation, allpass core, design review table, CI time |

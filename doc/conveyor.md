@@ -39,9 +39,10 @@ The gains are mirror unit ratios, each output's units over the mirror input's:
 | cccii2 | g2 = 1/2 (to cap) | g3 = 4 (to iin) | none | (2 + code) x 112.5 nA |
 
 g1 g3 = 2 g2, as the allpass connection needs. The bias inputs are driven by
-the allpass core's local bias; the benches drive them from ideal references
-through replica devices (wigwag::sizes::bench_replicas), as the core's local
-bias is planned.
+the allpass core's local bias (doc/allpass.md). The conveyor and loop
+benches drive them from ideal references through the same replica devices
+(wigwag::sizes::bench_replicas), with ideal sources for the cascode drops and
+the well bias, which the core makes with resistors.
 
 ## Layout
 
@@ -103,9 +104,13 @@ variant once more with the extracted cells in place of the study's
 netlists (same Rz, C, bias and starting node voltages) and compares the gain
 deviation of ix1 between f0/10 and 10 f0 at code 8 and THD at 20 uApp with
 the schematic study. It refuses to run unless the drawn netlists hold exactly
-the variant's devices and design/sizes.tcl holds its Rz. The wiring and
+the variant's devices and design/sizes.tcl holds its Rz and C. The wiring and
 junction capacitance add lag above f0: the deviation rises by about a third of
 a dB at tt and fast_hot, while THD moves by less than a tenth of a point.
+Since the allpass core chose its own C (5.9 pF) and Rz (2.0 um) and the DAC
+offset a = 2, the check no longer runs on the committed sizes and `make
+characterise` leaves it out. The table below is its last run, on variant w2
+as the study drew it.
 
 <!-- extracted begin -->
 Written by `tclsh study/conveyor/extracted.tcl w2` from the study's loop decks at code 8, once with the study's own netlists (`make study`) and once with the cells extracted by `signoff extract`; Rz and C as in the study, decks in build/study/conveyor/w2/extracted.
@@ -142,10 +147,10 @@ Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequ
 
 | corner | code 0 (dB at MHz) | code 8 | code 15 | node cap (mV) | node iin (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.16 at 30 | 0.48 at 30 | 0.72 at 133 | 4.2 | 3.3 |
-| slow_cold | 0.17 at 30 | 0.41 at 113 | 0.66 at 148 | 6.2 | 6.0 |
-| fast_hot | 0.09 at 30 | 0.67 at 30 | 0.77 at 30 | 1.1 | 4.6 |
+| tt | 0.17 at 30 | 0.51 at 30 | 0.77 at 133 | 4.2 | 3.3 |
+| slow_cold | 0.18 at 30 | 0.43 at 114 | 0.71 at 149 | 6.2 | 6.0 |
+| fast_hot | 0.10 at 30 | 0.71 at 30 | 0.83 at 30 | 1.1 | 4.6 |
 
-The worst response is 0.77 dB at fast_hot.
+The worst response is 0.83 dB at fast_hot.
 
 <!-- tables end -->
