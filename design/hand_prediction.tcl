@@ -24,7 +24,7 @@ set gains {
 # Wiring capacitance of the top plate (net crz) to vss in the allpass
 # layout, from signoff extract signoff/phaser.toml allpass; it adds to C at
 # every corner
-set plate 2.5708e-13
+set plate 2.5795e-13
 set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
 
 # Rx2 between two measured codes, as a power of IO2 through both

@@ -24,7 +24,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - tests/corners.test (the slow_cold and fast_hot headers carry the high
        and low passive files). Row f0_prediction at three corners against
        the hand prediction, whose C per corner comes from such a header
-       (design/hand_prediction.tcl, doc/allpass.md): 3.7%, 7.8% and 2.9% in
+       (design/hand_prediction.tcl, doc/allpass.md): 3.7%, 7.7% and 2.6% in
        signoff run. The tool's C and R check: not run yet.
    * - DR2
      - Weak-inversion translinear loop: THD 11.7% at tt, 4.5 uA.
@@ -37,9 +37,9 @@ yet" means exactly that: the part that would show the fault does not exist.
        extracted cells, within the study's 1.5%.
      - doc/conveyor_study.md (make study) and the extracted check in
        doc/conveyor.md (study/conveyor/extracted.tcl). Rows thd_app and
-       thd_apn on the extracted allpass core (thd bench, signoff run): 1.05%,
-       1.60% and 0.72% for AP+, within 2%. The 80 uA stretch rows miss
-       (9.8%, 13.8% and 7.3%). The tool's THD model: not run yet.
+       thd_apn on the extracted allpass core (thd bench, signoff run): 1.08%,
+       1.66% and 0.78% for AP+, within 2%. The 80 uA stretch rows miss
+       (9.9%, 14.0% and 7.4%). The tool's THD model: not run yet.
    * - DR3
      - No headroom at slow_cold: the sink leaves saturation at the input peak.
      - high
@@ -59,7 +59,7 @@ yet" means exactly that: the part that would show the fault does not exist.
        0.12% in variant w2.
      - doc/conveyor_study.md (tracking table); the conveyor bench on the
        extracted cells (make characterise). Gain rows on the extracted
-       allpass core (ac bench, signoff run): 0.82, 0.63 and 1.12 dB for AP+
+       allpass core (ac bench, signoff run): 0.72, 0.55 and 0.98 dB for AP+
        against 0.5 dB, missed, but from the loop lag above f0 (DR5), not
        from tracking; listed in signoff/pending.
    * - DR5
@@ -76,7 +76,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - Study loop ac decks (make study), split into the loss below f0 and
        the peak above it, and the same decks on the extracted cells
        (study/conveyor/extracted.tcl). Gain rows on the extracted allpass
-       core (ac bench, signoff run): 0.82, 0.63 and 1.12 dB for AP+, missed;
+       core (ac bench, signoff run): 0.72, 0.55 and 0.98 dB for AP+, missed;
        Rz lengths up to 6.0 um and a netlist without wiring still leave
        0.66 dB or more at fast_hot (doc/allpass.md). The tool's response:
        not run yet.
@@ -89,8 +89,8 @@ yet" means exactly that: the part that would show the fault does not exist.
      - doc/conveyor_study.md (lag table). wigwag/ac.tcl reads the phase at
        the predicted f0 of code 8 from design/prediction.csv, with
        tests/ac.test (bounds just past 84 and 96 degrees, AP+ and AP-
-       swapped). Rows phase_app and phase_apn on the extracted core: 88.4,
-       87.9 and 89.4 degrees for AP+ (signoff run).
+       swapped). Rows phase_app and phase_apn on the extracted core: 88.5,
+       88.0 and 89.5 degrees for AP+ (signoff run).
    * - DR7
      - Supply over 120 uA at fast_hot, code 15.
      - high
@@ -120,7 +120,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - low
      - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl), and the capacitor lies over the device rows.
-     - Row core_area: allpass is 3909.3 um² against 12000 um² (signoff
+     - Row core_area: allpass is 4215.4 um² against 12000 um² (signoff
        run, doc/allpass.md).
 
 Second review of the plan
@@ -227,7 +227,7 @@ named by its variant.
        three corners: 348 Ohm at tt (Rz C 2.20, 2.73 and 1.75 ns). w2
        deviates by 0.46 dB at fast_hot on schematic and 0.81 dB with the
        extracted cells. The extracted allpass core, at 371 Ohm and 5.9 pF,
-       deviates by 1.12 dB at fast_hot, and Rz up to 6.0 um still leaves
+       deviates by 0.98 dB at fast_hot, and Rz up to 6.0 um still leaves
        0.70 dB there (doc/allpass.md); listed in signoff/pending.
      - Study variants s-r500, s-r700, s-r1000, s-r1400, s-po22, u and u-r2,
        the Rz C column of the variant table, and the cell pass table of

@@ -11,13 +11,13 @@ rows {
     {
         {x1_ploop Xx1/XM2 Xx1/XM4} {x1_nbias Xx1/XMK Xx1/XMFK ?Xx1/XMCC XMB1 XMB3 XMB7 XMB12}
         {x1_follower Xx1/XMF} {x1_loop_n Xx1/XM1 Xx1/XM3}
-        {x2_loop_n Xx2/XM1 Xx2/XM3} {x2_follower Xx2/XMF}
-        {x2_nbias Xx2/XMK Xx2/XMFK ?Xx2/XMCC} {x2_ploop Xx2/XM2 Xx2/XM4}
+        {x2_loop_n Xx2/XM1 Xx2/XM3} {x2_ploop Xx2/XM2 Xx2/XM4}
+        {x2_nbias Xx2/XMK Xx2/XMFK ?Xx2/XMCC} {x2_follower Xx2/XMF}
     }
     {
         {pbias XMB6 XMB11 XMB8}
         {x1_pmirror Xx1/XMPI Xx1/XMPCI | Xx1/XMPO1 Xx1/XMPCO1 | Xx1/XMPO2 Xx1/XMPCO2 | Xx1/XMPT Xx1/XMPCT | Xx1/XMRI Xx1/XMRCI | Xx1/XMRO Xx1/XMRCO | Xx1/XMS}
-        {x2_pmirror Xx2/XMPI Xx2/XMPCI | Xx2/XMPO1 Xx2/XMPCO1 | Xx2/XMPO2 Xx2/XMPCO2 | Xx2/XMS}
+        {x2_pmirror Xx2/XMS | Xx2/XMPI Xx2/XMPCI | Xx2/XMPO1 Xx2/XMPCO1 | Xx2/XMPO2 Xx2/XMPCO2}
     }
     {
         {rz XRZ} {resistors XRP XRN XRWP XRWN}

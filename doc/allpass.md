@@ -43,7 +43,7 @@ The gains are the mirror unit ratios of design/sizes.tcl, and g1 g3 = 2 g2
 holds exactly. C is 5.9 pF (a 54.16 um square cap_mim_m3_1, bottom plate on
 vss) and Rz is res_high_po 2.85/2.0 um (371 Ohm at tt). The capacitor is
 smaller than the 6.31 pF that the conveyor study chose for 2 MHz, because
-the layout adds 257 fF of top plate wiring and the extracted loop runs 5%
+the layout adds 258 fF of top plate wiring and the extracted loop runs 5%
 slower than the schematic one. At 6.31 pF the extracted core measured
 f0 = 1.805 MHz at tt, too close to the 1.8 MHz bound of f0_design. Rz was
 lengthened from 1.8 um in the same step so that Rz C stays about the same.
@@ -89,9 +89,16 @@ The generator flattens the two conveyor instances into the core's own rows
 mirrors, the loops and bias, the p mirrors, and the resistors on top. The
 capacitor lies over the rows on metal3 and above, with only metal1 and
 metal2 beneath, and its top plate reaches Rz on metal4. The cell is
-3909.3 um² (allpass.area_um2, row core_area, at most 12000 um²) and carries
-1096 fF of wiring (allpass.wiring_fF), 257 fF of which is the top plate to
+4215.4 um² (allpass.area_um2, row core_area, at most 12000 um²) and carries
+1075 fF of wiring (allpass.wiring_fF), 258 fF of which is the top plate to
 vss. drc, lvs and pex pass in `signoff run signoff/phaser.toml`.
+
+CCCII2's input-branch source (XMS) sits at the near end of its p mirror row,
+above its n loop devices, and its p loop devices sit beside the n loop. That
+shortens the X stage's gate nodes a and b, which carry a quarter of the X
+current and so add the most lag per femtofarad. It cost 306 um² against the
+first placement (3909.3 um²) and lowered the gain deviation by 0.08 to
+0.14 dB (table below).
 
 ## Benches
 
@@ -121,7 +128,7 @@ design/hand_prediction.tcl. Rx2 at codes 0, 8 and 15 and α2 and β2 at code 8
 are the conveyor bench's figures on the extracted cccii2 (the CCCII2 table
 of doc/conveyor.md, characterise/conveyor.tcl), and Rx2 between those codes
 follows IO2 as a power law through them. C is the drawn capacitor measured
-by an AC run at each corner's passives, plus the 257 fF of top plate wiring
+by an AC run at each corner's passives, plus the 258 fF of top plate wiring
 that `signoff extract` reports. The run's capacitance agrees with the kit's
 area formula, C = Ca (w + dw)² with Ca of 2.00, 2.23 and 1.78 fF/um² and dw
 of 0.150, 0.245 and 0.055 um, to four digits: 5.900, 6.602 and 5.233 pF at
@@ -136,20 +143,20 @@ step benches):
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_app (dB) | at most 0.5 | 0.82 | 0.63 | 1.12 |
-| gain_apn (dB) | at most 0.5 | 0.83 | 0.65 | 1.12 |
-| phase_app (deg) | 84 to 96 | 88.4 | 87.9 | 89.4 |
-| phase_apn (deg) | -96 to -84 | -91.0 | -91.5 | -89.9 |
-| f0_ratio | at least 5 | 6.32 | 6.19 | 5.93 |
-| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.050 |
-| f0_prediction (%) | at most 15 | 3.7 | 7.8 | 2.9 |
-| f0_design (MHz) | 1.8 to 2.2, tt only | 1.916 | (1.655) | (2.123) |
-| thd_app (%) | at most 2 | 1.05 | 1.60 | 0.72 |
-| thd_apn (%) | at most 2 | 1.00 | 1.57 | 0.69 |
-| thd_app_80 (%), stretch | at most 2 | 9.81 | 13.79 | 7.30 |
-| thd_apn_80 (%), stretch | at most 2 | 9.57 | 13.98 | 7.16 |
-| step_settle (%) | at most 1 | 0.08 | 0.13 | 0.05 |
-| core_area (um²) | at most 12000 | 3909.3 | | |
+| gain_app (dB) | at most 0.5 | 0.72 | 0.55 | 0.98 |
+| gain_apn (dB) | at most 0.5 | 0.74 | 0.57 | 0.98 |
+| phase_app (deg) | 84 to 96 | 88.5 | 88.0 | 89.5 |
+| phase_apn (deg) | -96 to -84 | -90.9 | -91.5 | -89.9 |
+| f0_ratio | at least 5 | 6.30 | 6.18 | 5.92 |
+| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.049 |
+| f0_prediction (%) | at most 15 | 3.7 | 7.7 | 2.6 |
+| f0_design (MHz) | 1.8 to 2.2, tt only | 1.919 | | |
+| thd_app (%) | at most 2 | 1.08 | 1.66 | 0.78 |
+| thd_apn (%) | at most 2 | 1.03 | 1.63 | 0.74 |
+| thd_app_80 (%), stretch | at most 2 | 9.90 | 14.03 | 7.45 |
+| thd_apn_80 (%), stretch | at most 2 | 9.66 | 14.22 | 7.29 |
+| step_settle (%) | at most 1 | 0.05 | 0.10 | 0.05 |
+| core_area (um²) | at most 12000 | 4215.4 | | |
 
 The planted fault tests/faults/cccii2_x_half_width.patch halves CCCII2's X
 devices and keeps the prediction. In a schematic run with the earlier C of
@@ -174,15 +181,18 @@ copies of design/sizes.tcl and `signoff sim signoff/phaser.toml ac`:
 | the same, Rz 6.0 um | 0.32 | 0.38 | 0.70 | |
 | C 6.31 pF, Rz 1.8 um, every wiring capacitor but the top plate's removed from the netlist | 0.40 | 0.37 | 0.66 | a bound for any layout of these devices |
 | C 5.7 pF, Rz 1.8 um | 0.91 | 0.71 | 1.21 | f0 at tt 1.99 MHz |
-| C 5.9 pF, Rz 2.0 um (committed) | 0.82 | 0.63 | 1.12 | |
+| C 5.9 pF, Rz 2.0 um, first placement | 0.82 | 0.63 | 1.12 | 3909.3 um² |
+| C 5.9 pF, Rz 2.0 um, CCCII2's X-stage nets shortened (committed) | 0.72 | 0.55 | 0.98 | 4215.4 um²; signoff run |
 
 Removing the wiring of CCCII2's node a alone (M1's drain and M3's gate, fed
 by the input branch at a quarter of the X current) took tt from 0.79 to
-0.61 dB, the largest single net. So a layout with shorter CCCII2 nets could
-bring tt and slow_cold close to the row, but no layout of these devices
-meets it at fast_hot, and no drawn Rz meets it without breaking
-loop_hf_peak. The fix lies in the conveyor's lag, which is the sizing tool's
-work.
+0.61 dB, the largest single net, and node b came next. The committed
+placement shortens both. Of four other placements of CCCII2's groups tried
+at tt, none did better than 0.72 dB. A layout with still shorter CCCII2
+nets could bring tt and slow_cold near the row, but no layout of these
+devices meets it at fast_hot, and no drawn Rz meets it without breaking
+loop_hf_peak. The fix lies in the conveyor's lag, which is the sizing
+tool's work.
 
 ## Still missing
 
