@@ -783,6 +783,32 @@ proc layout::pin {net kind x y args} {
 # Devices in a line inside their tap ring, with the origin at the lower left
 # of the outer edge. Sources and drains leave downwards, gates and taps
 # upwards. A | between two devices leaves room for one feedthrough.
+# Members of a group as pairs of a device and the feedthrough slots (|)
+# just before it
+proc layout::slotted {group} {
+    set result {}
+    set slots 0
+    foreach member [lrange $group 1 end] {
+        if {$member eq "|"} {
+            incr slots
+            continue
+        }
+        lappend result $member $slots
+        set slots 0
+    }
+    return $result
+}
+
+# The offset dx of a device whose metal starts at start, pushed right where
+# slots must fit between it and the metal edge of the device before
+proc layout::past_slots {dx metal_edge start slots} {
+    if {$slots == 0} {
+        return $dx
+    }
+    set room [expr {[rule pad] + 2 * [rule space] + ($slots - 1) * [pitch]}]
+    return [expr {max($dx, $metal_edge + $room - $start)}]
+}
+
 proc layout::build_group {circuit placement group outdir} {
     set name [lindex $group 0]
     if {[kind $circuit [lindex [members $group] 0]] eq "res"} {
@@ -793,12 +819,7 @@ proc layout::build_group {circuit placement group outdir} {
     set devices {}
     set core_edge {}
     set metal_edge {}
-    set slots 0
-    foreach member [lrange $group 1 end] {
-        if {$member eq "|"} {
-            incr slots
-            continue
-        }
+    foreach {member slots} [slotted $group] {
         set device [dict get $circuit devices $member]
         if {[dict exists $placement fingers $member]} {
             set fingers [dict get $placement fingers $member]
@@ -813,14 +834,10 @@ proc layout::build_group {circuit placement group outdir} {
         lassign [dict get $info core] c1 c2 c3 c4
         lassign [dict get $info metal] m1 m2
         set dx [expr {$core_edge eq "" ? -$c1 : $core_edge + [rule device_gap] - $c1}]
-        if {$slots} {
-            set room [expr {[rule pad] + 2 * [rule space] + ($slots - 1) * [pitch]}]
-            set dx [expr {max($dx, $metal_edge + $room - $m1)}]
-        }
+        set dx [past_slots $dx $metal_edge $m1 $slots]
         lappend devices [dict create name $member info $info dx $dx dy [expr {-$c2}]]
         set core_edge [expr {$c3 + $dx}]
         set metal_edge [expr {$m2 + $dx}]
-        set slots 0
     }
     set content [union [lmap placed $devices {
         move [dict get $placed info core] [dict get $placed dx] [dict get $placed dy]
@@ -906,12 +923,7 @@ proc layout::build_resistor_group {circuit placement group outdir} {
     set devices {}
     set core_edge {}
     set metal_edge {}
-    set slots 0
-    foreach member [lrange $group 1 end] {
-        if {$member eq "|"} {
-            incr slots
-            continue
-        }
+    foreach {member slots} [slotted $group] {
         set device [dict get $circuit devices $member]
         set count 1
         if {[dict exists $placement segments $member]} {
@@ -922,16 +934,14 @@ proc layout::build_resistor_group {circuit placement group outdir} {
             set info [resistor_cell [dict get $device model] [dict get $device w] $length $outdir]
             lassign [dict get $info core] c1 c2 c3
             set dx [expr {$core_edge eq "" ? -$c1 : $core_edge + [rule res_gap] - $c1}]
-            if {$slots && [llength $bars] == 0} {
-                set room [expr {[rule pad] + 2 * [rule space] + ($slots - 1) * [pitch]}]
-                set dx [expr {max($dx, $metal_edge + $room - [lindex [dict get $info metal] 0])}]
+            if {[llength $bars] == 0} {
+                set dx [past_slots $dx $metal_edge [lindex [dict get $info metal] 0] $slots]
             }
             lappend bars [dict create info $info dx $dx dy [expr {-$c2}]]
             set core_edge [expr {$c3 + $dx}]
         }
         set last [lindex $bars end]
         set metal_edge [expr {[lindex [dict get $last info metal] 1] + [dict get $last dx]}]
-        set slots 0
         lappend devices [dict create name $member bars $bars dx 0 dy 0]
     }
     set content [union [concat {*}[lmap placed $devices {
