@@ -357,4 +357,10 @@ test share-no-gain {a gain that is not positive fails} -body {
     wigwag::measure::conductance_share {-0.004 0} {1 0} 0
 } -returnCodes error -match glob -result {*not a positive gain*}
 
+test read-columns {a file with every named column reads; one without fails naming caller, file and column} -body {
+    set path [makeFile " time app\n 0 1\n 1 2" columns.txt]
+    list [dict get [::wigwag::measure::read_columns probe $path {time app}] app] \
+        [catch {::wigwag::measure::read_columns probe $path {time apn}} message] $message
+} -result {{1 2} 1 {probe: columns.txt has no column apn}}
+
 cleanupTests

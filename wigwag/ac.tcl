@@ -24,12 +24,7 @@ proc ::wigwag::ac::response {path predicted wide} {
     variable columns
     variable density
     set name [file tail $path]
-    set table [::wigwag::measure::read_table $path]
-    foreach column $columns {
-        if {![dict exists $table $column]} {
-            error "ac: $name has no column $column"
-        }
-    }
+    set table [::wigwag::measure::read_columns ac $path $columns]
 
     # sweep
     set frequencies [dict get $table frequency]

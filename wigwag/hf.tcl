@@ -14,12 +14,7 @@ namespace eval ::wigwag::hf {
 proc ::wigwag::hf::file_peak {path} {
     variable low
     variable high
-    set columns [::wigwag::measure::read_table $path]
-    foreach name {frequency ixr ixi} {
-        if {![dict exists $columns $name]} {
-            error "hf: $path has no column $name"
-        }
-    }
+    set columns [::wigwag::measure::read_columns hf $path {frequency ixr ixi}]
     set frequencies [dict get $columns frequency]
     # a decade sweep may stop a rounding error short of its end
     if {[lindex $frequencies 0] > $low * 1.000001 || [lindex $frequencies end] < $high * 0.999999} {

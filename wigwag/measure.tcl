@@ -42,6 +42,18 @@ proc ::wigwag::measure::read_table {path} {
     return $columns
 }
 
+# The same for a file that must hold every column of names; an error names
+# the caller, the file and the first missing column
+proc ::wigwag::measure::read_columns {caller path names} {
+    set columns [read_table $path]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            error "$caller: [file tail $path] has no column $name"
+        }
+    }
+    return $columns
+}
+
 # Harmonic amplitudes 1..count of a waveform over a whole number of periods,
 # from a single-bin DFT at each harmonic. Samples must be evenly spaced and
 # cover exactly the periods given (the last sample is not repeated).

@@ -8,21 +8,10 @@ namespace eval ::wigwag::step {
     variable tail 4
 }
 
-# Columns of one file, with every name in names present
-proc ::wigwag::step::table {path names} {
-    set columns [::wigwag::measure::read_table $path]
-    foreach name $names {
-        if {![dict exists $columns $name]} {
-            error "step: [file tail $path] has no column $name"
-        }
-    }
-    return $columns
-}
-
 # f0, step and start time of the run, as a dict
 proc ::wigwag::step::setting {path} {
     set name [file tail $path]
-    set columns [table $path {f0_hz step_a start_s}]
+    set columns [::wigwag::measure::read_columns step $path {f0_hz step_a start_s}]
     set result [dict create]
     foreach column {f0_hz step_a start_s} {
         set values [dict get $columns $column]
@@ -49,7 +38,7 @@ proc ::wigwag::step::report {folder} {
     variable tail
     set setting [setting [file join $folder step_info.txt]]
     dict with setting {}
-    set columns [table [file join $folder step.txt] {time app apn}]
+    set columns [::wigwag::measure::read_columns step [file join $folder step.txt] {time app apn}]
 
     # The window is measured from the step, so a run that stops elsewhere
     # would put the last fifth at the wrong place.

@@ -9,21 +9,10 @@ namespace eval ::wigwag::thd {
     variable levels {20 80}
 }
 
-# Columns of one file, with every name in names present
-proc ::wigwag::thd::table {path names} {
-    set columns [::wigwag::measure::read_table $path]
-    foreach name $names {
-        if {![dict exists $columns $name]} {
-            error "thd: [file tail $path] has no column $name"
-        }
-    }
-    return $columns
-}
-
 # The f0 at which the bench ran the sine
 proc ::wigwag::thd::frequency {path} {
     set name [file tail $path]
-    set values [dict get [table $path f0_hz] f0_hz]
+    set values [dict get [::wigwag::measure::read_columns thd $path f0_hz] f0_hz]
     if {[llength $values] != 1} {
         error "thd: $name holds [llength $values] rows, not one"
     }
@@ -39,7 +28,7 @@ proc ::wigwag::thd::run {path f0} {
     variable periods
     variable harmonics
     set name [file tail $path]
-    set columns [table $path {time app apn}]
+    set columns [::wigwag::measure::read_columns thd $path {time app apn}]
 
     # The DFT in measure::thd assumes even sampling, so a run that was not
     # linearized is refused here rather than read with a skewed spectrum.
