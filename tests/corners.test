@@ -27,6 +27,21 @@ test header-typical {tt keeps the kit's typical passives} {
     list [regexp {res_typical__cap_typical\.spice} $header] [regexp -line {^\.param vdd=1.8$} $header]
 } {1 1}
 
+test header-mismatch {a seed takes the mismatch section and sets the seed} {
+    set header [wigwag::corners::header [dict get [wigwag::corners::read $limits] slow_cold] 7]
+    list [regexp -line {^\.param MC_MM_SWITCH=1$} $header] [regexp -line {^\.option seed=7$} $header] \
+        [regexp {parameters_fet_ss\.spice} $header] [regexp {res_high__cap_high\.spice} $header]
+} {1 1 1 1}
+
+test header-no-seed {without a seed the mismatch switch stays off} {
+    set header [wigwag::corners::header [dict get [wigwag::corners::read $limits] tt]]
+    list [regexp -line {^\.param MC_MM_SWITCH=0$} $header] [regexp {seed} $header]
+} {1 0}
+
+test header-bad-seed {a seed that is not a whole number from 1 fails} -body {
+    wigwag::corners::header [dict get [wigwag::corners::read $limits] tt] 0
+} -returnCodes error -match glob -result {*seed '0'*}
+
 test read-missing {a missing limits file fails} -body {
     wigwag::corners::read [file join [temporaryDirectory] none.toml]
 } -returnCodes error -match glob -result {*cannot read*}

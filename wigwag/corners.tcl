@@ -32,8 +32,9 @@ for corner in data.get("corner", []):
 
 # Model lines for one corner, built as signoff builds it: the kit's process
 # section with the corner's own res and cap parameter files swapped in, because
-# the ss and ff sections carry nominal passives.
-proc ::wigwag::corners::models {corner} {
+# the ss and ff sections carry nominal passives. With mismatch set, the
+# process section is the kit's one with mismatch (tt_mm for tt).
+proc ::wigwag::corners::models {corner {mismatch 0}} {
     variable kit_library
     if {![info exists ::env(PDK_ROOT)]} {
         error "corners: PDK_ROOT is not set"
@@ -57,6 +58,8 @@ proc ::wigwag::corners::models {corner} {
         error "corners: res and cap must both be nominal or both set"
     }
 
+    set section [expr {$mismatch ? "${process}_mm" : $process}]
+
     set channel [open $library]
     set text [::read $channel]
     close $channel
@@ -64,7 +67,7 @@ proc ::wigwag::corners::models {corner} {
     set lines {}
     set inside 0
     foreach line [split $text \n] {
-        if {[regexp "^\\.lib $process\[ \t\]*\$" $line]} {
+        if {[regexp "^\\.lib $section\[ \t\]*\$" $line]} {
             set inside 1
             continue
         }
@@ -81,7 +84,7 @@ proc ::wigwag::corners::models {corner} {
         }
     }
     if {!$inside} {
-        error "corners: section $process not in $library"
+        error "corners: section $section not in $library"
     }
 
     if {$res ne "nom"} {
@@ -92,9 +95,16 @@ proc ::wigwag::corners::models {corner} {
     return $lines
 }
 
-# Models, temperature and the corner's parameters
-proc ::wigwag::corners::header {corner} {
-    set lines [models $corner]
+# Models, temperature and the corner's parameters. A seed (1 or more) draws
+# one mismatch sample, as signoff does.
+proc ::wigwag::corners::header {corner {seed {}}} {
+    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} {
+        error "corners: seed '$seed' is not a whole number from 1"
+    }
+    set lines [models $corner [expr {$seed ne ""}]]
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     dict for {name value} [dict get $corner params] {
         lappend lines ".param $name=$value"

@@ -1,0 +1,136 @@
+# Allpass figures of one mismatch sample from the mc bench's file mc.txt
+# tclsh wigwag/mc.tcl [--prediction PATH] [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, the corner is $SIGNOFF_CORNER)
+
+source [file join [file dirname [file normalize [info script]]] ac.tcl]
+
+namespace eval ::wigwag::mc {
+    variable columns {frequency app_re app_im apn_re apn_im}
+    variable nominal 8
+    variable density 10
+}
+
+# The sample's response, checked, with the phases app_deg and apn_deg
+proc ::wigwag::mc::response {path} {
+    variable columns
+    set name [file tail $path]
+    set table [::wigwag::measure::read_columns mc $path $columns]
+
+    set previous 0
+    foreach frequency [dict get $table frequency] {
+        if {$frequency <= $previous} {
+            error "mc: $name: frequencies must be positive and rising"
+        }
+        set previous $frequency
+    }
+
+    # sense of both outputs well below f0
+    if {[lindex [dict get $table app_re] 0] >= 0} {
+        error "mc: $name: AP+ starts with a real part that is not negative, so AP+ and AP- are swapped or AP+ is inverted"
+    }
+    if {[lindex [dict get $table apn_re] 0] <= 0} {
+        error "mc: $name: AP- starts with a real part that is not positive, so AP+ and AP- are swapped or AP- is inverted"
+    }
+
+    foreach output {app apn} floor {0 -180} {
+        set phases [::wigwag::measure::unwrap [dict get $table ${output}_re] [dict get $table ${output}_im]]
+        dict set table ${output}_deg [::wigwag::ac::branch $phases $floor]
+    }
+    return $table
+}
+
+# The sweep must hold a decade either side of both the measured and the
+# predicted f0, with at least density points a decade there
+proc ::wigwag::mc::covers {table name low high} {
+    variable density
+    set frequencies [dict get $table frequency]
+    if {[lindex $frequencies 0] > $low || [lindex $frequencies end] < $high} {
+        error [format "mc: %s covers %.4g to %.4g Hz, not %.4g to %.4g Hz" \
+            $name [lindex $frequencies 0] [lindex $frequencies end] $low $high]
+    }
+    set inside 0
+    foreach frequency $frequencies {
+        if {$frequency >= $low && $frequency <= $high} {
+            incr inside
+        }
+    }
+    set needed [expr {int(ceil($density * log10($high / $low)))}]
+    if {$inside < $needed} {
+        error [format "mc: %s has %d points from %.4g to %.4g Hz, fewer than %d" $name $inside $low $high $needed]
+    }
+}
+
+# Figure lines of one sample. The gain is the signed largest deviation from
+# 0 dB between a decade below and above the sample's own f0, and the phases
+# are read at the predicted f0 of the nominal code. The gains at the band
+# edges (low at f0/10, high at 10 f0) are printed for the matching budget,
+# which treats the loop error and the output error apart.
+proc ::wigwag::mc::report {folder prediction corner} {
+    variable nominal
+    set predicted [dict get [::wigwag::prediction::corner $prediction $corner] $nominal]
+    set path [file join $folder mc.txt]
+    set name [file tail $path]
+    set table [response $path]
+    if {[catch {::wigwag::measure::crossing [dict get $table frequency] [dict get $table app_deg] 90} f0]} {
+        error "mc: $name: the AP+ phase never crosses 90 deg"
+    }
+    covers $table $name [expr {min($f0, $predicted) / 10.0}] [expr {max($f0, $predicted) * 10.0}]
+
+    set frequencies [dict get $table frequency]
+    set lines [list [format "f0_hz = %.1f" $f0]]
+    foreach output {app apn} {
+        set gains [::wigwag::measure::gain_db [dict get $table ${output}_re] [dict get $table ${output}_im]]
+        set deviation [dict get [::wigwag::measure::band_split $frequencies $gains $f0] deviation]
+        lappend lines [format "gain_%s_dev_db = %.4f" $output $deviation]
+        set edges($output) [list \
+            [::wigwag::measure::at $frequencies $gains [expr {$f0 / 10.0}]] \
+            [::wigwag::measure::at $frequencies $gains [expr {$f0 * 10.0}]]]
+    }
+    foreach output {app apn} {
+        set phase [::wigwag::measure::at $frequencies [dict get $table ${output}_deg] $predicted]
+        lappend lines [format "phase_%s_deg = %.3f" $output $phase]
+    }
+    foreach output {app apn} {
+        lassign $edges($output) low high
+        lappend lines [format "%s_low_db = %.4f" $output $low] [format "%s_high_db = %.4f" $output $high]
+    }
+    return $lines
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh wigwag/mc.tcl \[--prediction PATH\] \[FOLDER\]"
+    set prediction design/prediction.csv
+    set folder {}
+    set arguments $argv
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments argument]
+        if {$argument eq "--prediction" && [llength $arguments] > 0} {
+            set arguments [lassign $arguments prediction]
+        } elseif {$folder eq "" && ![string match -* $argument]} {
+            set folder $argument
+        } else {
+            puts stderr $usage
+            exit 2
+        }
+    }
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "mc: give a folder or set SIGNOFF_DIR"
+            exit 2
+        }
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+        puts stderr "mc: set SIGNOFF_CORNER to the corner of the run"
+        exit 2
+    }
+    if {[catch {::wigwag::mc::report $folder $prediction $env(SIGNOFF_CORNER)} result]} {
+        regsub -all {\s*\n\s*} $result { } result
+        regsub {^measure: } $result {} result
+        if {![string match "mc: *" $result]} {
+            set result "mc: $result"
+        }
+        puts stderr $result
+        exit 1
+    }
+    puts [join $result \n]
+}
