@@ -38,10 +38,17 @@ iin 0 iin dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+* the largest supply over the codes, ideal IO1 and IO2 included, kept in the const plot
+setplot const
+let idd_most = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   op
+  let idd_now = -1e6 * i(vdd)
+  if idd_now > const.idd_most
+    let const.idd_most = idd_now
+  end
   if $code = 8
     let drop_p_v = v(vdd) - v(xdut.rp)
     let drop_n_v = v(xdut.rn)
@@ -59,6 +66,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vin_im = imag(v(iin))
   wrdata ac_\{$code\}.txt app_re app_im apn_re apn_im vin_re vin_im
 end
+setplot const
+let core_idd_max_ua = idd_most
+print core_idd_max_ua
 .endc
 "}
 T {Allpass ac bench: AP+ and AP- over 10 kHz to 100 MHz at all 16 codes, for the post script wigwag/ac.tcl} -200 -300 0 0 0.4 0.4 {}
