@@ -12,19 +12,19 @@ source [file join $root wigwag corners.tcl]
 # a = 2 and Iu = 112.5 nA). X2 follows Y2 by beta, which lengthens Rx2 to
 # Rx2 / beta in the loop, so beta enters the formula with alpha.
 set measured {
-    tt        {0 26113 8 6302.3 15 3999.4}
-    slow_cold {0 27024 8 6347.3 15 4055.7}
-    fast_hot  {0 23992 8 6326.5 15 4102.8}
+    tt        {0 25969 8 6268.2 15 3978.1}
+    slow_cold {0 26819 8 6300.2 15 4026.1}
+    fast_hot  {0 23897 8 6302.2 15 4087.6}
 }
 set gains {
-    tt        {alpha 1.0013 beta 0.95934}
-    slow_cold {alpha 1.0008 beta 0.93826}
-    fast_hot  {alpha 0.98806 beta 0.94743}
+    tt        {alpha 1.0012 beta 0.95962}
+    slow_cold {alpha 1.0008 beta 0.93863}
+    fast_hot  {alpha 0.9881 beta 0.94774}
 }
 # Wiring capacitance of the top plate (net crz) to vss in the allpass
 # layout, from signoff extract signoff/phaser.toml allpass; it adds to C at
 # every corner
-set plate 2.5795e-13
+set plate 2.5797e-13
 set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
 
 # Rx2 between two measured codes, as a power of IO2 through both

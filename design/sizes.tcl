@@ -18,6 +18,9 @@
 # about 7%, so the lengths are that much shorter.
 # Neither conveyor has the gate capacitor on d3 (compensation, zero fingers):
 # on the extracted cells it only added lag to the allpass loop.
+# The n mirror units are one 2/0.5 finger, twice the gate area of the p
+# units, for matching (variant n2s of the core variants in doc/matching.md);
+# a larger p unit or mirror loads the follower loop past its peak row.
 # IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop.
 # The same current keeps the loop out of its latch: with node cap far from
 # vcm, CCCII1's g1 output (zp2) still carries more than CCCII2's g2 output.
@@ -26,7 +29,7 @@ set sizes {
     cccii1 {
         groups {
             nloop {1 0.5 1} ploop {6.25 0.2 1} source {4 0.5 2} sink {2 0.5 2}
-            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {1.4 0.35 1} ncascode {4 0.35 1}
+            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {2 0.5 1} ncascode {4 0.35 1}
             follower {5 0.15 8} compensation {3 1 0}
         }
         units {xstage 4 input 4 zp1 4 zp2 1 zn 4 turn 2 follower 2}
@@ -36,7 +39,7 @@ set sizes {
     cccii2 {
         groups {
             nloop {1 0.5 1} ploop {6.25 0.2 2} source {4 0.5 2} sink {2 0.5 2}
-            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {1.4 0.35 1} ncascode {4 0.35 1}
+            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {2 0.5 1} ncascode {4 0.35 1}
             follower {5 0.15 8} compensation {3 1 0}
         }
         units {xstage 4 input 2 zp1 1 zp2 8 zn 0 turn 0 follower 4}

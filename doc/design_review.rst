@@ -24,7 +24,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - tests/corners.test (the slow_cold and fast_hot headers carry the high
        and low passive files). Row f0_prediction at three corners against
        the hand prediction, whose C per corner comes from such a header
-       (design/hand_prediction.tcl, doc/allpass.md): 3.7%, 7.7% and 2.6% in
+       (design/hand_prediction.tcl, doc/allpass.md): 3.8%, 7.8% and 2.8% in
        signoff run. The tool's C and R check: not run yet.
    * - DR2
      - Weak-inversion translinear loop: THD 11.7% at tt, 4.5 uA.
@@ -37,9 +37,9 @@ yet" means exactly that: the part that would show the fault does not exist.
        extracted cells, within the study's 1.5%.
      - doc/conveyor_study.md (make study) and the extracted check in
        doc/conveyor.md (study/conveyor/extracted.tcl). Rows thd_app and
-       thd_apn on the extracted allpass core (thd bench, signoff run): 1.08%,
-       1.66% and 0.78% for AP+, within 2%. The 80 uA stretch rows miss
-       (9.9%, 14.0% and 7.4%). The tool's THD model: not run yet.
+       thd_apn on the extracted allpass core (thd bench, signoff run): 1.05%,
+       1.74% and 0.76% for AP+, within 2%. The 80 uA stretch rows miss
+       (10.0%, 14.8% and 7.5%). The tool's THD model: not run yet.
    * - DR3
      - No headroom at slow_cold: the sink leaves saturation at the input peak.
      - high
@@ -59,7 +59,7 @@ yet" means exactly that: the part that would show the fault does not exist.
        0.12% in variant w2.
      - doc/conveyor_study.md (tracking table); the conveyor bench on the
        extracted cells (make characterise). Gain rows on the extracted
-       allpass core (ac bench, signoff run): 0.72, 0.55 and 0.98 dB for AP+
+       allpass core (ac bench, signoff run): 0.85, 0.66 and 1.13 dB for AP+
        against 0.5 dB, missed, but from the loop lag above f0 (DR5), not
        from tracking; listed in signoff/pending.
    * - DR5
@@ -76,7 +76,8 @@ yet" means exactly that: the part that would show the fault does not exist.
      - Study loop ac decks (make study), split into the loss below f0 and
        the peak above it, and the same decks on the extracted cells
        (study/conveyor/extracted.tcl). Gain rows on the extracted allpass
-       core (ac bench, signoff run): 0.72, 0.55 and 0.98 dB for AP+, missed;
+       core (ac bench, signoff run): 0.85, 0.66 and 1.13 dB for AP+, missed
+       (0.72, 0.55 and 0.98 dB before the n mirror units grew for DR19);
        Rz lengths up to 6.0 um and a netlist without wiring still leave
        0.66 dB or more at fast_hot (doc/allpass.md). The tool's response:
        not run yet.
@@ -227,7 +228,8 @@ named by its variant.
        three corners: 348 Ohm at tt (Rz C 2.20, 2.73 and 1.75 ns). w2
        deviates by 0.46 dB at fast_hot on schematic and 0.81 dB with the
        extracted cells. The extracted allpass core, at 371 Ohm and 5.9 pF,
-       deviates by 0.98 dB at fast_hot, and Rz up to 6.0 um still leaves
+       deviates by 1.13 dB at fast_hot (0.98 dB before the n mirror units
+       grew for DR19), and Rz up to 6.0 um still leaves
        0.70 dB there (doc/allpass.md); listed in signoff/pending.
      - Study variants s-r500, s-r700, s-r1000, s-r1400, s-po22, u and u-r2,
        the Rz C column of the variant table, and the cell pass table of
@@ -265,3 +267,23 @@ named by its variant.
      - The study's supply table at flat bias and at the ceiling; cccii2's
        netlist and layout without the turn (lvs in signoff run). The supply
        row: not run yet.
+   * - DR19
+     - Mismatch spreads the gain by about ±2 dB and f0 by 13% to 16% on the
+       extracted core at tt, code 8, and no row read it.
+     - high
+     - An mc bench (xschem/tb_mc.sch, wigwag/mc.tcl) with own rows at 3σ
+       over 30 fixed seeds for the gain deviation of app and apn and the
+       AP+ and AP- phase at the predicted f0, beside the stretch row
+       f0_sigma. The n mirror units grew from 1.4/0.35 to 2/0.5, the only
+       core variant that narrowed the spread and kept every row met before.
+       The four rows stay open as out of reach: a hand budget and the
+       speed-accuracy-power estimate put the mirrors they need beyond the
+       core's 100 uA, and the bigger p units that narrow the gain spread
+       most lift loop_hf_peak (doc/matching.md).
+     - Rows mc_gain_app, mc_gain_apn, mc_phase_app and mc_phase_apn in
+       signoff run: −3.94 to +5.01 dB, −4.12 to +4.86 dB, 64.7 to 112.3°
+       and −114.6 to −67.0°, f0 σ/mean 13.1%. The hand budget
+       (study/matching/budget.tcl, run by .ci/run on the same samples)
+       agrees with the bench within 1.02 to 1.23 times its σ. Tests
+       tests/mc.test, tests/budget.test, tests/trade.test and
+       tests/yield.test. Mismatch in the sizing tool's search: not run yet.

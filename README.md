@@ -22,7 +22,11 @@ post scripts (wigwag/ac.tcl, thd.tcl, step.tcl) read the hand prediction in
 design/prediction.csv. A loop bench (xschem/tb_loop.sch) puts both extracted
 conveyors in the allpass loop, reads the response up to 1 GHz and checks
 that node cap comes back to vcm from either rail; its three rows are the
-project's own (signoff/phaser.toml). Three planted faults in tests/faults/
+project's own (signoff/phaser.toml). An mc bench (xschem/tb_mc.sch) runs the
+extracted core under the kit's mismatch over 30 fixed seeds; its gain and
+phase rows at 3 sigma are out of reach within the supply row, and
+doc/matching.md holds the hand budget, the mirror trade study and the
+core variants behind the chosen mirror sizes. Three planted faults in tests/faults/
 must each make a row fail. The reference and DAC, the top cell and the
 sizing tool follow.
 
@@ -36,6 +40,11 @@ seven cores for the first two passes), and `make characterise` runs the
 conveyor and loop benches on the extracted cells at every corner and
 rewrites the tables of doc/conveyor.md. `tclsh design/hand_prediction.tcl`
 types out design/prediction.csv from the figures of that characterisation.
+The mismatch study is run by hand, step by step, from study/matching/:
+`pairs.tcl` fits A_VT per length, `trade.tcl` trades each mirror group's
+unit, `core.tcl` builds and simulates core variants, and `budget.tcl
+--samples build/signoff/phaser/spec/mc` compares the hand budget with the
+mc samples of the last `signoff run` (.ci/run does this too).
 
 ## Tools
 
@@ -68,8 +77,9 @@ built yet and the study limits we missed.
 | wigwag/ | Tcl package: corners, sizes loader, measurements, bench post scripts |
 | design/ | sizes.tcl, the size sets of the conveyors and the core; prediction.csv and its generator |
 | study/conveyor/ | X-stage study decks and their report |
+| study/matching/ | mismatch study: device pairs, hand budget, mirror trade study, core variants and attempt records |
 | xschem/ | drawings, symbols and testbenches |
 | layout/ | Magic Tcl generator and the placement of each cell |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | tcltest suites; faults/ holds the planted faults |
-| doc/ | study report, conveyor characterisation, allpass core, design review table, CI time |
+| doc/ | study report, conveyor characterisation, allpass core, matching, design review table, CI time |

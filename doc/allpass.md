@@ -89,8 +89,8 @@ The generator flattens the two conveyor instances into the core's own rows
 mirrors, the loops and bias, the p mirrors, and the resistors on top. The
 capacitor lies over the rows on metal3 and above, with only metal1 and
 metal2 beneath, and its top plate reaches Rz on metal4. The cell is
-4215.4 um² (allpass.area_um2, row core_area, at most 12000 um²) and carries
-1075 fF of wiring (allpass.wiring_fF), 258 fF of which is the top plate to
+4191.6 um² (allpass.area_um2, row core_area, at most 12000 um²) and carries
+1098 fF of wiring (allpass.wiring_fF), 258 fF of which is the top plate to
 vss. drc, lvs and pex pass in `signoff run signoff/phaser.toml`.
 
 CCCII2's input-branch source (XMS) sits at the near end of its p mirror row,
@@ -117,8 +117,8 @@ any figure yet. Outputs run into sources held at vcm.
 The measured f0 is where the AP+ phase crosses 90 degrees. The gain and
 phase figures are read around the predicted f0 of code 8, and a gain figure
 is the size of the largest deviation from 0 dB between f0/10 and 10 f0.
-rx1_ohm is the input resistance at f0/10 (3.70, 3.76 and 3.83 kOhm), close to
-the 3.82, 3.94 and 3.99 kOhm of CCCII1 alone in doc/conveyor.md.
+rx1_ohm is the input resistance at f0/10 (3.68, 3.74 and 3.81 kOhm), close to
+the 3.80, 3.91 and 3.97 kOhm of CCCII1 alone in doc/conveyor.md.
 
 ## Prediction
 
@@ -143,20 +143,20 @@ step benches):
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_app (dB) | at most 0.5 | 0.72 | 0.55 | 0.98 |
-| gain_apn (dB) | at most 0.5 | 0.74 | 0.57 | 0.98 |
-| phase_app (deg) | 84 to 96 | 88.5 | 88.0 | 89.5 |
-| phase_apn (deg) | -96 to -84 | -90.9 | -91.5 | -89.9 |
-| f0_ratio | at least 5 | 6.30 | 6.18 | 5.92 |
-| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.049 |
-| f0_prediction (%) | at most 15 | 3.7 | 7.7 | 2.6 |
-| f0_design (MHz) | 1.8 to 2.2, tt only | 1.919 | | |
-| thd_app (%) | at most 2 | 1.08 | 1.66 | 0.78 |
-| thd_apn (%) | at most 2 | 1.03 | 1.63 | 0.74 |
-| thd_app_80 (%), stretch | at most 2 | 9.90 | 14.03 | 7.45 |
-| thd_apn_80 (%), stretch | at most 2 | 9.66 | 14.22 | 7.29 |
-| step_settle (%) | at most 1 | 0.05 | 0.10 | 0.05 |
-| core_area (um²) | at most 12000 | 4215.4 | | |
+| gain_app (dB) | at most 0.5 | 0.85 | 0.66 | 1.13 |
+| gain_apn (dB) | at most 0.5 | 0.87 | 0.68 | 1.13 |
+| phase_app (deg) | 84 to 96 | 88.4 | 87.9 | 89.4 |
+| phase_apn (deg) | -96 to -84 | -90.9 | -91.4 | -89.9 |
+| f0_ratio | at least 5 | 6.30 | 6.18 | 5.91 |
+| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.050 |
+| f0_prediction (%) | at most 15 | 3.8 | 7.8 | 2.8 |
+| f0_design (MHz) | 1.8 to 2.2, tt only | 1.927 | | |
+| thd_app (%) | at most 2 | 1.05 | 1.74 | 0.76 |
+| thd_apn (%) | at most 2 | 1.00 | 1.71 | 0.72 |
+| thd_app_80 (%), stretch | at most 2 | 10.04 | 14.75 | 7.52 |
+| thd_apn_80 (%), stretch | at most 2 | 9.81 | 14.96 | 7.39 |
+| step_settle (%) | at most 1 | 0.06 | 0.14 | 0.02 |
+| core_area (um²) | at most 12000 | 4191.6 | | |
 
 The planted fault tests/faults/cccii2_x_half_width.patch halves CCCII2's X
 devices and keeps the prediction. In a schematic run with the earlier C of
@@ -182,7 +182,8 @@ copies of design/sizes.tcl and `signoff sim signoff/phaser.toml ac`:
 | C 6.31 pF, Rz 1.8 um, every wiring capacitor but the top plate's removed from the netlist | 0.40 | 0.37 | 0.66 | a bound for any layout of these devices |
 | C 5.7 pF, Rz 1.8 um | 0.91 | 0.71 | 1.21 | f0 at tt 1.99 MHz |
 | C 5.9 pF, Rz 2.0 um, first placement | 0.82 | 0.63 | 1.12 | 3909.3 um² |
-| C 5.9 pF, Rz 2.0 um, CCCII2's X-stage nets shortened (committed) | 0.72 | 0.55 | 0.98 | 4215.4 um²; signoff run |
+| C 5.9 pF, Rz 2.0 um, CCCII2's X-stage nets shortened | 0.72 | 0.55 | 0.98 | 4215.4 um²; signoff run before the matching study |
+| the same, n mirror units one 2/0.5 finger for matching (committed, doc/matching.md) | 0.85 | 0.66 | 1.13 | 4191.6 um²; signoff run |
 
 Removing the wiring of CCCII2's node a alone (M1's drain and M3's gate, fed
 by the input branch at a quarter of the X current) took tt from 0.79 to

@@ -129,17 +129,17 @@ Tables written by characterise/conveyor.tcl (make characterise) from `signoff si
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | γ, zn | β |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15.80 | 3.82 | 2.48 | 1.0013 | 1.0013 | 1.0015 | 0.9558 |
-| slow_cold | 15.97 | 3.94 | 2.81 | 1.0009 | 1.0009 | 0.9997 | 0.8414 |
-| fast_hot | 15.38 | 3.99 | 2.61 | 0.9931 | 0.9931 | 0.9956 | 0.9505 |
+| tt | 15.72 | 3.80 | 2.46 | 1.0012 | 1.0012 | 1.0014 | 0.9561 |
+| slow_cold | 15.86 | 3.91 | 2.80 | 1.0008 | 1.0008 | 0.9999 | 0.8417 |
+| fast_hot | 15.32 | 3.97 | 2.61 | 0.9930 | 0.9930 | 0.9955 | 0.9508 |
 
 ### CCCII2 (IO2 at codes 0, 8 and 15)
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | β |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 26.11 | 6.30 | 4.00 | 1.0013 | 1.0013 | 0.9593 |
-| slow_cold | 27.02 | 6.35 | 4.06 | 1.0008 | 1.0008 | 0.9383 |
-| fast_hot | 23.99 | 6.33 | 4.10 | 0.9881 | 0.9881 | 0.9474 |
+| tt | 25.97 | 6.27 | 3.98 | 1.0012 | 1.0012 | 0.9596 |
+| slow_cold | 26.82 | 6.30 | 4.03 | 1.0008 | 1.0008 | 0.9386 |
+| fast_hot | 23.90 | 6.30 | 4.09 | 0.9881 | 0.9881 | 0.9477 |
 
 ### Both conveyors in the allpass loop (bench loop)
 
@@ -147,10 +147,10 @@ Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequ
 
 | corner | code 0 (dB at MHz) | code 8 | code 15 | node cap (mV) | node iin (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.17 at 30 | 0.51 at 30 | 0.77 at 133 | 4.2 | 3.3 |
-| slow_cold | 0.18 at 30 | 0.43 at 114 | 0.71 at 149 | 6.2 | 6.0 |
-| fast_hot | 0.10 at 30 | 0.71 at 30 | 0.83 at 30 | 1.1 | 4.6 |
+| tt | 0.18 at 30 | 0.58 at 30 | 0.80 at 132 | 3.9 | 3.1 |
+| slow_cold | 0.19 at 30 | 0.48 at 113 | 0.75 at 148 | 5.9 | 5.7 |
+| fast_hot | 0.10 at 30 | 0.78 at 30 | 0.95 at 30 | 1.3 | 4.8 |
 
-The worst response is 0.83 dB at fast_hot.
+The worst response is 0.95 dB at fast_hot.
 
 <!-- tables end -->
