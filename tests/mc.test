@@ -177,6 +177,22 @@ test density-limit {ten points a decade are enough} {
     near [dict get [figures [sample density 1.7e6 density 10]] f0_hz] 1.7e6 1.7e3
 } 1
 
+test density-gap {a sweep with no point from 250 kHz to 1.4 MHz fails, however dense near f0} -body {
+    set folder [sample density-gap 1.7e6]
+    set path [file join $folder mc.txt]
+    set lines [split [string trim [viewFile $path]] \n]
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set frequency [lindex $line 0]
+        if {$frequency > 2.5e5 && $frequency < 1.4e6} {
+            continue
+        }
+        lappend kept $line
+    }
+    makeFile [join $kept \n] mc.txt $folder
+    wigwag::mc::report $folder $predicted tt
+} -returnCodes error -result {mc: mc.txt has no point from 2.457e+05 to 1.414e+06 Hz, a gap wider than 1/10 decade}
+
 # failing inputs
 # Each runs as a procedure and as the post script, which must exit 1 with
 # one line on stderr. Garbled and column are fixed cases under tests/cases/mc,

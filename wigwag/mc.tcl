@@ -39,7 +39,7 @@ proc ::wigwag::mc::response {path} {
 }
 
 # The sweep must hold a decade either side of both the measured and the
-# predicted f0, with at least density points a decade there
+# predicted f0, with at least density points a decade there and no wider gap
 proc ::wigwag::mc::covers {table name low high} {
     variable density
     set frequencies [dict get $table frequency]
@@ -56,6 +56,17 @@ proc ::wigwag::mc::covers {table name low high} {
     set needed [expr {int(ceil($density * log10($high / $low)))}]
     if {$inside < $needed} {
         error [format "mc: %s has %d points from %.4g to %.4g Hz, fewer than %d" $name $inside $low $high $needed]
+    }
+
+    # points bunched near f0 must not hide a gap elsewhere in the band
+    set previous {}
+    foreach frequency $frequencies {
+        if {$previous ne "" && $frequency > $low && $previous < $high
+                && log10($frequency / $previous) > 1.0001 / $density} {
+            error [format "mc: %s has no point from %.4g to %.4g Hz, a gap wider than 1/%d decade" \
+                $name $previous $frequency $density]
+        }
+        set previous $frequency
     }
 }
 
