@@ -70,7 +70,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set pi [expr {acos(-1)}]
 
     set lines [list \
-        "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the plan's formula with the conveyor's own gains, g2 = $gain." \
+        "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the formula of doc/allpass.md with the conveyor's own gains, g2 = $gain." \
         "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
         "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of top plate wiring from signoff extract of the allpass layout." \
         "# Typed out by tclsh design/hand_prediction.tcl." \

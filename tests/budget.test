@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases budget]
 source [file join $root study matching budget.tcl]
+source [file join $root tests samples.tcl]
 cd $root
 set scratch [file join [temporaryDirectory] budget]
 file mkdir $scratch
@@ -18,33 +19,9 @@ proc write {path text} {
     close $channel
 }
 
-# Sample folders from a case file: '== FOLDER' starts one sample's post.log,
-# '== FOLDER without post.log' makes the folder alone
 proc unpack {case} {
     global cases
-    set folder [file join $::scratch $case]
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $cases $case.txt]]
-    set lines [split [read $channel] \n]
-    close $channel
-    set name {}
-    set text {}
-    foreach line [concat $lines [list "== end"]] {
-        if {[regexp {^== (\S+)( without post.log)?$} $line -> next bare]} {
-            if {$name ne ""} {
-                write [file join $folder $name post.log] $text
-            }
-            set name [expr {$bare eq "" ? $next : ""}]
-            if {$bare ne ""} {
-                file mkdir [file join $folder $next]
-            }
-            set text {}
-        } elseif {$name ne "" && $line ne ""} {
-            append text $line \n
-        }
-    }
-    return $folder
+    return [unpack_samples [file join $cases $case.txt] [file join $::scratch $case]]
 }
 
 # Samples whose sample sigma (n - 1) of each figure is given: two samples
@@ -125,7 +102,7 @@ test samples-empty {a folder with no samples is refused} -body {
     file delete -force $folder
     file mkdir $folder
     ::matching::budget::read_samples $folder
-} -returnCodes error -match glob -result {*holds 0 samples (tt_sample_N), fewer than two}
+} -returnCodes error -match glob -result {*holds 0 samples (tt_sample_N), fewer than 2}
 
 test samples-garbled {a line without '=' is refused with its number} -body {
     ::matching::budget::read_samples [unpack samples_garbled]
@@ -179,11 +156,11 @@ test contributors-both-orders {the largest source comes first in either order} -
 # avt.tsv
 
 test avt-no-column {a table without abeta_pct_um is refused} -body {
-    ::matching::budget::read_avt [file join $cases avt_no_column.tsv]
+    ::matching::read_avt [file join $cases avt_no_column.tsv]
 } -returnCodes error -result {avt_no_column.tsv has no column abeta_pct_um}
 
 test avt-garbled {a value that is not a number is refused with its line} -body {
-    ::matching::budget::read_avt [file join $cases avt_garbled.tsv]
+    ::matching::read_avt [file join $cases avt_garbled.tsv]
 } -returnCodes error -result {avt_garbled.tsv line 4: avt_mv_um '5.3x' is not a number}
 
 test avt-no-length {the budget refuses a length the table has no fit for} -body {
@@ -204,7 +181,20 @@ test netlist-missing {an operating point without netlists is refused} -body {
     ::matching::budget::check_netlist [file join $::scratch no_netlist] {}
 } -returnCodes error -match glob -result {no netlist *cccii1.spice; run make netlists}
 
-# the budget on a made-up operating point, by hand: at gm/ID 20 and 5 mV um
+test bench-circuit {the mc bench's circuit comes without its control section} -body {
+    set lines [::matching::budget::bench_circuit [file join $cases tb_mc.spice] [::wigwag::sizes::load [file join $cases sizes.tcl]]]
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {8 {Xdut vdd 0 vcm iin app apn ib1 ib2 allpass} {iin 0 iin dc 0 ac 1}}
+
+test bench-other-sizes {a bench built with another IO1 is refused} -body {
+    ::matching::budget::bench_circuit [file join $cases tb_mc_other.spice] [::wigwag::sizes::load [file join $cases sizes.tcl]]
+} -returnCodes error -result {tb_mc_other.spice does not set io1 to 2e-6; run make benches}
+
+test bench-missing {an operating point without the mc bench is refused} -body {
+    ::matching::budget::bench_circuit [file join $::scratch no_bench tb_mc.spice] {}
+} -returnCodes error -match glob -result {no bench */tb_mc.spice; run make benches}
+
+# the budget on a made-up operating point, worked out in closed form: at gm/ID 20 and 5 mV um
 # a 1.4/0.35 finger spreads by 20 x 5 mV / 0.7 um = 14.29%. CCCII1's zp1 is
 # 4 fingers over 4 in each half, each half weighing 1/2, so e_apn is
 # 14.29% x sqrt(2/4) x sqrt(2) / 2 = 7.14%. In Iq2 every loop device and
@@ -212,7 +202,7 @@ test netlist-missing {an operating point without netlists is refused} -body {
 
 test budget-hand {e_apn, Iq2 and the Rx2 exponent of a made-up operating point} -body {
     set data [::wigwag::sizes::load [file join $cases sizes.tcl]]
-    set rows [::matching::budget::read_avt [file join $cases avt.tsv]]
+    set rows [::matching::read_avt [file join $cases avt.tsv]]
     set prediction [::matching::budget::predict $data $rows [made_op]]
     set unit [expr {20 * 5e-3}]
     # MB5, XMS, MB6, M1, M3, XMK, M2 and M4 as {w l fingers}, then MB2
@@ -230,7 +220,7 @@ test budget-hand {e_apn, Iq2 and the Rx2 exponent of a made-up operating point} 
 
 test budget-exit {the budget exits 0 on samples it matches and 1 with a miss past 2} -body {
     set data [::wigwag::sizes::load [file join $cases sizes.tcl]]
-    set rows [::matching::budget::read_avt [file join $cases avt.tsv]]
+    set rows [::matching::read_avt [file join $cases avt.tsv]]
     set prediction [::matching::budget::predict $data $rows [made_op]]
     set sigmas [dict create]
     foreach figure $::matching::budget::figures {
@@ -368,7 +358,7 @@ test mirror-monte-carlo {a 1:4 mirror's sigma from the budget lies within 20% of
     }
     file delete -force $folder
     set simulated [lindex [::matching::spread $ratios] 1]
-    set rows [::matching::budget::read_avt study/matching/avt.tsv]
+    set rows [::matching::read_avt study/matching/avt.tsv]
     set formula [expr {hypot([::matching::budget::group_sigma $rows pfet 1.4 0.35 1 $gm_id], \
         [::matching::budget::group_sigma $rows pfet 1.4 0.35 4 $gm_id])}]
     puts [format "mirror 1:4: gm/ID %.2f, budget %.2f%%, ngspice %.2f%% over %d mirrors" \

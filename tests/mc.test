@@ -280,13 +280,13 @@ test post-option {an unknown option or a --prediction without its path exits 2 w
 # v(h) - v(l) = (sRC - k)/(sRC + 1) per volt at node drive. Its zero sits at
 # k/RC and its pole at 1/RC, so the phase crosses 90 deg at sqrt(k)/RC. With
 # R = 1 kohm and C = 79.57747 pF, 1/(2 pi R C) = 2 MHz, and with k = 0.81 that
-# gives f0 = 1.8 MHz. The gain climbs from 20 log10(k) to 0 dB, and by hand:
+# gives f0 = 1.8 MHz. The gain climbs from 20 log10(k) to 0 dB, and in closed form:
 #   gain at f0/10 = 10 log10((k/100 + k^2)/(k/100 + 1)) = -1.8120 dB (the deviation)
 #   gain at 10 f0 = 10 log10((100 k + k^2)/(100 k + 1)) = -0.0183 dB
 #   phase at 2 MHz = 180 - atan(1/k) - 45 = 84.007 deg
 # Transconductors of 1 S turn the difference into the AP+ current and its
 # negative into AP-, each into a 0 V source as in the bench.
-test ngspice-bent {mc.tcl reads f0, the deviation and the phases of an ngspice run as derived by hand} {
+test ngspice-bent {mc.tcl reads f0, the deviation and the phases of an ngspice run as derived in closed form} {
     set folder [makeDirectory spice]
     set channel [open [file join $folder deck.cir] w]
     puts $channel [join {

@@ -203,11 +203,11 @@ test avt-kit {the kit's constants hold at every length} -body {
 
 test avt-missing {a missing table fails} -body {
     ::trade::read_avt [file join $cases absent.tsv]
-} -returnCodes error -match glob -result {trade: no A_VT table */absent.tsv}
+} -returnCodes error -match glob -result {trade: cannot read */absent.tsv}
 
 test avt-garbled {a value that is no number fails} -body {
     ::trade::read_avt [file join $cases avt_garbled.tsv]
-} -returnCodes error -result {trade: avt_garbled.tsv row 2: A_VT 'abc' is not a positive number}
+} -returnCodes error -result {trade: avt_garbled.tsv line 3: avt_mv_um 'abc' is not a number}
 
 test avt-column {a table without avt_mv_um fails} -body {
     ::trade::read_avt [file join $cases avt_column.tsv]

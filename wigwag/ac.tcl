@@ -136,40 +136,5 @@ proc ::wigwag::ac::report {folder prediction corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh wigwag/ac.tcl \[--prediction PATH\] \[FOLDER\]"
-    set prediction design/prediction.csv
-    set folder {}
-    set arguments $argv
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments argument]
-        if {$argument eq "--prediction" && [llength $arguments] > 0} {
-            set arguments [lassign $arguments prediction]
-        } elseif {$folder eq "" && ![string match -* $argument]} {
-            set folder $argument
-        } else {
-            puts stderr $usage
-            exit 2
-        }
-    }
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            puts stderr "ac: give a folder or set SIGNOFF_DIR"
-            exit 2
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
-    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
-        puts stderr "ac: set SIGNOFF_CORNER to the corner of the run"
-        exit 2
-    }
-    if {[catch {::wigwag::ac::report $folder $prediction $env(SIGNOFF_CORNER)} result]} {
-        regsub -all {\s*\n\s*} $result { } result
-        regsub {^measure: } $result {} result
-        if {![string match "ac: *" $result]} {
-            set result "ac: $result"
-        }
-        puts stderr $result
-        exit 1
-    }
-    puts [join $result \n]
+    ::wigwag::measure::post ac $argv ::wigwag::ac::report 1
 }

@@ -435,3 +435,51 @@ proc ::wigwag::measure::conductance_share {iy ix gain} {
     set real [expr {($a * $c + $b * $d) / $magnitude / $magnitude}]
     return [expr {-$real / $gain}]
 }
+
+# Command line of a bench post script as signoff runs it: [FOLDER], or with
+# prediction set [--prediction PATH] [FOLDER], the folder from SIGNOFF_DIR and
+# the corner from SIGNOFF_CORNER. Calls report with the folder (then the
+# prediction and the corner), prints its lines, and exits 2 on a wrong call
+# and 1, with one line on stderr, when the report fails.
+proc ::wigwag::measure::post {name arguments report {prediction 0}} {
+    global env
+    set usage "usage: tclsh wigwag/$name.tcl [expr {$prediction ? {[--prediction PATH] } : {}}]\[FOLDER\]"
+    set path design/prediction.csv
+    set folder {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments argument]
+        if {$prediction && $argument eq "--prediction" && [llength $arguments] > 0} {
+            set arguments [lassign $arguments path]
+        } elseif {$folder eq "" && ![string match -* $argument]} {
+            set folder $argument
+        } else {
+            puts stderr $usage
+            exit 2
+        }
+    }
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "$name: give a folder or set SIGNOFF_DIR"
+            exit 2
+        }
+        set folder $env(SIGNOFF_DIR)
+    }
+    set call [list {*}$report $folder]
+    if {$prediction} {
+        if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+            puts stderr "$name: set SIGNOFF_CORNER to the corner of the run"
+            exit 2
+        }
+        lappend call $path $env(SIGNOFF_CORNER)
+    }
+    if {[catch {uplevel #0 $call} result]} {
+        regsub -all {\s*\n\s*} $result { } result
+        regsub {^measure: } $result {} result
+        if {![string match "$name: *" $result]} {
+            set result "$name: $result"
+        }
+        puts stderr $result
+        exit 1
+    }
+    puts [join $result \n]
+}

@@ -64,26 +64,5 @@ proc ::wigwag::step::report {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh wigwag/step.tcl \[FOLDER\]"
-        exit 2
-    }
-    set folder [lindex $argv 0]
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            puts stderr "step: give a folder or set SIGNOFF_DIR"
-            exit 2
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
-    if {[catch {::wigwag::step::report $folder} result]} {
-        regsub -all {\s*\n\s*} $result { } result
-        regsub {^measure: } $result {} result
-        if {![string match "step: *" $result]} {
-            set result "step: $result"
-        }
-        puts stderr $result
-        exit 1
-    }
-    puts [join $result \n]
+    ::wigwag::measure::post step $argv ::wigwag::step::report
 }

@@ -75,26 +75,5 @@ proc ::wigwag::thd::report {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh wigwag/thd.tcl \[FOLDER\]"
-        exit 2
-    }
-    set folder [lindex $argv 0]
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            puts stderr "thd: give a folder or set SIGNOFF_DIR"
-            exit 2
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
-    if {[catch {::wigwag::thd::report $folder} result]} {
-        regsub -all {\s*\n\s*} $result { } result
-        regsub {^measure: } $result {} result
-        if {![string match "thd: *" $result]} {
-            set result "thd: $result"
-        }
-        puts stderr $result
-        exit 1
-    }
-    puts [join $result \n]
+    ::wigwag::measure::post thd $argv ::wigwag::thd::report
 }

@@ -1,5 +1,7 @@
 # Study decks: the allpass loop and the lone conveyor
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag decks.tcl]
+
 namespace eval ::study {
     variable nodesets [dict create]
     variable pdevice sky130_fd_pr__pfet_01v8
@@ -295,14 +297,7 @@ proc ::study::swap_cells {extracted variant deck} {
 
 # A deck in a fresh folder with its own .spiceinit
 proc ::study::write_deck {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.cir] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
+    ::wigwag::decks::write $folder $text
 }
 
 # One ngspice process per deck, one thread each, jobs at a time

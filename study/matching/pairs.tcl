@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root wigwag corners.tcl]
+source [file join $root wigwag decks.tcl]
 source [file join $root wigwag sizes.tcl]
 source [file join $here pairs_fit.tcl]
 
@@ -85,22 +86,9 @@ proc ::matching::pairs::points {sizes} {
     return $result
 }
 
-proc ::matching::pairs::write_deck {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.cir] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-}
-
+# Every run must leave its raw file
 proc ::matching::pairs::run_all {folders jobs} {
-    set script {cd "$1" && ngspice -b deck.cir > run.log 2>&1 || echo "$1: ngspice failed" >&2}
-    if {[catch {exec xargs -P $jobs -I @ sh -c $script sh @ << [join $folders \n]} message]} {
-        error "ngspice: [string trim $message]"
-    }
+    ::wigwag::decks::run $folders $jobs
     foreach folder $folders {
         if {![file exists [file join $folder out.raw]]} {
             error "ngspice left no out.raw in $folder (see its run.log)"
@@ -304,19 +292,19 @@ proc ::matching::pairs::main {arguments} {
 
     # gate voltages of the nominal devices
     set sweep [file join $folder sweep]
-    write_deck $sweep [sweep_deck [::wigwag::corners::header $corner] $points]
+    ::wigwag::decks::write $sweep [sweep_deck [::wigwag::corners::header $corner] $points]
     run_all [list $sweep] 1
     set gates [gate_voltages [file join $sweep out.raw] $points]
 
     # the nominal run for gm/ID, then one run per seed
     set nominal [file join $folder nominal]
-    write_deck $nominal [pair_deck "Pairs at tt, no mismatch" [::wigwag::corners::header $corner] \
+    ::wigwag::decks::write $nominal [pair_deck "Pairs at tt, no mismatch" [::wigwag::corners::header $corner] \
         $points $gates 1 1]
     set folders {}
     set runs {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         set run [file join $folder seed_$seed]
-        write_deck $run [pair_deck "Pairs at tt, seed $seed" [::wigwag::corners::header $corner $seed] \
+        ::wigwag::decks::write $run [pair_deck "Pairs at tt, seed $seed" [::wigwag::corners::header $corner $seed] \
             $points $gates $replicas 0]
         lappend folders $run
         lappend runs $seed [file join $run out.raw]

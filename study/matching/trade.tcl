@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root wigwag corners.tcl]
+source [file join $root wigwag decks.tcl]
 source [file join $root wigwag sizes.tcl]
 source [file join $here trade_measure.tcl]
 source [file join $here trade_decks.tcl]
@@ -26,42 +27,6 @@ proc ::trade::fail {message} {
     exit 1
 }
 
-# Deck in a fresh folder with its own .spiceinit
-proc ::trade::write_deck {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.cir] w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-}
-
-# ngspice on every folder, jobs at a time; a run that exits non-zero fails
-proc ::trade::run_all {folders} {
-    variable jobs
-    set script {cd "$1" && { ngspice -b deck.cir > run.log 2> run.err; echo $? > status; }}
-    exec xargs -P $jobs -I @ sh -c $script sh @ << [join $folders \n] 2>@ stderr
-    set failed {}
-    foreach folder $folders {
-        set status {}
-        set path [file join $folder status]
-        if {[file readable $path]} {
-            set channel [open $path]
-            set status [string trim [read $channel]]
-            close $channel
-        }
-        if {$status ne "0"} {
-            lappend failed [file tail [file dirname $folder]]/[file tail $folder]
-        }
-    }
-    if {[llength $failed] > 0} {
-        error "ngspice failed in [join $failed {, }]"
-    }
-    return [llength $folders]
-}
-
 # Values a deck prints, read from its log by the names it prints them under
 proc ::trade::deck_values {folder} {
     set channel [open [file join $folder deck.cir]]
@@ -77,6 +42,7 @@ proc ::trade::simulate {folder reuse} {
     variable seeds
     variable nominal_code
     variable top_code
+    variable jobs
     global root
 
     set sizes [::wigwag::sizes::load [file join $root design sizes.tcl]]
@@ -97,12 +63,12 @@ proc ::trade::simulate {folder reuse} {
         lassign $item corner code
         set path [file join $folder core ${corner}_$code]
         if {!$reuse} {
-            write_deck $path [core_deck [::wigwag::corners::header [dict get $corners $corner]] $netlists $cells $sizes $code]
+            ::wigwag::decks::write $path [core_deck [::wigwag::corners::header [dict get $corners $corner]] $netlists $cells $sizes $code]
         }
         lappend folders $path
     }
     if {!$reuse} {
-        incr runs [run_all $folders]
+        incr runs [::wigwag::decks::run $folders $jobs]
     }
     set operating [dict create]
     foreach item $cases path $folders {
@@ -121,7 +87,7 @@ proc ::trade::simulate {folder reuse} {
             lassign $item corner code mode
             set path [file join $folder $name ${corner}_$code]
             if {!$reuse} {
-                write_deck $path [group_deck $name [::wigwag::corners::header [dict get $corners $corner]] \
+                ::wigwag::decks::write $path [group_deck $name [::wigwag::corners::header [dict get $corners $corner]] \
                     $cells $sizes [dict get $operating [list $corner $code]] $code $mode]
             }
             lappend folders $path
@@ -129,14 +95,14 @@ proc ::trade::simulate {folder reuse} {
         for {set seed 1} {$seed <= $seeds} {incr seed} {
             set path [file join $folder $name seed_$seed]
             if {!$reuse} {
-                write_deck $path [group_deck $name [::wigwag::corners::header $tt $seed] \
+                ::wigwag::decks::write $path [group_deck $name [::wigwag::corners::header $tt $seed] \
                     $cells $sizes [dict get $operating [list tt $nominal_code]] $nominal_code mc]
             }
             lappend folders $path
         }
     }
     if {!$reuse} {
-        incr runs [run_all $folders]
+        incr runs [::wigwag::decks::run $folders $jobs]
     }
     return [dict create sizes $sizes corners $corners cells $cells operating $operating runs $runs]
 }

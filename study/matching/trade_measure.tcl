@@ -1,6 +1,7 @@
 # Measurements of the mirror trade study
 
 source [file join [file dirname [file normalize [info script]]] .. .. wigwag measure.tcl]
+source [file join [file dirname [file normalize [info script]]] pairs_fit.tcl]
 
 namespace eval ::trade {
     # gate oxide capacitance in F/um2
@@ -184,49 +185,20 @@ proc ::trade::row_area {devices} {
     return [expr {$width * $height}]
 }
 
-# A_VT of the single device from the matching study's table (tab-separated,
-# comment lines first, a header naming device, l_um and avt_mv_um), as a
-# dict from n and p to a dict from length (um) to V um
+# A_VT of the single device from the matching study's table, as a dict from
+# n and p to a dict from length (um) to V um
 proc ::trade::read_avt {path} {
-    if {![file readable $path]} {
-        error "trade: no A_VT table $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set lines [lsearch -all -inline -not -glob $lines #*]
-    set name [file tail $path]
-    set header [split [lindex $lines 0] \t]
-    foreach column {device l_um avt_mv_um} {
-        set index($column) [lsearch -exact $header $column]
-        if {$index($column) < 0} {
-            error "trade: $name has no column $column"
-        }
+    if {[catch {::matching::read_avt $path} rows]} {
+        error "trade: $rows"
     }
     set result [dict create]
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            error "trade: $name row $row has [llength $fields] fields for [llength $header] columns"
-        }
-        set device [lindex $fields $index(device)]
-        set length [lindex $fields $index(l_um)]
-        set value [lindex $fields $index(avt_mv_um)]
-        if {$device ni {nfet pfet}} {
-            error "trade: $name row $row: '$device' is neither nfet nor pfet"
-        }
-        foreach {what number} [list length $length A_VT $value] {
-            if {![::wigwag::finite $number] || $number <= 0} {
-                error "trade: $name row $row: $what '$number' is not a positive number"
-            }
-        }
-        dict set result [string index $device 0] [expr {double($length)}] [expr {$value * 1e-3}]
+    foreach row $rows {
+        dict set result [string index [dict get $row device] 0] [expr {double([dict get $row l_um])}] \
+            [expr {[dict get $row avt_mv_um] * 1e-3}]
     }
     foreach type {n p} {
         if {![dict exists $result $type]} {
-            error "trade: $name has no A_VT for the ${type}fet"
+            error "trade: [file tail $path] has no A_VT for the ${type}fet"
         }
     }
     return $result

@@ -1,6 +1,8 @@
 # Yield of an mc run against the windows of the mismatch rows
 # tclsh study/matching/yield.tcl SAMPLE_FOLDER [CONFIG]
 
+source [file join [file dirname [file normalize [info script]]] samples.tcl]
+
 namespace eval ::matching::yield {
     variable rows {
         mc_gain_app gain_app_dev_db mc_gain_apn gain_apn_dev_db
@@ -40,48 +42,16 @@ for row in data.get("spec", []):
     return $result
 }
 
-# Figures of one sample's post.log
-proc ::matching::yield::sample {path} {
-    if {![file readable $path]} {
-        error "yield: no [file join {*}[lrange [file split $path] end-1 end]]"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set values [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] || ![string is double -strict $value]
-                || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "yield: [file tail [file dirname $path]]/post.log line $number: '$line' is not 'name = number'"
-        }
-        dict set values $key $value
-    }
-    return $values
-}
-
 # Samples inside every window, each window alone, and the sample count
 proc ::matching::yield::count {folder windows} {
-    if {![file isdirectory $folder]} {
-        error "yield: no sample folder $folder"
-    }
-    set names [lsort -dictionary [glob -nocomplain -tails -directory $folder -type d tt_sample_*]]
-    if {[llength $names] == 0} {
-        error "yield: $folder holds no tt_sample_N folder"
+    if {[catch {::matching::read_samples $folder [dict keys $windows] 1} samples]} {
+        error "yield: $samples"
     }
     set inside [dict map {figure window} $windows {set window 0}]
     set all 0
-    foreach name $names {
-        set values [sample [file join $folder $name post.log]]
+    foreach values $samples {
         set good 1
         dict for {figure window} $windows {
-            if {![dict exists $values $figure]} {
-                error "yield: $name/post.log has no $figure"
-            }
             lassign $window low high
             set value [dict get $values $figure]
             if {$value >= $low && $value <= $high} {
@@ -92,7 +62,7 @@ proc ::matching::yield::count {folder windows} {
         }
         incr all $good
     }
-    return [dict create samples [llength $names] all $all inside $inside]
+    return [dict create samples [llength $samples] all $all inside $inside]
 }
 
 proc ::matching::yield::main {arguments} {

@@ -1,0 +1,55 @@
+# Figures of the samples of an mc run, as signoff sim leaves them
+
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag measure.tcl]
+
+namespace eval ::matching {}
+
+# One dict of figures per sample folder tt_sample_N, in the order of N, read
+# from its post.log. Every figure in wanted must be there, and there must be
+# at least least samples.
+proc ::matching::read_samples {folder wanted least} {
+    if {![file isdirectory $folder]} {
+        error "no sample folder $folder"
+    }
+    set numbered {}
+    foreach name [glob -nocomplain -tails -directory $folder -type d tt_sample_*] {
+        if {![regexp {^tt_sample_(\d+)$} $name -> number]} {
+            error "[file join $folder $name] is not tt_sample_N"
+        }
+        lappend numbered [list $number $name]
+    }
+    if {[llength $numbered] < $least} {
+        error "$folder holds [llength $numbered] samples (tt_sample_N), fewer than $least"
+    }
+
+    set samples {}
+    foreach item [lsort -integer -index 0 $numbered] {
+        set name [lindex $item 1]
+        set path [file join $folder $name post.log]
+        if {![file readable $path]} {
+            error "$name has no post.log"
+        }
+        set channel [open $path]
+        set lines [split [read $channel] \n]
+        close $channel
+        set values [dict create]
+        set number 0
+        foreach line $lines {
+            incr number
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] || ![::wigwag::finite $value]} {
+                error "$name/post.log line $number: '$line' is not 'name = number'"
+            }
+            dict set values $key $value
+        }
+        foreach figure $wanted {
+            if {![dict exists $values $figure]} {
+                error "$name/post.log has no $figure"
+            }
+        }
+        lappend samples $values
+    }
+    return $samples
+}

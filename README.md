@@ -40,7 +40,7 @@ seven cores for the first two passes), and `make characterise` runs the
 conveyor and loop benches on the extracted cells at every corner and
 rewrites the tables of doc/conveyor.md. `tclsh design/hand_prediction.tcl`
 types out design/prediction.csv from the figures of that characterisation.
-The mismatch study is run by hand, step by step, from study/matching/:
+The mismatch study runs outside CI, one script at a time, from study/matching/:
 `pairs.tcl` fits A_VT per length, `trade.tcl` trades each mirror group's
 unit, `core.tcl` builds and simulates core variants, and `budget.tcl
 --samples build/signoff/phaser/spec/mc` compares the hand budget with the
@@ -74,7 +74,7 @@ built yet and the study limits we missed.
 
 | folder | contents |
 |---|---|
-| wigwag/ | Tcl package: corners, sizes loader, measurements, bench post scripts |
+| wigwag/ | Tcl package: corners, sizes loader, measurements, bench post scripts, the studies' deck writer and runner |
 | design/ | sizes.tcl, the size sets of the conveyors and the core; prediction.csv and its generator |
 | study/conveyor/ | X-stage study decks and their report |
 | study/matching/ | mismatch study: device pairs, hand budget, mirror trade study, core variants and attempt records |

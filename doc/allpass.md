@@ -29,7 +29,7 @@ stretches Rx2 to Rx2/β2 in the loop.
 
 ## Connection and gains
 
-We use the z+ connection of the plan, in which CCCII2 needs no z- output.
+We use the z+ connection (WigWag-Phaser architecture, section Allpass connection), in which CCCII2 needs no z- output.
 
 | terminal | CCCII1 (cccii1) | CCCII2 (cccii2) |
 |---|---|---|

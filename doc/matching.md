@@ -2,8 +2,8 @@
 
 The allpass is a ratio circuit. Its gain below f0 is set by the loop ratios
 of both conveyors, (1 + e2)/(2(1 + e1)(1 + e3) − (1 + e2)) times the output
-ratio, and its gain above f0 by the output ratio alone (the plan's Matching
-section). So an error e1 of CCCII1's g1 output, e2 of CCCII2's g2 output or
+ratio, and its gain above f0 by the output ratio alone (WigWag-Phaser
+architecture, section Matching). So an error e1 of CCCII1's g1 output, e2 of CCCII2's g2 output or
 e3 of its g3 output moves the low band by about 2(e2 − e1 − e3), an error of
 CCCII1's app or apn copy moves the whole band, and f0 follows g2/(Rx2 C),
 which adds the error of CCCII2's Iq/IO. Every one of these ratios is a mirror
@@ -49,7 +49,7 @@ length the core uses, compared width by width. A_β comes out at most
 1.6%·µm from L = 0.2 µm up (2.8%·µm for the nfet at 0.15 µm), so the
 current factor adds little beside the threshold term. The same run puts a
 1:1 pfet 1.4/0.35 mirror pair at 250 nA at σ = 20.1% of its current over
-160 pairs and a 4/4 pair at 3.1%. The 26.5% of the plan's Matching section came from one pair
+160 pairs and a 4/4 pair at 3.1%. The 26.5% of the architecture's Matching section came from one pair
 over 20 seeds, and one pair over 20 seeds reads 12.6% in this run, so a
 single pair's figure lies far from the 160-pair one either way.
 
@@ -171,7 +171,7 @@ n units below about 14 leave negative room.
 
 For the gain rows σ of the band-edge gain must stay near 0.17 dB (0.5 dB
 at 3σ, with the nominal deviation brought to zero by the lead). Split as in
-the plan, that is 1.4% for each output copy and 0.7% for the loop
+the architecture's Matching section, that is 1.4% for each output copy and 0.7% for the loop
 combination. The loop holds six mirror pairs (the p and n halves of e1, e2
 and e3), each weighted by about one half, so each pair needs σ near 0.57%.
 With the fitted A_VT, the least gm/ID the headroom allows (13 for the pfet
