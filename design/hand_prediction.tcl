@@ -21,10 +21,11 @@ set gains {
     slow_cold {alpha 1.0008 beta 0.93863}
     fast_hot  {alpha 0.9881 beta 0.94774}
 }
-# Wiring capacitance of the top plate (net crz) to vss in the allpass
-# layout, from signoff extract signoff/phaser.toml allpass; it adds to C at
-# every corner
-set plate 2.5797e-13
+# Wiring capacitance of node cap in the allpass layout, from signoff
+# extract signoff/phaser.toml allpass: 253 fF to net m, beside the MIM and
+# in series with the lead like C, and 196 fF to the rails and the rows
+# beneath the bottom plate. Both add to C at every corner.
+set plate 4.4911e-13
 set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
 
 # Rx2 between two measured codes, as a power of IO2 through both
@@ -72,7 +73,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set lines [list \
         "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the formula of doc/allpass.md with the conveyor's own gains, g2 = $gain." \
         "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
-        "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of top plate wiring from signoff extract of the allpass layout." \
+        "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of wiring on node cap from signoff extract of the allpass layout." \
         "# Typed out by tclsh design/hand_prediction.tcl." \
         "corner,code,io2_a,rx2_ohm,capacitance_f,f0_hz"]
     foreach name [dict keys $corners] {

@@ -6,7 +6,9 @@
 # of the drawing and the layout, and so is the turn where no z- output needs it.
 # Currents in A, the local bias voltages in V (loop wells forward biased
 # around vcm, cascode replica sources below the rails), the node capacitance
-# in F and the lead resistor Rz as a res_high_po width and length in um.
+# in F, and the lead as the finger width and length in um and the finger
+# count of the triode nfet from the capacitor's top plate to vss, gated by
+# the ib2 diode (study/allpass/lead.tcl chose 16.25/0.6 in 8 fingers).
 # The source and sink replicas carry replica_share of IO with as few
 # fingers; the cascode replica carries cascode_share of one unit's current
 # and is that much longer.
@@ -50,5 +52,5 @@ set sizes {
         forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25
         drop_resistor {0.35 207} well_resistor {0.35 285}
     }
-    allpass {capacitance 5.9e-12 rz {2.85 2.0}}
+    allpass {capacitance 5.9e-12 lead {16.25 0.6 8}}
 }

@@ -59,9 +59,9 @@ yet" means exactly that: the part that would show the fault does not exist.
        0.12% in variant w2.
      - doc/conveyor_study.md (tracking table); the conveyor bench on the
        extracted cells (make characterise). Gain rows on the extracted
-       allpass core (ac bench, signoff run): 0.85, 0.66 and 1.13 dB for AP+
-       against 0.5 dB, missed, but from the loop lag above f0 (DR5), not
-       from tracking; listed in signoff/pending.
+       allpass core (ac bench, signoff run): 0.28, 0.39 and 0.28 dB for AP+
+       against 0.5 dB with the lead of DR16 (0.85, 0.66 and 1.13 dB before
+       it, from the loop lag above f0, not from tracking).
    * - DR5
      - Frequency limits budgeted as corners: Rx1 Cin peaks the gain near
        5 f0.
@@ -71,12 +71,14 @@ yet" means exactly that: the part that would show the fault does not exist.
        cut the lag on the extracted cells (IO1 at 2 uA, smaller mirror units,
        no gate capacitor on d3). Variant w2 deviates by 0.23, -0.42 and
        0.46 dB at code 8 on schematic and 0.55, -0.42 and 0.81 dB with the
-       extracted cells, against the study's 0.35 dB; listed in
-       signoff/pending.
+       extracted cells, against the study's 0.35 dB; the study row stays
+       listed in signoff/pending (wigwag:study:gain). The allpass core's
+       lead (DR16) meets the gain rows.
      - Study loop ac decks (make study), split into the loss below f0 and
        the peak above it, and the same decks on the extracted cells
        (study/conveyor/extracted.tcl). Gain rows on the extracted allpass
-       core (ac bench, signoff run): 0.85, 0.66 and 1.13 dB for AP+, missed
+       core (ac bench, signoff run): met with the lead of DR16 at 0.28, 0.39
+       and 0.28 dB for AP+; before it 0.85, 0.66 and 1.13 dB, missed
        (0.72, 0.55 and 0.98 dB before the n mirror units grew for DR19);
        Rz lengths up to 6.0 um and a netlist without wiring still leave
        0.66 dB or more at fast_hot (doc/allpass.md). The tool's response:
@@ -121,7 +123,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - low
      - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl), and the capacitor lies over the device rows.
-     - Row core_area: allpass is 4215.4 um² against 12000 um² (signoff
+     - Row core_area: allpass is 4201.8 um² against 12000 um² (signoff
        run, doc/allpass.md).
 
 Second review of the plan
@@ -212,8 +214,9 @@ named by its variant.
        (at 348 Ohm) 0.78 dB at worst with Rz 1.3 times and no ripple.
      - Row loop_hf_peak (bench loop on the extracted cells, codes 0, 8 and
        15, 30 MHz to 1 GHz) in signoff/phaser.toml, with the planted fault
-       tests/faults/long_rz.patch (Rz four times as long), which must fail
-       it; tests/hf.test for its post script. Study variants z-po, y-rz,
+       tests/faults/quarter_lead.patch (the lead with a quarter of its
+       fingers; it replaced a fault that drew Rz four times as long when Rz
+       gave way to the lead), which must fail it; tests/hf.test for its post script. Study variants z-po, y-rz,
        y-cc2 to y-rc4, m-cc2, m-cc2two, b-cascode, s, t-lean to w2.
    * - DR12
      - One drawn Rz cannot match the loop-path lag at every corner: Rz C of
@@ -230,7 +233,8 @@ named by its variant.
        extracted cells. The extracted allpass core, at 371 Ohm and 5.9 pF,
        deviates by 1.13 dB at fast_hot (0.98 dB before the n mirror units
        grew for DR19), and Rz up to 6.0 um still leaves
-       0.70 dB there (doc/allpass.md); listed in signoff/pending.
+       0.70 dB there (doc/allpass.md). The lead of DR16 replaced Rz and
+       meets the gain rows at the three corners.
      - Study variants s-r500, s-r700, s-r1000, s-r1400, s-po22, u and u-r2,
        the Rz C column of the variant table, and the cell pass table of
        doc/conveyor_study.md.
@@ -267,6 +271,56 @@ named by its variant.
      - The study's supply table at flat bias and at the ceiling; cccii2's
        netlist and layout without the turn (lvs in signoff run). The supply
        row: not run yet.
+   * - DR15
+     - The high-frequency row reads a bench that the core does not match:
+       the core's own |app| peaks at 3.6 to 9.9 dB at codes 0 to 15 at tt
+       while loop_hf_peak passes.
+     - high
+     - Not fixed yet; it is the repair after the lead. The ac bench now
+       sweeps to 1 GHz and prints the core's own peaks at codes 0, 8 and 15
+       (hf_app_db_K, hf_apn_db_K), with no row yet.
+     - The table of section Response up to 1 GHz of doc/allpass.md
+       (signoff run): 10.45 dB for app and 11.87 dB for apn at tt, code 15,
+       with the lead. The row core_hf_peak: not built yet.
+   * - DR16
+     - No drawn resistor tracks the loop lag: the Rz that zeroes the rise at
+       10 f0 is 1109, 950 and 1469 Ohm at tt, slow_cold and fast_hot, while
+       every kit resistor moves the other way.
+     - high
+     - The lead follows 1/gm of CCCII2: a triode nfet_01v8, 16.25/0.6 um in
+       8 fingers, from the capacitor's top plate to vss, gated by the ib2
+       diode, with no poly part (the poly grid kept the crossings 1.0 to
+       1.2 dB apart at every share). Width and length from the lead study at
+       every crossing; the window is under 10% of the width.
+     - Rows gain_app and gain_apn in signoff run: 0.28, 0.39 and 0.28 dB for
+       AP+ (0.85, 0.66 and 1.13 dB with Rz), loop_hf_peak 0.91 dB at worst;
+       the study tables study/allpass/lead.tsv and lead_poly.tsv
+       (study/allpass/lead.tcl, run outside CI) in doc/allpass.md, section
+       Lead; tests/lead.test, tests/ac.test; the planted fault
+       tests/faults/quarter_lead.patch, which must fail loop_hf_peak.
+   * - DR17
+     - The core leaves the reference 10 uA and no leakage reserve at
+       fast_hot, code 15.
+     - medium
+     - Not fixed yet; the reference issue budgets from the measured core.
+       The lead draws no current: core_supply stays 99.92 uA.
+     - Row core_supply in signoff run. The supply row with the reference:
+       not run yet.
+   * - DR18
+     - The lock corners and code 8 do not show the worst loss below f0.
+     - medium
+     - An own row gain_codes over all 16 codes, each about its own f0; the
+       crossings run once outside CI with their misses listed; the study's
+       attempts on the Y conductance (Iq/8, g2 = 1) retried with the lead,
+       and a third (the input-branch source twice as wide). None meets the
+       row, which is recorded as out of reach.
+     - Row gain_codes in signoff run: 0.56, 0.84 and 0.67 dB against 0.5 dB
+       (1.06, 0.84 and 1.44 dB before the lead), listed in signoff/pending
+       with study/allpass/attempts/q8.md, g2.md and src2.md; rows
+       crossing_gain_app, crossing_gain_apn and crossing_gain_codes of
+       study/allpass/crossings.toml (study/allpass/lead.tcl drawn, outside
+       CI): -0.62 dB at ss, 1.71 V, -40 C with R and C low and +0.55 dB at
+       ss, 1.89 V, -40 C with R and C low at code 8, listed; tests/ac.test.
    * - DR19
      - Mismatch spreads the gain by about ±2 dB and f0 by 13% to 16% on the
        extracted core at tt, code 8, and no row read it.
@@ -284,6 +338,31 @@ named by its variant.
        signoff run: −3.94 to +5.01 dB, −4.12 to +4.86 dB, 64.7 to 112.3°
        and −114.6 to −67.0°, f0 σ/mean 13.1%. The hand budget
        (study/matching/budget.tcl, run by .ci/run on the same samples)
-       agrees with the bench within 1.02 to 1.23 times its σ. Tests
+       agrees with the bench within 1.02 to 1.23 times its σ (0.94 to 1.31
+       with the lead, which it does not model). Tests
        tests/mc.test, tests/budget.test, tests/trade.test and
-       tests/yield.test. Mismatch in the sizing tool's search: not run yet.
+       tests/yield.test. With the lead (signoff run): −5.11 to +5.67 dB,
+       −5.43 to +5.52 dB, 69.1 to 108.1° and −110.2 to −71.2°, f0 σ/mean
+       11.1%. Mismatch in the sizing tool's search: not run yet.
+   * - DR20
+     - The lead sized at the lock corners misses a crossing: ff, 1.89 V,
+       125 °C with R and C high read −0.54 dB with the probe lead.
+     - medium
+     - The lead's width and length are chosen with both named crossings
+       inside the window, from the ac bench at 19 crossings of the
+       specification's ranges (study/allpass/crossings.toml).
+     - The lead study (study/allpass/lead.tcl drawn, outside CI): −0.31 dB
+       at ff, 1.89 V, 125 °C, R and C high and +0.46 dB at ss, 1.71 V,
+       125 °C, R and C low, at code 8; the worse one is a row of the study's
+       configuration (crossing_gain_app and crossing_gain_apn), and the
+       crossings that miss are listed in signoff/pending.
+   * - DR21
+     - The lead reopens the response up to 1 GHz.
+     - medium
+     - The lead comes before the high-frequency repair, which is judged with
+       the lead in place. The lead's length was chosen with the core's own
+       peak in view (L = 0.55 um read 1.5 dB more at code 15).
+     - The table of section Response up to 1 GHz of doc/allpass.md (signoff
+       run, and commit e423417 with the same bench): the lead lifts code 15
+       by 1.4 to 2.8 dB and code 8 by 0.4 to 1.5 dB. The fix: not built
+       yet.

@@ -20,7 +20,7 @@ rows {
         {x2_pmirror Xx2/XMS | Xx2/XMPI Xx2/XMPCI | Xx2/XMPO1 Xx2/XMPCO1 | Xx2/XMPO2 Xx2/XMPCO2}
     }
     {
-        {rz XRZ} {resistors XRP XRN XRWP XRWN}
+        {lead XML} {resistors XRP XRN XRWP XRWN}
     }
 }
 # Even counts keep both ends of a resistor towards the rows below

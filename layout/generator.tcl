@@ -355,12 +355,15 @@ proc layout::stack_nets {ports devices} {
         dict for {other part} $devices {
             set nets [terminals $part]
             incr uses [llength [lsearch -all -exact $nets $top]]
-            if {[dict get $part kind] eq "res"} {
-                incr ends [llength [lsearch -all -exact [lrange $nets 0 1] $top]]
+            switch [dict get $part kind] {
+                res {set reach [lrange $nets 0 1]}
+                mos {set reach [list [dict get $part d] [dict get $part s]]}
+                default {set reach {}}
             }
+            incr ends [llength [lsearch -all -exact $reach $top]]
         }
         if {$uses != 2 || $ends != 1 || $top in $ports} {
-            fail "the top plate of $name ($top) must meet exactly one resistor end and nothing else"
+            fail "the top plate of $name ($top) must meet exactly one resistor end or one transistor's drain or source, and nothing else"
         }
         dict set stacks $top $name
     }
@@ -875,9 +878,12 @@ proc layout::build_group {circuit placement group outdir} {
         set deep [move $deep $sx $sy]
     }
 
-    # Pins, and the metal1 that feedthroughs keep clear of
+    # Pins, and the metal1 that feedthroughs keep clear of. Stripes on a
+    # capacitor's top plate get no pin: a metal2 bar across the middle of the
+    # device joins them and carries the via stack.
     set pins {}
     set metal {}
+    set plated {}
     set half_wire [expr {[rule vertical] / 2}]
     foreach placed $devices {
         set device [dict get $circuit devices [dict get $placed name]]
@@ -888,7 +894,11 @@ proc layout::build_group {circuit placement group outdir} {
         foreach stripe [dict get $info stripes] {
             set net [dict get $device [expr {$index % 2 ? "d" : "s"}]]
             lassign [move $stripe $dx $dy] s1 s2 s3 s4
-            lappend pins [pin $net sd [expr {($s1 + $s3) / 2}] $s2 end $s4 side down]
+            if {[dict exists $circuit stacks $net]} {
+                dict lappend plated $net [list $s1 $s2 $s3 $s4]
+            } else {
+                lappend pins [pin $net sd [expr {($s1 + $s3) / 2}] $s2 end $s4 side down]
+            }
             incr index
         }
         lassign [move [dict get [strap $info] metal] $dx $dy] m1 m2 m3 m4
@@ -905,9 +915,45 @@ proc layout::build_group {circuit placement group outdir} {
     lassign $ring r1 - r3 r4
     lappend pins [pin $body tap $r1 $r4 side up low $r1 high $r3]
 
+    set stacks {}
+    set bars {}
+    set vias {}
+    dict for {net stripes} $plated {
+        lassign [plate_bar $stripes "$net in group $name"] bar centers
+        lappend bars $bar
+        lappend vias {*}$centers
+        lappend stacks [dict create net $net head $bar from metal2]
+    }
+
     return [dict create name $name kind $kind body $body well $well devices $devices \
         ring $ring deep $deep outer $outer core [grow $ring $half] metal $metal \
-        width [lindex $outer 2] height [lindex $outer 3] pins $pins stacks {}]
+        width [lindex $outer 2] height [lindex $outer 3] pins $pins stacks $stacks bars $bars vias $vias]
+}
+
+# The metal2 bar across the middle of a transistor's stripes on a top-plate
+# net, reaching a pad beyond the outer stripes and at least a via stack wide,
+# as {bar {via centre ...}}; what names the stripes in a failure
+proc layout::plate_bar {stripes what} {
+    if {[llength $stripes] == 0} {
+        fail "no stripes of $what for a bar"
+    }
+    set low [tcl::mathfunc::max {*}[lmap stripe $stripes {lindex $stripe 1}]]
+    set high [tcl::mathfunc::min {*}[lmap stripe $stripes {lindex $stripe 3}]]
+    if {$high - $low < [rule via]} {
+        fail "the stripes of $what do not overlap enough for a bar"
+    }
+    set y [expr {($low + $high) / 2}]
+    set half_bar [expr {[rule stack] / 2}]
+    set centers [lmap stripe $stripes {expr {([lindex $stripe 0] + [lindex $stripe 2]) / 2}}]
+    set left [expr {[tcl::mathfunc::min {*}$centers] - [rule pad]}]
+    set right [expr {[tcl::mathfunc::max {*}$centers] + [rule pad]}]
+    set short [expr {[rule stack] - ($right - $left)}]
+    if {$short > 0} {
+        set left [expr {$left - $short / 2}]
+        set right [expr {$right + $short / 2}]
+    }
+    return [list [list $left [expr {$y - $half_bar}] $right [expr {$y + $half_bar}]] \
+        [lmap center $centers {list $center $y}]]
 }
 
 # Resistors as bars in a line inside a p-tap ring, each one cut into
@@ -1561,6 +1607,14 @@ proc layout::draw_group {group x y} {
         paint_box locali [move [dict get $straps local] $dx $dy]
         paint_box metal1 [move [dict get $straps metal] $dx $dy]
     }
+    if {[dict exists $group bars]} {
+        foreach bar [dict get $group bars] {
+            paint_box metal2 [move $bar $x $y]
+        }
+        foreach point [dict get $group vias] {
+            via [expr {[lindex $point 0] + $x}] [expr {[lindex $point 1] + $y}]
+        }
+    }
     box values {*}[move [dict get $group ring] $x $y]
     if {[dict get $group kind] eq "well"} {
         sky130::nwell_draw
@@ -1703,26 +1757,35 @@ proc layout::draw_capacitor {name device align tracks track_y height stacks outd
         fail "no track of $bottom reaches the bottom plate of $name"
     }
 
-    # Via stack on the resistor end, at the far side of its head
+    # Via stack at the far side of the resistor end's head, or of the bar
+    # on a transistor's stripes, which starts on metal2
     set net [dict get $device top]
-    set head [lindex [lmap stack $stacks {expr {[dict get $stack net] eq $net ? [dict get $stack head] : [continue]}}] 0]
+    set stack [lindex [lmap stack $stacks {expr {[dict get $stack net] eq $net ? $stack : [continue]}}] 0]
+    if {$stack eq ""} {
+        fail "no resistor end or transistor bar carries $net up to the top plate of $name"
+    }
+    set head [dict get $stack head]
+    set cuts [expr {[dict exists $stack from] ? {via2 via3} : {via1 via2 via3}}]
     set size [rule stack]
     set half [expr {$size / 2}]
     lassign $head h1 h2 h3 h4
     if {$h3 - $h1 < $size || $h4 - $h2 < $size} {
-        fail "the head of the resistor on $net is too small for a via stack"
+        fail "the resistor end or transistor bar on $net is too small for a via stack"
     }
     set cx [expr {$h1 + $h3 < [lindex $capm 0] + [lindex $capm 2] ? $h1 + $half : $h3 - $half}]
     set cy [expr {($h2 + $h4) / 2}]
     set pad [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
     if {[distance $pad $capm] < [rule mim_space] || [distance $pad $plate] < [rule wide_space]} {
-        fail "the via stack of $net lies too near $name; place its resistor further from the capacitor"
+        fail "the via stack of $net lies too near $name; place its resistor or transistor further from the capacitor"
     }
     foreach layer {metal2 metal3 metal4} {
         paint_box $layer $pad
     }
     set offset [expr {[rule stack_pitch] / 2}]
     foreach {layer side} [list via1 [rule via] via2 [rule via2] via3 [rule via3]] {
+        if {$layer ni $cuts} {
+            continue
+        }
         foreach ox [list -$offset $offset] {
             foreach oy [list -$offset $offset] {
                 paint_box $layer [grow [list [expr {$cx + $ox}] [expr {$cy + $oy}] [expr {$cx + $ox}] [expr {$cy + $oy}]] [expr {$side / 2}]]

@@ -21,13 +21,17 @@ set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 # 0.8 MHz at code 0 and 12% a step, so code 8 sits near 2 MHz
 set plain [tuning 0.8e6 [lrepeat 15 1.12]]
 
-# Log sweep at density points a decade through anchor, from start to stop
+# Log sweep at density points a decade through anchor, from start to stop,
+# ending on stop as ngspice's does
 proc sweep {anchor start stop density} {
     set first [expr {int(ceil(log10($start / $anchor) * $density - 1e-9))}]
     set last [expr {int(floor(log10($stop / $anchor) * $density + 1e-9))}]
     set result {}
     for {set index $first} {$index <= $last} {incr index} {
         lappend result [expr {$anchor * 10 ** ($index / double($density))}]
+    }
+    if {[lindex $result end] < $stop * (1 - 1e-9)} {
+        lappend result $stop
     }
     return $result
 }
@@ -37,13 +41,14 @@ proc sweep {anchor start stop density} {
 #   anchor      a frequency the sweep passes through exactly (default f0)
 #   app_db      gain of AP+ in dB, apn_db that of AP-
 #   edge_db     gain added to both outputs beyond a factor 15 from anchor
+#   hf_db       gain added to AP+ above 30 MHz, hf_apn_db to AP-
 #   swap        AP+ and AP- exchanged
 #   apn_sign    -1 for an AP- equal to AP+
 #   lowpass     AP+ = -1/(1 + s/w0), whose phase only tends to 90 deg
 #   rx, pole    vin = rx/(1 + j f/pole), pole 0 for a flat rx
 proc response {folder code f0 args} {
-    set options [dict merge {anchor {} app_db 0 apn_db 0 edge_db 0 swap 0 apn_sign 1 lowpass 0
-        rx 1000 pole 0 start 1e4 stop 1e8 density 100} $args]
+    set options [dict merge {anchor {} app_db 0 apn_db 0 edge_db 0 hf_db 0 hf_apn_db 0 swap 0 apn_sign 1
+        lowpass 0 rx 1000 pole 0 start 1e4 stop 1e9 density 100} $args]
     dict with options {}
     if {$anchor eq ""} {
         set anchor $f0
@@ -59,8 +64,9 @@ proc response {folder code f0 args} {
             set im [expr {2 * $x / ($x * $x + 1)}]
         }
         set edge [expr {$frequency < $anchor / 15 || $frequency > $anchor * 15 ? $edge_db : 0}]
-        set app [expr {10 ** (($app_db + $edge) / 20.0)}]
-        set apn [expr {-$apn_sign * 10 ** (($apn_db + $edge) / 20.0)}]
+        set high [expr {$frequency > 30e6}]
+        set app [expr {10 ** (($app_db + $edge + $high * $hf_db) / 20.0)}]
+        set apn [expr {-$apn_sign * 10 ** (($apn_db + $edge + $high * $hf_apn_db) / 20.0)}]
         set parts [list [expr {$app * $re}] [expr {$app * $im}] [expr {$apn * $re}] [expr {$apn * $im}]]
         if {$swap} {
             set parts [concat [lrange $parts 2 3] [lrange $parts 0 1]]
@@ -89,16 +95,20 @@ proc prediction {folder predicted} {
 }
 
 # A bench folder: every code at its measured f0 with the sweep anchored at
-# its predicted f0, and the options on code 8 only
-proc bench {name measured {predicted {}} {nominal {}}} {
+# its predicted f0, and the options on code 8 only, or with by_code set, the
+# options of each code in a dict from code to options
+proc bench {name measured {predicted {}} {nominal {}} {by_code {}}} {
     global codes
     file delete -force [file join [temporaryDirectory] $name]
     set folder [makeDirectory $name]
     if {$predicted eq ""} {
         set predicted $measured
     }
+    if {$by_code eq ""} {
+        set by_code [dict create 8 $nominal]
+    }
     foreach f0 $measured anchor $predicted code $codes {
-        response $folder $code $f0 anchor $anchor {*}[expr {$code == 8 ? $nominal : {}}]
+        response $folder $code $f0 anchor $anchor {*}[expr {[dict exists $by_code $code] ? [dict get $by_code $code] : {}}]
     }
     prediction $folder $predicted
     return $folder
@@ -230,6 +240,55 @@ test missing-column {a file without vin_im fails} -body {
     figures $folder
 } -returnCodes error -result {ac: ac_15.txt has no column vin_im}
 
+# Every code about its own f0
+
+test codes-first-last {the largest deviation over codes is found on code 0 and on code 15, with its sign and code} {
+    set first [figures [bench codes-first $plain {} {} {0 {app_db -0.6} 7 {apn_db 0.3} 15 {app_db 0.55}}]]
+    set last [figures [bench codes-last $plain {} {} {0 {app_db 0.55} 7 {apn_db 0.3} 15 {app_db -0.6}}]]
+    list [dict get $first gain_codes_db] [dict get $first gain_codes_signed_db] [dict get $first gain_codes_code] \
+        [dict get $last gain_codes_db] [dict get $last gain_codes_signed_db] [dict get $last gain_codes_code] \
+        [dict get $first gain_app_dev_db_0] [dict get $first gain_apn_dev_db_7] [dict get $last gain_app_dev_db_15]
+} {0.6000 -0.6000 0 0.6000 -0.6000 15 -0.6000 0.3000 -0.6000}
+
+test codes-outputs {the largest deviation is found on AP+ and on AP-} {
+    set app [figures [bench codes-app $plain {} {} {4 {app_db 0.42 apn_db 0.41}}]]
+    set apn [figures [bench codes-apn $plain {} {} {4 {app_db 0.41 apn_db 0.42}}]]
+    list [dict get $app gain_codes_db] [dict get $app gain_codes_apn] [dict get $apn gain_codes_db] [dict get $apn gain_codes_apn]
+} {0.4200 0 0.4200 1}
+
+test codes-just-past {deviations of +0.501 dB and -0.501 dB on one code read past the 0.5 dB bound} {
+    set rise [figures [bench codes-rise $plain {} {} {3 {app_db 0.501 apn_db 0.501}}]]
+    set loss [figures [bench codes-loss $plain {} {} {12 {app_db -0.501 apn_db -0.501}}]]
+    list [dict get $rise gain_codes_db] [dict get $rise gain_codes_code] [dict get $loss gain_codes_db] [dict get $loss gain_codes_code]
+} {0.5010 3 0.5010 12}
+
+# Measured 1.6 times the predicted f0, the band reaches 16 times the
+# prediction and takes in the 0.3 dB added beyond 15 times it.
+test codes-own-f0 {each code is read about its own measured f0, not the predicted one} {
+    set measured [lreplace $plain 5 5 [expr {1.6 * [lindex $plain 5]}]]
+    set result [figures [bench codes-own $measured $plain {} {5 {edge_db 0.3}}]]
+    list [dict get $result gain_app_dev_db_5] [dict get $result gain_codes_code]
+} {0.3000 5}
+
+# The response above the band
+
+test hf-order {the largest response above 30 MHz is found on code 0 AP+ and on code 15 AP-} {
+    set first [figures [bench hf-first $plain {} {} {0 {hf_db 2.0} 8 {hf_apn_db 1.0} 15 {hf_apn_db 1.5}}]]
+    set last [figures [bench hf-last $plain {} {} {0 {hf_db 1.5} 8 {hf_db 1.0} 15 {hf_apn_db 2.0}}]]
+    list [dict get $first hf_peak_db] [dict get $first hf_app_db_0] [dict get $first hf_apn_db_15] \
+        [dict get $last hf_peak_db] [dict get $last hf_apn_db_15] [dict get $last hf_app_db_8]
+} {2.0000 2.0000 1.5000 2.0000 2.0000 1.0000}
+
+test hf-other-codes {a rise above 30 MHz on a code other than 0, 8 and 15 is not read there} {
+    set result [figures [bench hf-other $plain {} {} {4 {hf_db 3.0}}]]
+    dict get $result hf_peak_db
+} 0.0000
+
+test hf-short {a sweep of code 15 that stops at 100 MHz fails, one of code 4 does not} -body {
+    figures [bench hf-short-4 $plain {} {} {4 {stop 1e8}}]
+    figures [bench hf-short-15 $plain {} {} {15 {stop 1e8}}]
+} -returnCodes error -match glob -result {ac: ac_15.txt stops at 1e+08 Hz, short of 1e+09 Hz}
+
 # The post script as signoff runs it: exit code, output and error output
 proc post {folder args} {
     global root
@@ -286,7 +345,7 @@ test post-whole {the post script prints every figure of a good bench} {
     set folder [bench post-whole $plain]
     lassign [post $folder --prediction [file join $folder prediction.csv]] status output errors
     list $status [llength [split $output \n]] [lindex [split $output \n] 0] [lindex [split $output \n] end] $errors
-} {0 25 {f0_hz_0 = 800000.0} {rx1_ohm = 1000.00} {}}
+} {0 68 {f0_hz_0 = 800000.0} {hf_peak_db = 0.0000} {}}
 
 test post-defaults {the folder comes from SIGNOFF_DIR and the prediction from design/prediction.csv} {
     set folder [bench post-defaults $plain]
@@ -306,7 +365,35 @@ test post-corner {a missing SIGNOFF_CORNER stops the post script} {
 
 # Cross-check on ngspice's own files: a lattice of two RC halves, v(h) - v(l)
 # = (sRC - 1)/(sRC + 1), buffered from node iin where 1 A AC meets 12 kohm.
-# Its f0 is 1/(2 pi R C) with R = 1 kohm, C stepped 12% a code.
+# Its f0 is 1/(2 pi R C) with R = 1 kohm, C stepped 12% a code. Code 3 has
+# the resistor of its low half at 2 kohm, which moves its f0 and leaves a dip
+# of about 0.5 dB; the formula below gives both, as {f0 dip}.
+proc lattice_dip {r c low} {
+    set pi [expr {acos(-1)}]
+    set points {}
+    for {set index -3000} {$index <= 3000} {incr index} {
+        set w [expr {10 ** ($index / 1000.0) / ($r * $c)}]
+        set x [expr {$w * $r * $c}]
+        set y [expr {$w * $low * $c}]
+        set re [expr {$x * $x / (1 + $x * $x) - 1.0 / (1 + $y * $y)}]
+        set im [expr {$x / (1 + $x * $x) + $y / (1 + $y * $y)}]
+        lappend points [expr {$w / (2 * $pi)}] [expr {atan2($im, $re) * 180 / $pi}] [expr {20 * log10(hypot($re, $im))}]
+    }
+    foreach {f phase gain} $points {
+        if {$phase <= 90} {
+            set f0 $f
+            break
+        }
+    }
+    set worst 0.0
+    foreach {f phase gain} $points {
+        if {$f >= $f0 / 10 && $f <= $f0 * 10 && abs($gain) > abs($worst)} {
+            set worst $gain
+        }
+    }
+    return [list $f0 $worst]
+}
+
 test ngspice-allpass {ac.tcl reads f0 from ngspice within 0.5% of 1/(2 pi R C), +90/-90 deg there and rx1 = 12 kohm} {
     set folder [makeDirectory spice]
     set pi [expr {acos(-1)}]
@@ -315,7 +402,8 @@ test ngspice-allpass {ac.tcl reads f0 from ngspice within 0.5% of 1/(2 pi R C), 
     for {set code 0} {$code < 16} {incr code} {
         set capacitance [format %.6e [expr {79.577e-12 * 1.12 ** (8 - $code)}]]
         lappend formula [expr {1.0 / (2 * $pi * 1e3 * $capacitance)}]
-        lappend control "alter c1 = $capacitance" "alter c2 = $capacitance" "ac dec 100 10k 100meg" \
+        lappend control "alter c1 = $capacitance" "alter c2 = $capacitance" \
+            "alter r3 = [expr {$code == 3 ? 2000 : 1000}]" "ac dec 100 10k 1g" \
             "let app_re = real((v(h) - v(l)) / 12e3)" "let app_im = imag((v(h) - v(l)) / 12e3)" \
             "let apn_re = -app_re" "let apn_im = -app_im" "let vin_re = real(v(iin))" "let vin_im = imag(v(iin))" \
             "wrdata ac_$code.txt app_re app_im apn_re apn_im vin_re vin_im"
@@ -329,12 +417,16 @@ test ngspice-allpass {ac.tcl reads f0 from ngspice within 0.5% of 1/(2 pi R C), 
     puts $channel "set num_threads=1"
     close $channel
     exec sh -c {cd "$1" && ngspice -b deck.cir > run.log 2>&1} sh $folder
-    prediction $folder $formula
+    lassign [lattice_dip 1e3 [expr {79.577e-12 * 1.12 ** 5}] 2000] f0_3 dip
+    prediction $folder [lreplace $formula 3 3 $f0_3]
     set result [figures $folder]
     list [expr {[dict get $result f0_error_max_pct] < 0.5}] \
         [near [dict get $result f0_nominal_hz] [lindex $formula 8] [expr {0.005 * [lindex $formula 8]}]] \
         [near [dict get $result phase_app_deg] 90 0.5] [near [dict get $result phase_apn_deg] -90 0.5] \
-        [near [dict get $result gain_app_dev_db] 0 0.01] [near [dict get $result rx1_ohm] 12000 1]
-} {1 1 1 1 1 1}
+        [near [dict get $result gain_app_dev_db] 0 0.01] [near [dict get $result rx1_ohm] 12000 1] \
+        [near [dict get $result gain_app_dev_db_3] $dip 0.01] \
+        [dict get $result gain_codes_code] [expr {[dict get $result gain_app_dev_db_3] < -0.5}] \
+        [near [dict get $result hf_peak_db] 0 0.01]
+} {1 1 1 1 1 1 1 3 1 1}
 
 cleanupTests

@@ -64,7 +64,48 @@ test stack-net {the top plate's net is carried up on its resistor end} {
 test stack-shared {a top plate that also meets a transistor fails} -body {
     layout::read_subckt [list [makeFile [string map {{Xx1 in out} {Xx1 crz out}} [viewFile core.spice]] shared.spice] \
         $conveyor] core
-} -returnCodes error -match glob -result {*top plate of XCN (crz) must meet exactly one resistor end*}
+} -returnCodes error -match glob -result {*top plate of XCN (crz) must meet exactly one resistor end or one transistor's drain or source*}
+
+# The lead of the allpass core: the top plate on a triode nfet's drain alone
+set lead [makeFile {.subckt lead vss cap g
+XCN m cap sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
+XML m g vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12.5 nf=1 m=8
+.ends
+} lead.spice]
+
+test stack-drain {a top plate on one transistor's drain is carried up on that transistor} {
+    dict get [layout::read_subckt [list $lead] lead] stacks
+} {m XCN}
+
+test stack-gate {a top plate on a transistor's gate fails} -body {
+    layout::read_subckt [list [makeFile [string map {{XML m g vss} {XML vss m vss}} [viewFile lead.spice]] gate.spice]] lead
+} -returnCodes error -match glob -result {*top plate of XCN (m) must meet exactly one resistor end or one transistor's drain or source*}
+
+test stack-two-drains {a top plate on two transistors' drains fails} -body {
+    layout::read_subckt [list [makeFile [string map {{.ends} "XM2 m g vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1\n.ends"} \
+        [viewFile lead.spice]] two.spice]] lead
+} -returnCodes error -match glob -result {*top plate of XCN (m) must meet exactly one resistor end or one transistor's drain or source*}
+
+# The metal2 bar on a transistor's top-plate stripes, in units of 5 nm
+test plate-bar-two {the bar reaches a pad beyond both outer stripes, at mid height of their overlap} {
+    layout::plate_bar {{100 0 130 1000} {400 100 430 900}} "m in group lead"
+} {{51 400 479 600} {{115 500} {415 500}}}
+
+test plate-bar-order {the bar is the same with the stripes in the other order} {
+    layout::plate_bar {{400 100 430 900} {100 0 130 1000}} "m in group lead"
+} {{51 400 479 600} {{415 500} {115 500}}}
+
+test plate-bar-one {a single stripe gets a bar a whole via stack wide, centred on it} {
+    layout::plate_bar {{100 0 130 1000}} "m in group lead"
+} {{15 400 215 600} {{115 500}}}
+
+test plate-bar-apart {stripes that do not overlap fail} -body {
+    layout::plate_bar {{100 0 130 400} {400 380 430 900}} "m in group lead"
+} -returnCodes error -result {layout: the stripes of m in group lead do not overlap enough for a bar}
+
+test plate-bar-none {no stripes fail} -body {
+    layout::plate_bar {} "m in group lead"
+} -returnCodes error -result {layout: no stripes of m in group lead for a bar}
 
 test segments-sum {segments add up to the length and differ by 0.01 um at most} {
     set lengths [layout::segment_lengths 220 16]

@@ -211,22 +211,17 @@ test capacitor-side {the MIM side gives the node capacitance at 2 fF/um2 with th
     list $side [expr {abs(2e-15 * ($side + 0.15) ** 2 - 5.9e-12) < 1e-16}]
 } {54.164 1}
 
-test rz-missing {sizes without Rz fail} -body {
-    wigwag::sizes::load [variant " rz {2.85 2.0}" ""]
-} -returnCodes error -match glob -result {*allpass has no rz*}
+test rz-left-over {a poly lead resistor, which the core no longer has, fails as an unknown entry} -body {
+    wigwag::sizes::load [variant "capacitance 5.9e-12" "capacitance 5.9e-12 rz {2.85 2.0}"]
+} -returnCodes error -match glob -result {*allpass has an unknown entry 'rz'}
 
-test rz-width {a width the kit does not draw fails, one it draws loads} -body {
-    list [catch {wigwag::sizes::load [variant "rz {2.85 2.0}" "rz {1.4 1.8}"]} message] $message \
-        [catch {wigwag::sizes::load [variant "rz {2.85 2.0}" "rz {5.73 1.8}"]}]
-} -match glob -result {1 {*rz width 1.4 is none of the kit's res_high_po widths*} 0}
+test resistor-length {a drop resistor just shorter than 0.5 um fails} -body {
+    wigwag::sizes::load [variant "drop_resistor {0.35 207}" "drop_resistor {0.35 0.49}"]
+} -returnCodes error -match glob -result {*drop_resistor length 0.49 lies outside*}
 
-test rz-length {an Rz just shorter than 0.5 um fails} -body {
-    wigwag::sizes::load [variant "rz {2.85 2.0}" "rz {2.85 0.49}"]
-} -returnCodes error -match glob -result {*rz length 0.49 lies outside*}
-
-test rz-garbled {an Rz given in ohms fails} -body {
-    wigwag::sizes::load [variant "rz {2.85 2.0}" "rz 692"]
-} -returnCodes error -match glob -result {*rz must be a res_high_po width and length*}
+test resistor-garbled {a drop resistor given in ohms fails} -body {
+    wigwag::sizes::load [variant "drop_resistor {0.35 207}" "drop_resistor 206000"]
+} -returnCodes error -match glob -result {*drop_resistor must be a res_high_po width and length*}
 
 test core-resistor-missing {local bias without its drop resistor fails} -body {
     wigwag::sizes::load [variant " drop_resistor {0.35 207}" ""]
@@ -258,8 +253,43 @@ test core-devices {the core's bias devices follow CCCII1's and CCCII2's groups a
 
 test core-resistors {the core's resistors are width and length, with no finger count} -body {
     wigwag::sizes::use $design cccii1
-    list [wigwag::sizes::core RP l] [wigwag::sizes::core RWN l] [wigwag::sizes::core RZ w] [catch {wigwag::sizes::core RN m} message] $message
-} -result {207 285 2.85 1 {sizes: RN of the allpass core has no m}}
+    list [wigwag::sizes::core RP l] [wigwag::sizes::core RWN l] [wigwag::sizes::core RWP w] [catch {wigwag::sizes::core RN m} message] $message
+} -result {207 285 0.35 1 {sizes: RN of the allpass core has no m}}
+
+# The design file with its lead replaced, or removed when lead is empty
+proc lead {lead} {
+    global design
+    set channel [open $design]
+    set text [read $channel]
+    close $channel
+    set entry [expr {$lead eq "" ? "" : " lead [list $lead]"}]
+    if {![regsub { lead \{[^\}]*\}} $text $entry text]} {
+        error "test: the sizes file has no lead"
+    }
+    return [makeFile $text lead.tcl]
+}
+
+test lead-missing {sizes without the lead's nfet fail} -body {
+    wigwag::sizes::load [lead ""]
+} -returnCodes error -match glob -result {*allpass has no lead}
+
+test lead-count {a lead of 0, 2.5 or 65 devices fails, one of 64 loads} -body {
+    list {*}[lmap count {0 2.5 65} {catch {wigwag::sizes::load [lead [list 20 0.5 $count]]}}] \
+        [catch {wigwag::sizes::load [lead {2 0.5 64}]}]
+} -result {1 1 1 0}
+
+test lead-width {an nfet finger just narrower than 0.42 um fails} -body {
+    wigwag::sizes::load [lead {0.41 0.5 8}]
+} -returnCodes error -match glob -result {*allpass lead width 0.41 lies outside*}
+
+test lead-garbled {a lead without a device count fails} -body {
+    wigwag::sizes::load [lead {20 0.5}]
+} -returnCodes error -match glob -result {*allpass lead must be an nfet width, length and device count}
+
+test core-lead {the lead's nfet ML takes the width, length and count of the lead} {
+    wigwag::sizes::use [lead {17.5 0.6 8}] cccii1
+    list [wigwag::sizes::core ML w] [wigwag::sizes::core ML l] [wigwag::sizes::core ML m]
+} {17.5 0.6 8}
 
 test core-unknown-device {a device the core does not have fails} -body {
     wigwag::sizes::use $design cccii1

@@ -83,15 +83,24 @@ proc ::wigwag::sizes::load {path} {
             error "sizes: $path: the core's [string map {_ " "} $what] take [format %.3g $count] fingers, not a whole number"
         }
     }
-    foreach key {capacitance rz} {
+    foreach key {capacitance lead} {
         if {![dict exists $data allpass $key]} {
             error "sizes: $path: allpass has no $key"
         }
     }
     number $path "allpass capacitance" [dict get $data allpass capacitance] 1e-13 1e-10
-    resistor $path "allpass rz" [dict get $data allpass rz] 50
+    set lead [dict get $data allpass lead]
+    if {[llength $lead] != 3} {
+        error "sizes: $path: allpass lead must be an nfet width, length and device count"
+    }
+    lassign $lead width length count
+    number $path "allpass lead width" $width 0.42 100
+    number $path "allpass lead length" $length 0.15 20
+    if {![string is integer -strict $count] || $count < 1 || $count > 64} {
+        error "sizes: $path: allpass lead device count must be a whole number from 1 to 64, not '$count'"
+    }
     foreach key [dict keys [dict get $data allpass]] {
-        if {$key ni {capacitance rz}} {
+        if {$key ni {capacitance lead}} {
             error "sizes: $path: allpass has an unknown entry '$key'"
         }
     }
@@ -385,7 +394,8 @@ proc ::wigwag::sizes::core_fingers {data} {
 # Width, length or finger count (key w, l or m) of a device of the allpass
 # core's drawing: the bias inputs' diodes (MB1, MB2), the source gate
 # replicas and their feeds (MB3 to MB6), the cascode gate branches (MB7 to
-# MB10, RP, RN), the well branch (MB11, MB12, RWN, RWP) and Rz
+# MB10, RP, RN), the well branch (MB11, MB12, RWN, RWP) and the lead in
+# series with the capacitor, the triode nfet ML
 proc ::wigwag::sizes::core {device key} {
     variable data
     set bias [get local_bias]
@@ -409,7 +419,7 @@ proc ::wigwag::sizes::core {device key} {
         MB8 - MB10 {set size $cascode}
         RP - RN {set size [dict get $bias drop_resistor]}
         RWN - RWP {set size [dict get $bias well_resistor]}
-        RZ {set size [get allpass rz]}
+        ML {set size [get allpass lead]}
         default {error "sizes: the allpass core has no device $device"}
     }
     set index [dict get {w 0 l 1 m 2} $key]

@@ -32,23 +32,28 @@ C {devices/lab_pin.sym} 600 -40 0 1 {name=l22 sig_type=std_logic lab=cap}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l23 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=RZ
-W="tcleval([::wigwag::sizes::core RZ w])"
-L="tcleval([::wigwag::sizes::core RZ l])"
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 800 -130 0 0 {name=l26 sig_type=std_logic lab=cap}
-C {devices/lab_pin.sym} 800 -70 0 0 {name=l27 sig_type=std_logic lab=crz}
-C {devices/lab_pin.sym} 780 -100 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 20 0 0 {name=CN
 W="tcleval([::wigwag::sizes::capacitor_side])"
 L="tcleval([::wigwag::sizes::capacitor_side])"
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -10 0 0 {name=l29 sig_type=std_logic lab=crz}
-C {devices/lab_pin.sym} 800 50 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 -10 0 0 {name=l29 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 800 50 0 0 {name=l30 sig_type=std_logic lab=cap}
+T {Lead: the MIM from cap to m (top plate on m), the triode nfet ML from m to vss} 640 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 160 0 0 {name=ML
+L="tcleval([::wigwag::sizes::core ML l])"
+W="tcleval([::wigwag::sizes::core ML w])"
+nf=1
+mult="tcleval([::wigwag::sizes::core ML m])"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 130 0 1 {name=l120 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 760 160 0 0 {name=l121 sig_type=std_logic lab=ib2}
+C {devices/lab_pin.sym} 800 190 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 160 0 1 {name=l123 sig_type=std_logic lab=vss}
 T {Local bias} -200 330 0 0 0.4 0.4 {}
 T {Bias inputs and source gates} -200 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 440 0 0 {name=MB1

@@ -57,7 +57,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let idd_ua = -1e6 * i(vdd)
     print drop_p_v drop_n_v well_n_v well_p_v idd_ua
   end
-  ac dec 100 10e3 100e6
+  ac dec 100 10e3 1e9
   let app_re = real(i(vapp))
   let app_im = imag(i(vapp))
   let apn_re = real(i(vapn))
@@ -71,4 +71,4 @@ let core_idd_max_ua = idd_most
 print core_idd_max_ua
 .endc
 "}
-T {Allpass ac bench: AP+ and AP- over 10 kHz to 100 MHz at all 16 codes, for the post script wigwag/ac.tcl} -200 -300 0 0 0.4 0.4 {}
+T {Allpass ac bench: AP+ and AP- over 10 kHz to 1 GHz at all 16 codes, for the post script wigwag/ac.tcl} -200 -300 0 0 0.4 0.4 {}

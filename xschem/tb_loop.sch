@@ -56,23 +56,27 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/noconn.sym} 580 -200 0 0 {name=n25}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l26 sig_type=std_logic lab=0}
 C {devices/noconn.sym} 620 200 0 1 {name=n26}
-C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=RZ
-W="tcleval([lindex [::wigwag::sizes::get allpass rz] 0])"
-L="tcleval([lindex [::wigwag::sizes::get allpass rz] 1])"
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l27 sig_type=std_logic lab=cap}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l28 sig_type=std_logic lab=crz}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l29 sig_type=std_logic lab=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 20 0 0 {name=CN
 W="tcleval([::wigwag::sizes::capacitor_side])"
 L="tcleval([::wigwag::sizes::capacitor_side])"
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -10 0 0 {name=l30 sig_type=std_logic lab=crz}
-C {devices/lab_pin.sym} 300 50 0 0 {name=l31 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 300 -10 0 0 {name=l30 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 300 50 0 0 {name=l31 sig_type=std_logic lab=cap}
+C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=ML
+L="tcleval([lindex [::wigwag::sizes::get allpass lead] 1])"
+W="tcleval([lindex [::wigwag::sizes::get allpass lead] 0])"
+nf=1
+mult="tcleval([lindex [::wigwag::sizes::get allpass lead] 2])"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l32 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 260 160 0 0 {name=l33 sig_type=std_logic lab=bn2}
+C {devices/lab_pin.sym} 300 190 0 1 {name=l34 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 300 160 0 1 {name=l35 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -200 300 0 0 {name=sizes only_toplevel=false value="tcleval(.param io1=[::wigwag::sizes::get cccii1 bias io] io2=[::wigwag::sizes::bias_current [::wigwag::sizes::get cccii2] 8]
 .param unit1=[::wigwag::sizes::unit_current cccii1 8] unit2=[::wigwag::sizes::unit_current cccii2 8]
 .param forward=[::wigwag::sizes::get local_bias forward]
@@ -95,7 +99,7 @@ vapp app vcm 0
 vapn apn vcm 0
 * The loop also rests with node cap near a rail, so the operating point
 * starts from vcm on the loop nodes.
-.nodeset v(cap)=\{vcm\} v(crz)=\{vcm\} v(iin)=\{vcm\} v(x1)=\{vcm\}
+.nodeset v(cap)=\{vcm\} v(iin)=\{vcm\} v(x1)=\{vcm\}
 * node cap held at a rail for the first microsecond of a transient, then let go
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 shold cap hold release 0 hold_switch

@@ -52,8 +52,8 @@ foreach cell {cccii1 cccii2} {
     }
 }
 set sizes [wigwag::sizes::load design/sizes.tcl]
-if {[list res_high_po {*}[dict get $sizes allpass rz]] ne [dict get $variant rz]} {
-    fail "Rz of design/sizes.tcl is not that of variant $name"
+if {![dict exists $sizes allpass rz] || [list res_high_po {*}[dict get $sizes allpass rz]] ne [dict get $variant rz]} {
+    fail "the lead of design/sizes.tcl is not variant $name's Rz"
 }
 
 # Schematic figures and node voltages of the study run

@@ -9,80 +9,25 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root wigwag sizes.tcl]
-source [file join $root wigwag measure.tcl]
+source [file join $root study variant.tcl]
 source [file join $here core_variants.tcl]
 source [file join $here yield.tcl]
 
 set build [file join $root build matching core]
 set table [file join $here core.tsv]
-set copied {Makefile design layout signoff wigwag xschem}
 
 proc fail {message} {
     puts stderr "core: $message"
     exit 1
 }
 
-# The sizes dict written back as Tcl, one size set a line
-proc sizes_text {data comment} {
-    set lines [list "# $comment" "set sizes \{"]
-    dict for {name set} $data {
-        lappend lines "    $name [list $set]"
-    }
-    lappend lines "\}"
-    return "[join $lines \n]\n"
-}
-
-proc edited {data edits} {
-    foreach {path value} $edits {
-        if {![dict exists $data {*}$path]} {
-            error "no entry '$path' in design/sizes.tcl"
-        }
-        dict set data {*}$path $value
-    }
-    return $data
-}
-
-# Rows of one signoff values.csv as {row where value}
-proc values {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set channel [open $path]
-    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
-    set result {}
-    foreach line $lines {
-        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]*),} $line -> row where value]} {
-            error "$path: unread line '$line'"
-        }
-        lappend result [list $row [string trim $where \"] $value]
-    }
-    return $result
-}
-
 proc run_variant {name} {
-    global root build copied
+    global root build
     set folder [file join $build $name]
-    file delete -force $folder
-    file mkdir $folder
-    foreach item $copied {
-        file copy [file join $root $item] $folder
-    }
-    set data [::wigwag::sizes::load [file join $root design sizes.tcl]]
-    set data [edited $data [dict get $::matching::variants $name edits]]
-    set path [file join $folder design sizes.tcl]
-    set channel [open $path w]
-    puts -nonewline $channel [sizes_text $data "variant $name of study/matching/core.tcl"]
-    close $channel
-    ::wigwag::sizes::load $path
+    set log [::variant::build $root $folder [dict get $::matching::variants $name edits] \
+        "variant $name of study/matching/core.tcl"]
 
-    set log [file join $folder study.log]
     cd $folder
-    if {[catch {exec make views >& $log}]} {
-        cd $root
-        error "make views failed in $folder (see $log)"
-    }
     set rows {}
     foreach {command run} {
         {signoff sim signoff/phaser.toml mc --samples 30} phaser.sim.mc
@@ -94,7 +39,7 @@ proc run_variant {name} {
             cd $root
             error "[join $command] left no $path (see $log)"
         }
-        lappend rows {*}[values $path]
+        lappend rows {*}[::variant::values $path]
     }
     set config [file join $folder signoff phaser.toml]
     set counted [::matching::yield::count [file join build signoff phaser.sim.mc spec mc] [::matching::yield::windows $config]]
@@ -116,19 +61,7 @@ foreach name $names {
 }
 
 # earlier lines of other variants stay
-set kept {}
-if {[file readable $table]} {
-    set channel [open $table]
-    foreach line [split [string trim [read $channel]] \n] {
-        if {[string match #* $line] || [string match "variant\t*" $line]} {
-            continue
-        }
-        if {[lindex [split $line \t] 0] ni $names} {
-            lappend kept $line
-        }
-    }
-    close $channel
-}
+set kept [::variant::kept_lines $table $names]
 
 foreach name $names {
     puts "core: $name"

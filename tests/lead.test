@@ -1,0 +1,191 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study allpass lead.tcl]
+source [file join $root study allpass report.tcl]
+source [file join $root wigwag prediction.tcl]
+
+# Figures of one corner as the ac post script prints them, every code's
+# deviation 0.1 dB unless deviations gives others as {output code value ...}
+proc post_lines {{deviations {}}} {
+    set values [dict create]
+    foreach output {app apn} {
+        for {set code 0} {$code < 16} {incr code} {
+            dict set values $output $code 0.1
+        }
+    }
+    foreach {output code value} $deviations {
+        dict set values $output $code $value
+    }
+    set lines {}
+    foreach output {app apn} {
+        dict for {code value} [dict get $values $output] {
+            lappend lines "gain_${output}_dev_db_$code = $value"
+        }
+    }
+    foreach name {gain_app_dev_db f0_nominal_hz f0_ratio f0_step_min hf_app_db_0 hf_app_db_8 hf_app_db_15
+            hf_apn_db_0 hf_apn_db_8 hf_apn_db_15} {
+        lappend lines "$name = 1.5"
+    }
+    return [join $lines \n]
+}
+
+proc summary_of {deviations} {
+    ::lead::summary [::lead::figures [makeFile [post_lines $deviations] post.log]]
+}
+
+test figures-read {every line of a post log is a figure} {
+    dict get [::lead::figures [makeFile "f0_ratio = 6.2976\nhf_peak_db = 10.0603" post.log]] hf_peak_db
+} 10.0603
+
+test figures-garbled {a line that is not a figure fails} -body {
+    ::lead::figures [makeFile "f0_ratio = 6.2976\nac: ac_3.txt: AP+ starts with real part 6e-07" post.log]
+} -returnCodes error -match glob -result {*unread line 'ac: ac_3.txt*}
+
+test figures-missing {a missing post log fails} -body {
+    ::lead::figures [file join [temporaryDirectory] none post.log]
+} -returnCodes error -match glob -result {no */none/post.log}
+
+test summary-order {the least and greatest deviation are found on the first code of AP+ and on the last of AP-} {
+    set first [summary_of {app 0 -0.7 apn 15 0.6}]
+    set last [summary_of {app 0 0.6 apn 15 -0.7}]
+    list [dict get $first codes_least_db] [dict get $first codes_greatest_db] \
+        [dict get $last codes_least_db] [dict get $last codes_greatest_db]
+} {-0.7 0.6 -0.7 0.6}
+
+test summary-missing {a post log without code 12 of AP- fails} -body {
+    set text [regsub {gain_apn_dev_db_12 = \S+\n} [post_lines] {}]
+    ::lead::summary [::lead::figures [makeFile $text post.log]]
+} -returnCodes error -result {no figure gain_apn_dev_db_12}
+
+# A prediction of two lock corners and the crossings that map onto them
+proc prediction_file {rows} {
+    set lines [list "# test" corner,code,f0_hz]
+    foreach corner {tt slow_cold} {
+        for {set code 0} {$code < $rows} {incr code} {
+            lappend lines "$corner,$code,[expr {1e6 + $code}]"
+        }
+    }
+    return [makeFile [join $lines \n] prediction.csv]
+}
+
+test stand-in {each crossing takes the rows of the lock corner of its process} {
+    set target [file join [makeDirectory stand] prediction.csv]
+    ::lead::stand_in [prediction_file 16] $target {ss_hot_1v71_low {process ss} tt_rc_high {process tt}}
+    set table [::wigwag::prediction::read_file $target]
+    list [dict get $table ss_hot_1v71_low 3] [dict get $table tt_rc_high 15] [dict size [dict get $table ss_hot_1v71_low]]
+} {1000003.0 1000015.0 16}
+
+test stand-in-process {a crossing of a process without a lock corner fails} -body {
+    ::lead::stand_in [prediction_file 16] [file join [makeDirectory stand] prediction.csv] {sf_cold {process sf}}
+} -returnCodes error -result {no lock corner of process sf for sf_cold}
+
+test stand-in-short {a lock corner with fewer than 16 rows fails} -body {
+    ::lead::stand_in [prediction_file 15] [file join [makeDirectory stand] prediction.csv] {ss_cold {process ss}}
+} -returnCodes error -match glob -result {*has 15 rows for slow_cold, not 16}
+
+# The report on a table of two corners, the worse one first or last
+proc table_file {rows} {
+    set lines [list "# test" "variant\tcorner\tfigure\tvalue"]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    return [makeFile [join $lines \n] lead.tsv]
+}
+
+proc corner_rows {variant corner app apn least greatest} {
+    return [list [list $variant $corner gain_app_dev_db_8 $app] [list $variant $corner gain_apn_dev_db_8 $apn] \
+        [list $variant $corner codes_least_db $least] [list $variant $corner codes_greatest_db $greatest]]
+}
+
+test worst-order {the worst corner is found first and last, by size, with its sign} {
+    set first [::lead::report::read_table [table_file [concat \
+        [corner_rows v ss_hot_1v71_low -0.51 0.3 -0.9 0.2] [corner_rows v tt 0.49 0.2 -0.1 0.8]]]]
+    set last [::lead::report::read_table [table_file [concat \
+        [corner_rows v tt 0.49 0.2 -0.1 0.8] [corner_rows v ss_hot_1v71_low 0.3 -0.51 -0.9 0.2]]]]
+    set code8 {::lead::report::code8 $figures}
+    set codes {::lead::report::codes $figures}
+    set first [dict get $first v crossings]
+    set last [dict get $last v crossings]
+    list [::lead::report::worst $first $code8] [::lead::report::worst $last $code8] \
+        [::lead::report::worst $first $codes] [::lead::report::worst $last $codes]
+} {{ss_hot_1v71_low -0.51} {ss_hot_1v71_low -0.51} {ss_hot_1v71_low -0.9} {ss_hot_1v71_low -0.9}}
+
+test worst-error {a corner with no figures counts as the worst} {
+    set table [::lead::report::read_table [table_file [concat [corner_rows v tt 0.49 0.2 -0.1 0.8] \
+        [list [list v tt_rc_low error {ac: ac_3.txt: AP+ starts with real part 6e-07}]]]]]
+    ::lead::report::worst [dict get $table v crossings] {::lead::report::code8 $figures}
+} {tt_rc_low error}
+
+test report-garbled {a table line with a word for a number fails} -body {
+    ::lead::report::read_table [table_file [list {v tt gain_app_dev_db_8 high}]]
+} -returnCodes error -match glob -result {*line 3: 'high' is not a number}
+
+test report-header {a table without its header row fails} -body {
+    ::lead::report::read_table [makeFile "v\ttt\tgain_app_dev_db_8\t0.1" lead.tsv]
+} -returnCodes error -match glob -result {*line 1 is not the header row}
+
+test report-lines {the report prints a row per variant, and a corner or bench not run says so} {
+    set table [::lead::report::read_table [table_file [corner_rows v tt 0.49 0.2 -0.1 0.8]]]
+    set lines [::lead::report::lines $table]
+    list [llength $lines] [string match {| v | +0.49 | not run | not run | not run | not run | +0.49 at tt | +0.80 at tt | not run |} [lindex $lines 2]]
+} {3 1}
+
+# loop_hf_peak of the lock bench rows, the largest first and last
+proc loop_rows {first second third} {
+    return [list [list v lock:tt loop_hf_peak $first] [list v lock:slow_cold loop_hf_peak $second] \
+        [list v lock:fast_hot loop_hf_peak $third]]
+}
+
+test loop-order {loop_hf_peak is the largest of the lock corners, first or last} {
+    set rows [corner_rows v tt 0.49 0.2 -0.1 0.8]
+    set first [::lead::report::read_table [table_file [concat $rows [loop_rows 1.02 0.7 0.9]]]]
+    set last [::lead::report::read_table [table_file [concat $rows [loop_rows 0.7 0.9 1.02]]]]
+    list [::lead::report::loop [dict get $first v lock]] [::lead::report::loop [dict get $last v lock]] \
+        [dict keys [dict get $first v crossings]]
+} {1.02 1.02 tt}
+
+test loop-unmeasured {a loop bench that ran without a peak says so} {
+    set table [::lead::report::read_table [table_file [list {v lock:tt loop_recovery_cap 487.6}]]]
+    ::lead::report::loop [dict get $table v lock]
+} {no figure}
+
+test loop-short {loop_hf_peak at two lock corners fails} -body {
+    set table [::lead::report::read_table [table_file [lrange [loop_rows 0.7 0.9 1.02] 0 1]]]
+    ::lead::report::loop [dict get $table v lock]
+} -returnCodes error -result {report: loop_hf_peak at 2 lock corners, not 3}
+
+test report-lock-only {a variant with lock rows only fails the report} -body {
+    ::lead::report::lines [::lead::report::read_table [table_file [loop_rows 0.7 0.9 1.02]]]
+} -returnCodes error -result {report: v has no crossing rows}
+
+# Lines of other variants kept on a rerun
+test kept-lines {a rerun keeps the other variants' lines and drops comments, header and its own} {
+    ::variant::kept_lines [makeFile "# generated\nvariant\tcorner\tfigure\tvalue\nn100\ttt\tf\t1\nn110\ttt\tf\t2" kept.tsv] {n110}
+} [list "n100\ttt\tf\t1"]
+
+test kept-none {no table yet keeps nothing} {
+    ::variant::kept_lines [file join [temporaryDirectory] none.tsv] {n110}
+} {}
+
+# Attempt records
+source [file join $root study allpass attempts.tcl]
+
+test attempt-unknown {a variant without a note of what it broke fails} -body {
+    ::lead::attempts::record [::lead::report::read_table [table_file [corner_rows n110 tt 0.2 0.2 -0.1 0.3]]] n110
+} -returnCodes error -result {attempts: no variant 'n110' with a note of what it broke}
+
+test attempt-no-rows {an attempt missing from the table fails} -body {
+    ::lead::attempts::record [::lead::report::read_table [table_file [corner_rows src2 tt 0.2 0.2 -0.1 0.3]]] q8
+} -returnCodes error -result {attempts: the table holds no crossing rows of q8}
+
+test attempt-record {a record gives each lock corner, says where none was run or measured, and keeps the message} {
+    set table [::lead::report::read_table [table_file [concat [corner_rows q8 tt 0.59 -0.61 -0.2 0.8] \
+        [list {q8 ff_hot_1v89_low error {ac: AP+ inverted}} {q8 lock:tt thd_app 1.29}]]]]
+    set lines [::lead::attempts::record $table q8]
+    list [lsearch -inline -glob $lines {| tt |*}] [lsearch -inline -glob $lines {| slow_cold |*}] \
+        [lsearch -inline -glob $lines {| fast_hot |*}] [lsearch -inline -glob $lines {At fast_hot*}] \
+        [lsearch -inline -glob $lines {| thd_app |*}]
+} {{| tt | +0.59 | -0.61 | -0.20 | +0.80 |} {| slow_cold | not run | not run | not run | not run |} {| fast_hot | no figure | no figure | no figure | no figure |} {At fast_hot: ac: AP+ inverted} {| thd_app | tt | 1.29 |}}
+
+cleanupTests

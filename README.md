@@ -14,9 +14,11 @@ with the capacitor, and whose cell pass cut the loop lag that the extracted
 cells showed. The two conveyors are drawn once in xschem (xschem/cccii.sch)
 with two size sets from design/sizes.tcl, laid out by a Magic generator
 (layout/), and taken through sign-off. The allpass core (xschem/allpass.sch,
-doc/allpass.md) holds both conveyors, Rz, the MIM capacitor over the device
-rows and the local bias that turns IO1 and IO2 into the conveyors' gate
-voltages; the generator lays it out whole. Its ac, thd and step benches run
+doc/allpass.md) holds both conveyors, the MIM capacitor over the device
+rows with a lead that follows 1/gm of CCCII2 (a triode nfet gated by the
+IO2 diode, in place of the study's resistor), and the local bias that turns IO1 and IO2 into the conveyors' gate
+voltages; the generator lays it out whole. Its ac (10 kHz to 1 GHz, every
+code), thd and step benches run
 on the extracted core with ideal sources standing in for the DAC, and their
 post scripts (wigwag/ac.tcl, thd.tcl, step.tcl) read the hand prediction in
 design/prediction.csv. A loop bench (xschem/tb_loop.sch) puts both extracted
@@ -45,6 +47,10 @@ The mismatch study runs outside CI, one script at a time, from study/matching/:
 unit, `core.tcl` builds and simulates core variants, and `budget.tcl
 --samples build/signoff/phaser/spec/mc` compares the hand budget with the
 mc samples of the last `signoff run` (.ci/run does this too).
+The lead study runs outside CI from study/allpass/: `lead.tcl` builds lead
+variants and runs the ac bench at 19 crossings of the specification's
+ranges (crossings.toml), `report.tcl` and `attempts.tcl` type out its
+tables and attempt records.
 
 ## Tools
 
@@ -78,6 +84,8 @@ built yet and the study limits we missed.
 | design/ | sizes.tcl, the size sets of the conveyors and the core; prediction.csv and its generator |
 | study/conveyor/ | X-stage study decks and their report |
 | study/matching/ | mismatch study: device pairs, hand budget, mirror trade study, core variants and attempt records |
+| study/allpass/ | lead study: variants, crossings, their table and attempt records on the gain over every code |
+| study/variant.tcl | builds a copy of the tree with some sizes replaced, shared by the core and lead studies |
 | xschem/ | drawings, symbols and testbenches |
 | layout/ | Magic Tcl generator and the placement of each cell |
 | signoff/ | configuration, locked limits and the pending list |

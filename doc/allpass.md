@@ -2,8 +2,8 @@
 
 The cell `allpass` is the first-order current-mode allpass of "Cascadable
 current-mode first-order allpass filter using current controlled conveyors":
-the two conveyor cells, the grounded cap_mim_m3_1 behind the lead resistor
-Rz, and the local bias that turns the two bias currents IO1 and IO2 into the
+the two conveyor cells, the grounded cap_mim_m3_1 with the lead in series
+with it, and the local bias that turns the two bias currents IO1 and IO2 into the
 gate voltages each conveyor needs. It is drawn in xschem/allpass.sch, laid
 out whole by the layout generator (layout/allpass.place.tcl) and signed off
 as a cell of its own. CCCII1 takes the input current at its X terminal, and
@@ -40,13 +40,14 @@ We use the z+ connection (WigWag-Phaser architecture, section Allpass connection
 | zn | app, gain 1 | not drawn |
 
 The gains are the mirror unit ratios of design/sizes.tcl, and g1 g3 = 2 g2
-holds exactly. C is 5.9 pF (a 54.16 um square cap_mim_m3_1, bottom plate on
-vss) and Rz is res_high_po 2.85/2.0 um (371 Ohm at tt). The capacitor is
-smaller than the 6.31 pF that the conveyor study chose for 2 MHz, because
-the layout adds 258 fF of top plate wiring and the extracted loop runs 5%
-slower than the schematic one. At 6.31 pF the extracted core measured
-f0 = 1.805 MHz at tt, too close to the 1.8 MHz bound of f0_design. Rz was
-lengthened from 1.8 um in the same step so that Rz C stays about the same.
+holds exactly. C is 5.9 pF (a 54.16 um square cap_mim_m3_1) from node cap,
+its bottom plate, to node m, its top plate; the lead ML, an nfet_01v8 of
+16.25/0.6 um in 8 fingers in triode, runs from m to vss with its gate on the
+ib2 diode (section Lead). The capacitor is smaller than the 6.31 pF that the
+conveyor study chose for 2 MHz, because the layout adds wiring on node cap
+and the extracted loop runs 5% slower than the schematic one. At 6.31 pF
+the extracted core measured f0 = 1.805 MHz at tt, too close to the 1.8 MHz
+bound of f0_design.
 
 The DAC offset a is 2 and Iu 112.5 nA, so IO2 is 1.125 uA at code 8 as
 before. With a = 3 the schematic core reached an f0 ratio of only 4.66 at
@@ -88,10 +89,20 @@ The generator flattens the two conveyor instances into the core's own rows
 (nets such as xx2_a), so the allpass is one flat cell of 4 rows: the n
 mirrors, the loops and bias, the p mirrors, and the resistors on top. The
 capacitor lies over the rows on metal3 and above, with only metal1 and
-metal2 beneath, and its top plate reaches Rz on metal4. The cell is
-4191.6 um² (allpass.area_um2, row core_area, at most 12000 um²) and carries
-1098 fF of wiring (allpass.wiring_fF), 258 fF of which is the top plate to
-vss. drc, lvs and pex pass in `signoff run signoff/phaser.toml`.
+metal2 beneath; its bottom plate takes the tracks of node cap at its right
+edge, and its top plate reaches the lead on metal4. The lead sits at the
+left end of the top row, beside the plate: a metal2 bar joins its drain
+stripes and carries the via stack to metal4, which must keep its distance
+from the plate. Placed at the end of row 1, 2 or 3, under the plate, the
+generator stopped with "the via stack of m lies too near XCN" in each case
+(trial placements, not kept). The cell is 4201.8 um² (allpass.area_um2,
+row core_area, at most 12000 um²; 4191.6 um² with Rz). `signoff extract
+signoff/phaser.toml allpass` gives node cap 449 fF of wiring: 253 fF to m,
+beside the capacitor, and 196 fF to the rails and to the rows beneath the
+bottom plate (46 fF to vss, 24 fF to vdd, then iin 9.8 fF, vcm 7.9 fF,
+CCCII2's gate node xx2_gp 7.6 fF, ib2 7.4 fF and the cascode and well nodes
+5 to 7 fF each). drc, lvs and pex pass in `signoff run
+signoff/phaser.toml`.
 
 CCCII2's input-branch source (XMS) sits at the near end of its p mirror row,
 above its n loop devices, and its p loop devices sit beside the n loop. That
@@ -110,13 +121,16 @@ any figure yet. Outputs run into sources held at vcm.
 
 | bench | what it does | post script | figures |
 |---|---|---|---|
-| ac (xschem/tb_ac.sch) | AC from 10 kHz to 100 MHz at all 16 codes in one run | wigwag/ac.tcl, with design/prediction.csv | f0_nominal_hz, f0_ratio, f0_step_min, f0_error_max_pct, gain_app_dev_db, gain_apn_dev_db, phase_app_deg, phase_apn_deg, rx1_ohm |
+| ac (xschem/tb_ac.sch) | AC from 10 kHz to 1 GHz at all 16 codes in one run | wigwag/ac.tcl, with design/prediction.csv | f0_nominal_hz, f0_ratio, f0_step_min, f0_error_max_pct, gain_app_dev_db, gain_apn_dev_db, phase_app_deg, phase_apn_deg, rx1_ohm; per code gain_app_dev_db_K and gain_apn_dev_db_K about its own f0, their largest gain_codes_db; hf_app_db_K and hf_apn_db_K from 30 MHz to 1 GHz at codes 0, 8 and 15 |
 | thd (xschem/tb_thd.sch) | code 8, f0 measured by AC in the same run, then 20 periods of a sine at f0 for 20 and 80 uA peak-to-peak | wigwag/thd.tcl, THD to the 10th harmonic over the last 10 periods | app20_pct, apn20_pct, app80_pct, apn80_pct |
 | step (xschem/tb_step.sch) | code 8, a 10 uA input step, run for 20/f0 after it | wigwag/step.tcl | residual_pct, the larger of AP+ and AP- |
 
 The measured f0 is where the AP+ phase crosses 90 degrees. The gain and
 phase figures are read around the predicted f0 of code 8, and a gain figure
 is the size of the largest deviation from 0 dB between f0/10 and 10 f0.
+gain_codes_db reads each code between a tenth and ten times its own
+measured f0, so that the band edges of codes 0 and 15 are judged where they
+are; every code's band must lie inside the sweep.
 rx1_ohm is the input resistance at f0/10 (3.68, 3.74 and 3.81 kOhm), close to
 the 3.80, 3.91 and 3.97 kOhm of CCCII1 alone in doc/conveyor.md.
 
@@ -128,8 +142,9 @@ design/hand_prediction.tcl. Rx2 at codes 0, 8 and 15 and α2 and β2 at code 8
 are the conveyor bench's figures on the extracted cccii2 (the CCCII2 table
 of doc/conveyor.md, characterise/conveyor.tcl), and Rx2 between those codes
 follows IO2 as a power law through them. C is the drawn capacitor measured
-by an AC run at each corner's passives, plus the 258 fF of top plate wiring
-that `signoff extract` reports. The run's capacitance agrees with the kit's
+by an AC run at each corner's passives, plus the 449 fF of wiring on node
+cap that `signoff extract` reports (section Layout). The lead is left out
+of the formula. The run's capacitance agrees with the kit's
 area formula, C = Ca (w + dw)² with Ca of 2.00, 2.23 and 1.78 fF/um² and dw
 of 0.150, 0.245 and 0.055 um, to four digits: 5.900, 6.602 and 5.233 pF at
 tt, slow_cold and fast_hot. Without β2 the prediction ran 5% to
@@ -138,40 +153,205 @@ degrees at slow_cold.
 
 ## Results
 
-From `signoff run signoff/phaser.toml` on the extracted core (ac, thd and
-step benches):
+From `signoff run signoff/phaser.toml` on the extracted core with the lead
+(ac, thd, step, loop and mc benches), with the figures before the lead from
+`signoff sim signoff/phaser.toml ac` on the committed design before it
+(commit e423417) with this ac bench and post script:
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| gain_app (dB) | at most 0.5 | 0.85 | 0.66 | 1.13 |
-| gain_apn (dB) | at most 0.5 | 0.87 | 0.68 | 1.13 |
-| phase_app (deg) | 84 to 96 | 88.4 | 87.9 | 89.4 |
-| phase_apn (deg) | -96 to -84 | -90.9 | -91.4 | -89.9 |
-| f0_ratio | at least 5 | 6.30 | 6.18 | 5.91 |
-| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.050 |
-| f0_prediction (%) | at most 15 | 3.8 | 7.8 | 2.8 |
-| f0_design (MHz) | 1.8 to 2.2, tt only | 1.927 | | |
-| thd_app (%) | at most 2 | 1.05 | 1.74 | 0.76 |
-| thd_apn (%) | at most 2 | 1.00 | 1.71 | 0.72 |
-| thd_app_80 (%), stretch | at most 2 | 10.04 | 14.75 | 7.52 |
-| thd_apn_80 (%), stretch | at most 2 | 9.81 | 14.96 | 7.39 |
-| step_settle (%) | at most 1 | 0.06 | 0.14 | 0.02 |
-| core_area (um²) | at most 12000 | 4191.6 | | |
+| row | limit | tt | slow_cold | fast_hot | before the lead |
+|---|---|---|---|---|---|
+| gain_app (dB) | at most 0.5 | 0.28 | 0.39 | 0.28 | 0.85 / 0.66 / 1.13 |
+| gain_apn (dB) | at most 0.5 | 0.29 | 0.39 | 0.28 | 0.87 / 0.68 / 1.13 |
+| gain_codes (dB) | at most 0.5 | 0.56 | 0.84 | 0.67 | 1.06 / 0.84 / 1.44 |
+| phase_app (deg) | 84 to 96 | 88.9 | 88.3 | 90.1 | 88.4 / 87.9 / 89.4 |
+| phase_apn (deg) | -96 to -84 | -90.4 | -91.0 | -89.1 | -90.9 / -91.4 / -89.9 |
+| f0_ratio | at least 5 | 6.29 | 6.17 | 5.91 | 6.30 / 6.18 / 5.91 |
+| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.049 | 1.051 / 1.043 / 1.050 |
+| f0_prediction (%) | at most 15 | 3.0 | 7.0 | 1.6 | 3.8 / 7.8 / 2.8 |
+| f0_design (MHz) | 1.8 to 2.2, tt only | 1.886 | | | 1.927 |
+| thd_app (%) | at most 2 | 1.04 | 1.84 | 0.91 | 1.05 / 1.74 / 0.76 |
+| thd_apn (%) | at most 2 | 0.99 | 1.81 | 0.89 | 1.00 / 1.71 / 0.72 |
+| thd_app_80 (%), stretch | at most 2 | 9.99 | 14.70 | 7.48 | 10.04 / 14.75 / 7.52 |
+| thd_apn_80 (%), stretch | at most 2 | 9.76 | 14.89 | 7.35 | 9.81 / 14.96 / 7.39 |
+| step_settle (%) | at most 1 | 0.12 | 0.15 | 0.02 | 0.06 / 0.14 / 0.02 |
+| loop_hf_peak (dB) | at most 1 | 0.91 | 0.63 | 0.90 | 0.77 / 0.71 / 0.83 |
+| loop_recovery_cap (mV) | at most 100 | 3.9 | 5.9 | 1.3 | |
+| core_supply (uA) | at most 100 | 85.9 | 71.7 | 99.92 | 99.92 at fast_hot |
+| core_area (um²) | at most 12000 | 4201.8 | | | 4191.6 |
+
+The figures before the lead are those that this page quoted from the
+earlier signoff run (loop_hf_peak from DR11 in doc/design_review.rst),
+except gain_codes, which comes from the run on commit e423417 named above. The thd figures at
+slow_cold rose by 0.1 point with the lead and keep 0.16 points to the row.
 
 The planted fault tests/faults/cccii2_x_half_width.patch halves CCCII2's X
 devices and keeps the prediction. In a schematic run with the earlier C of
 6.31 pF it moved f0 at code 8 from 1.908 to 0.984 MHz at tt, and in
-`signoff run` it fails f0_prediction.
+`signoff run` it fails f0_prediction. tests/faults/quarter_lead.patch draws
+the lead with 2 of its 8 fingers; in `signoff run` loop_hf_peak then reads
+2.27 to 3.35 dB and fails.
 
-## The gain rows
+## Lead
 
-Both gain rows miss at every corner. The gain rises above f0 and is highest
-at the top of the band: the lag of the two loop paths that meet at node iin,
-which Rz cancels only in part and only at one corner. The extracted core is
-worse than the schematic one (0.24, 0.43 and 0.51 dB in a schematic run of
-the same bench at 6.31 pF), from wiring and from the junctions of the drawn
-devices. We made these attempts, all on the extracted core with edited
-copies of design/sizes.tcl and `signoff sim signoff/phaser.toml ac`:
+Before the lead, both gain rows missed at every corner: the gain rose above
+f0 and was highest at 10 f0, the lag of the two loop paths that meet at node
+iin. A resistor in series with C cancels that lag, but the ideal one is
+1109, 950 and 1469 Ohm at tt, slow_cold and fast_hot (0.86 and 1.33 times
+tt, close to the ratio of absolute temperatures), while every kit resistor
+moves the other way (DR16). The earlier attempts with a drawn res_high_po
+Rz are in the last table of this page.
+
+The lead that replaces Rz is an nfet_01v8 in triode from the capacitor's top
+plate (node m) to vss, its gate on the ib2 diode, which carries IO2 and sets
+CCCII2's loop. Its channel resistance falls as that diode's overdrive rises,
+so it follows 1/gm of CCCII2 over temperature and process, and in part over
+the codes. The capacitor was turned round for it: the lead must sit between
+the top plate and vss, so the bottom plate is node cap.
+
+A lead of res_high_po in series with the nfet was tried first
+(study/allpass/lead_poly.tsv, kept as a record from an earlier version of
+study/allpass/lead.tcl): with 0.5 to 2.0 um of 2.85 um wide poly the two
+crossings that the specification pairs, ff, 1.89 V, 125 C with R and C
+high, and ss, 1.71 V, 125 C with R and C low, stayed 0.99 to 1.17 dB apart
+at every width and poly share. The nfet alone at L = 0.5 um
+gave the same spread (0.98 dB at 110 um), so the poly part added area and
+no gain, and it was dropped.
+
+The nfet alone was then swept at L = 0.5, 0.55, 0.6, 0.75 and 1 um in 8
+fingers, each variant built whole and run by `tclsh study/allpass/lead.tcl`
+with the ac bench at every crossing of study/allpass/crossings.toml (tt, tt
+with R and C low and high, and ss and ff at -40 and 125 C, 1.71 and 1.89 V,
+R and C both low or both high; slow_cold is ss_cold_1v71_high and fast_hot
+ff_hot_1v89_low), and most also with the loop bench at the lock corners
+("not run" where not; the committed lead's loop_hf_peak is under Results). The table is the signed deviation at code 8 about each corner's own
+f0, typed out by `tclsh study/allpass/report.tcl` from
+study/allpass/lead.tsv (drawn is the committed lead, l0.6-n130, and the
+attempts q8, g2 and src2 of the next section are in it too):
+
+| variant | tt | slow_cold | fast_hot | ff, 1.89 V, 125 C, R and C high | ss, 1.71 V, 125 C, R and C low | worst crossing, code 8 | worst crossing, every code | loop_hf_peak (dB) |
+|---|---|---|---|---|---|---|---|---|
+| drawn | +0.28 | -0.39 | +0.28 | -0.31 | +0.46 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | not run |
+| g2 | +0.75 | +0.79 | no figure | +0.61 | +1.01 | no figure at tt_rc_high | no figure at tt_rc_high | no figure |
+| l0.55-n110 | -0.15 | -0.40 | -0.27 | -0.51 | +0.32 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 1.03 |
+| l0.55-n115 | -0.15 | -0.39 | -0.22 | -0.45 | +0.35 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.99 |
+| l0.55-n121 | +0.19 | -0.39 | -0.22 | -0.38 | +0.39 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.95 |
+| l0.6-n115 | +0.19 | -0.39 | -0.23 | -0.46 | +0.37 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 1.00 |
+| l0.6-n120 | +0.22 | -0.39 | -0.22 | -0.40 | +0.40 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.97 |
+| l0.6-n130 | +0.28 | -0.39 | +0.28 | -0.31 | +0.46 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.91 |
+| l0.75-n150 | +0.52 | +0.56 | +0.60 | +0.31 | +0.76 | +0.81 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.86 |
+| l0.75-n165 | +0.58 | +0.60 | +0.67 | +0.39 | +0.82 | +0.85 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.81 |
+| l0.75-n180 | +0.63 | +0.64 | +0.73 | +0.46 | +0.87 | +0.88 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.76 |
+| l1-n200 | +0.71 | +0.71 | +0.83 | +0.54 | +0.97 | +0.97 at ss_hot_1v89_low | -1.67 at ss_cold_1v71_low | 0.79 |
+| l1-n220 | +0.75 | +0.74 | +0.88 | +0.60 | +1.02 | +1.02 at ss_hot_1v89_low | -1.67 at ss_cold_1v71_low | 0.78 |
+| l1-n240 | +0.79 | +0.76 | +0.93 | +0.65 | +1.05 | +1.06 at ss_hot_1v89_low | -1.67 at ss_cold_1v71_low | 0.82 |
+| n100 | -0.20 | -0.40 | -0.38 | -0.63 | +0.40 | -0.63 at ff_hot_1v89_high | -1.67 at ss_cold_1v71_low | 1.11 |
+| n105 | +0.19 | -0.40 | -0.31 | -0.56 | +0.45 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | not run |
+| n110 | +0.23 | -0.40 | +0.29 | -0.49 | +0.49 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 1.02 |
+| n115 | +0.27 | -0.39 | +0.33 | -0.43 | +0.52 | -0.62 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | not run |
+| n120 | +0.30 | -0.39 | +0.37 | -0.38 | +0.55 | +0.63 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | 0.95 |
+| n130 | +0.36 | +0.42 | +0.44 | -0.29 | +0.61 | +0.67 at ss_cold_1v71_low | -1.67 at ss_cold_1v71_low | not run |
+| n70 | -0.71 | -0.43 | -1.04 | -1.32 | -0.71 | -1.32 at ff_hot_1v89_high | -1.81 at ff_hot_1v89_high | not run |
+| n80 | -0.50 | -0.40 | -0.76 | -1.03 | -0.48 | -1.03 at ff_hot_1v89_high | -1.67 at ss_cold_1v71_low | not run |
+| n90 | -0.33 | -0.40 | -0.55 | -0.81 | +0.30 | -0.81 at ff_hot_1v89_high | -1.67 at ss_cold_1v71_low | not run |
+| q8 | +0.59 | +0.66 | +0.63 | +0.40 | +0.80 | +0.89 at ss_cold_1v71_low | +1.05 at ss_cold_1v89_low | 0.98 |
+| src2 | +0.33 | +0.40 | +0.34 | -0.30 | +0.52 | +0.64 at ss_cold_1v71_low | -1.46 at ss_cold_1v71_low | 0.89 |
+
+A narrow lead (more resistance) leaves a dip and a wide one a rise, and at
+L = 0.5 um the window between them is under 10% of the width (100 um misses
+at the first named crossing, 115 um at the second), as DR16 warned. At L =
+0.5 um, 110 um met the window at the lock corners and both named crossings
+but lifted loop_hf_peak to 1.02 dB. At L = 0.75 and 1 um every width tried
+rises to +0.52 dB and more at tt while loop_hf_peak falls; we read this as
+the longer channel's gate capacitance from m to the ib2 node shunting the
+lead above f0, which no run isolated. L = 0.6 um at 130 um (16.25 um fingers) keeps the
+lock corners at +0.28, -0.39 and +0.28 dB, the named crossings at -0.31 and
++0.46 dB and loop_hf_peak at 0.91 dB; L = 0.55 um at 121 um had a little
+more gain margin (+0.39 dB at worst) but a core response up to 1 GHz 1.5 dB
+higher at code 15 (section Response up to 1 GHz) and loop_hf_peak at
+0.95 dB, so
+the committed lead is 16.25/0.6 in 8 fingers. With its gate on ib2 the
+lead draws no current, and core_supply is unchanged.
+
+Two crossings still leave the window at code 8: ss, 1.71 V, -40 C with R and
+C low at -0.62 dB and ss, 1.89 V, -40 C with R and C low at +0.55 dB. They
+are rows of the study's configuration (crossing_gain_app, crossing_gain_apn
+and crossing_gain_codes in study/allpass/crossings.toml, which
+`signoff sim study/allpass/crossings.toml ac` judges) and are listed in
+signoff/pending; CI does not run them. The first is the loss below f0 of
+slow_cold, deeper with low passives.
+
+## Every code
+
+gain_codes reads the largest deviation over all 16 codes and both outputs,
+each code about its own f0. With the lead it is 0.56 dB at tt (+0.56 at
+code 15, a rise above f0), 0.84 dB at slow_cold (-0.84 at code 15) and
+0.67 dB at fast_hot (-0.67 at code 0); before the lead it was 1.06, 0.84 and
+1.44 dB. The losses lie below f0: they come from CCCII2's Y input
+conductance, the current of its input-branch source following node cap
+where that source has little headroom (doc/conveyor_study.md, Y input
+conductance), and no lead acts below f0. At tt the rise at code 15 is, as
+we read it, lag that the lead cancels less well at the top code than at
+code 8.
+
+We retried the conveyor study's two attempts on that conductance with the
+lead, since their cost there was band-edge lag that the lead now takes back,
+and made one more. Each is recorded in study/allpass/attempts/ (typed out by
+`tclsh study/allpass/attempts.tcl` from study/allpass/lead.tsv); gain_codes
+figures are at tt, slow_cold and fast_hot:
+
+| attempt | change | gain_codes (dB) | what it broke |
+|---|---|---|---|
+| q8 | CCCII2's input branch at Iq/8, lead twice as wide | 0.75 / 0.82 / 0.83 | gain at code 8 0.59 to 0.66 dB; thd_app 2.06% at slow_cold |
+| g2 | g2 = 1 and g3 = 8, CCCII2 at half its current, lead twice as wide | 1.02 / 1.07 / no figure | the loop latches at tt and fast_hot (node cap 488 and 324 mV from vcm after release) |
+| src2 | CCCII2's input-branch source twice as wide | 0.59 / 0.73 / 0.67 | the crossing ss, 1.71 V, 125 C, R and C low at +0.52 dB |
+
+Iq/8 and g2 = 1 still slow the Y-to-X path more than the lead takes back,
+and the wider source only trims the loss at slow_cold. The conveyor study's
+analysis stands: a replica that cancels the conductance needs a third
+buffer, and a source freed from vdd - v(cap) - VGS1 needs a level shift that
+the 1.71 V rail cannot hold. gain_codes stays a listed miss, recorded as out
+of reach with these three attempts (out_of_reach of the row in
+signoff/phaser.toml).
+
+## Response up to 1 GHz
+
+The ac bench reads the core's own |app| and |apn| from 30 MHz to 1 GHz at
+codes 0, 8 and 15 (dB, AP+ / AP-), since the next repair is judged on them.
+With the lead, from `signoff run signoff/phaser.toml`; before it, from the
+run on commit e423417 named under Results:
+
+| corner | code 0 | code 8 | code 15 | code 0, before | code 8, before | code 15, before |
+|---|---|---|---|---|---|---|
+| tt | 2.59 / 3.84 | 6.39 / 7.45 | 10.45 / 11.87 | 2.90 / 4.38 | 5.18 / 6.46 | 7.70 / 9.27 |
+| slow_cold | 2.68 / 4.37 | 5.80 / 7.19 | 9.33 / 11.14 | 3.05 / 4.97 | 5.12 / 6.77 | 7.77 / 9.74 |
+| fast_hot | 1.41 / 2.21 | 5.20 / 5.97 | 7.31 / 8.43 | 1.56 / 2.56 | 3.68 / 4.60 | 4.82 / 6.05 |
+
+The lead lowers code 0 by 0.15 to 0.6 dB and lifts code 8 by 0.4 to
+1.5 dB and code 15 by 1.4 to 2.8 dB, more than the 0.3 to 0.8 dB of the first probe
+(DR21). The peak sits near 150 MHz and is sharp, so small changes of the
+lead move it far: at code 15, tt, |app| read 8.65 dB with 110/0.5, 11.98 dB
+with 121/0.55, 10.45 dB with 130/0.6 and 7.40 dB with 150/0.75 (lead.tsv).
+loop_hf_peak, which drives the conveyors from ideal sources, stays met. The
+core's own row and its fix are the next repair's.
+
+## Mismatch with the lead
+
+The mc bench (30 fixed seeds, tt, code 8, `signoff run`) reads with the
+lead: gain of AP+ -5.11 to +5.67 dB and of AP- -5.43 to +5.52 dB at mean and
+3 sigma (-3.94 to +5.01 and -4.12 to +4.86 dB before it), AP+ phase 69.1 to
+108.1 degrees and AP- -110.2 to -71.2 degrees (64.7 to 112.3 and -114.6 to
+-67.0 before), f0 sigma/mean 11.1% (13.1% before), and 3 of 30 samples
+inside all four windows (1 of 30 before; study/matching/yield.tcl). The
+hand budget, which has no term for the lead, still predicts 14.5% for f0
+(doc/matching.md). The seeds are the
+same, but the lead's own mismatch is now part of the draw, and no run split
+the change between the lead's tracking and its own mismatch. The four rows
+stay out of reach (doc/matching.md).
+
+## Earlier attempts with a drawn Rz
+
+Before the lead, all on the extracted core with edited copies of
+design/sizes.tcl and `signoff sim signoff/phaser.toml ac` (sweep to 100 MHz):
 
 | attempt | tt (dB) | slow_cold (dB) | fast_hot (dB) | note |
 |---|---|---|---|---|
@@ -183,23 +363,22 @@ copies of design/sizes.tcl and `signoff sim signoff/phaser.toml ac`:
 | C 5.7 pF, Rz 1.8 um | 0.91 | 0.71 | 1.21 | f0 at tt 1.99 MHz |
 | C 5.9 pF, Rz 2.0 um, first placement | 0.82 | 0.63 | 1.12 | 3909.3 um² |
 | C 5.9 pF, Rz 2.0 um, CCCII2's X-stage nets shortened | 0.72 | 0.55 | 0.98 | 4215.4 um²; signoff run before the matching study |
-| the same, n mirror units one 2/0.5 finger for matching (committed, doc/matching.md) | 0.85 | 0.66 | 1.13 | 4191.6 um²; signoff run |
+| the same, n mirror units one 2/0.5 finger for matching (doc/matching.md) | 0.85 | 0.66 | 1.13 | 4191.6 um²; signoff run |
 
 Removing the wiring of CCCII2's node a alone (M1's drain and M3's gate, fed
 by the input branch at a quarter of the X current) took tt from 0.79 to
-0.61 dB, the largest single net, and node b came next. The committed
-placement shortens both. Of four other placements of CCCII2's groups tried
-at tt, none did better than 0.72 dB. A layout with still shorter CCCII2
-nets could bring tt and slow_cold near the row, but no layout of these
-devices meets it at fast_hot, and no drawn Rz meets it without breaking
-loop_hf_peak. The fix lies in the conveyor's lag, which is the sizing
-tool's work.
+0.61 dB, the largest single net, and node b came next; the placement
+shortens both.
 
 ## Still missing
 
-- The gain rows, above.
+- gain_codes (section Every code), out of reach with three attempts, and the
+  two crossings of section Lead.
+- The core's own response up to 1 GHz (section Response up to 1 GHz), the
+  next repair.
 - The reference and the DAC, which replace the ideal sources of the benches,
   and with them the supply and start-up rows.
 - The prediction from the sizing tool, and with it the fault on the nfet
   table.
-- The 80 uA peak-to-peak THD (stretch rows), 7% to 14%.
+- The 80 uA peak-to-peak THD (stretch rows), 7% to 15%.
+- The mismatch rows (doc/matching.md).

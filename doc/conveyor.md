@@ -75,8 +75,9 @@ design bias. Rx of the schematic cccii2 is compared with 1/(gm + gmbs + gds)
 of its two X devices at every corner in tests/rx.test.
 
 The loop bench (xschem/tb_loop.sch) wires both extracted cells as the allpass
-loop in the z+ connection, with Rz drawn as the kit's res_high_po and C as
-the kit's cap_mim_m3_1, both from design/sizes.tcl. At codes 0, 8 and 15 it
+loop in the z+ connection, with C as the kit's cap_mim_m3_1 and the allpass
+core's lead (a triode nfet_01v8 from the capacitor's top plate to vss, gated
+by the bench's IO2 diode), both from design/sizes.tcl. At codes 0, 8 and 15 it
 first finds the operating point from node voltages at vcm, and only if node
 cap rests within 100 mV of vcm runs an AC sweep of ix1 for a 1 A input from
 30 MHz to 1 GHz at 400 points a decade. wigwag/hf.tcl reads those files and
@@ -90,12 +91,17 @@ Two planted faults guard the bench. tests/faults/cccii1_half_io.patch halves
 IO1 and must fail the cap row: node cap latches at fast_hot. It replaces the
 fault that narrowed CCCII1's p cascodes, because w2 no longer has wide
 cascodes and IO1 is what keeps its loop out of the latch.
-tests/faults/long_rz.patch draws Rz four times as long and must fail the
-response row. The issue asked for a fault that removes the follower loop's
-damping, but w2 has no gate capacitor on d3 to remove: on the extracted cells
-that capacitor only added lag, and taking it out of variant v lowered the
-response from 0.91 dB to 0.74 dB at worst. Rz is what can now
-bring a resonance into the band (DR11), so the fault targets it.
+tests/faults/quarter_lead.patch draws the lead with 2 of its 8 fingers and
+must fail the response row; in the fault run of `signoff run
+signoff/phaser.toml` the row read 2.27 to 3.35 dB. It
+replaces tests/faults/long_rz.patch, which drew Rz four times as long, since
+the allpass core no longer has an Rz (doc/allpass.md, section Lead). The
+issue that added the bench asked for a fault that removes the follower
+loop's damping, but w2 has no gate capacitor on d3 to remove: on the
+extracted cells that capacitor only added lag, and taking it out of variant
+v lowered the response from 0.91 dB to 0.74 dB at worst. The impedance in
+series with C is what can bring a resonance into the band (DR11), so the
+fault targets it.
 
 ### Extracted check
 
@@ -107,9 +113,9 @@ the schematic study. It refuses to run unless the drawn netlists hold exactly
 the variant's devices and design/sizes.tcl holds its Rz and C. The wiring and
 junction capacitance add lag above f0: the deviation rises by about a third of
 a dB at tt and fast_hot, while THD moves by less than a tenth of a point.
-Since the allpass core chose its own C (5.9 pF) and Rz (2.0 um) and the DAC
-offset a = 2, the check no longer runs on the committed sizes and `make
-characterise` leaves it out. The table below is its last run, on variant w2
+Since the allpass core chose its own C (5.9 pF), replaced Rz by a lead that
+follows 1/gm and took the DAC offset a = 2, the check no longer runs on the
+committed sizes and `make characterise` leaves it out. The table below is its last run, on variant w2
 as the study drew it.
 
 <!-- extracted begin -->

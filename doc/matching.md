@@ -21,17 +21,19 @@ f0/10 and 10 f0 about that f0, and the AP+ and AP− phase at the predicted f0
 of code 8 (design/prediction.csv). signoff runs it on 30 samples with its
 fixed seeds and judges the mean ± 3σ.
 
-| row | figure | limit | committed sizes | sizes before this study |
-|---|---|---|---|---|
-| mc_gain_app | gain deviation of app, mean ± 3σ (dB) | −0.5 to 0.5 | −3.94 to +5.01 | −6.06 to +7.22 |
-| mc_gain_apn | gain deviation of apn, mean ± 3σ (dB) | −0.5 to 0.5 | −4.12 to +4.86 | −5.47 to +6.78 |
-| mc_phase_app | AP+ phase at the predicted f0, mean ± 3σ (deg) | 84 to 96 | 64.7 to 112.3 | 63.7 to 110.7 |
-| mc_phase_apn | AP− phase at the predicted f0, mean ± 3σ (deg) | −96 to −84 | −114.6 to −67.0 | −115.7 to −68.8 |
-| f0_sigma (stretch) | f0 σ/mean | at most 5% | 13.1% | 13.5% |
-| samples inside all four windows | | | 1 of 30 | 0 of 30 |
+| row | figure | limit | committed sizes with the lead | committed sizes before the lead | sizes before this study |
+|---|---|---|---|---|---|
+| mc_gain_app | gain deviation of app, mean ± 3σ (dB) | −0.5 to 0.5 | −5.11 to +5.67 | −3.94 to +5.01 | −6.06 to +7.22 |
+| mc_gain_apn | gain deviation of apn, mean ± 3σ (dB) | −0.5 to 0.5 | −5.43 to +5.52 | −4.12 to +4.86 | −5.47 to +6.78 |
+| mc_phase_app | AP+ phase at the predicted f0, mean ± 3σ (deg) | 84 to 96 | 69.1 to 108.1 | 64.7 to 112.3 | 63.7 to 110.7 |
+| mc_phase_apn | AP− phase at the predicted f0, mean ± 3σ (deg) | −96 to −84 | −110.2 to −71.2 | −114.6 to −67.0 | −115.7 to −68.8 |
+| f0_sigma (stretch) | f0 σ/mean | at most 5% | 11.1% | 13.1% | 13.5% |
+| samples inside all four windows | | | 3 of 30 | 1 of 30 | 0 of 30 |
 
-The committed figures are from `signoff run signoff/phaser.toml`, and both
-columns also from `tclsh study/matching/core.tcl` (study/matching/core.tsv,
+The figures with the lead are from `signoff run signoff/phaser.toml` after
+the allpass core took its lead (doc/allpass.md, section Lead); the study
+below was made before it. The figures before the lead are from the same
+command then, and those two columns also from `tclsh study/matching/core.tcl` (study/matching/core.tsv,
 variants drawn and before), which gave the same figures for the committed
 sizes. The last line counts samples with study/matching/yield.tcl. All four
 mismatch rows stay open with out_of_reach records, for the reasons below.
@@ -95,25 +97,28 @@ g2 of CCCII2, one unit against four and two) and the one-finger devices of
 CCCII2's X stage and its bias chain carry most of it.
 
 The budget is the second simulation of the mc figures. Against the 30
-samples of `signoff run` on the committed sizes
+samples of `signoff run` on the committed sizes with the lead
 (`tclsh study/matching/budget.tcl --samples build/signoff/phaser/spec/mc`,
 which .ci/run also runs and which fails outside 0.5 to 2 times the measured
 σ; its output is kept in study/matching/budget.txt):
 
-| figure | budget σ | mc σ | ratio |
-|---|---|---|---|
-| f0 (σ/mean) | 14.5% | 13.1% | 1.11 |
-| app gain at f0/10 (dB) | 1.79 | 1.46 | 1.23 |
-| app gain at 10 f0 (dB) | 0.71 | 0.58 | 1.21 |
-| apn gain at f0/10 (dB) | 1.69 | 1.44 | 1.18 |
-| apn gain at 10 f0 (dB) | 0.40 | 0.39 | 1.02 |
-| AP+ phase at the predicted f0 (deg) | 8.31 | 7.94 | 1.05 |
-| AP− phase at the predicted f0 (deg) | 8.31 | 7.93 | 1.05 |
+| figure | budget σ | mc σ | ratio | mc σ before the lead | ratio then |
+|---|---|---|---|---|---|
+| f0 (σ/mean) | 14.5% | 11.1% | 1.31 | 13.1% | 1.11 |
+| app gain at f0/10 (dB) | 1.79 | 1.77 | 1.01 | 1.46 | 1.23 |
+| app gain at 10 f0 (dB) | 0.71 | 0.60 | 1.18 | 0.58 | 1.21 |
+| apn gain at f0/10 (dB) | 1.69 | 1.81 | 0.94 | 1.44 | 1.18 |
+| apn gain at 10 f0 (dB) | 0.40 | 0.39 | 1.03 | 0.39 | 1.02 |
+| AP+ phase at the predicted f0 (deg) | 8.31 | 6.51 | 1.28 | 7.94 | 1.05 |
+| AP− phase at the predicted f0 (deg) | 8.31 | 6.50 | 1.28 | 7.93 | 1.05 |
 
 The budget reads the band edges rather than the largest deviation, because
 the largest deviation jumps from one edge to the other between samples and
-is no linear figure. The budget runs 2% to 23% above the bench, well
-inside the factor of 2 it must meet. A σ measured on 30 samples is itself
+is no linear figure. The budget runs from 6% below to 31% above the bench,
+well inside the factor of 2 it must meet (2% to 23% above before the lead).
+It has no term for the allpass core's lead, whose device it does not list,
+so its f0 and phase figures did not move, while the bench's fell by a sixth
+with the lead. A σ measured on 30 samples is itself
 uncertain by about 13%. The row's
 largest deviation spreads by about the low-band σ (1.5 dB), which is nine
 times what ±0.5 dB at 3σ allows.

@@ -92,11 +92,11 @@ The first end of a resistor is at the top of its first bar, and the second end i
 
 ## Capacitor
 
-The MIM capacitor is drawn by the kit's generator as one device at the schematic's size. The kit's dialog stops at 30 um, but neither rule deck has such a limit, so the allpass capacitor of 56 um is not split. It lies over the rows against their right side, with the kit's via3 column of the bottom plate just beyond the last track. Metal1 and metal2 run beneath it.
+The MIM capacitor is drawn by the kit's generator as one device at the schematic's size. The kit's dialog stops at 30 um, but neither rule deck has such a limit, so the allpass capacitor of 54 um is not split. It lies over the rows against their right side, with the kit's via3 column of the bottom plate just beyond the last track. Metal1 and metal2 run beneath it.
 
-The net of the bottom plate (vss in the allpass core) runs out past every pin in each channel that holds it, and a via2 joins each such track to the plate where it leaves the capacitor edge. The top plate must meet one resistor end and nothing else (net crz and Rz in the allpass core). That end gets a stack of vias from its head up to metal4, and metal4 runs from there to the top plate. The stack keeps 1.34 um from the capacitor, so the resistor is placed beside it, at the left end of its row, and the generator stops with a message when it is too close.
+The net of the bottom plate (node cap in the allpass core) runs out past every pin in each channel that holds it, and a via2 joins each such track to the plate where it leaves the capacitor edge. The top plate must meet either one resistor end or the drain or source of one transistor, and nothing else. A resistor end gets a stack of vias from its head up to metal4. On a transistor, the stripes of that net get no pins; a metal2 bar across the middle of the device joins them through a via1 on each stripe, and the stack starts on the bar at metal2. Metal4 runs from the stack to the top plate. The stack keeps 1.34 um from the capacitor, so its device is placed beside it, at the left end of its row, and the generator stops with a message when it is too close. In the allpass core this is the lead transistor ML on net m.
 
-Note that Magic extracts some capacitance between the two plates as wiring, about 4.4 % of the device (275 fF on crz in the allpass core). Every drawn cap_mim_m3_1 gets it, wherever it lies, and it shows in the cell's wiring figure.
+Note that Magic extracts some capacitance between the two plates as wiring, about 4.4 % of the device (253 fF between nets m and cap in the allpass core). Every drawn cap_mim_m3_1 gets it, wherever it lies, and it shows in the cell's wiring figure.
 
 ## Checking a cell
 
