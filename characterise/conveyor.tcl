@@ -83,7 +83,7 @@ foreach corner $corners {
     lappend cells [format %.1f [dict get $values cap_offset_mv]] [format %.1f [dict get $values iin_offset_mv]]
     lappend out [row $cells]
 }
-set worst [::wigwag::hf::worst [concat {*}[lmap corner $corners {list $corner [dict get $recovery $corner hf_peak_db]}]]]
+set worst [::wigwag::measure::greatest [concat {*}[lmap corner $corners {list $corner [dict get $recovery $corner hf_peak_db]}]]]
 lappend out "" "The worst response is [format %.2f [lindex $worst 1]] dB at [lindex $worst 0]." ""
 
 if {[catch {wigwag::doc::splice doc/conveyor.md $out} message]} {

@@ -287,7 +287,7 @@ test hf-other-codes {a rise above 30 MHz on a code other than 0, 8 and 15 is not
 test hf-short {a sweep of code 15 that stops at 100 MHz fails, one of code 4 does not} -body {
     figures [bench hf-short-4 $plain {} {} {4 {stop 1e8}}]
     figures [bench hf-short-15 $plain {} {} {15 {stop 1e8}}]
-} -returnCodes error -match glob -result {ac: ac_15.txt stops at 1e+08 Hz, short of 1e+09 Hz}
+} -returnCodes error -match glob -result {ac: ac_15.txt covers * to 1*e+08 Hz, not 30e6 to 1e9}
 
 # The post script as signoff runs it: exit code, output and error output
 proc post {folder args} {

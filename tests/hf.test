@@ -66,19 +66,6 @@ test codes-order {the worst code is reported whichever code holds it} {
     list [dict get $one hf_peak_db] [dict get $two hf_peak_db] [dict get $one hf_peak_db_0] [dict get $two hf_peak_db_15]
 } {1.3000 1.3000 1.3000 1.3000}
 
-test worst-order {worst picks the greatest peak in either order, ties keep the first} {
-    list [::wigwag::hf::worst {tt 0.4 slow_cold 1.2 fast_hot 0.9}] [::wigwag::hf::worst {tt 1.2 slow_cold 0.4 fast_hot 0.9}] \
-        [::wigwag::hf::worst {tt -0.5 slow_cold -0.2}] [::wigwag::hf::worst {a 0.7 b 0.7}]
-} {{slow_cold 1.2} {tt 1.2} {slow_cold -0.2} {a 0.7}}
-
-test worst-garbled {a peak that is no number fails} -body {
-    ::wigwag::hf::worst {tt 0.4 slow_cold nan}
-} -returnCodes error -match glob -result {*slow_cold is 'nan'*}
-
-test worst-empty {no peaks fail} -body {
-    ::wigwag::hf::worst {}
-} -returnCodes error -match glob -result {*no peaks*}
-
 test band-edges {points at 30 MHz and 1 GHz count, a higher point below 30 MHz does not} {
     set edges [folder edges]
     response $edges 0 0 2.5 25e6 20e6

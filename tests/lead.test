@@ -31,20 +31,25 @@ proc post_lines {{deviations {}}} {
 }
 
 proc summary_of {deviations} {
-    ::lead::summary [::lead::figures [makeFile [post_lines $deviations] post.log]]
+    ::lead::summary [::wigwag::measure::read_figures [makeFile [post_lines $deviations] post.log] post.log]
 }
 
 test figures-read {every line of a post log is a figure} {
-    dict get [::lead::figures [makeFile "f0_ratio = 6.2976\nhf_peak_db = 10.0603" post.log]] hf_peak_db
+    dict get [::wigwag::measure::read_figures [makeFile "f0_ratio = 6.2976\nhf_peak_db = 10.0603" post.log] post.log] hf_peak_db
 } 10.0603
 
 test figures-garbled {a line that is not a figure fails} -body {
-    ::lead::figures [makeFile "f0_ratio = 6.2976\nac: ac_3.txt: AP+ starts with real part 6e-07" post.log]
-} -returnCodes error -match glob -result {*unread line 'ac: ac_3.txt*}
+    ::wigwag::measure::read_figures [makeFile "f0_ratio = 6.2976\nac: ac_3.txt: AP+ starts with real part 6e-07" post.log] post.log
+} -returnCodes error -result {post.log line 2: 'ac: ac_3.txt: AP+ starts with real part 6e-07' is not 'name = number'}
+
+test figures-blank {a blank line between figures fails; blank lines at the ends do not} -body {
+    dict get [::wigwag::measure::read_figures [makeFile "\nf0_ratio = 6.2976\n" ends.log] ends.log] f0_ratio
+    ::wigwag::measure::read_figures [makeFile "f0_ratio = 6.2976\n\nhf_peak_db = 10.0603" inner.log] inner.log
+} -returnCodes error -result {inner.log line 2: '' is not 'name = number'}
 
 test figures-missing {a missing post log fails} -body {
-    ::lead::figures [file join [temporaryDirectory] none post.log]
-} -returnCodes error -match glob -result {no */none/post.log}
+    ::wigwag::measure::read_figures [file join [temporaryDirectory] none post.log] none/post.log
+} -returnCodes error -result {no none/post.log}
 
 test summary-order {the least and greatest deviation are found on the first code of AP+ and on the last of AP-} {
     set first [summary_of {app 0 -0.7 apn 15 0.6}]
@@ -55,7 +60,7 @@ test summary-order {the least and greatest deviation are found on the first code
 
 test summary-missing {a post log without code 12 of AP- fails} -body {
     set text [regsub {gain_apn_dev_db_12 = \S+\n} [post_lines] {}]
-    ::lead::summary [::lead::figures [makeFile $text post.log]]
+    ::lead::summary [::wigwag::measure::read_figures [makeFile $text post.log] post.log]
 } -returnCodes error -result {no figure gain_apn_dev_db_12}
 
 # A prediction of two lock corners and the crossings that map onto them
@@ -158,6 +163,35 @@ test loop-short {loop_hf_peak at two lock corners fails} -body {
 test report-lock-only {a variant with lock rows only fails the report} -body {
     ::lead::report::lines [::lead::report::read_table [table_file [loop_rows 0.7 0.9 1.02]]]
 } -returnCodes error -result {report: v has no crossing rows}
+
+# The own gain rows restate the specification's gain limit, which TOML
+# cannot share between files: they must hold gain_app's bound
+proc gain_bounds {path} {
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    data = tomllib.load(handle)
+for row in data.get("spec", []):
+    if row["name"] in ("gain_app", "gain_codes") or row["name"].startswith("crossing_gain"):
+        print(row["name"], row.get("min", "none"), row.get("max", "none"))
+}
+    set bounds [dict create]
+    foreach line [split [exec python3 -c $script $path] \n] {
+        lassign $line name low high
+        dict set bounds $name [list $low $high]
+    }
+    return $bounds
+}
+
+test own-gain-limits {gain_codes and the crossing rows hold the specification's gain limit} {
+    set limit [lindex [dict get [gain_bounds [file join $root signoff phaser.limits.toml]] gain_app] 1]
+    set own [gain_bounds [file join $root signoff phaser.toml]]
+    set study [gain_bounds [file join $root study allpass crossings.toml]]
+    list [expr {[lindex [dict get $own gain_codes] 1] == $limit}] \
+        [expr {[lindex [dict get $study crossing_gain_codes] 1] == $limit}] \
+        [expr {[dict get $study crossing_gain_app] eq [list -$limit $limit]}] \
+        [expr {[dict get $study crossing_gain_apn] eq [list -$limit $limit]}]
+} {1 1 1 1}
 
 # Lines of other variants kept on a rerun
 test kept-lines {a rerun keeps the other variants' lines and drops comments, header and its own} {

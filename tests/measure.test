@@ -92,6 +92,40 @@ test least-empty {nothing to pick fails} -body {
     wigwag::measure::least {}
 } -returnCodes error -match glob -result {*nothing*}
 
+test options-given {given options replace their defaults, the others stay} {
+    wigwag::measure::options {--jobs 2} {--seeds 40 --jobs 3} usage
+} {--seeds 40 --jobs 2}
+
+test options-unknown {an unknown option fails with the usage line} -body {
+    wigwag::measure::options {--job 2} {--seeds 40 --jobs 3} {usage: x [--jobs N]}
+} -returnCodes error -result {usage: x [--jobs N]}
+
+test options-odd {an option without its value fails with the usage line} -body {
+    wigwag::measure::options {--seeds 4 --jobs} {--seeds 40 --jobs 3} {usage: x}
+} -returnCodes error -result {usage: x}
+
+test greatest-order {the greatest is found in either order, negative values too, ties keep the first} {
+    list [wigwag::measure::greatest {tt 0.4 slow_cold 1.2 fast_hot 0.9}] [wigwag::measure::greatest {tt 1.2 slow_cold 0.4 fast_hot 0.9}] \
+        [wigwag::measure::greatest {tt -0.5 slow_cold -0.2}] [wigwag::measure::greatest {a 0.7 b 0.7}]
+} {{slow_cold 1.2} {tt 1.2} {slow_cold -0.2} {a 0.7}}
+
+test greatest-garbled {a value that is no number fails, named by the caller} -body {
+    wigwag::measure::greatest {tt 0.4 slow_cold nan} hf
+} -returnCodes error -result {hf: slow_cold has no number ('nan')}
+
+test greatest-empty {nothing to pick fails} -body {
+    wigwag::measure::greatest {} hf
+} -returnCodes error -result {hf: nothing to pick the greatest from}
+
+test largest-order {the largest in size keeps its sign, in either order; keys may repeat} {
+    list [wigwag::measure::largest {{app 3} 0.4 {apn 15} -0.9 {app 15} 0.8}] \
+        [wigwag::measure::largest {{app 15} 0.8 {apn 15} -0.9 {app 3} 0.4}] [wigwag::measure::largest {a -0.7 b 0.7}]
+} {{{apn 15} -0.9} {{apn 15} -0.9} {a -0.7}}
+
+test largest-odd {an odd list fails} -body {
+    wigwag::measure::largest {a 0.1 b} ac
+} -returnCodes error -result {ac: nothing to pick the largest from}
+
 test window-both-sides {the window grows to both sides of the centre} {
     wigwag::measure::window {0.8 0.9 1.0 1.1 1.2} {0.05 0.12 0.2 0.11 0.02} 1.0 0.1
 } {0.9 1.1}

@@ -273,7 +273,7 @@ test lead-missing {sizes without the lead's nfet fail} -body {
     wigwag::sizes::load [lead ""]
 } -returnCodes error -match glob -result {*allpass has no lead}
 
-test lead-count {a lead of 0, 2.5 or 65 devices fails, one of 64 loads} -body {
+test lead-count {a lead of 0, 2.5 or 65 fingers fails, one of 64 loads} -body {
     list {*}[lmap count {0 2.5 65} {catch {wigwag::sizes::load [lead [list 20 0.5 $count]]}}] \
         [catch {wigwag::sizes::load [lead {2 0.5 64}]}]
 } -result {1 1 1 0}
@@ -284,7 +284,7 @@ test lead-width {an nfet finger just narrower than 0.42 um fails} -body {
 
 test lead-garbled {a lead without a device count fails} -body {
     wigwag::sizes::load [lead {20 0.5}]
-} -returnCodes error -match glob -result {*allpass lead must be an nfet width, length and device count}
+} -returnCodes error -match glob -result {*allpass lead needs a finger width, a length and a finger count}
 
 test core-lead {the lead's nfet ML takes the width, length and count of the lead} {
     wigwag::sizes::use [lead {17.5 0.6 8}] cccii1

@@ -3,16 +3,13 @@
 # tclsh wigwag/ac.tcl [--prediction PATH] [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, the corner is $SIGNOFF_CORNER)
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] hf.tcl]
 source [file join [file dirname [file normalize [info script]]] prediction.tcl]
 
 namespace eval ::wigwag::ac {
     variable columns {frequency app_re app_im apn_re apn_im vin_re vin_im}
     variable nominal 8
     variable density 10
-    # codes and band of the response above the allpass band
-    variable hf_codes {0 8 15}
-    variable hf_low 30e6
-    variable hf_high 1e9
 }
 
 # Phases shifted by whole turns so the first lies in (floor, floor + 360]
@@ -23,10 +20,8 @@ proc ::wigwag::ac::branch {phases floor} {
 
 # One response file, checked, as its columns plus the phases app_deg and
 # apn_deg. The sweep must run from a decade below the predicted f0 to ten
-# times it, with at least density points a decade over that stretch, and on
-# to hf_high where hf is set.
-proc ::wigwag::ac::response {path predicted hf} {
-    variable hf_high
+# times it, with at least density points a decade over that stretch.
+proc ::wigwag::ac::response {path predicted} {
     variable columns
     variable density
     set name [file tail $path]
@@ -46,10 +41,6 @@ proc ::wigwag::ac::response {path predicted hf} {
     if {[lindex $frequencies 0] > $low || [lindex $frequencies end] < $high} {
         error [format "ac: %s covers %.4g to %.4g Hz, not %.4g to %.4g Hz around the predicted f0" \
             $name [lindex $frequencies 0] [lindex $frequencies end] $low $high]
-    }
-    # a decade sweep may stop a rounding error short of its end
-    if {$hf && [lindex $frequencies end] < $hf_high * 0.999999} {
-        error [format "ac: %s stops at %.4g Hz, short of %.4g Hz" $name [lindex $frequencies end] $hf_high]
     }
     set inside [llength [lmap frequency $frequencies {
         if {$frequency < $low || $frequency > $high} continue
@@ -85,30 +76,9 @@ proc ::wigwag::ac::measured_f0 {table name} {
     return $frequency
 }
 
-# The {key value} of largest size in a list of keys and values; ties keep
-# the first
-proc ::wigwag::ac::largest {pairs} {
-    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
-        error "ac: nothing to pick the largest from"
-    }
-    set best {}
-    foreach {key value} $pairs {
-        if {![::wigwag::finite $value]} {
-            error "ac: $key is '$value', not a number"
-        }
-        if {$best eq "" || abs($value) > abs([lindex $best 1])} {
-            set best [list $key $value]
-        }
-    }
-    return $best
-}
-
 # Figure lines of one corner
 proc ::wigwag::ac::report {folder prediction corner} {
     variable nominal
-    variable hf_codes
-    variable hf_low
-    variable hf_high
     set predicted [::wigwag::prediction::corner $prediction $corner]
 
     # measured f0 of every code; each code's gain about its own f0, signed
@@ -117,7 +87,7 @@ proc ::wigwag::ac::report {folder prediction corner} {
     set hf {}
     for {set code 0} {$code < 16} {incr code} {
         set path [file join $folder ac_$code.txt]
-        set table [response $path [dict get $predicted $code] [expr {$code in $hf_codes}]]
+        set table [response $path [dict get $predicted $code]]
         set f0 [measured_f0 $table [file tail $path]]
         lappend measured $f0
         if {$code == $nominal} {
@@ -129,10 +99,9 @@ proc ::wigwag::ac::report {folder prediction corner} {
                 error "ac: ac_$code.txt: the band about its own f0 of [format %.4g $f0] Hz is not wholly inside the sweep"
             }
             dict set own $output $code [dict get $split deviation]
-            if {$code in $hf_codes} {
-                set frequencies [dict get $table frequency]
-                dict set hf $output $code [lindex [::wigwag::measure::peak $frequencies $gains \
-                    [expr {$hf_low * 0.999999}] [expr {$hf_high * 1.000001}]] 1]
+            if {$code in $::wigwag::hf::codes} {
+                dict set hf $output $code [lindex [::wigwag::hf::band_peak ac ac_$code.txt \
+                    [dict get $table frequency] $gains] 1]
             }
         }
     }
@@ -187,7 +156,7 @@ proc ::wigwag::ac::report {folder prediction corner} {
             lappend pairs [list $output $code] $deviation
         }
     }
-    lassign [largest $pairs] where deviation
+    lassign [::wigwag::measure::largest $pairs ac] where deviation
     lappend lines [format "gain_codes_db = %.4f" [expr {abs($deviation)}]] \
         [format "gain_codes_signed_db = %.4f" $deviation] \
         [format "gain_codes_code = %d" [lindex $where 1]] \
@@ -201,13 +170,7 @@ proc ::wigwag::ac::report {folder prediction corner} {
             lappend pairs [list $output $code] $peak
         }
     }
-    set best {}
-    foreach {where peak} $pairs {
-        if {$best eq "" || $peak > [lindex $best 1]} {
-            set best [list $where $peak]
-        }
-    }
-    lappend lines [format "hf_peak_db = %.4f" [lindex $best 1]]
+    lappend lines [format "hf_peak_db = %.4f" [lindex [::wigwag::measure::greatest $pairs ac] 1]]
     return $lines
 }
 

@@ -10,35 +10,23 @@ namespace eval ::wigwag::hf {
     variable high 1e9
 }
 
-# Peak gain in dB of one response file within the band, as {frequency dB}
-proc ::wigwag::hf::file_peak {path} {
+# Peak gain in dB of a response within the band, as {frequency dB}; the
+# sweep must cover the whole band. caller and name say whose it is.
+proc ::wigwag::hf::band_peak {caller name frequencies gains} {
     variable low
     variable high
-    set columns [::wigwag::measure::read_columns hf $path {frequency ixr ixi}]
-    set frequencies [dict get $columns frequency]
     # a decade sweep may stop a rounding error short of its end
     if {[lindex $frequencies 0] > $low * 1.000001 || [lindex $frequencies end] < $high * 0.999999} {
-        error "hf: $path covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high"
+        error "$caller: $name covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high"
     }
-    set gains [::wigwag::measure::gain_db [dict get $columns ixr] [dict get $columns ixi]]
     return [::wigwag::measure::peak $frequencies $gains [expr {$low * 0.999999}] [expr {$high * 1.000001}]]
 }
 
-# The greatest of {key value ...}, as {key value}; ties keep the first
-proc ::wigwag::hf::worst {pairs} {
-    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
-        error "hf: no peaks to compare"
-    }
-    set best {}
-    foreach {key value} $pairs {
-        if {![::wigwag::finite $value]} {
-            error "hf: peak of $key is '$value', not a number"
-        }
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $key $value]
-        }
-    }
-    return $best
+# Peak gain in dB of one response file within the band, as {frequency dB}
+proc ::wigwag::hf::file_peak {path} {
+    set columns [::wigwag::measure::read_columns hf $path {frequency ixr ixi}]
+    set gains [::wigwag::measure::gain_db [dict get $columns ixr] [dict get $columns ixi]]
+    return [band_peak hf $path [dict get $columns frequency] $gains]
 }
 
 # Figure lines for every code and the worst over the codes. The deck writes
@@ -62,7 +50,7 @@ proc ::wigwag::hf::report {folder {missing error}} {
             [format "hf_peak_mhz_%d = %.2f" $code [expr {$frequency / 1e6}]]
     }
     if {[llength $absent] == 0} {
-        lassign [worst $pairs] code gain
+        lassign [::wigwag::measure::greatest $pairs hf] code gain
         lappend lines [format "hf_peak_db = %.4f" $gain]
     }
     return [list $lines $absent]

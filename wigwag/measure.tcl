@@ -204,21 +204,37 @@ proc ::wigwag::measure::margin {vds vdsat} {
     return [expr {$vds - abs($vdsat)}]
 }
 
-# The least of a dict of named values, as {name value}; ties keep the first
-proc ::wigwag::measure::least {values} {
-    if {[dict size $values] == 0} {
-        error "measure: nothing to pick the least from"
+# The {key value} that wins among a list of keys and values, where better
+# compares a value with the best so far ({expr ...} on $new and $best);
+# ties keep the first. caller and what name it in a failure.
+proc ::wigwag::measure::pick {caller pairs better what} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "$caller: nothing to pick the $what from"
     }
-    set best {}
-    dict for {name value} $values {
+    set found {}
+    foreach {key value} $pairs {
         if {![::wigwag::finite $value]} {
-            error "measure: $name has no number ('$value')"
+            error "$caller: $key has no number ('$value')"
         }
-        if {$best eq "" || $value < [lindex $best 1]} {
-            set best [list $name $value]
+        if {$found eq "" || [apply [list {new best} $better] $value [lindex $found 1]]} {
+            set found [list $key $value]
         }
     }
-    return $best
+    return $found
+}
+
+# The least, greatest and largest in size (with its sign) of named values,
+# as {name value}; ties keep the first
+proc ::wigwag::measure::least {values {caller measure}} {
+    return [pick $caller $values {expr {$new < $best}} least]
+}
+
+proc ::wigwag::measure::greatest {values {caller measure}} {
+    return [pick $caller $values {expr {$new > $best}} greatest]
+}
+
+proc ::wigwag::measure::largest {values {caller measure}} {
+    return [pick $caller $values {expr {abs($new) > abs($best)}} largest]
 }
 
 # The contiguous stretch of a sweep around centre where every value is at
@@ -434,6 +450,53 @@ proc ::wigwag::measure::conductance_share {iy ix gain} {
     }
     set real [expr {($a * $c + $b * $d) / $magnitude / $magnitude}]
     return [expr {-$real / $gain}]
+}
+
+# Figures of a post log as a dict: every line between the first and the
+# last that are not blank must be 'name = number', and every figure in
+# wanted must be there. label names the log in a failure.
+proc ::wigwag::measure::read_figures {path label {wanted {}}} {
+    if {![file readable $path]} {
+        error "no $label"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set filled [lsearch -all -not -regexp $lines {^\s*$}]
+    set values [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[llength $filled] == 0 || $number - 1 < [lindex $filled 0] || $number - 1 > [lindex $filled end]} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] || ![::wigwag::finite $value]} {
+            error "$label line $number: '$line' is not 'name = number'"
+        }
+        dict set values $key $value
+    }
+    foreach figure $wanted {
+        if {![dict exists $values $figure]} {
+            error "$label has no $figure"
+        }
+    }
+    return $values
+}
+
+# Options --KEY VALUE of a command line over their defaults, a dict; an
+# odd list or an unknown key fails with the usage line
+proc ::wigwag::measure::options {arguments defaults usage} {
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error $usage
+        }
+        dict set options $key $value
+    }
+    return $options
 }
 
 # Command line of a bench post script as signoff runs it: [FOLDER], or with

@@ -89,16 +89,7 @@ proc ::wigwag::sizes::load {path} {
         }
     }
     number $path "allpass capacitance" [dict get $data allpass capacitance] 1e-13 1e-10
-    set lead [dict get $data allpass lead]
-    if {[llength $lead] != 3} {
-        error "sizes: $path: allpass lead must be an nfet width, length and device count"
-    }
-    lassign $lead width length count
-    number $path "allpass lead width" $width 0.42 100
-    number $path "allpass lead length" $length 0.15 20
-    if {![string is integer -strict $count] || $count < 1 || $count > 64} {
-        error "sizes: $path: allpass lead device count must be a whole number from 1 to 64, not '$count'"
-    }
+    transistor $path "allpass lead" [dict get $data allpass lead] 100 1
     foreach key [dict keys [dict get $data allpass]] {
         if {$key ni {capacitance lead}} {
             error "sizes: $path: allpass has an unknown entry '$key'"
@@ -124,6 +115,20 @@ proc ::wigwag::sizes::resistor {path what pair longest} {
         error "sizes: $path: $what width $width is none of the kit's res_high_po widths ($resistor_widths)"
     }
     number $path "$what length" $length 0.5 $longest
+}
+
+# A finger width and length in um and a finger count, the width at most
+# widest and the count at least least
+proc ::wigwag::sizes::transistor {path what triple widest least} {
+    if {[llength $triple] != 3} {
+        error "sizes: $path: $what needs a finger width, a length and a finger count"
+    }
+    lassign $triple width length fingers
+    number $path "$what width" $width 0.42 $widest
+    number $path "$what length" $length 0.15 20
+    if {![string is integer -strict $fingers] || $fingers < $least || $fingers > 64} {
+        error "sizes: $path: $what finger count must be a whole number from $least to 64, not '$fingers'"
+    }
 }
 
 proc ::wigwag::sizes::number {path what value low high} {
@@ -154,18 +159,8 @@ proc ::wigwag::sizes::check {path name set} {
         if {![dict exists $given $group]} {
             error "sizes: $path: $name has no group $group"
         }
-        set triple [dict get $given $group]
-        if {[llength $triple] != 3} {
-            error "sizes: $path: $name $group needs a finger width, a length and a finger count"
-        }
-        lassign $triple width length fingers
-        number $path "$name $group width" $width 0.42 20
-        number $path "$name $group length" $length 0.15 20
         # only the gate capacitor on d3 may be left out
-        set least [expr {$group eq "compensation" ? 0 : 1}]
-        if {![string is integer -strict $fingers] || $fingers < $least || $fingers > 64} {
-            error "sizes: $path: $name $group finger count must be a whole number from $least to 64, not '$fingers'"
-        }
+        transistor $path "$name $group" [dict get $given $group] 20 [expr {$group eq "compensation" ? 0 : 1}]
     }
     foreach group [dict keys $given] {
         if {$group ni $groups} {

@@ -65,10 +65,10 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 300 -10 0 0 {name=l30 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 300 50 0 0 {name=l31 sig_type=std_logic lab=cap}
 C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=ML
-L="tcleval([lindex [::wigwag::sizes::get allpass lead] 1])"
-W="tcleval([lindex [::wigwag::sizes::get allpass lead] 0])"
+L="tcleval([::wigwag::sizes::core ML l])"
+W="tcleval([::wigwag::sizes::core ML w])"
 nf=1
-mult="tcleval([lindex [::wigwag::sizes::get allpass lead] 2])"
+mult="tcleval([::wigwag::sizes::core ML m])"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -12,6 +12,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root study variant.tcl]
 source [file join $root wigwag corners.tcl]
+source [file join $root wigwag measure.tcl]
 source [file join $here lead_variants.tcl]
 
 namespace eval ::lead {
@@ -49,24 +50,6 @@ proc ::lead::stand_in {source target corners} {
     set channel [open $target w]
     puts $channel [join $result \n]
     close $channel
-}
-
-# Figures of one post log as a dict; every line must be a figure
-proc ::lead::figures {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set channel [open $path]
-    set text [string trim [read $channel]]
-    close $channel
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![::wigwag::finite $value]} {
-            error "$path: unread line '$line'"
-        }
-        dict set result $name $value
-    }
-    return $result
 }
 
 # The figures kept for one corner: code 8 about its own f0 and about the
@@ -110,7 +93,7 @@ proc ::lead::run {root name} {
     set rows {}
     foreach corner [dict keys $corners] {
         set path [file join $folder build signoff crossings.sim.ac spec ac $corner post.log]
-        if {[catch {summary [figures $path]} result]} {
+        if {[catch {summary [::wigwag::measure::read_figures $path $path]} result]} {
             regsub -all {\s+} [string map [list $root/ {}] $result] { } result
             lappend rows [list $corner error $result]
             continue

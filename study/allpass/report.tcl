@@ -66,9 +66,8 @@ proc ::lead::report::larger {figures first second} {
             error "report: no figure $name"
         }
     }
-    set a [dict get $figures $first]
-    set b [dict get $figures $second]
-    return [expr {abs($b) > abs($a) ? $b : $a}]
+    set pairs [list $first [dict get $figures $first] $second [dict get $figures $second]]
+    return [lindex [::wigwag::measure::largest $pairs report] 1]
 }
 
 # Signed deviation of code 8 about its own f0, the larger of AP+ and AP-
@@ -80,20 +79,17 @@ proc ::lead::report::code8 {figures} {
 # {corner value}; corners with an error row count as worst. Ties keep the
 # first.
 proc ::lead::report::worst {corners script} {
-    set best {}
+    if {[dict size $corners] == 0} {
+        error "report: no corners"
+    }
+    set values {}
     dict for {corner figures} $corners {
         if {[dict exists $figures error]} {
             return [list $corner error]
         }
-        set value [apply [list figures $script] $figures]
-        if {$best eq "" || abs($value) > abs([lindex $best 1])} {
-            set best [list $corner $value]
-        }
+        lappend values $corner [apply [list figures $script] $figures]
     }
-    if {$best eq ""} {
-        error "report: no corners"
-    }
-    return $best
+    return [::wigwag::measure::largest $values report]
 }
 
 # Largest size over every code and both outputs, signed

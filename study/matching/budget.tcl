@@ -518,15 +518,7 @@ proc ::matching::budget::main {arguments} {
     set options [dict create --sizes [file join $root design sizes.tcl] \
         --avt [file join $root study matching avt.tsv] --netlist [file join $root build netlist] \
         --op {} --folder [file join $root build matching budget] --samples {}]
-    if {[llength $arguments] % 2} {
-        error $usage
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error $usage
-        }
-        dict set options $key $value
-    }
+    set options [::wigwag::measure::options $arguments $options $usage]
     set data [::wigwag::sizes::load [dict get $options --sizes]]
     set rows [::matching::read_avt [dict get $options --avt]]
     set devices [devices $data]

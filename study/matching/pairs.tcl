@@ -261,15 +261,7 @@ proc ::matching::pairs::main {arguments} {
     set usage "usage: tclsh study/matching/pairs.tcl \[--seeds N\] \[--replicas N\] \[--jobs N\] \[--folder DIR\] \[--table PATH\]"
     set options [dict create --seeds 40 --replicas 4 --jobs 3 \
         --folder [file join $root build matching pairs] --table [file join $root study matching avt.tsv]]
-    if {[llength $arguments] % 2} {
-        error $usage
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error $usage
-        }
-        dict set options $key $value
-    }
+    set options [::wigwag::measure::options $arguments $options $usage]
     foreach key {--seeds --replicas --jobs} {
         set value [dict get $options $key]
         if {![string is integer -strict $value] || $value < 1} {

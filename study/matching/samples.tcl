@@ -29,27 +29,7 @@ proc ::matching::read_samples {folder wanted least} {
         if {![file readable $path]} {
             error "$name has no post.log"
         }
-        set channel [open $path]
-        set lines [split [read $channel] \n]
-        close $channel
-        set values [dict create]
-        set number 0
-        foreach line $lines {
-            incr number
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] || ![::wigwag::finite $value]} {
-                error "$name/post.log line $number: '$line' is not 'name = number'"
-            }
-            dict set values $key $value
-        }
-        foreach figure $wanted {
-            if {![dict exists $values $figure]} {
-                error "$name/post.log has no $figure"
-            }
-        }
-        lappend samples $values
+        lappend samples [::wigwag::measure::read_figures $path $name/post.log $wanted]
     }
     return $samples
 }
