@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the first plan found ten faults, DR1 to DR10. This table keeps
+The review of the first version of WigWag-Phaser architecture found ten faults, DR1 to DR10. This table keeps
 each one with the fix we carry and the test or run that covers it. "Not run
 yet" means exactly that: the part that would show the fault does not exist.
 
@@ -126,12 +126,12 @@ yet" means exactly that: the part that would show the fault does not exist.
      - Row core_area: allpass is 4201.8 um² against 12000 um² (signoff
        run, doc/allpass.md).
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-A second reading of the plan raised three more cases. Each was simulated in
+A second reading of WigWag-Phaser architecture raised three more cases. Each was simulated in
 the conveyor study (`make study`, doc/conveyor_study.md) before it was
-entered here, and all three held for the plan as written.
+entered here, and all three held for the architecture as written.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ entered here, and all three held for the plan as written.
      - The conveyor study had no supply limit, and the supply overruns before
        the reference is built.
      - Not fixed. The study now bounds the conveyors and their bias branches
-       at fast_hot, code 15, by the plan's 110 uA target: they draw 160 uA,
+       at fast_hot, code 15, by the 110 uA target of WigWag-Phaser architecture: they draw 160 uA,
        with a flat reference. The reference must rise no more than about 10%
        from tt to fast_hot. Both are listed in signoff/pending.
      - The study's supply table; the supply row: not run yet.
@@ -181,7 +181,7 @@ entered here, and all three held for the plan as written.
 Review of the z+ connection
 ---------------------------
 
-The review of the second plan found four faults in the fixes it proposed.
+The review of the second version of WigWag-Phaser architecture found four faults in the fixes it proposed.
 Each has a run in the conveyor study (`make study`, doc/conveyor_study.md),
 named by its variant.
 

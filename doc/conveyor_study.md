@@ -26,7 +26,8 @@ variant w2.
 Both candidates share the output stage. I3, the current of the upper X device
 (an nfet whose source is X), is copied by a p mirror. A diode at vdd - VSG
 leaves M3 no drain voltage at slow_cold (a 50/0.15 pfet needs 0.78 V at 2 uA
-there, by the plan's Headroom table, which puts the diode below X), so the p
+there, by the Headroom table of WigWag-Phaser architecture, which puts the
+diode below X), so the p
 mirror's gate is driven by an nfet follower from M3's drain, which holds that
 drain a follower VGS above the mirror gate. The follower closes a local loop
 that rings without compensation, so an nfet gate capacitor (W/L 3/2) on M3's
@@ -111,7 +112,7 @@ first pass (the second pass replaces them with its own):
 | abs(eγ1 + eγ2 - eα2) at most 1.5% | 0.10%, 0.40%, 0.46% | met |
 | one rest point and recovery from both rails, codes 0, 8 and 15 | at every corner | met |
 
-The supply limit is the plan's 110 uA target at fast_hot, code 15, for the
+The supply limit is the 110 uA target of WigWag-Phaser architecture (section Budgets) at fast_hot, code 15, for the
 whole block, so it is a necessary, not a sufficient, bound on the conveyors.
 They draw 128 uA there, and their bias branches another 32 uA, before the
 reference and the DAC. Most of it is the quiescent current of the z- outputs
@@ -166,8 +167,8 @@ Gcap Rx2/g2 is read in the loop from a 0 V probe in CCCII2's Y lead as
 the loop's operating point (the table of the Y conductance below; the two agree
 within 15%, and within 10% in s). In z it is 3.17%, 9.84% and 2.01% at code 8
 and 20.9% at slow_cold, code 15. The source of the input branch is left with
-vdd - v(cap) - VGS1, 0.128 V at slow_cold by the plan's section on tracking
-errors and parasitics, so its current follows node cap.
+vdd - v(cap) - VGS1, 0.128 V at slow_cold by WigWag-Phaser architecture
+(section Tracking errors and parasitics), so its current follows node cap.
 
 The input branch at Iq/4 of the earlier run (z-q4) cuts the share to 0.71%,
 1.35% and 0.46% but takes THD to 6.17%, 6.67% and 4.16%. That cost turned out
@@ -186,13 +187,13 @@ times the limit:
 | --- | --- | --- |
 | y-q4n-long: source and sink at L = 1 | 0.58 / 2.89 / 0.33 | worse at slow_cold, margin -13 mV |
 | s-q8: CCCII2's input branch at Iq/8 (from the chosen s) | 0.41 / 1.22 / 0.30 | gain deviation 1.15 dB at fast_hot, THD 1.81% |
-| s-g2: g2 = 1, g3 = 8, CCCII2 at half its current (the plan's larger g2 with a smaller Iq2) | 0.41 / 1.22 / 0.31 | gain deviation 1.24 dB, THD 1.71% |
+| s-g2: g2 = 1, g3 = 8, CCCII2 at half its current (the larger g2 with a smaller Iq2 of WigWag-Phaser architecture) | 0.41 / 1.22 / 0.31 | gain deviation 1.24 dB, THD 1.71% |
 | z-long: pfet 100/4 and nfet 50/4 source and sink (DR13) | 1.11 / 6.39 / 0.59 | THD 2.14% |
 
 The two changes that halve the share both slow the Y-to-X path: at Iq/8 the
 gate nodes of M3 and M4 are driven from an eighth of the current, and with
 g2 = 1 the g3 mirror input runs at half the current into twice the gates. Both
-then lose more at the band edge than they gain below f0. The plan's two other
+then lose more at the band edge than they gain below f0. The architecture's two other
 candidates were not built. A replica that cancels Gy needs a copy of v(cap)
 that does not load node cap, which is a third buffer with its own offset and
 current, and a source whose voltage is not set by vdd - v(cap) - VGS1 needs a
@@ -296,7 +297,7 @@ CCCII1's turn stays at 1:2, the lowest the lag allows (a 1:1 turn, s-turn,
 costs 4.1 uA and gains 0.2 degrees). Halving the follower current (s-follower)
 saves 6.3 uA but raises the worst response up to 1 GHz from 1.72 dB to 2.17 dB,
 so it was not kept. With every bias 10% higher, s draws 77.1 uA and 5.7 uA.
-Within the plan's 110 uA target that leaves 27.2 uA for the reference core,
+Within the 110 uA target of WigWag-Phaser architecture that leaves 27.2 uA for the reference core,
 the DAC inputs, start-up and leakage at fast_hot; against the 120 uA row, 37.2
 uA.
 
