@@ -123,8 +123,8 @@ yet" means exactly that: the part that would show the fault does not exist.
      - low
      - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl), and the capacitor lies over the device rows.
-     - Row core_area: allpass is 4201.8 um² against 12000 um² (signoff
-       run, doc/allpass.md).
+     - Row core_area: allpass is 4522.3 um² against 12000 um² (signoff
+       run, doc/allpass.md), 4201.8 um² before the d3 and well capacitors.
 
 Second review of the architecture
 ---------------------------------
@@ -276,20 +276,29 @@ named by its variant.
        the core's own |app| peaks at 3.6 to 9.9 dB at codes 0 to 15 at tt
        while loop_hf_peak passes.
      - high
-     - Not fixed yet; it is the repair after the lead. The ac bench now
-       sweeps to 1 GHz and prints the core's own peaks at codes 0, 8 and 15
-       (hf_app_db_K, hf_apn_db_K), with no row yet.
-     - The table of section Response up to 1 GHz of doc/allpass.md
-       (signoff run): 10.45 dB for app and 11.87 dB for apn at tt, code 15,
-       with the lead. The row core_hf_peak: not built yet.
+     - Own row core_hf_peak on the ac bench (app and apn of the core, codes
+       0, 8 and 15, 30 MHz to 1 GHz, every corner). The ring was CCCII1's
+       p mirror, whose follower loop peaks 8.5 dB near 300 MHz, grown by the
+       floating wells and p gates. CCCII1's d3 gets a gate capacitor to vss
+       (4 x 6/1 um), the well wp a pfet capacitor to vdd (6 x 4/1.5 um), and
+       the lead narrows to 13/0.6 um. Recovery from the rails also runs on
+       the core (recover bench). Fault tests/faults/no_d3_capacitor.patch.
+     - Probe runs on the extracted core, section Response up to 1 GHz of
+       doc/allpass.md (study/allpass/probe.tcl; study/allpass/hf.tcl for the
+       variants). Row core_hf_peak in signoff run: 0.73, 0.48 and 0.50 dB at
+       tt, slow_cold and fast_hot (11.87, 11.14 and 8.43 dB before),
+       loop_hf_peak 0.97 dB at worst, core_recovery_cap and
+       core_recovery_iin 5.5 mV at worst. The fault fails core_hf_peak at
+       10.32 to 15.15 dB in signoff run. Tests tests/ac.test (core_hf cases),
+       tests/hf.test, tests/recover.test, tests/probe.test.
    * - DR16
      - No drawn resistor tracks the loop lag: the Rz that zeroes the rise at
        10 f0 is 1109, 950 and 1469 Ohm at tt, slow_cold and fast_hot, while
        every kit resistor moves the other way.
      - high
      - The lead follows 1/gm of CCCII2: a triode nfet_01v8, 16.25/0.6 um in
-       8 fingers, from the capacitor's top plate to vss, gated by the ib2
-       diode, with no poly part (the poly grid kept the crossings 1.0 to
+       8 fingers (13/0.6 um since the fix of DR15), from the capacitor's
+       top plate to vss, gated by the ib2 diode, with no poly part (the poly grid kept the crossings 1.0 to
        1.2 dB apart at every share). Width and length from the lead study at
        every crossing; the window is under 10% of the width.
      - Rows gain_app and gain_apn in signoff run: 0.28, 0.39 and 0.28 dB for
@@ -363,6 +372,9 @@ named by its variant.
        the lead in place. The lead's length was chosen with the core's own
        peak in view (L = 0.55 um read 1.5 dB more at code 15).
      - The table of section Response up to 1 GHz of doc/allpass.md (signoff
-       run, and commit e423417 with the same bench): the lead lifts code 15
-       by 1.4 to 2.8 dB and code 8 by 0.4 to 1.5 dB. The fix: not built
-       yet.
+       run, and commit e423417 with the same bench): the lead lifted code 15
+       by 1.4 to 2.8 dB and code 8 by 0.4 to 1.5 dB. With the fix of DR15,
+       judged with the lead in place, core_hf_peak reads 0.73 dB at worst in
+       signoff run; the lead was narrowed to 13/0.6 um to take back the lag
+       of the d3 capacitor (variants c1-8 and c1-8-w13 of
+       study/allpass/hf.tsv: loop_hf_peak 1.10 and 1.00 dB).

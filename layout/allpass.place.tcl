@@ -18,6 +18,7 @@ rows {
         {pbias XMB6 XMB11 XMB8}
         {x1_pmirror Xx1/XMPI Xx1/XMPCI | Xx1/XMPO1 Xx1/XMPCO1 | Xx1/XMPO2 Xx1/XMPCO2 | Xx1/XMPT Xx1/XMPCT | Xx1/XMRI Xx1/XMRCI | Xx1/XMRO Xx1/XMRCO | Xx1/XMS}
         {x2_pmirror Xx2/XMS | Xx2/XMPI Xx2/XMPCI | Xx2/XMPO1 Xx2/XMPCO1 | Xx2/XMPO2 Xx2/XMPCO2}
+        {well_capacitor ?XMW}
     }
     {
         {lead XML} {resistors XRP XRN XRWP XRWN}

@@ -401,20 +401,26 @@ proc layout::read_placement {path circuit} {
     }
 
     # A member written ?NAME is placed only where the netlist has it, such as
-    # a device that a size set of zero fingers leaves out.
+    # a device that a size set of zero fingers leaves out. A group left with
+    # no device that way is dropped.
     set rows {}
     foreach row [dict get $placement rows] {
         set kept {}
         foreach group $row {
             set entries [list [lindex $group 0]]
+            set left_out 0
             foreach entry [lrange $group 1 end] {
                 if {[string index $entry 0] eq "?"} {
                     set entry [string range $entry 1 end]
                     if {![dict exists $circuit devices $entry]} {
+                        incr left_out
                         continue
                     }
                 }
                 lappend entries $entry
+            }
+            if {$left_out > 0 && [llength [members $entries]] == 0} {
+                continue
             }
             lappend kept $entries
         }

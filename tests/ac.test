@@ -289,6 +289,104 @@ test hf-short {a sweep of code 15 that stops at 100 MHz fails, one of code 4 doe
     figures [bench hf-short-15 $plain {} {} {15 {stop 1e8}}]
 } -returnCodes error -match glob -result {ac: ac_15.txt covers * to 1*e+08 Hz, not 30e6 to 1e9}
 
+# Case tables of tests/cases/core_hf: a list of dicts, one a row, after a
+# header that must be exactly columns
+proc case_rows {name columns} {
+    global root
+    set path [file join $root tests cases core_hf $name]
+    set channel [open $path]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*(#|$)}]
+    close $channel
+    if {[split [lindex $lines 0] \t] ne $columns} {
+        error "$name: header is not '[join $columns {, }]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set values [split $line \t]
+        if {[llength $values] != [llength $columns]} {
+            error "$name: '$line' has [llength $values] cells for [llength $columns] columns"
+        }
+        set row {}
+        foreach column $columns value $values {
+            dict set row $column $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Peak cases by name, each with its expected peak and its rises as bench
+# options by code
+set peak_cases [dict create]
+foreach row [case_rows peaks.tsv {case code output added_db peak_db}] {
+    dict with row {}
+    set option [expr {$output eq "app" ? "hf_db" : "hf_apn_db"}]
+    if {[dict exists $peak_cases $case] && [dict get $peak_cases $case peak] ne $peak_db} {
+        error "peaks.tsv: case $case gives two peaks"
+    }
+    dict set peak_cases $case peak $peak_db
+    dict set peak_cases $case rises $code $option $added_db
+}
+
+# Figures of a peak case, built once
+proc peak_figures {case} {
+    global plain peak_cases peak_results
+    if {![info exists peak_results($case)]} {
+        set peak_results($case) [figures [bench $case $plain {} {} [dict get $peak_cases $case rises]]]
+    }
+    return $peak_results($case)
+}
+
+dict for {case expected} $peak_cases {
+    test hf-$case "every AP+ and AP- figure of codes 0, 8 and 15 and the peak of $case as tabled" {
+        set result [peak_figures $case]
+        set rises [dict get $expected rises]
+        set wrong {}
+        foreach code $::wigwag::hf::codes {
+            foreach output {app apn} option {hf_db hf_apn_db} {
+                set want [format %.4f [expr {[dict exists $rises $code $option] ? [dict get $rises $code $option] : 0}]]
+                if {[dict get $result hf_${output}_db_$code] ne $want} {
+                    lappend wrong "hf_${output}_db_$code reads [dict get $result hf_${output}_db_$code], not $want"
+                }
+            }
+        }
+        if {[dict get $result hf_peak_db] ne [dict get $expected peak]} {
+            lappend wrong "hf_peak_db reads [dict get $result hf_peak_db], not [dict get $expected peak]"
+        }
+        join $wrong {; }
+    } {}
+}
+
+# One named row of a signoff file as {figure min max}, none for a field it
+# lacks
+proc spec_row {path name} {
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    rows = [row for row in tomllib.load(handle).get("spec", []) if row["name"] == sys.argv[2]]
+if len(rows) != 1:
+    sys.exit(f"{sys.argv[1]} has {len(rows)} rows named {sys.argv[2]}")
+print(rows[0].get("figure", "none"), rows[0].get("min", "none"), rows[0].get("max", "none"))
+}
+    return [exec python3 -c $script $path $name]
+}
+
+test hf-limit {core_hf_peak bounds ac.hf_peak_db by a max alone, so 1.01 dB reads past it and 0.99 dB under it} {
+    lassign [spec_row [file join $root signoff phaser.toml] core_hf_peak] figure low high
+    set wrong {}
+    if {$figure ne "ac.hf_peak_db" || $low ne "none" || ![::wigwag::finite $high]} {
+        lappend wrong "the row reads figure $figure, min $low, max $high"
+    } else {
+        foreach case {past-limit under-limit} past {1 0} {
+            set peak [dict get [peak_figures $case] hf_peak_db]
+            if {($peak > $high) != $past} {
+                lappend wrong "$case reads $peak against a max of $high"
+            }
+        }
+    }
+    join $wrong {; }
+} {}
+
 # The post script as signoff runs it: exit code, output and error output
 proc post {folder args} {
     global root
@@ -362,6 +460,43 @@ test post-corner {a missing SIGNOFF_CORNER stops the post script} {
     set env(SIGNOFF_CORNER) tt
     list $status $output $errors
 } {2 {} {ac: set SIGNOFF_CORNER to the corner of the run}}
+
+# Response files of codes 0, 8 and 15 that cannot be read above 30 MHz. The
+# short sweeps tune from 0.4 MHz, so code 15 still reaches ten times its f0
+# by 25 MHz and only the reading above 30 MHz can refuse it.
+proc hf_fault {name code fault} {
+    global plain
+    switch -- $fault {
+        stop {
+            return [bench $name [tuning 0.4e6 [lrepeat 15 1.12]] {} {} [dict create $code {stop 25e6}]]
+        }
+        missing {
+            set folder [bench $name $plain]
+            file delete [file join $folder ac_$code.txt]
+            return $folder
+        }
+        cell {
+            return [spoilt $name $code {regsub {(\n \S+ )\S+(( \S+){5}\n?)$} $text {\1nan\2}}]
+        }
+        cut {
+            return [spoilt $name $code {regsub {(\n( \S+){3})( \S+){4}(\n?)$} $text {\1\4}}]
+        }
+    }
+    error "no fault '$fault'"
+}
+
+proc line_count {text} {
+    return [expr {$text eq "" ? 0 : [llength [split $text \n]]}]
+}
+
+foreach row [case_rows failures.tsv {case code fault error}] {
+    dict with row {}
+    test post-hf-$case "a $fault response file of code $code prints no figure and exits 1 with one line" -body {
+        set folder [hf_fault hf-$case $code $fault]
+        lassign [post $folder --prediction [file join $folder prediction.csv]] status output errors
+        format "exit %s, %d lines out, %d lines err: %s" $status [line_count $output] [line_count $errors] $errors
+    } -match glob -result "exit 1, 0 lines out, 1 lines err: $error"
+}
 
 # Cross-check on ngspice's own files: a lattice of two RC halves, v(h) - v(l)
 # = (sRC - 1)/(sRC + 1), buffered from node iin where 1 A AC meets 12 kohm.

@@ -9,12 +9,12 @@ proc near {a b tolerance} {
 
 # A response file as the loop bench writes it: gain in dB of a flat curve at
 # base with one point of height peak at frequency where, from start to stop
-# at 400 points a decade and the stop frequency last, as ngspice ends a sweep
-proc response {folder code base peak where {start 30e6} {stop 1e9}} {
+# at density points a decade and the stop frequency last, as ngspice ends a sweep
+proc response {folder code base peak where {start 30e6} {stop 1e9} {density 400}} {
     set lines [list " frequency ixr ixi"]
     set frequencies {}
-    for {set index 0} {$start * 10 ** ($index / 400.0) < $stop * 0.999999} {incr index} {
-        lappend frequencies [expr {$start * 10 ** ($index / 400.0)}]
+    for {set index 0} {$start * 10 ** ($index / double($density)) < $stop * 0.999999} {incr index} {
+        lappend frequencies [expr {$start * 10 ** ($index / double($density))}]
     }
     lappend frequencies $stop
     foreach frequency $frequencies {
@@ -140,6 +140,28 @@ test short-sweep {a sweep that stops short of 1 GHz fails} -body {
     }
     ::wigwag::hf::report $short
 } -returnCodes error -match glob -result {*not 30e6 to 1e9*}
+
+test sparse-band {75 points over the band fail, 76 do not (48 and 49 points a decade with the end point)} -body {
+    set dense [folder dense]
+    set sparse [folder sparse]
+    foreach code {0 8 15} {
+        response $dense $code 0 0.5 100e6 30e6 1e9 49
+        response $sparse $code 0 0.5 100e6 30e6 1e9 [expr {$code == 15 ? 48 : 49}]
+    }
+    dict get [figures $dense] hf_peak_db
+    ::wigwag::hf::report $sparse
+} -returnCodes error -match glob -result {hf: *hf_15.txt has 75 points from 30e6 to 1e9 Hz, fewer than 76}
+
+test band-gap {a sweep that jumps from 25 MHz to 1 GHz fails} -body {
+    set gap [folder gap]
+    foreach code {0 8 15} {
+        response $gap $code 0 0.5 100e6
+    }
+    set channel [open [file join $gap hf_0.txt] w]
+    puts $channel " frequency ixr ixi\n 2e7 1 0\n 2.5e7 1 0\n 3e7 1 0\n 1e9 1 0"
+    close $channel
+    ::wigwag::hf::report $gap
+} -returnCodes error -match glob -result {*has 2 points from 30e6 to 1e9 Hz, fewer than 76}
 
 test wrong-columns {a file without the imaginary part fails} -body {
     set columns [folder columns]

@@ -134,4 +134,11 @@ test placement-segments {segments of a transistor fail} -body {
     placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2}} {{r XRZ XRP}}} segments {Xx1/XM1 2} capacitors {XCN top}}
 } -returnCodes error -match glob -result {*Xx1/XM1 has segments but is not a resistor}
 
+test placement-left-out {a group whose only device is left out is dropped, an empty group fails} -body {
+    set rows [dict get [placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2} {gone ?XMGONE}} {{r XRZ XRP}}}
+        segments {XRP 16} capacitors {XCN top}}] rows]
+    list [lmap group [lindex $rows 0] {lindex $group 0}] \
+        [catch {placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2} {empty}} {{r XRZ XRP}}}}} message] $message
+} -match glob -result {{n p} 1 {*group empty holds no device}}
+
 cleanupTests

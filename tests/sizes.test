@@ -110,7 +110,7 @@ test cascodes-shape {own cascodes without the n width fail} -body {
 
 test zero-fingers {only the gate capacitor on d3 may have zero fingers, and is then left out} -body {
     set data [wigwag::sizes::load $design]
-    wigwag::sizes::use $design cccii1
+    wigwag::sizes::use $design cccii2
     list [wigwag::sizes::unused compensation] [wigwag::sizes::unused follower] \
         [catch {wigwag::sizes::load [variant "follower {5 0.15 8}" "follower {5 0.15 0}"]} message] $message \
         [catch {wigwag::sizes::load [variant "compensation {3 1 0}" "compensation {3 1 1}"]}]
@@ -122,7 +122,7 @@ test unknown-group {a group the drawing does not know fails} -body {
 
 test missing-group {a missing group fails} -body {
     wigwag::sizes::load [variant " compensation {3 1 0}" ""]
-} -returnCodes error -match glob -result {*cccii1 has no group compensation*}
+} -returnCodes error -match glob -result {*cccii2 has no group compensation*}
 
 test forward-limit {a well bias just past 0.4 V fails} -body {
     wigwag::sizes::load [variant "forward 0.3" "forward 0.401"]
@@ -290,6 +290,40 @@ test core-lead {the lead's nfet ML takes the width, length and count of the lead
     wigwag::sizes::use [lead {17.5 0.6 8}] cccii1
     list [wigwag::sizes::core ML w] [wigwag::sizes::core ML l] [wigwag::sizes::core ML m]
 } {17.5 0.6 8}
+
+# The design file with its well capacitor replaced, or removed when empty
+proc well {well} {
+    global design
+    set channel [open $design]
+    set text [read $channel]
+    close $channel
+    set entry [expr {$well eq "" ? "" : " well_capacitor [list $well]"}]
+    if {![regsub { well_capacitor \{[^\}]*\}} $text $entry text]} {
+        error "test: the sizes file has no well capacitor"
+    }
+    return [makeFile $text well.tcl]
+}
+
+test well-missing {sizes without the well capacitor fail} -body {
+    wigwag::sizes::load [well ""]
+} -returnCodes error -match glob -result {*allpass has no well_capacitor}
+
+test well-count {a well capacitor of 65 or 1.5 fingers fails, one of none or 64 loads} -body {
+    list {*}[lmap count {65 1.5} {catch {wigwag::sizes::load [well [list 4 1.5 $count]]}}] \
+        {*}[lmap count {0 64} {catch {wigwag::sizes::load [well [list 4 1.5 $count]]}}]
+} -result {1 1 0 0}
+
+test well-width {a pfet finger just wider than 20 um fails} -body {
+    wigwag::sizes::load [well {20.01 1.5 6}]
+} -returnCodes error -match glob -result {*allpass well_capacitor width 20.01 lies outside*}
+
+test core-well {the pfet MW takes the well capacitor's size and is left out at no fingers} {
+    wigwag::sizes::use [well {5 2 3}] cccii1
+    set drawn [list [wigwag::sizes::core MW w] [wigwag::sizes::core MW l] [wigwag::sizes::core MW m] \
+        [wigwag::sizes::core_unused MW]]
+    wigwag::sizes::use [well {5 2 0}] cccii1
+    list {*}$drawn [wigwag::sizes::core_unused MW]
+} {5 2 3 false true}
 
 test core-unknown-device {a device the core does not have fails} -body {
     wigwag::sizes::use $design cccii1

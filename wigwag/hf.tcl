@@ -8,16 +8,29 @@ namespace eval ::wigwag::hf {
     variable codes {0 8 15}
     variable low 30e6
     variable high 1e9
+    # points a decade the band must hold, so that a sharp peak is not missed
+    variable density 50
 }
 
 # Peak gain in dB of a response within the band, as {frequency dB}; the
-# sweep must cover the whole band. caller and name say whose it is.
+# sweep must cover the whole band, densely. caller and name say whose it is.
 proc ::wigwag::hf::band_peak {caller name frequencies gains} {
     variable low
     variable high
+    variable density
     # a decade sweep may stop a rounding error short of its end
     if {[lindex $frequencies 0] > $low * 1.000001 || [lindex $frequencies end] < $high * 0.999999} {
         error "$caller: $name covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high"
+    }
+    set inside 0
+    foreach frequency $frequencies {
+        if {$frequency >= $low * 0.999999 && $frequency <= $high * 1.000001} {
+            incr inside
+        }
+    }
+    set needed [expr {int(floor($density * log10($high / $low)))}]
+    if {$inside < $needed} {
+        error "$caller: $name has $inside points from $low to $high Hz, fewer than $needed"
     }
     return [::wigwag::measure::peak $frequencies $gains [expr {$low * 0.999999}] [expr {$high * 1.000001}]]
 }

@@ -83,15 +83,16 @@ proc ::wigwag::sizes::load {path} {
             error "sizes: $path: the core's [string map {_ " "} $what] take [format %.3g $count] fingers, not a whole number"
         }
     }
-    foreach key {capacitance lead} {
+    foreach key {capacitance lead well_capacitor} {
         if {![dict exists $data allpass $key]} {
             error "sizes: $path: allpass has no $key"
         }
     }
     number $path "allpass capacitance" [dict get $data allpass capacitance] 1e-13 1e-10
     transistor $path "allpass lead" [dict get $data allpass lead] 100 1
+    transistor $path "allpass well_capacitor" [dict get $data allpass well_capacitor] 20 0
     foreach key [dict keys [dict get $data allpass]] {
-        if {$key ni {capacitance lead}} {
+        if {$key ni {capacitance lead well_capacitor}} {
             error "sizes: $path: allpass has an unknown entry '$key'"
         }
     }
@@ -302,6 +303,11 @@ proc ::wigwag::sizes::unused {group} {
     return [expr {[lindex [dict get [selected] groups $group] 2] == 0 ? "true" : "false"}]
 }
 
+# A device of the allpass core drawn with no fingers is left out
+proc ::wigwag::sizes::core_unused {device} {
+    return [expr {[core $device m] == 0 ? "true" : "false"}]
+}
+
 # Finger width of an output's p or n cascode: its own where the set gives
 # one, else the group's
 proc ::wigwag::sizes::cascode_w {port polarity} {
@@ -389,8 +395,9 @@ proc ::wigwag::sizes::core_fingers {data} {
 # Width, length or finger count (key w, l or m) of a device of the allpass
 # core's drawing: the bias inputs' diodes (MB1, MB2), the source gate
 # replicas and their feeds (MB3 to MB6), the cascode gate branches (MB7 to
-# MB10, RP, RN), the well branch (MB11, MB12, RWN, RWP) and the lead in
-# series with the capacitor, the triode nfet ML
+# MB10, RP, RN), the well branch (MB11, MB12, RWN, RWP), the lead in
+# series with the capacitor, the triode nfet ML, and the pfet capacitor MW
+# from the well wp to vdd
 proc ::wigwag::sizes::core {device key} {
     variable data
     set bias [get local_bias]
@@ -415,6 +422,7 @@ proc ::wigwag::sizes::core {device key} {
         RP - RN {set size [dict get $bias drop_resistor]}
         RWN - RWP {set size [dict get $bias well_resistor]}
         ML {set size [get allpass lead]}
+        MW {set size [get allpass well_capacitor]}
         default {error "sizes: the allpass core has no device $device"}
     }
     set index [dict get {w 0 l 1 m 2} $key]

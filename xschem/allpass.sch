@@ -250,6 +250,21 @@ C {devices/lab_pin.sym} 120 1590 0 1 {name=l87 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 80 1620 0 0 {name=l88 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 120 1650 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 1620 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1820 0 0 {name=MW
+L="tcleval([::wigwag::sizes::core MW l])"
+W="tcleval([::wigwag::sizes::core MW w])"
+nf=1
+mult="tcleval([::wigwag::sizes::core MW m])"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+spice_ignore="tcleval([::wigwag::sizes::core_unused MW])"
+}
+C {devices/lab_pin.sym} 120 1850 0 1 {name=l95 sig_type=std_logic lab=vdd spice_ignore="tcleval([::wigwag::sizes::core_unused MW])"}
+C {devices/lab_pin.sym} 80 1820 0 0 {name=l96 sig_type=std_logic lab=wp spice_ignore="tcleval([::wigwag::sizes::core_unused MW])"}
+C {devices/lab_pin.sym} 120 1790 0 1 {name=l97 sig_type=std_logic lab=vdd spice_ignore="tcleval([::wigwag::sizes::core_unused MW])"}
+C {devices/lab_pin.sym} 120 1820 0 1 {name=l98 sig_type=std_logic lab=vdd spice_ignore="tcleval([::wigwag::sizes::core_unused MW])"}
+T {Well wp held to vdd above the well resistor's pole} -200 1720 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -500 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -500 80 0 0 {name=p3 lab=vcm}

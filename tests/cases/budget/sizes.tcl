@@ -2,7 +2,7 @@
 # mismatch study (n mirror units of one 1.4/0.35 finger), so that the hand
 # figures of the tests do not follow later size changes. Its allpass entry
 # holds a lead in place of that design's rz, since the sizes no longer take
-# an rz; the budget does not read either.
+# an rz, and a well capacitor of no fingers; the budget reads none of them.
 set sizes {
     cccii1 {
         groups {
@@ -28,5 +28,5 @@ set sizes {
         forward 0.3 cascode_drop 0.22 replica {4 0.5} replica_share 0.5 cascode_share 0.25
         drop_resistor {0.35 207} well_resistor {0.35 285}
     }
-    allpass {capacitance 5.9e-12 lead {16.25 0.6 8}}
+    allpass {capacitance 5.9e-12 lead {16.25 0.6 8} well_capacitor {4 1.5 0}}
 }

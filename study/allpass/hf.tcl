@@ -1,0 +1,85 @@
+# Lock-corner rows of allpass core variants: tclsh study/allpass/hf.tcl [--collect] [variant ...]
+#
+# Each variant is design/sizes.tcl with some entries replaced, built in a copy
+# of the tree under build/study/hf/VARIANT and run there by signoff sim with
+# the benches named below. The rows go to study/allpass/hf.tsv, a line per
+# variant, corner and figure. With --collect the rows are read again from
+# the variants' last runs, without building or running anything.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root study variant.tcl]
+source [file join $root wigwag measure.tcl]
+source [file join $here hf_variants.tcl]
+
+namespace eval ::hf {
+    variable benches {ac loop thd step}
+    variable corners {tt slow_cold fast_hot}
+    # ac figures kept besides the rows
+    variable figures {hf_app_db_0 hf_app_db_8 hf_app_db_15 hf_apn_db_0 hf_apn_db_8 hf_apn_db_15
+        gain_codes_signed_db gain_codes_code}
+}
+
+proc ::hf::run {root name} {
+    variable benches
+    variable variants
+    set folder [file join $root build study hf $name]
+    set log [::variant::build $root $folder [dict get $variants $name edits] \
+        "variant $name of study/allpass/hf.tcl"]
+    catch {exec sh -c {cd "$1" && shift && signoff sim signoff/phaser.toml "$@"} sh $folder {*}$benches >>& $log}
+    return [rows $root $name]
+}
+
+proc ::hf::rows {root name} {
+    variable benches
+    variable corners
+    variable figures
+    set folder [file join $root build study hf $name]
+    set log [file join $folder study.log]
+    set path [file join $folder build signoff phaser.sim.[join $benches +] spec values.csv]
+    if {[catch {::variant::values $path} values]} {
+        error "$name: $values (see $log)"
+    }
+    set spec [file dirname $path]
+    foreach corner $corners {
+        set post [file join $spec ac $corner post.log]
+        set read [::wigwag::measure::read_figures $post $post $figures]
+        foreach figure $figures {
+            lappend values [list ac.$figure $corner [dict get $read $figure]]
+        }
+    }
+    return $values
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set table [file join $here hf.tsv]
+    set action run
+    if {[lindex $argv 0] eq "--collect"} {
+        set action rows
+        set argv [lrange $argv 1 end]
+    }
+    set names [expr {[llength $argv] > 0 ? $argv : [dict keys $::hf::variants]}]
+    foreach name $names {
+        if {![dict exists $::hf::variants $name]} {
+            puts stderr "hf: no variant '$name'"
+            exit 1
+        }
+    }
+    set kept [::variant::kept_lines $table $names]
+
+    # the table is written after every variant, so a failed one loses nothing
+    set status 0
+    foreach name $names {
+        puts "hf: $name"
+        if {[catch {::hf::$action $root $name} rows]} {
+            puts stderr "hf: $rows"
+            set status 1
+            continue
+        }
+        foreach row $rows {
+            lappend kept [join [list $name {*}$row] \t]
+        }
+        ::variant::write_table $table $kept "tclsh study/allpass/hf.tcl" {variant figure corner value}
+    }
+    exit $status
+}

@@ -42,8 +42,8 @@ We use the z+ connection (WigWag-Phaser architecture, section Allpass connection
 The gains are the mirror unit ratios of design/sizes.tcl, and g1 g3 = 2 g2
 holds exactly. C is 5.9 pF (a 54.16 um square cap_mim_m3_1) from node cap,
 its bottom plate, to node m, its top plate; the lead ML, an nfet_01v8 of
-16.25/0.6 um in 8 fingers in triode, runs from m to vss with its gate on the
-ib2 diode (section Lead). The capacitor is smaller than the 6.31 pF that the
+13/0.6 um in 8 fingers in triode, runs from m to vss with its gate on the
+ib2 diode (section Lead, and section Response up to 1 GHz for the width). The capacitor is smaller than the 6.31 pF that the
 conveyor study chose for 2 MHz, because the layout adds wiring on node cap
 and the extracted loop runs 5% slower than the schematic one. At 6.31 pF
 the extracted core measured f0 = 1.805 MHz at tt, too close to the 1.8 MHz
@@ -66,6 +66,7 @@ current (1 uA), shared by both conveyors:
 | p cascode gate vcp | MB7 sink, MB8 (two 4/2 pfet replicas), RP from vdd | vcp one replica VSG and 0.22 V below vdd |
 | n cascode gate vcn | MB9 source, MB10 (two 4/2 nfet replicas), RN to vss | vcn one replica VGS and 0.22 V above vss |
 | wells | MB11 source into wn, RWN to vcm, RWP from vcm, MB12 sink from wp | wn 0.3 V above vcm, wp 0.3 V below |
+| well capacitor | MW, a pfet from wp to vdd | holds wp above the divider's pole (section Response up to 1 GHz) |
 
 The resistors are res_high_po 0.35 um wide, 207 um (RP, RN) and 285 um (RWN,
 RWP) long, drawn as 16 and 22 bars in series. A mismatch between MB11 and
@@ -95,8 +96,9 @@ left end of the top row, beside the plate: a metal2 bar joins its drain
 stripes and carries the via stack to metal4, which must keep its distance
 from the plate. Placed at the end of row 1, 2 or 3, under the plate, the
 generator stopped with "the via stack of m lies too near XCN" in each case
-(trial placements, not kept). The cell is 4201.8 um² (allpass.area_um2,
-row core_area, at most 12000 um²; 4191.6 um² with Rz). `signoff extract
+(trial placements, not kept). The cell is 4522.3 um² (allpass.area_um2,
+row core_area, at most 12000 um²), 320.5 um² more than before the d3 and
+well capacitors (4201.8 um², and 4191.6 um² with Rz). `signoff extract
 signoff/phaser.toml allpass` gives node cap 449 fF of wiring: 253 fF to m,
 beside the capacitor, and 196 fF to the rails and to the rows beneath the
 bottom plate (46 fF to vss, 24 fF to vdd, then iin 9.8 fF, vcm 7.9 fF,
@@ -124,6 +126,7 @@ any figure yet. Outputs run into sources held at vcm.
 | ac (xschem/tb_ac.sch) | AC from 10 kHz to 1 GHz at all 16 codes in one run | wigwag/ac.tcl, with design/prediction.csv | f0_nominal_hz, f0_ratio, f0_step_min, f0_error_max_pct, gain_app_dev_db, gain_apn_dev_db, phase_app_deg, phase_apn_deg, rx1_ohm; per code gain_app_dev_db_K and gain_apn_dev_db_K about its own f0, their largest gain_codes_db; hf_app_db_K and hf_apn_db_K from 30 MHz to 1 GHz at codes 0, 8 and 15 |
 | thd (xschem/tb_thd.sch) | code 8, f0 measured by AC in the same run, then 20 periods of a sine at f0 for 20 and 80 uA peak-to-peak | wigwag/thd.tcl, THD to the 10th harmonic over the last 10 periods | app20_pct, apn20_pct, app80_pct, apn80_pct |
 | step (xschem/tb_step.sch) | code 8, a 10 uA input step, run for 20/f0 after it | wigwag/step.tcl | residual_pct, the larger of AP+ and AP- |
+| recover (xschem/tb_recover.sch) | codes 0, 8 and 15, node cap held at vss or vdd by .ic, 20 us of transient | wigwag/recover.tcl | core_cap_offset_mv, core_iin_offset_mv, the furthest from vcm over the six runs |
 
 The measured f0 is where the AP+ phase crosses 90 degrees. The gain and
 phase figures are read around the predicted f0 of code 8, and a gain figure
@@ -153,43 +156,47 @@ degrees at slow_cold.
 
 ## Results
 
-From `signoff run signoff/phaser.toml` on the extracted core with the lead
-(ac, thd, step, loop and mc benches), with the figures before the lead from
-`signoff sim signoff/phaser.toml ac` on the committed design before it
-(commit e423417) with this ac bench and post script:
+From `signoff run signoff/phaser.toml` on the extracted core with the d3
+and well capacitors (ac, thd, step, loop, recover and mc benches). The last
+column holds the figures of the same run before this repair, with the lead
+alone (the table of the previous version of this page):
 
-| row | limit | tt | slow_cold | fast_hot | before the lead |
+| row | limit | tt | slow_cold | fast_hot | before the repair |
 |---|---|---|---|---|---|
-| gain_app (dB) | at most 0.5 | 0.28 | 0.39 | 0.28 | 0.85 / 0.66 / 1.13 |
-| gain_apn (dB) | at most 0.5 | 0.29 | 0.39 | 0.28 | 0.87 / 0.68 / 1.13 |
-| gain_codes (dB) | at most 0.5 | 0.56 | 0.84 | 0.67 | 1.06 / 0.84 / 1.44 |
-| phase_app (deg) | 84 to 96 | 88.9 | 88.3 | 90.1 | 88.4 / 87.9 / 89.4 |
-| phase_apn (deg) | -96 to -84 | -90.4 | -91.0 | -89.1 | -90.9 / -91.4 / -89.9 |
-| f0_ratio | at least 5 | 6.29 | 6.17 | 5.91 | 6.30 / 6.18 / 5.91 |
-| f0_monotonic | at least 1.01 | 1.051 | 1.043 | 1.049 | 1.051 / 1.043 / 1.050 |
-| f0_prediction (%) | at most 15 | 3.0 | 7.0 | 1.6 | 3.8 / 7.8 / 2.8 |
-| f0_design (MHz) | 1.8 to 2.2, tt only | 1.886 | | | 1.927 |
-| thd_app (%) | at most 2 | 1.04 | 1.84 | 0.91 | 1.05 / 1.74 / 0.76 |
-| thd_apn (%) | at most 2 | 0.99 | 1.81 | 0.89 | 1.00 / 1.71 / 0.72 |
-| thd_app_80 (%), stretch | at most 2 | 9.99 | 14.70 | 7.48 | 10.04 / 14.75 / 7.52 |
-| thd_apn_80 (%), stretch | at most 2 | 9.76 | 14.89 | 7.35 | 9.81 / 14.96 / 7.39 |
-| step_settle (%) | at most 1 | 0.12 | 0.15 | 0.02 | 0.06 / 0.14 / 0.02 |
-| loop_hf_peak (dB) | at most 1 | 0.91 | 0.63 | 0.90 | 0.77 / 0.71 / 0.83 |
-| loop_recovery_cap (mV) | at most 100 | 3.9 | 5.9 | 1.3 | |
+| gain_app (dB) | at most 0.5 | 0.15 | 0.39 | 0.20 | 0.28 / 0.39 / 0.28 |
+| gain_apn (dB) | at most 0.5 | 0.15 | 0.39 | 0.22 | 0.29 / 0.39 / 0.28 |
+| gain_codes (dB) | at most 0.5 | 0.37 | 0.84 | 0.68 | 0.56 / 0.84 / 0.67 |
+| phase_app (deg) | 84 to 96 | 89.1 | 88.4 | 90.2 | 88.9 / 88.3 / 90.1 |
+| phase_apn (deg) | -96 to -84 | -90.2 | -91.0 | -89.0 | -90.4 / -91.0 / -89.1 |
+| f0_ratio | at least 5 | 6.29 | 6.16 | 5.91 | 6.29 / 6.17 / 5.91 |
+| f0_monotonic | at least 1.01 | 1.051 | 1.042 | 1.049 | 1.051 / 1.043 / 1.049 |
+| f0_prediction (%) | at most 15 | 2.8 | 7.1 | 1.4 | 3.0 / 7.0 / 1.6 |
+| f0_design (MHz) | 1.8 to 2.2, tt only | 1.891 | | | 1.886 |
+| thd_app (%) | at most 2 | 1.24 | 1.88 | 1.13 | 1.04 / 1.84 / 0.91 |
+| thd_apn (%) | at most 2 | 1.18 | 1.84 | 1.09 | 0.99 / 1.81 / 0.89 |
+| thd_app_80 (%), stretch | at most 2 | 10.55 | 14.78 | 8.12 | 9.99 / 14.70 / 7.48 |
+| thd_apn_80 (%), stretch | at most 2 | 10.25 | 14.93 | 7.91 | 9.76 / 14.89 / 7.35 |
+| step_settle (%) | at most 1 | 0.04 | 0.05 | 0.02 | 0.12 / 0.15 / 0.02 |
+| loop_hf_peak (dB) | at most 1 | 0.83 | 0.76 | 0.97 | 0.91 / 0.63 / 0.90 |
+| core_hf_peak (dB) | at most 1 | 0.73 | 0.48 | 0.50 | 11.87 / 11.14 / 8.43 |
+| loop_recovery_cap (mV) | at most 100 | 3.9 | 5.9 | 1.3 | 3.9 / 5.9 / 1.3 |
+| core_recovery_cap (mV) | at most 100 | 4.2 | 5.5 | 1.6 | |
+| core_recovery_iin (mV) | at most 100 | 4.2 | 4.9 | 3.3 | |
 | core_supply (uA) | at most 100 | 85.9 | 71.7 | 99.92 | 99.92 at fast_hot |
-| core_area (um²) | at most 12000 | 4201.8 | | | 4191.6 |
+| core_area (um²) | at most 12000 | 4522.3 | | | 4201.8 |
 
-The figures before the lead are those that this page quoted from the
-earlier signoff run (loop_hf_peak from DR11 in doc/design_review.rst),
-except gain_codes, which comes from the run on commit e423417 named above. The thd figures at
-slow_cold rose by 0.1 point with the lead and keep 0.16 points to the row.
+The slower CCCII1 mirror raises thd_app at slow_cold by 0.04 points, which
+keeps 0.12 points to the row, and the narrower lead lowers the gain at
+code 8. gain_codes now meets its bound at tt, but not at slow_cold and
+fast_hot (section Every code).
 
 The planted fault tests/faults/cccii2_x_half_width.patch halves CCCII2's X
 devices and keeps the prediction. In a schematic run with the earlier C of
 6.31 pF it moved f0 at code 8 from 1.908 to 0.984 MHz at tt, and in
 `signoff run` it fails f0_prediction. tests/faults/quarter_lead.patch draws
 the lead with 2 of its 8 fingers; in `signoff run` loop_hf_peak then reads
-2.27 to 3.35 dB and fails.
+1.49 to 2.92 dB and fails. tests/faults/no_d3_capacitor.patch takes away
+CCCII1's d3 capacitor; core_hf_peak then reads 10.32 to 15.15 dB and fails.
 
 ## Lead
 
@@ -269,8 +276,11 @@ lock corners at +0.28, -0.39 and +0.28 dB, the named crossings at -0.31 and
 more gain margin (+0.39 dB at worst) but a core response up to 1 GHz 1.5 dB
 higher at code 15 (section Response up to 1 GHz) and loop_hf_peak at
 0.95 dB, so
-the committed lead is 16.25/0.6 in 8 fingers. With its gate on ib2 the
-lead draws no current, and core_supply is unchanged.
+the lead became 16.25/0.6 in 8 fingers. The repair of the response up to
+1 GHz later narrowed it to 13/0.6 um (section Response up to 1 GHz); the
+rows of this section, variant lead-only in lead.tsv, are from before that.
+With its gate on ib2 the lead draws no current, and core_supply is
+unchanged.
 
 Two crossings still leave the window at code 8: ss, 1.71 V, -40 C with R and
 C low at -0.62 dB and ss, 1.89 V, -40 C with R and C low at +0.55 dB. They
@@ -315,24 +325,137 @@ signoff/phaser.toml).
 
 ## Response up to 1 GHz
 
-The ac bench reads the core's own |app| and |apn| from 30 MHz to 1 GHz at
-codes 0, 8 and 15 (dB, AP+ / AP-), since the next repair is judged on them.
-With the lead, from `signoff run signoff/phaser.toml`; before it, from the
-run on commit e423417 named under Results:
+The core's own row core_hf_peak reads |app| and |apn| on the ac bench, into
+sources held at vcm, from 30 MHz to 1 GHz at codes 0, 8 and 15, and takes the
+largest (at most +1 dB at every corner). loop_hf_peak stays on the loop
+bench, which drives the conveyors from ideal gate and well sources.
 
-| corner | code 0 | code 8 | code 15 | code 0, before | code 8, before | code 15, before |
-|---|---|---|---|---|---|---|
-| tt | 2.59 / 3.84 | 6.39 / 7.45 | 10.45 / 11.87 | 2.90 / 4.38 | 5.18 / 6.46 | 7.70 / 9.27 |
-| slow_cold | 2.68 / 4.37 | 5.80 / 7.19 | 9.33 / 11.14 | 3.05 / 4.97 | 5.12 / 6.77 | 7.77 / 9.74 |
-| fast_hot | 1.41 / 2.21 | 5.20 / 5.97 | 7.31 / 8.43 | 1.56 / 2.56 | 3.68 / 4.60 | 4.82 / 6.05 |
+### Cause
 
-The lead lowers code 0 by 0.15 to 0.6 dB and lifts code 8 by 0.4 to
-1.5 dB and code 15 by 1.4 to 2.8 dB, more than the 0.3 to 0.8 dB of the first probe
-(DR21). The peak sits near 150 MHz and is sharp, so small changes of the
-lead move it far: at code 15, tt, |app| read 8.65 dB with 110/0.5, 11.98 dB
-with 121/0.55, 10.45 dB with 130/0.6 and 7.40 dB with 150/0.75 (lead.tsv).
-loop_hf_peak, which drives the conveyors from ideal sources, stays met. The
-core's own row and its fix are the next repair's.
+With the lead in place, the core rang near 150 MHz: |app| peaked at 2.60,
+6.40 and 10.43 dB at codes 0, 8 and 15 at tt, and |apn| up to 11.87 dB. To
+find the nodes that carry the peak, `tclsh study/allpass/probe.tcl before`
+adds ideal parts to copies of the extracted core of variant `before` (the
+sizes before this repair) and reruns the bench's AC at each corner; none of
+them is in the block. A held node has 1 uF to the rail or to vcm that it
+follows. Largest |app| / |apn| in dB (study/allpass/probe.tsv):
+
+| probe on the core before the repair | tt, code 0 | tt, code 15 | slow_cold, code 15 | fast_hot, code 15 |
+|---|---|---|---|---|
+| none | 2.60 / 3.84 | 10.43 / 11.87 | 9.33 / 11.13 | 7.31 / 8.44 |
+| wn held | 2.59 / 3.87 | 7.41 / 8.92 | 7.07 / 9.03 | 5.31 / 6.44 |
+| wp held | 2.54 / 3.75 | 8.38 / 9.85 | 8.28 / 10.16 | 5.12 / 6.30 |
+| both wells held | 2.53 / 3.77 | 5.92 / 7.49 | 6.26 / 8.29 | 3.57 / 4.74 |
+| vcp and vcn held | 2.48 / 3.62 | 9.67 / 10.82 | 8.00 / 9.39 | 7.16 / 8.14 |
+| bp1 and bp2 held | 2.43 / 3.69 | 7.61 / 8.95 | 6.76 / 8.50 | 5.76 / 6.76 |
+| ib1 and ib2 held | 2.70 / 3.98 | 10.21 / 11.60 | 9.04 / 10.80 | 7.37 / 8.45 |
+| all eight bias nodes held | 2.34 / 3.56 | 3.75 / 4.94 | 3.38 / 4.92 | 2.74 / 3.62 |
+| 200 fF from CCCII1's d3 to vss | 0.43 / 0.47 | 0.61 / 0.65 | 0.69 / 0.73 | 0.53 / 0.57 |
+| 100 fF on d3 of both conveyors | 0.49 / 0.52 | 1.96 / 2.24 | 1.71 / 2.00 | 1.90 / 2.17 |
+
+So the bias network lets the ring grow at the high codes, with the wells and
+the p gates first, but even with every bias node held the outputs still
+peak 2.3 to 4.9 dB. That part is CCCII1's p mirror. Its input device takes
+its gate from the follower MF, which drives gp, the gates of eleven p units,
+so the mirror is a loop of two poles: d3 integrates the current that MPI
+does not take, and the follower lags behind d3 with the load on gp. On the
+schematic core with every bias node held, the p output of zp1 over the
+current of M3 (XMPCO1 over XM3) peaks 8.5 dB at 309 MHz at codes 0 and 15
+(`tclsh study/allpass/probe.tcl schematic`). A capacitor on d3 lowers the
+loop's crossing below the follower's pole, and 200 fF there alone takes the
+whole core below 0.75 dB at every corner. The same capacitor on CCCII2's d3
+adds lag to the allpass loop and lifts the response near 60 to 80 MHz.
+
+### Fix
+
+- CCCII1's d3 carries an nfet gate capacitor to vss (MCC, 4 fingers of
+  6/1 um, about 200 fF in strong inversion), in the row of CCCII1's bias
+  devices. CCCII2 has none.
+- The capacitor slows CCCII1's mirror into node cap, so the lead gets more
+  resistance: 13/0.6 um in 8 fingers in place of 16.25/0.6 um.
+- The well wp is held to vdd by a pfet capacitor (MW, 6 fingers of
+  4/1.5 um, gate on wp, about 300 fF), at the end of the p mirror row. Its
+  divider resistor of about 300 kOhm and the well's own capacitance put the
+  well's pole near 10 MHz, so above it the loop devices' bodies followed the
+  signal. The gate sits 1.1 V below vdd, so the capacitor stays in strong
+  inversion at every corner. It draws no current, and the core's supply at
+  fast_hot, code 15, stays at 99.92 uA.
+
+Each node's own impedance, with 1 A of AC into it and iin open, on the
+extracted core at tt, code 15 (hand decks in build/, from the ac bench's
+deck of each run):
+
+| node | 1 MHz (kOhm) | 30 MHz | 150 MHz | 150 MHz, repaired |
+|---|---|---|---|---|
+| wn | 289 | 65.4 | 18.6 | 14.3 |
+| wp | 268 | 24.9 | 6.5 | 2.5 |
+| vcp | 306 | 35.1 | 8.0 | 7.5 |
+| vcn | 285 | 29.6 | 6.2 | 6.2 |
+| bp1 | 57.7 | 43.9 | 15.1 | 12.5 |
+| bp2 | 60.2 | 48.7 | 22.0 | 18.7 |
+| ib1 | 24.2 | 22.6 | 12.3 | 11.2 |
+| ib2 | 25.0 | 7.8 | 1.7 | 2.0 |
+
+At 150 MHz wp looked like about 160 fF to ground, so MW's 300 fF lowers its
+impedance by a factor of 2.6; a 1 pF probe in its place took only another
+0.1 to 0.2 dB off the peaks (set wp_1p of probe.tsv). The other bias nodes
+are left as drawn. On the repaired core no held node
+moves the largest response by more than 0.33 dB, and none makes a peak
+above 40 MHz (`tclsh study/allpass/probe.tcl w6-k6x1-4`, the committed
+sizes): the largest response now sits at the bottom of the band, where code
+15 is still within ten times its f0.
+
+| repaired core, probe | tt, code 0 | tt, code 15 | slow_cold, code 15 | fast_hot, code 15 |
+|---|---|---|---|---|
+| none | 0.70 / 0.73 | 0.25 / 0.28 | 0.39 / 0.43 | 0.17 / 0.20 |
+| all eight bias nodes held | 0.59 / 0.61 | 0.43 / 0.46 | 0.41 / 0.44 | 0.35 / 0.38 |
+| wp held | 0.64 / 0.67 | 0.07 / 0.10 | 0.18 / 0.21 | -0.05 / -0.02 |
+| bp1 and bp2 held | 0.65 / 0.68 | 0.54 / 0.57 | 0.60 / 0.64 | 0.50 / 0.54 |
+
+### Choice of the sizes
+
+The d3 capacitor and the lead pull against loop_hf_peak. More capacitance
+flattens the outputs but slows the loop, and ix1 on the loop bench then
+rises near 40 MHz at fast_hot, code 15. Every variant was built and run
+whole (`tclsh study/allpass/hf.tcl`, ac, loop, thd and step at the lock
+corners, study/allpass/hf.tsv). Largest figure over the three corners:
+
+| variant | d3 capacitor | lead | well capacitor | core_hf_peak (dB) | loop_hf_peak (dB) | gain_app (dB) | gain_codes (dB) | thd_app (%) |
+|---|---|---|---|---|---|---|---|---|
+| before | none | 16.25/0.6 | none | 11.87 | 0.91 | 0.39 | 0.84 | 1.84 |
+| c1-4 | 4 x 3/1 | 16.25/0.6 | none | 2.24 | 0.90 | 0.44 | 0.84 | 1.85 |
+| c1-6 | 6 x 3/1 | 16.25/0.6 | none | 1.46 | 1.01 | 0.61 | 1.13 | 1.85 |
+| c1-8 | 8 x 3/1 | 16.25/0.6 | none | 0.68 | 1.10 | 0.43 | 0.84 | 1.86 |
+| c1-10 | 10 x 3/1 | 16.25/0.6 | none | 0.92 | 1.14 | 0.62 | 0.96 | 1.89 |
+| c1-12 | 12 x 3/1 | 16.25/0.6 | none | 0.61 | 1.18 | 0.58 | 0.91 | 1.91 |
+| c1-8-w13 | 8 x 3/1 | 13/0.6 | none | 0.80 | 1.00 | 0.39 | 0.84 | 1.85 |
+| k5x1-4 | 4 x 5/1 | 13/0.6 | none | 0.96 | 0.95 | 0.39 | 0.84 | 1.87 |
+| w6-k5x1-5 | 5 x 5/1 | 13/0.6 | 6 x 4/1.5 | 0.67 | 0.98 | 0.39 | 0.84 | 1.93 |
+| w6-c1-8 | 8 x 3/1 | 13/0.6 | 6 x 4/1.5 | 0.64 | 1.00 | 0.39 | 0.84 | 1.89 |
+| w6-k6x1-4, committed | 4 x 6/1 | 13/0.6 | 6 x 4/1.5 | 0.73 | 0.97 | 0.39 | 0.84 | 1.88 |
+| w4-k6x1-4 | 4 x 6/1 | 13/0.6 | 4 x 4/1.5 | 0.71 | 0.97 | 0.39 | 0.84 | 1.90 |
+
+The figures do not follow the capacitance smoothly: c1-6 and c1-10 read
+worse than c1-8 and c1-12. The d3 capacitor shares its row with the bias
+devices XMB1, XMB3, XMB7 and XMB12, so each size moves them and their
+wiring, and the wiring of the bias nodes moves the response at the band
+edge by a few tenths of a dB (the probes above). The committed sizes keep
+0.27 dB to core_hf_peak and 0.03 dB to loop_hf_peak. Seven and nine
+fingers of the lead could not be tried: the generator then shorts ib2 to
+vss (see Still missing).
+
+## Recovery on the core
+
+The recover bench (xschem/tb_recover.sch, wigwag/recover.tcl) runs the core
+on its own bias with the DAC stand-in. An .ic holds node cap at vss or vdd
+at the start of a 20 us transient at codes 0, 8 and 15, and the bench
+reads how far cap and iin end from vcm; the post script fails a run whose
+node did not start at its rail. Rows core_recovery_cap and
+core_recovery_iin (at most 100 mV) stand beside the loop bench's rows. In
+`signoff run` they read 4.2, 5.5 and 1.6 mV for cap and 4.2, 4.9 and 3.3 mV
+for iin at tt, slow_cold and fast_hot, the rest point itself rather than a
+slow return: the runs from vss and from vdd end within a microvolt of each
+other.
 
 ## Mismatch with the lead
 
@@ -347,6 +470,11 @@ hand budget, which has no term for the lead, still predicts 14.5% for f0
 same, but the lead's own mismatch is now part of the draw, and no run split
 the change between the lead's tracking and its own mismatch. The four rows
 stay out of reach (doc/matching.md).
+
+With the d3 and well capacitors and the narrower lead (`signoff run`, the
+same 30 seeds) the spread narrows: gain of AP+ -3.98 to +4.35 dB and of AP-
+-3.32 to +3.94 dB, AP+ phase 73.2 to 109.6 degrees and AP- -106.2 to -69.7
+degrees, f0 sigma/mean 10.5%. No run separated the parts of this change.
 
 ## Earlier attempts with a drawn Rz
 
@@ -372,13 +500,15 @@ shortens both.
 
 ## Still missing
 
-- gain_codes (section Every code), out of reach with three attempts, and the
-  two crossings of section Lead.
-- The core's own response up to 1 GHz (section Response up to 1 GHz), the
-  next repair.
+- gain_codes (section Every code) at slow_cold and fast_hot, out of reach
+  with three attempts, and the two crossings of section Lead.
 - The reference and the DAC, which replace the ideal sources of the benches,
   and with them the supply and start-up rows.
 - The prediction from the sizing tool, and with it the fault on the nfet
   table.
-- The 80 uA peak-to-peak THD (stretch rows), 7% to 15%.
+- The 80 uA peak-to-peak THD (stretch rows), 8% to 15%.
 - The mismatch rows (doc/matching.md).
+- The generator draws the lead only with an even finger count: with 7 or 9
+  fingers the extracted core has ib2 shorted to vss (variants c1-8-l7 and
+  c1-8-l9 of an earlier version of study/allpass/hf_variants.tcl), so those
+  sizes could not be judged.

@@ -153,10 +153,10 @@ Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequ
 
 | corner | code 0 (dB at MHz) | code 8 | code 15 | node cap (mV) | node iin (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.35 at 36 | 0.73 at 121 | 0.91 at 144 | 3.9 | 3.1 |
-| slow_cold | 0.29 at 38 | 0.54 at 127 | 0.63 at 153 | 5.9 | 5.7 |
-| fast_hot | 0.34 at 31 | 0.72 at 97 | 0.90 at 113 | 1.3 | 4.8 |
+| tt | 0.48 at 35 | 0.56 at 62 | 0.83 at 31 | 3.9 | 3.1 |
+| slow_cold | 0.39 at 37 | 0.49 at 30 | 0.76 at 30 | 5.9 | 5.7 |
+| fast_hot | 0.48 at 30 | 0.70 at 52 | 0.97 at 39 | 1.3 | 4.8 |
 
-The worst response is 0.91 dB at tt.
+The worst response is 0.97 dB at fast_hot.
 
 <!-- tables end -->
