@@ -360,11 +360,13 @@ named by its variant.
      - The lead's width and length are chosen with both named crossings
        inside the window, from the ac bench at 19 crossings of the
        specification's ranges (study/allpass/crossings.toml).
-     - The lead study (study/allpass/lead.tcl drawn, outside CI): −0.31 dB
+     - The lead study (study/allpass/lead.tcl, variant lead-only, outside CI): −0.31 dB
        at ff, 1.89 V, 125 °C, R and C high and +0.46 dB at ss, 1.71 V,
        125 °C, R and C low, at code 8; the worse one is a row of the study's
        configuration (crossing_gain_app and crossing_gain_apn), and the
-       crossings that miss are listed in signoff/pending.
+       crossings that miss are listed in signoff/pending. With the fix of
+       DR15 (rerun of variant drawn): −0.41 dB and +0.32 dB at the same two
+       crossings.
    * - DR21
      - The lead reopens the response up to 1 GHz.
      - medium

@@ -12,7 +12,12 @@ proc ::lead::variant {name text edits {benches {}}} {
     dict set variants $name [dict create text $text edits $edits benches $benches]
 }
 
+# The width and length variants below edit the committed sizes. Their rows
+# in lead.tsv were run before the d3 and well capacitors of
+# study/allpass/hf.tcl, on the sizes that lead-only names in full.
 ::lead::variant drawn "the committed sizes" {}
+::lead::variant lead-only "the committed lead of 16.25/0.6 um before the d3 and well capacitors" \
+    {{cccii1 groups compensation} {3 1 0} {allpass well_capacitor} {4 1.5 0} {allpass lead} {16.25 0.6 8}}
 
 foreach width {70 80 90 100 105 110 115 120 130} {
     ::lead::variant n$width "nfet $width/0.5 in 8 fingers" \

@@ -1,4 +1,5 @@
 # Ideal probes on copies of the allpass core: tclsh study/allpass/probe.tcl VARIANT [SET ...]
+# or tclsh study/allpass/probe.tcl --impedance VARIANT [NODE ...]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -18,6 +19,9 @@ namespace eval ::probe {
     # the repair of the response up to 1 GHz
     variable mirror_deck before
     variable mirror_codes {0 15}
+    # node impedance
+    variable impedance_code 15
+    variable impedance_frequencies {1e6 10e6 30e6 150e6}
 }
 
 # Each capacitor is {cell node other farads}
@@ -149,6 +153,16 @@ proc ::probe::signoff_folder {root variant corner} {
     return [file join $root build study hf $variant {*}$spec $corner]
 }
 
+# The signoff ac folder of a variant at a corner and its extracted cells as
+# {folder cells}; the folder must hold the bench too
+proc ::probe::bench {root variant corner} {
+    set folder [signoff_folder $root $variant $corner]
+    foreach file {run.sp cells.spice} {
+        needed $root [file join $folder $file] "run tclsh study/allpass/hf.tcl $variant first"
+    }
+    return [list $folder [text [file join $folder cells.spice]]]
+}
+
 # Every run of a variant as {set corner folder deck cells codes file}
 proc ::probe::runs {root variant names} {
     variable corners
@@ -156,11 +170,7 @@ proc ::probe::runs {root variant names} {
     variable sets
     set runs {}
     foreach corner $corners {
-        set folder [signoff_folder $root $variant $corner]
-        foreach file {run.sp cells.spice} {
-            needed $root [file join $folder $file] "run tclsh study/allpass/hf.tcl $variant first"
-        }
-        set cells [text [file join $folder cells.spice]]
+        lassign [bench $root $variant $corner] folder cells
         set control [control $codes "dec 200 30e6 1e9" [concat [parts app i(vapp)] [parts apn i(vapn)]] \
             {app_re app_im apn_re apn_im} hf]
         set deck [deck [file join $folder run.sp] $control]
@@ -204,6 +214,84 @@ proc ::probe::mirror_runs {root names} {
     return $runs
 }
 
+# The vector of node as the bench sees it. A port of the core is read on the
+# net the bench ties it to (ib1 and ib2 are ports), any other node in xdut.
+proc ::probe::voltage {deck cells node} {
+    set lines [split $cells \n]
+    lassign [block $lines allpass] first
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]
+    set index [lsearch -exact -nocase $ports $node]
+    if {$index < 0} {
+        return "v(xdut.$node)"
+    }
+    set instance [lsearch -inline -nocase -regexp [split $deck \n] {^xdut\s}]
+    if {$instance eq ""} {
+        error "probe: the bench has no instance xdut of the allpass core"
+    }
+    return "v([lindex [regexp -all -inline {\S+} $instance] $index+1])"
+}
+
+# The AC part of every independent source taken out, so that only our own
+# source drives. The signoff bench drives iin with ac 1.
+proc ::probe::silent {deck} {
+    set source {(?i)\s+ac(?=\s|$)(\s+(\{[^\}]*\}|[-+.0-9]\S*)){0,2}}
+    return [join [lmap line [split $deck \n] {
+        if {[regexp -nocase {^[vi]\S*\s} $line]} {
+            regsub $source $line {}
+        } else {
+            set line
+        }
+    }] \n]
+}
+
+# The deck and cells that put 1 A of AC into node and write |v(node)| over
+# frequency to impedance_CODE.txt
+proc ::probe::impedance_deck {path cells node} {
+    variable impedance_code
+    set cells [inserted $cells allpass [list "Iz 0 $node dc 0 ac 1"]]
+    set deck [text $path]
+    set lines [list "let z = mag([voltage $deck $cells $node])"]
+    set control [control $impedance_code "dec 20 1e6 1e9" $lines z impedance]
+    return [list [silent [deck $path $control]] $cells]
+}
+
+proc ::probe::nodes {nodes} {
+    variable grounds
+    foreach node $nodes {
+        if {![dict exists $grounds $node]} {
+            error "probe: no bias node '$node'; the nodes are [join [dict keys $grounds] {, }]"
+        }
+    }
+    return [expr {[llength $nodes] > 0 ? [lsort -unique $nodes] : [dict keys $grounds]}]
+}
+
+# Every impedance run of a variant as {node corner folder deck cells codes file}
+proc ::probe::impedance_runs {root variant nodes} {
+    variable corners
+    variable impedance_code
+    set runs {}
+    foreach corner $corners {
+        lassign [bench $root $variant $corner] folder cells
+        foreach node $nodes {
+            lassign [impedance_deck [file join $folder run.sp] $cells $node] deck driven
+            lappend runs [list $node $corner [file join $root build study probe $variant impedance $node $corner] \
+                $deck $driven $impedance_code impedance]
+        }
+    }
+    return $runs
+}
+
+# |Z| in kOhm at each of the impedance frequencies
+proc ::probe::impedances {path} {
+    variable impedance_frequencies
+    set table [::wigwag::measure::read_columns probe $path {frequency z}]
+    set frequencies [dict get $table frequency]
+    set magnitudes [dict get $table z]
+    return [lmap frequency $impedance_frequencies {
+        format %.2f [expr {[::wigwag::measure::at $frequencies $magnitudes $frequency] / 1e3}]
+    }]
+}
+
 # Peak in the band as {dB MHz} and the value at 30 MHz of every output of a
 # wrdata file, each output as its real and imaginary part
 proc ::probe::peaks {path outputs} {
@@ -226,7 +314,7 @@ proc ::probe::peaks {path outputs} {
 
 # Values of a table row. The schematic rows hold the mirror ratio in the apn
 # columns, because zp1 of CCCII1 drives apn.
-proc ::probe::values {path variant} {
+proc ::probe::values {variant path} {
     if {$variant eq "schematic"} {
         lassign [peaks $path mirror] peak frequency start
         return [list - - $peak $frequency - $start]
@@ -235,62 +323,68 @@ proc ::probe::values {path variant} {
     return [list $app_peak $app_frequency $apn_peak $apn_frequency $app_start $apn_start]
 }
 
-proc ::probe::row {variant name corner code path} {
-    if {[catch {values $path $variant} values]} {
+# A row of width values from the command measure given the file, or an
+# error row
+proc ::probe::row {variant name corner code path {measure {}} {width 6}} {
+    if {$measure eq ""} {
+        set measure [list values $variant]
+    }
+    if {[catch {{*}$measure $path} values]} {
         regsub -all {\s+} $values { } values
-        set values [list "error: $values" - - - - -]
+        set values [list "error: $values" {*}[lrepeat [expr {$width - 1}] -]]
     }
     return [list $variant $name $corner $code {*}$values]
 }
 
-proc ::probe::order {row} {
-    variable sets
-    variable mirror_sets
+proc ::probe::order {names row} {
     variable corners
     lassign $row variant name corner code
-    return [format "%s %03d %d %02d" $variant [lsearch [concat [dict keys $sets] [dict keys $mirror_sets]] $name] \
-        [lsearch $corners $corner] $code]
+    return [format "%s %03d %d %02d" $variant [lsearch $names $name] [lsearch $corners $corner] $code]
 }
 
-# The table with the rows of the sets run replaced and the others kept
-proc ::probe::write {table rows} {
+# The table with the rows of the sets or nodes run replaced and the others
+# kept, under the generated-by line of command, the notes and the columns
+proc ::probe::rewrite {table rows names command notes columns} {
     set done [lsort -unique [lmap row $rows {lrange $row 0 1}]]
     set kept [lmap line [::variant::kept_lines $table {}] {
         set row [split $line \t]
         if {[lrange $row 0 1] in $done} continue
         set row
     }]
-    set all [lmap pair [lsort -dictionary -index 0 [lmap row [concat $kept $rows] {list [order $row] $row}]] {
+    set all [lmap pair [lsort -dictionary -index 0 [lmap row [concat $kept $rows] {list [order $names $row] $row}]] {
         lindex $pair 1
     }]
     set variants [lsort -unique [lmap row $all {lindex $row 0}]]
     set channel [open $table w]
-    puts $channel "# generated by tclsh study/allpass/probe.tcl VARIANT \[SET ...\], rows of [join $variants {, }]"
-    puts $channel "# In the schematic rows the apn columns hold |i(XMPCO1)/i(XM3)| of CCCII1 over its 10 kHz value."
-    puts $channel [join {variant set corner code app_db app_mhz apn_db apn_mhz app_30_db apn_30_db} \t]
+    puts $channel "# generated by $command, rows of [join $variants {, }]"
+    foreach note $notes {
+        puts $channel "# $note"
+    }
+    puts $channel [join $columns \t]
     foreach row $all {
         puts $channel [join $row \t]
     }
     close $channel
 }
 
-proc ::probe::main {root table arguments} {
-    if {[llength $arguments] < 1} {
-        error "usage: tclsh study/allpass/probe.tcl VARIANT \[SET ...\]"
-    }
-    set names [lassign $arguments variant]
-    set names [chosen $variant $names]
-    if {$variant eq "schematic"} {
-        set runs [mirror_runs $root $names]
-        set known $::probe::mirror_sets
-    } else {
-        set runs [runs $root $variant $names]
-        set known $::probe::sets
-    }
-    foreach name $names {
-        puts "probe: $variant $name ([dict get $known $name text])"
-    }
+proc ::probe::write {table rows} {
+    variable sets
+    variable mirror_sets
+    rewrite $table $rows [concat [dict keys $sets] [dict keys $mirror_sets]] \
+        "tclsh study/allpass/probe.tcl VARIANT \[SET ...\]" \
+        {{In the schematic rows the apn columns hold |i(XMPCO1)/i(XM3)| of CCCII1 over its 10 kHz value.}} \
+        {variant set corner code app_db app_mhz apn_db apn_mhz app_30_db apn_30_db}
+}
 
+proc ::probe::impedance_write {table rows} {
+    variable grounds
+    rewrite $table $rows [dict keys $grounds] "tclsh study/allpass/probe.tcl --impedance VARIANT \[NODE ...\]" {} \
+        {variant node corner code z1_kohm z10_kohm z30_kohm z150_kohm}
+}
+
+# Every run written to its folder and simulated, then measured into rows as
+# {failed rows}; measure and width as for row
+proc ::probe::measured {variant runs {measure {}} {width 6}} {
     set folders {}
     foreach run $runs {
         lassign $run name corner folder deck cells
@@ -312,7 +406,7 @@ proc ::probe::main {root table arguments} {
     foreach run $runs {
         lassign $run name corner folder deck cells codes file
         foreach code $codes {
-            set row [row $variant $name $corner $code [file join $folder ${file}_$code.txt]]
+            set row [row $variant $name $corner $code [file join $folder ${file}_$code.txt] $measure $width]
             if {[string match error:* [lindex $row 4]]} {
                 puts stderr "probe: $variant $name $corner code $code: [lindex $row 4]"
                 set failed 1
@@ -320,12 +414,50 @@ proc ::probe::main {root table arguments} {
             lappend rows $row
         }
     }
+    return [list $failed $rows]
+}
+
+proc ::probe::main {root table arguments} {
+    if {[llength $arguments] < 1} {
+        error "usage: tclsh study/allpass/probe.tcl VARIANT \[SET ...\]"
+    }
+    set names [lassign $arguments variant]
+    set names [chosen $variant $names]
+    if {$variant eq "schematic"} {
+        set runs [mirror_runs $root $names]
+        set known $::probe::mirror_sets
+    } else {
+        set runs [runs $root $variant $names]
+        set known $::probe::sets
+    }
+    foreach name $names {
+        puts "probe: $variant $name ([dict get $known $name text])"
+    }
+    lassign [measured $variant $runs] failed rows
     write $table $rows
     return $failed
 }
 
+proc ::probe::impedance {root table arguments} {
+    variable impedance_code
+    if {[llength $arguments] < 1} {
+        error "usage: tclsh study/allpass/probe.tcl --impedance VARIANT \[NODE ...\]"
+    }
+    set nodes [nodes [lassign $arguments variant]]
+    set runs [impedance_runs $root $variant $nodes]
+    puts "probe: impedance of [join $nodes {, }] in $variant at code $impedance_code"
+    lassign [measured $variant $runs impedances 4] failed rows
+    impedance_write $table $rows
+    return $failed
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {::probe::main $root [file join $here probe.tsv] $argv} failed]} {
+    if {[lindex $argv 0] eq "--impedance"} {
+        set command [list ::probe::impedance $root [file join $here impedance.tsv] [lrange $argv 1 end]]
+    } else {
+        set command [list ::probe::main $root [file join $here probe.tsv] $argv]
+    }
+    if {[catch $command failed]} {
         puts stderr $failed
         exit 1
     }

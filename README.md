@@ -17,18 +17,21 @@ with two size sets from design/sizes.tcl, laid out by a Magic generator
 doc/allpass.md) holds both conveyors, the MIM capacitor over the device
 rows with a lead that follows 1/gm of CCCII2 (a triode nfet gated by the
 IO2 diode, in place of the study's resistor), and the local bias that turns IO1 and IO2 into the conveyors' gate
-voltages; the generator lays it out whole. Its ac (10 kHz to 1 GHz, every
-code), thd and step benches run
+voltages, with a gate capacitor on CCCII1's d3 node and a pfet capacitor on
+the well wp that keep its outputs flat up to 1 GHz; the generator lays it
+out whole. Its ac (10 kHz to 1 GHz, every code, with the row core_hf_peak
+on the core's own outputs), thd, step and recover benches run
 on the extracted core with ideal sources standing in for the DAC, and their
 post scripts (wigwag/ac.tcl, thd.tcl, step.tcl) read the hand prediction in
-design/prediction.csv. A loop bench (xschem/tb_loop.sch) puts both extracted
+design/prediction.csv; the recover bench (wigwag/recover.tcl) holds node cap
+at a rail and lets it go on the core's own bias. A loop bench (xschem/tb_loop.sch) puts both extracted
 conveyors in the allpass loop, reads the response up to 1 GHz and checks
 that node cap comes back to vcm from either rail; its three rows are the
 project's own (signoff/phaser.toml). An mc bench (xschem/tb_mc.sch) runs the
 extracted core under the kit's mismatch over 30 fixed seeds; its gain and
 phase rows at 3 sigma are out of reach within the supply row, and
 doc/matching.md holds the hand budget, the mirror trade study and the
-core variants behind the chosen mirror sizes. Three planted faults in tests/faults/
+core variants behind the chosen mirror sizes. Four planted faults in tests/faults/
 must each make a row fail. The reference and DAC, the top cell and the
 sizing tool follow.
 
@@ -50,7 +53,11 @@ mc samples of the last `signoff run` (.ci/run does this too).
 The lead study runs outside CI from study/allpass/: `lead.tcl` builds lead
 variants and runs the ac bench at 19 crossings of the specification's
 ranges (crossings.toml), `report.tcl` and `attempts.tcl` type out its
-tables and attempt records.
+tables and attempt records. `hf.tcl` builds variants of the d3 and well
+capacitors and the lead and runs the ac, loop, thd and step benches at the
+lock corners (hf.tsv), and `probe.tcl` puts ideal probes on copies of a
+variant's extracted core (probe.tsv), or with `--impedance` reads the
+bias nodes' own impedance (impedance.tsv).
 
 ## Tools
 

@@ -289,6 +289,10 @@ and crossing_gain_codes in study/allpass/crossings.toml, which
 `signoff sim study/allpass/crossings.toml ac` judges) and are listed in
 signoff/pending; CI does not run them. The first is the loss below f0 of
 slow_cold, deeper with low passives.
+With the d3 and well capacitors and the 13 um lead (variant drawn, rerun
+after the repair of the response up to 1 GHz) the same two crossings read
+-0.62 dB and +0.503 dB, and the other seventeen stay inside the window at
+code 8.
 
 ## Every code
 
@@ -381,20 +385,20 @@ adds lag to the allpass loop and lifts the response near 60 to 80 MHz.
   inversion at every corner. It draws no current, and the core's supply at
   fast_hot, code 15, stays at 99.92 uA.
 
-Each node's own impedance, with 1 A of AC into it and iin open, on the
-extracted core at tt, code 15 (hand decks in build/, from the ac bench's
-deck of each run):
+Each node's own impedance, with 1 A of AC into it and no other AC source,
+on the extracted core at tt, code 15 (`tclsh study/allpass/probe.tcl
+--impedance before` and `w6-k6x1-4`, study/allpass/impedance.tsv):
 
 | node | 1 MHz (kOhm) | 30 MHz | 150 MHz | 150 MHz, repaired |
 |---|---|---|---|---|
 | wn | 289 | 65.4 | 18.6 | 14.3 |
 | wp | 268 | 24.9 | 6.5 | 2.5 |
-| vcp | 306 | 35.1 | 8.0 | 7.5 |
+| vcp | 306 | 35.0 | 8.0 | 7.5 |
 | vcn | 285 | 29.6 | 6.2 | 6.2 |
 | bp1 | 57.7 | 43.9 | 15.1 | 12.5 |
-| bp2 | 60.2 | 48.7 | 22.0 | 18.7 |
+| bp2 | 60.2 | 48.7 | 22.1 | 18.7 |
 | ib1 | 24.2 | 22.6 | 12.3 | 11.2 |
-| ib2 | 25.0 | 7.8 | 1.7 | 2.0 |
+| ib2 | 25.0 | 7.7 | 1.7 | 2.0 |
 
 At 150 MHz wp looked like about 160 fF to ground, so MW's 300 fF lowers its
 impedance by a factor of 2.6; a 1 pF probe in its place took only another
@@ -441,8 +445,8 @@ devices XMB1, XMB3, XMB7 and XMB12, so each size moves them and their
 wiring, and the wiring of the bias nodes moves the response at the band
 edge by a few tenths of a dB (the probes above). The committed sizes keep
 0.27 dB to core_hf_peak and 0.03 dB to loop_hf_peak. Seven and nine
-fingers of the lead could not be tried: the generator then shorts ib2 to
-vss (see Still missing).
+fingers of the 16.25 um lead could not be tried: extraction then finds ib2
+shorted to vss (see Still missing).
 
 ## Recovery on the core
 
@@ -508,7 +512,7 @@ shortens both.
   table.
 - The 80 uA peak-to-peak THD (stretch rows), 8% to 15%.
 - The mismatch rows (doc/matching.md).
-- The generator draws the lead only with an even finger count: with 7 or 9
-  fingers the extracted core has ib2 shorted to vss (variants c1-8-l7 and
-  c1-8-l9 of an earlier version of study/allpass/hf_variants.tcl), so those
-  sizes could not be judged.
+- A lead of 16.25 um fingers in an odd count (7 or 9) comes out of
+  extraction with ib2 shorted to vss, while 9 fingers of 13 um extract
+  cleanly (tests/lead_fingers.test, two listed misses). The cause in the
+  generator is not found yet, so those sizes could not be judged.
