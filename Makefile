@@ -20,7 +20,7 @@ BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice \
     build/benches/tb_ac.spice build/benches/tb_thd.spice build/benches/tb_step.spice \
     build/benches/tb_mc.spice build/benches/tb_recover.spice
 
-.PHONY: all views netlists layouts benches signoff test study characterise clean
+.PHONY: all views netlists layouts benches signoff test study characterise datasheet clean
 
 all: views
 	signoff run signoff/phaser.toml
@@ -57,7 +57,9 @@ build/benches/%.spice: xschem/%.sch xschem/conveyor.sym xschem/conveyor_zp.sym x
 	    -o build/benches --netlist_filename $*.spice $< > build/benches/$*.log 2>&1
 	test -s $@
 
-build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl layout/gds.tcl layout/%.place.tcl
+GENERATOR := $(addprefix layout/,generator.tcl netlist.tcl devices.tcl router.tcl drawing.tcl build.tcl gds.tcl)
+
+build/layout/%.gds: build/netlist/%.spice $(GENERATOR) layout/%.place.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $< layout/$*.place.tcl > build/layout/$*.magic.log 2>&1 \
 	    || { tail -20 build/layout/$*.magic.log; exit 1; }
@@ -66,7 +68,7 @@ build/layout/%.gds: build/netlist/%.spice layout/generator.tcl layout/build.tcl 
 
 # The allpass core is drawn flat, so the generator reads the conveyor
 # netlists as well.
-build/layout/allpass.gds: build/netlist/allpass.spice $(CONVEYORS:%=build/netlist/%.spice) layout/generator.tcl layout/build.tcl layout/gds.tcl layout/allpass.place.tcl
+build/layout/allpass.gds: build/netlist/allpass.spice $(CONVEYORS:%=build/netlist/%.spice) $(GENERATOR) layout/allpass.place.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl allpass $< layout/allpass.place.tcl $(CONVEYORS:%=build/netlist/%.spice) \
 	    > build/layout/allpass.magic.log 2>&1 || { tail -20 build/layout/allpass.magic.log; exit 1; }
@@ -90,3 +92,7 @@ clean:
 
 characterise: views
 	tclsh characterise/conveyor.tcl
+
+# The datasheet, the Results table of doc/allpass.md and signoff/pending from the last sign-off run
+datasheet:
+	tclsh doc/datasheet.tcl

@@ -3,10 +3,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source wigwag/corners.tcl
-source wigwag/figures.tcl
-source wigwag/doc.tcl
-source wigwag/hf.tcl
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::corners
+package require wigwag::figures
+package require wigwag::doc
+package require wigwag::hf
 
 set corners [dict keys [wigwag::corners::read signoff/phaser.limits.toml]]
 set gains {c1 {alpha1 alpha2 gamma} c2 {alpha1 alpha2}}

@@ -3,8 +3,9 @@
 # tclsh design/hand_prediction.tcl [OUTPUT]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag sizes.tcl]
-source [file join $root wigwag corners.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::sizes
+package require wigwag::corners
 
 # Rx2 in ohm at codes 0, 8 and 15, and alpha of the g2 output and beta at
 # code 8, from the conveyor bench on the extracted cccii2

@@ -1,36 +1,6 @@
-# Conveyor sizes of variant w2 of the conveyor study (doc/conveyor_study.md),
-# chosen from the study's variants and not written by the sizing tool, which
-# will write this file later.
-# Each group is a finger width and length in um and the fingers of one
-# unit, as drawn. Units are mirror units: an output of zero units is left out
-# of the drawing and the layout, and so is the turn where no z- output needs it.
-# Currents in A, the local bias voltages in V (loop wells forward biased
-# around vcm, cascode replica sources below the rails), the node capacitance
-# in F, and the lead as the finger width and length in um and the finger
-# count of the triode nfet from the capacitor's top plate to vss, gated by
-# the ib2 diode (study/allpass/lead.tcl chose 16.25/0.6 in 8 fingers, and
-# study/allpass/hf.tcl narrowed it to 13 um beside the d3 capacitor). The
-# well capacitor is a pfet from the well wp to vdd.
-# The source and sink replicas carry replica_share of IO with as few
-# fingers; the cascode replica carries cascode_share of one unit's current
-# and is that much longer.
-# The allpass core makes the bias of both conveyors from IO1 and IO2. Its
-# cascode gate and well branches run at one CCCII1 sink finger's current
-# (1 uA), so the drop and well resistors are res_high_po near 220 and
-# 300 kOhm at tt (995 Ohm per um at 0.35 um) for a 0.22 V drop and a 0.3 V
-# well bias. They are drawn as 16 and 22 bars in series, whose heads add
-# about 7%, so the lengths are that much shorter.
-# CCCII1's d3 node carries a gate capacitor to vss (compensation, 4 fingers
-# of 6/1): without it the follower loop of its p mirror rings near 300 MHz
-# and the core's outputs peak up to 12 dB near 150 MHz (study/allpass/hf.tcl).
-# CCCII2 has none, since on the extracted cells it only adds loop lag.
-# The n mirror units are one 2/0.5 finger, twice the gate area of the p
-# units, for matching (variant n2s of the core variants in doc/matching.md);
-# a larger p unit or mirror loads the follower loop past its peak row.
-# IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop.
-# The same current keeps the loop out of its latch: with node cap far from
-# vcm, CCCII1's g1 output (zp2) still carries more than CCCII2's g2 output.
+# Sizes of both conveyors and the allpass core (Allpass core, section Sizes)
 
+# Iu holds IO2 at code 8 at 11 x 1.0227e-7 A, its value when a was 3, for which C was sized
 set sizes {
     cccii1 {
         groups {

@@ -285,7 +285,8 @@ named by its variant.
        the core (recover bench). Fault tests/faults/no_d3_capacitor.patch.
      - Probe runs on the extracted core, section Response up to 1 GHz of
        doc/allpass.md (study/allpass/probe.tcl; study/allpass/hf.tcl for the
-       variants). Row core_hf_peak in signoff run: 0.73, 0.48 and 0.50 dB at
+       variants). Row core_hf_peak in signoff run at commit 21a668d: 0.73,
+       0.48 and 0.50 dB at
        tt, slow_cold and fast_hot (11.87, 11.14 and 8.43 dB before),
        loop_hf_peak 0.97 dB at worst, core_recovery_cap and
        core_recovery_iin 5.5 mV at worst. The fault fails core_hf_peak at

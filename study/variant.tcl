@@ -1,6 +1,7 @@
 # Size variants of the allpass core, each built in its own copy of the tree
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] wigwag sizes.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] wigwag]
+package require wigwag::sizes
 
 namespace eval ::variant {
     variable copied {Makefile design layout signoff wigwag xschem}

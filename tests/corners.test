@@ -1,7 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag corners.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::corners
 set limits [file join $root signoff phaser.limits.toml]
 
 test read-lock {the locked corners come back with their process and passives} {

@@ -1,6 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
-source [file join [file dirname [file dirname [file normalize [info script]]]] wigwag doc.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] wigwag]
+package require wigwag::doc
 
 test splice-replace {the lines between the markers are replaced, the rest kept} {
     set path [makeFile "# Title\n\nText.\n<!-- tables begin -->\nold\n<!-- tables end -->\nTail.\n" page.md]

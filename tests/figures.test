@@ -1,6 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
-source [file join [file dirname [file dirname [file normalize [info script]]]] wigwag figures.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] wigwag]
+package require wigwag::figures
 
 set line "conveyor tt: c1_rx_ohm=7130.6, c2_rx_ohm=6730.4, c1_beta=0.92917"
 

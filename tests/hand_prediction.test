@@ -2,7 +2,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design hand_prediction.tcl]
-source [file join $root wigwag prediction.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::prediction
 set data {bias {a 2 unit 1e-7}}
 set points {0 20000.0 8 5000.0 15 3000.0}
 

@@ -3,7 +3,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root study allpass lead.tcl]
 source [file join $root study allpass report.tcl]
-source [file join $root wigwag prediction.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::prediction
 
 # Figures of one corner as the ac post script prints them, every code's
 # deviation 0.1 dB unless deviations gives others as {output code value ...}

@@ -1,6 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
-source [file join [file dirname [file dirname [file normalize [info script]]]] wigwag measure.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] wigwag]
+package require wigwag::measure
 
 # Sampled waveform: fundamental 1, harmonics given as {order amplitude ...}
 proc wave {periods size harmonics} {

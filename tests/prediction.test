@@ -1,7 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag prediction.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::prediction
 
 # Predicted f0 of a corner and code: 1 MHz at code 0, 10% more each code,
 # and a corner factor so corners differ

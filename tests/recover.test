@@ -1,7 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag recover.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::recover
 
 set cases [file join $root tests cases recover]
 

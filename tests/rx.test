@@ -1,7 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag corners.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::corners
 cd $root
 
 # Rx of CCCII2 from the conveyor bench against the hand value from its

@@ -1,7 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag sizes.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::sizes
 set design [file join $root design sizes.tcl]
 
 # The design file with one replacement, written to a temporary file

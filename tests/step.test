@@ -1,7 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root wigwag step.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::step
 
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]

@@ -1,8 +1,9 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. wigwag measure.tcl]
-source [file join $here .. wigwag sizes.tcl]
+lappend ::auto_path [file join $here .. wigwag]
+package require wigwag::measure
+package require wigwag::sizes
 source [file join $here .. study conveyor candidates.tcl]
 source [file join $here .. study conveyor sizes.tcl]
 source [file join $here .. study conveyor score.tcl]

@@ -2,9 +2,11 @@
 # own f0 and the response up to 1 GHz, from the ac bench's files ac_CODE.txt
 # tclsh wigwag/ac.tcl [--prediction PATH] [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, the corner is $SIGNOFF_CORNER)
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] hf.tcl]
-source [file join [file dirname [file normalize [info script]]] prediction.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package require wigwag::hf
+package require wigwag::prediction
+package provide wigwag::ac 1.0
 
 namespace eval ::wigwag::ac {
     variable columns {frequency app_re app_im apn_re apn_im vin_re vin_im}
@@ -175,5 +177,5 @@ proc ::wigwag::ac::report {folder prediction corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    ::wigwag::measure::post ac $argv ::wigwag::ac::report 1
+    ::wigwag::measure::post ac $argv ::wigwag::ac::report -prediction
 }

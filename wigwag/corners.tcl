@@ -1,5 +1,7 @@
 # Lock corners and the ngspice model header of each
 
+package provide wigwag::corners 1.0
+
 namespace eval ::wigwag::corners {
     variable kit_library sky130A/libs.tech/combined/sky130.lib.spice
 }

@@ -1,5 +1,7 @@
 # ngspice decks of the studies: one folder, one deck and one thread per run
 
+package provide wigwag::decks 1.0
+
 namespace eval ::wigwag::decks {}
 
 # deck.cir in a fresh folder with its own .spiceinit

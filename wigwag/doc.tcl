@@ -1,5 +1,7 @@
 # Generated tables in committed documents
 
+package provide wigwag::doc 1.0
+
 namespace eval ::wigwag::doc {}
 
 proc ::wigwag::doc::row {cells} {

@@ -1,6 +1,8 @@
 # Figures printed by `signoff sim` for one bench and corner
 
-source [file join [file dirname [info script]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::figures 1.0
 
 namespace eval ::wigwag::figures {}
 

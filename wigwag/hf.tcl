@@ -2,7 +2,9 @@
 # AC files hf_CODE.txt (frequency, real and imaginary part of ix1 for 1 A in)
 # tclsh wigwag/hf.tcl [FOLDER]   (the folder defaults to $SIGNOFF_DIR)
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::hf 1.0
 
 namespace eval ::wigwag::hf {
     variable codes {0 8 15}
@@ -69,28 +71,16 @@ proc ::wigwag::hf::report {folder {missing error}} {
     return [list $lines $absent]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh wigwag/hf.tcl \[FOLDER\]"
-        exit 2
-    }
-    set folder [lindex $argv 0]
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            puts stderr "hf: give a folder or set SIGNOFF_DIR"
-            exit 2
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
-    if {[catch {::wigwag::hf::report $folder skip} result]} {
-        puts stderr $result
-        exit 1
-    }
-    lassign $result lines absent
-    if {[llength $lines] > 0} {
-        puts [join $lines \n]
-    }
+# Figure lines and a note on the codes without a response
+proc ::wigwag::hf::partial {folder} {
+    lassign [report $folder skip] lines absent
+    set notes {}
     if {[llength $absent] > 0} {
-        puts stderr "hf: no response for codes $absent, so no hf_peak_db; the loop rests away from vcm there"
+        lappend notes "hf: no response for codes $absent, so no hf_peak_db; the loop rests away from vcm there"
     }
+    return [list $lines $notes]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    ::wigwag::measure::post hf $argv ::wigwag::hf::partial -notes
 }

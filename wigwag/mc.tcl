@@ -1,7 +1,11 @@
 # Allpass figures of one mismatch sample from the mc bench's file mc.txt
 # tclsh wigwag/mc.tcl [--prediction PATH] [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, the corner is $SIGNOFF_CORNER)
 
-source [file join [file dirname [file normalize [info script]]] ac.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package require wigwag::prediction
+package require wigwag::ac
+package provide wigwag::mc 1.0
 
 namespace eval ::wigwag::mc {
     variable columns {frequency app_re app_im apn_re apn_im}
@@ -108,5 +112,5 @@ proc ::wigwag::mc::report {folder prediction corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    ::wigwag::measure::post mc $argv ::wigwag::mc::report 1
+    ::wigwag::measure::post mc $argv ::wigwag::mc::report -prediction
 }

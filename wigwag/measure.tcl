@@ -1,14 +1,16 @@
 # Measurements shared by the study decks and the bench post scripts
 
+package provide wigwag::measure 1.0
+
 namespace eval ::wigwag::measure {}
 
-# A finite number as ngspice or tclsh print it; nan and inf are refused
+# Finite number as ngspice prints it, not nan or inf
 proc ::wigwag::finite {value} {
     return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
 }
 
-# Columns of an ngspice wrdata file written with wr_singlescale and
-# wr_vecnames: a dict from vector name to its list of values.
+# Columns of a wrdata file by vector name (the deck sets wr_singlescale and
+# wr_vecnames)
 proc ::wigwag::measure::read_table {path} {
     if {![file readable $path]} {
         error "measure: no data file $path"
@@ -42,8 +44,7 @@ proc ::wigwag::measure::read_table {path} {
     return $columns
 }
 
-# The same for a file that must hold every column of names; an error names
-# the caller, the file and the first missing column
+# Columns of a wrdata file that must hold every one of names
 proc ::wigwag::measure::read_columns {caller path names} {
     set columns [read_table $path]
     foreach name $names {
@@ -54,9 +55,8 @@ proc ::wigwag::measure::read_columns {caller path names} {
     return $columns
 }
 
-# Harmonic amplitudes 1..count of a waveform over a whole number of periods,
-# from a single-bin DFT at each harmonic. Samples must be evenly spaced and
-# cover exactly the periods given (the last sample is not repeated).
+# Harmonic amplitudes 1 to count, a single-bin DFT each. The samples must be
+# evenly spaced over exactly the periods given, without the closing sample.
 proc ::wigwag::measure::harmonics {values periods {count 10}} {
     set size [llength $values]
     if {$periods < 1 || $size < 8 * $count * $periods} {
@@ -85,7 +85,7 @@ proc ::wigwag::measure::harmonics {values periods {count 10}} {
     return $amplitudes
 }
 
-# THD in percent: root sum of harmonics 2..count over the fundamental
+# THD in percent up to harmonic count
 proc ::wigwag::measure::thd {values periods {count 10}} {
     set amplitudes [harmonics $values $periods $count]
     set fundamental [lindex $amplitudes 0]
@@ -101,8 +101,7 @@ proc ::wigwag::measure::thd {values periods {count 10}} {
     return [expr {100.0 * sqrt($sum) / $fundamental}]
 }
 
-# The last stretch of a uniformly sampled waveform that spans the given number
-# of periods, without the closing sample
+# Last whole periods of a waveform, without the closing sample
 proc ::wigwag::measure::last_periods {times values frequency periods} {
     if {[llength $times] != [llength $values]} {
         error "measure: [llength $times] times for [llength $values] values"
@@ -122,7 +121,7 @@ proc ::wigwag::measure::last_periods {times values frequency periods} {
     return $tail
 }
 
-# Two equal lists of at least two finite numbers, or an error naming caller
+# Two equal lists of at least two numbers
 proc ::wigwag::measure::series {caller xs ys} {
     if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
         error "measure: $caller needs two equal lists of at least two points"
@@ -134,48 +133,47 @@ proc ::wigwag::measure::series {caller xs ys} {
     }
 }
 
-# Frequency where a phase curve (degrees, unwrapped) first crosses target,
-# interpolated linearly in log frequency
+# First crossing of a phase target in degrees, linear in log frequency
 proc ::wigwag::measure::crossing {frequencies phases target} {
     if {[llength $frequencies] != [llength $phases] || [llength $frequencies] < 2} {
         error "measure: crossing needs two equal lists of at least two points"
     }
-    set previous_f [lindex $frequencies 0]
-    set previous_p [lindex $phases 0]
-    foreach f [lrange $frequencies 1 end] p [lrange $phases 1 end] {
-        set below [expr {$previous_p - $target}]
-        set above [expr {$p - $target}]
+    set previous_frequency [lindex $frequencies 0]
+    set previous_phase [lindex $phases 0]
+    foreach frequency [lrange $frequencies 1 end] phase [lrange $phases 1 end] {
+        set below [expr {$previous_phase - $target}]
+        set above [expr {$phase - $target}]
         if {$below == 0} {
-            return $previous_f
+            return $previous_frequency
         }
         if {$below * $above < 0 || $above == 0} {
             set share [expr {double($below) / ($below - $above)}]
-            return [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+            return [expr {exp(log($previous_frequency) + $share * (log($frequency) - log($previous_frequency)))}]
         }
-        set previous_f $f
-        set previous_p $p
+        set previous_frequency $frequency
+        set previous_phase $phase
     }
     error "measure: the phase never crosses $target degrees"
 }
 
-# Phase in degrees of complex points, unwrapped from the first
+# Unwrapped phase in degrees of complex points
 proc ::wigwag::measure::unwrap {reals imaginaries} {
     set pi [expr {acos(-1)}]
-    set result {}
+    set phases {}
     set last {}
-    foreach re $reals im $imaginaries {
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+    foreach real $reals imaginary $imaginaries {
+        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
         if {$last ne ""} {
             while {$phase - $last > 180} {set phase [expr {$phase - 360}]}
             while {$phase - $last < -180} {set phase [expr {$phase + 360}]}
         }
-        lappend result $phase
+        lappend phases $phase
         set last $phase
     }
-    return $result
+    return $phases
 }
 
-# Value of a curve at x, linear in log x
+# Curve value at x, linear in log x
 proc ::wigwag::measure::at {xs ys x} {
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
         error "measure: $x lies outside the sweep"
@@ -192,9 +190,8 @@ proc ::wigwag::measure::at {xs ys x} {
     error "measure: $x lies outside the sweep"
 }
 
-# Margin above saturation of one device: vds beyond vdsat, negative when it
-# has left saturation. ngspice reports both of a pfet in its own sense (source
-# to drain), so the same rule holds for n and p.
+# Saturation margin, vds beyond vdsat. ngspice reports both of a pfet from
+# source to drain, so the same rule holds for n and p.
 proc ::wigwag::measure::margin {vds vdsat} {
     foreach value [list $vds $vdsat] {
         if {![::wigwag::finite $value]} {
@@ -204,9 +201,8 @@ proc ::wigwag::measure::margin {vds vdsat} {
     return [expr {$vds - abs($vdsat)}]
 }
 
-# The {key value} that wins among a list of keys and values, where better
-# compares a value with the best so far ({expr ...} on $new and $best);
-# ties keep the first. caller and what name it in a failure.
+# Winning {key value} of a key-value list. better is an expr command on $new
+# and $best, and a tie keeps the first.
 proc ::wigwag::measure::pick {caller pairs better what} {
     if {[llength $pairs] == 0 || [llength $pairs] % 2} {
         error "$caller: nothing to pick the $what from"
@@ -223,8 +219,7 @@ proc ::wigwag::measure::pick {caller pairs better what} {
     return $found
 }
 
-# The least, greatest and largest in size (with its sign) of named values,
-# as {name value}; ties keep the first
+# Least, greatest and largest in size, as {name value}
 proc ::wigwag::measure::least {values {caller measure}} {
     return [pick $caller $values {expr {$new < $best}} least]
 }
@@ -237,8 +232,7 @@ proc ::wigwag::measure::largest {values {caller measure}} {
     return [pick $caller $values {expr {abs($new) > abs($best)}} largest]
 }
 
-# The contiguous stretch of a sweep around centre where every value is at
-# least floor, as {low high}; empty when centre itself fails
+# Stretch around centre at or above floor, as {low high}
 proc ::wigwag::measure::window {xs values centre floor} {
     if {[llength $xs] != [llength $values] || [llength $xs] == 0} {
         error "measure: window needs two equal, non-empty lists"
@@ -264,37 +258,36 @@ proc ::wigwag::measure::window {xs values centre floor} {
     return [list [lindex $xs $low] [lindex $xs $high]]
 }
 
-# Rest points of a node from a swept pin: voltages rising, and the current the
-# circuit drives into the node at each. A point where that current falls
-# through zero is stable, one where it rises is not. Returns {voltage kind ...}.
+# Rest points of a swept node as {voltage stable|unstable ...}, from rising
+# voltages and the current the circuit drives into the node at each
 proc ::wigwag::measure::rest_points {voltages currents} {
     series rest_points $voltages $currents
     set points {}
-    set last_v {}
-    set last_i 0
+    set last_voltage {}
+    set last_current 0
     set zero {}
     set previous [lindex $voltages 0]
-    foreach v $voltages i $currents {
-        if {$v < $previous || ($v == $previous && $v != [lindex $voltages 0])} {
+    foreach voltage $voltages current $currents {
+        if {$voltage < $previous || ($voltage == $previous && $voltage != [lindex $voltages 0])} {
             error "measure: rest_points needs rising voltages"
         }
-        set previous $v
+        set previous $voltage
 
         # a run of exact zeros is one rest point, at its first sample
-        if {$i == 0} {
-            if {$zero eq ""} {set zero $v}
+        if {$current == 0} {
+            if {$zero eq ""} {set zero $voltage}
             continue
         }
-        if {$last_i != 0 && ($last_i > 0) != ($i > 0)} {
+        if {$last_current != 0 && ($last_current > 0) != ($current > 0)} {
             if {$zero ne ""} {
-                set at $zero
+                set point $zero
             } else {
-                set at [expr {$last_v + double($last_i) / ($last_i - $i) * ($v - $last_v)}]
+                set point [expr {$last_voltage + double($last_current) / ($last_current - $current) * ($voltage - $last_voltage)}]
             }
-            lappend points $at [expr {$last_i > 0 ? "stable" : "unstable"}]
+            lappend points $point [expr {$last_current > 0 ? "stable" : "unstable"}]
         }
-        set last_v $v
-        set last_i $i
+        set last_voltage $voltage
+        set last_current $current
         set zero {}
     }
     return $points
@@ -306,11 +299,11 @@ proc ::wigwag::measure::gain_db {reals imaginaries} {
         error "measure: gain_db needs two equal, non-empty lists"
     }
     set gains {}
-    foreach re $reals im $imaginaries {
-        if {![::wigwag::finite $re] || ![::wigwag::finite $im]} {
-            error "measure: gain_db got '$re' '$im', not a number"
+    foreach real $reals imaginary $imaginaries {
+        if {![::wigwag::finite $real] || ![::wigwag::finite $imaginary]} {
+            error "measure: gain_db got '$real' '$imaginary', not a number"
         }
-        set magnitude [expr {hypot($re, $im)}]
+        set magnitude [expr {hypot($real, $imaginary)}]
         if {$magnitude == 0} {
             error "measure: gain_db got a zero magnitude"
         }
@@ -319,17 +312,17 @@ proc ::wigwag::measure::gain_db {reals imaginaries} {
     return $gains
 }
 
-# Flatness of a dB gain curve over f0/10 to 10*f0, as a dict: deviation is the
-# value of largest magnitude, loss the negated least value below f0, peak the
-# greatest value above f0. Each stretch counts its ends, interpolated.
+# Flatness of a dB gain curve from f0/10 to 10 f0, as a dict of the deviation
+# largest in size, the loss below f0 and the peak above it, with the band
+# ends interpolated
 proc ::wigwag::measure::band_split {frequencies values f0} {
     series band_split $frequencies $values
     set previous 0
-    foreach f $frequencies {
-        if {$f <= $previous} {
+    foreach frequency $frequencies {
+        if {$frequency <= $previous} {
             error "measure: band_split needs positive, rising frequencies"
         }
-        set previous $f
+        set previous $frequency
     }
     if {![::wigwag::finite $f0] || $f0 <= 0} {
         error "measure: band_split got '$f0', not a positive frequency"
@@ -343,9 +336,9 @@ proc ::wigwag::measure::band_split {frequencies values f0} {
     # points of each stretch, rising
     foreach {name from to} [list lower $low $f0 upper $f0 $high] {
         set points [list $from [at $frequencies $values $from]]
-        foreach f $frequencies value $values {
-            if {$f > $from && $f < $to} {
-                lappend points $f $value
+        foreach frequency $frequencies value $values {
+            if {$frequency > $from && $frequency < $to} {
+                lappend points $frequency $value
             }
         }
         lappend points $to [at $frequencies $values $to]
@@ -353,20 +346,20 @@ proc ::wigwag::measure::band_split {frequencies values f0} {
     }
 
     set deviation {}
-    foreach {f value} [concat $lower $upper] {
+    foreach {frequency value} [concat $lower $upper] {
         if {$deviation eq "" || abs($value) > abs($deviation)} {
             set deviation $value
         }
     }
-    set least [tcl::mathfunc::min {*}[lmap {f value} $lower {set value}]]
-    set peak [tcl::mathfunc::max {*}[lmap {f value} $upper {set value}]]
+    set least [tcl::mathfunc::min {*}[lmap {frequency value} $lower {set value}]]
+    set peak [tcl::mathfunc::max {*}[lmap {frequency value} $upper {set value}]]
 
     # Subtract rather than negate, so a flat curve reports a loss of 0.0 and
     # not -0.0.
     return [dict create deviation $deviation loss [expr {0.0 - $least}] peak $peak]
 }
 
-# The greatest sample with low <= x <= high, as {x value}; ties keep the first
+# Greatest sample from low to high, as {x value}
 proc ::wigwag::measure::peak {xs values low high} {
     if {[llength $xs] != [llength $values]} {
         error "measure: [llength $xs] points for [llength $values] values"
@@ -391,7 +384,7 @@ proc ::wigwag::measure::peak {xs values low high} {
     return $best
 }
 
-# Peak-to-peak of a waveform over the last window of the run
+# Peak-to-peak over the last window of the run
 proc ::wigwag::measure::ripple {times values window} {
     series ripple $times $values
     set previous [lindex $times 0]
@@ -425,9 +418,8 @@ proc ::wigwag::measure::ripple {times values window} {
 }
 
 # Y input conductance times Rx2 over the mirror gain, -Re(iy/ix)/gain, with
-# each current as {re im}. iy is the probe current into the Y lead and ix the
-# current into the X terminal held at AC ground, so a conductance that loads
-# Y gives a positive share.
+# each current as {real imaginary}. iy flows into Y and ix into X held at AC
+# ground, so a conductance that loads Y gives a positive share.
 proc ::wigwag::measure::conductance_share {iy ix gain} {
     foreach pair [list $iy $ix] {
         if {[llength $pair] != 2} {
@@ -442,19 +434,17 @@ proc ::wigwag::measure::conductance_share {iy ix gain} {
     if {![::wigwag::finite $gain] || $gain <= 0} {
         error "measure: conductance_share got '$gain', not a positive gain"
     }
-    lassign $iy a b
-    lassign $ix c d
-    set magnitude [expr {hypot($c, $d)}]
+    lassign $iy iy_real iy_imaginary
+    lassign $ix ix_real ix_imaginary
+    set magnitude [expr {hypot($ix_real, $ix_imaginary)}]
     if {$magnitude == 0} {
         error "measure: conductance_share got an ix of zero"
     }
-    set real [expr {($a * $c + $b * $d) / $magnitude / $magnitude}]
+    set real [expr {($iy_real * $ix_real + $iy_imaginary * $ix_imaginary) / $magnitude / $magnitude}]
     return [expr {-$real / $gain}]
 }
 
-# Figures of a post log as a dict: every line between the first and the
-# last that are not blank must be 'name = number', and every figure in
-# wanted must be there. label names the log in a failure.
+# Figures of a post log ('name = number' lines), with every one of wanted
 proc ::wigwag::measure::read_figures {path label {wanted {}}} {
     if {![file readable $path]} {
         error "no $label"
@@ -483,8 +473,7 @@ proc ::wigwag::measure::read_figures {path label {wanted {}}} {
     return $values
 }
 
-# Options --KEY VALUE of a command line over their defaults, a dict; an
-# odd list or an unknown key fails with the usage line
+# Options --KEY VALUE over their defaults
 proc ::wigwag::measure::options {arguments defaults usage} {
     if {[llength $arguments] % 2} {
         error $usage
@@ -499,13 +488,18 @@ proc ::wigwag::measure::options {arguments defaults usage} {
     return $options
 }
 
-# Command line of a bench post script as signoff runs it: [FOLDER], or with
-# prediction set [--prediction PATH] [FOLDER], the folder from SIGNOFF_DIR and
-# the corner from SIGNOFF_CORNER. Calls report with the folder (then the
-# prediction and the corner), prints its lines, and exits 2 on a wrong call
-# and 1, with one line on stderr, when the report fails.
-proc ::wigwag::measure::post {name arguments report {prediction 0}} {
+# Command line of a bench post script as signoff runs it. The folder defaults
+# to SIGNOFF_DIR, and with -prediction the corner comes from SIGNOFF_CORNER.
+# A wrong call exits 2 and a failed report 1, with one line on stderr. With
+# -notes the report returns {lines notes}, and the notes go to stderr.
+proc ::wigwag::measure::post {name arguments report args} {
     global env
+    foreach flag $args {
+        if {$flag ni {-prediction -notes}} {
+            error "post: unknown flag $flag"
+        }
+    }
+    set prediction [expr {"-prediction" in $args}]
     set usage "usage: tclsh wigwag/$name.tcl [expr {$prediction ? {[--prediction PATH] } : {}}]\[FOLDER\]"
     set path design/prediction.csv
     set folder {}
@@ -544,5 +538,15 @@ proc ::wigwag::measure::post {name arguments report {prediction 0}} {
         puts stderr $result
         exit 1
     }
-    puts [join $result \n]
+
+    set notes {}
+    if {"-notes" in $args} {
+        lassign $result result notes
+    }
+    if {[llength $result] > 0} {
+        puts [join $result \n]
+    }
+    foreach note $notes {
+        puts stderr $note
+    }
 }

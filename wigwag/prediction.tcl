@@ -1,6 +1,8 @@
 # Predicted f0 of every code and corner, from design/prediction.csv
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::prediction 1.0
 
 namespace eval ::wigwag::prediction {
     variable columns {corner code f0_hz}

@@ -1,7 +1,9 @@
 # Recovery of node cap on the allpass core, from the recover bench's file recover.txt
 # tclsh wigwag/recover.tcl [FOLDER]   (the folder defaults to $SIGNOFF_DIR)
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::recover 1.0
 
 namespace eval ::wigwag::recover {
     variable codes {0 8 15}

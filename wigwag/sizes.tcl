@@ -1,6 +1,8 @@
 # Size sets of the conveyor cells, read from design/sizes.tcl
 
-source [file join [file dirname [info script]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::sizes 1.0
 
 namespace eval ::wigwag::sizes {
     variable groups {nloop ploop source sink pmirror pcascode nmirror ncascode follower compensation}

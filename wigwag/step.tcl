@@ -1,7 +1,9 @@
 # Residual of AP+ and AP- after an input current step, from the step bench's files
 # tclsh wigwag/step.tcl [FOLDER]   (the folder defaults to $SIGNOFF_DIR)
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::step 1.0
 
 namespace eval ::wigwag::step {
     variable periods 20

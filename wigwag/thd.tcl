@@ -1,7 +1,9 @@
 # THD of AP+ and AP- for a sine at the measured f0, from the thd bench's files
 # tclsh wigwag/thd.tcl [FOLDER]   (the folder defaults to $SIGNOFF_DIR)
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+lappend ::auto_path [file dirname [file normalize [info script]]]
+package require wigwag::measure
+package provide wigwag::thd 1.0
 
 namespace eval ::wigwag::thd {
     variable periods 10

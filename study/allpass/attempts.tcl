@@ -4,7 +4,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root study variant.tcl]
-source [file join $root wigwag sizes.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::sizes
 source [file join $here lead_variants.tcl]
 source [file join $here report.tcl]
 

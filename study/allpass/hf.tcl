@@ -9,7 +9,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root study variant.tcl]
-source [file join $root wigwag measure.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::measure
 source [file join $here hf_variants.tcl]
 
 namespace eval ::hf {

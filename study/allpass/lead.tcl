@@ -11,8 +11,9 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root study variant.tcl]
-source [file join $root wigwag corners.tcl]
-source [file join $root wigwag measure.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::corners
+package require wigwag::measure
 source [file join $here lead_variants.tcl]
 
 namespace eval ::lead {

@@ -4,8 +4,9 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root study variant.tcl]
-source [file join $root wigwag hf.tcl]
-source [file join $root wigwag decks.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::hf
+package require wigwag::decks
 
 namespace eval ::probe {
     variable corners {tt slow_cold fast_hot}

@@ -1,7 +1,8 @@
 # Tables of study/allpass/lead.tsv for doc/allpass.md
 # tclsh study/allpass/report.tcl [TABLE]
 
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag measure.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag]
+package require wigwag::measure
 
 namespace eval ::lead::report {
     # the lock corners and the two crossings that the specification pairs

@@ -1,6 +1,7 @@
 # Study decks: the allpass loop and the lone conveyor
 
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag decks.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag]
+package require wigwag::decks
 
 namespace eval ::study {
     variable nodesets [dict create]

@@ -5,7 +5,8 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root wigwag measure.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::measure
 set build [file join $root build study conveyor ideal]
 file mkdir $build
 

@@ -7,8 +7,9 @@ source [file join $here candidates.tcl]
 source [file join $here sizes.tcl]
 source [file join $here benches.tcl]
 source [file join $here score.tcl]
-source [file join $root wigwag measure.tcl]
-source [file join $root wigwag doc.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::measure
+package require wigwag::doc
 set build [file join $root build study conveyor]
 set document [file join $root doc conveyor_study.md]
 set corners {tt slow_cold fast_hot}

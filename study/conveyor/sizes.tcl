@@ -83,7 +83,7 @@ proc ::study::derive {name base changes {about ""}} {
     dict set descriptions $name [list $base $about]
 }
 
-# Candidate 1 as planned: n half in moderate inversion, bodies at sources
+# Candidate 1 as first sized: n half in moderate inversion, bodies at sources
 ::study::variant 1a 1 {source source} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 8}} 4e-6 4.5e-6
 # Candidate 1 with both halves in forward-biased wells, in three gain settings
 ::study::variant 1f 1 {forward forward} {0.25 0.5 4} 0.5 {nloop {3 0.5 1} ploop {6.25 0.15 16}} 4e-6 4.5e-6

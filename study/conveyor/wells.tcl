@@ -4,7 +4,8 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root wigwag corners.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::corners
 set build [file join $root build study conveyor wells]
 file mkdir $build
 set corners [wigwag::corners::read [file join $root signoff phaser.limits.toml]]

@@ -3,9 +3,10 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root wigwag corners.tcl]
-source [file join $root wigwag decks.tcl]
-source [file join $root wigwag sizes.tcl]
+lappend ::auto_path [file join $root wigwag]
+package require wigwag::corners
+package require wigwag::decks
+package require wigwag::sizes
 source [file join $here pairs_fit.tcl]
 
 namespace eval ::matching::pairs {

@@ -1,6 +1,7 @@
 # Mismatch fit of device pairs, ngspice raw files and the kit's VT terms
 
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag measure.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag]
+package require wigwag::measure
 
 namespace eval ::matching {
     variable kit_models {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8}

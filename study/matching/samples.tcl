@@ -1,6 +1,7 @@
 # Figures of the samples of an mc run, as signoff sim leaves them
 
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag measure.tcl]
+lappend ::auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] wigwag]
+package require wigwag::measure
 
 namespace eval ::matching {}
 

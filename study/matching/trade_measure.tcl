@@ -1,6 +1,7 @@
 # Measurements of the mirror trade study
 
-source [file join [file dirname [file normalize [info script]]] .. .. wigwag measure.tcl]
+lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. .. wigwag]
+package require wigwag::measure
 source [file join [file dirname [file normalize [info script]]] pairs_fit.tcl]
 
 namespace eval ::trade {

@@ -71,6 +71,7 @@ bias nodes' own impedance (impedance.tsv).
 | KLayout | DRC, called by signoff | installed on the machine |
 | tclsh with tcllib | the tool, the study and the tests | Debian packages tcl and tcllib |
 | python3 | reading the TOML specification | Debian package python3 |
+| gnuplot | the datasheet's Bode plots | Debian package gnuplot-nox |
 | sky130A PDK | models, device generators and rule decks | $PDK_ROOT |
 
 .ci/run installs from Debian whatever of these is missing.
@@ -83,18 +84,32 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which also names the rows, cells and faults not
 built yet and the study limits we missed.
 
+## Results
+
+After `make`, the verdict is the last line of `signoff run` on the terminal
+and in build/signoff/phaser/report.json, and every row's figure per corner is
+in build/signoff/phaser/spec/values.csv (table.md beside it). The committed
+datasheet, doc/allpass_datasheet.md, holds the rows with their limits,
+figures and margins, the Bode plots of AP+ and AP- at codes 0, 8 and 15 for
+each corner and a picture of the layout (doc/datasheet/). `tclsh
+doc/datasheet.tcl` writes it from the last run, together with the Results
+table of doc/allpass.md and signoff/pending (from signoff/pending.in), and
+`tclsh doc/datasheet.tcl check` is the CI step that compares them with the
+run. On a fresh clone with 8 cores, `make` takes about 100 s: 7 s for the
+views and 86 s for `signoff run` (.ci/run, whose tests add about 40 s).
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| wigwag/ | Tcl package: corners, sizes loader, measurements, bench post scripts, the studies' deck writer and runner |
+| wigwag/ | Tcl packages, one a file (wigwag::measure is measure.tcl, indexed in pkgIndex.tcl): corners, sizes loader, measurements, bench post scripts, the studies' deck writer and runner |
 | design/ | sizes.tcl, the size sets of the conveyors and the core; prediction.csv and its generator |
 | study/conveyor/ | X-stage study decks and their report |
 | study/matching/ | mismatch study: device pairs, hand budget, mirror trade study, core variants and attempt records |
-| study/allpass/ | lead study: variants, crossings, their table and attempt records on the gain over every code |
+| study/allpass/ | lead study (variants, crossings, their table and attempt records on the gain over every code), the d3 and well capacitor variants (hf.tcl) and the ideal probes and node impedances (probe.tcl) |
 | study/variant.tcl | builds a copy of the tree with some sizes replaced, shared by the core and lead studies |
 | xschem/ | drawings, symbols and testbenches |
-| layout/ | Magic Tcl generator and the placement of each cell |
-| signoff/ | configuration, locked limits and the pending list |
+| layout/ | Magic Tcl generator (netlist and placement reading, kit device cells, channel router, drawing) and the placement of each cell |
+| signoff/ | configuration, locked limits, the pending list and its template pending.in |
 | tests/ | tcltest suites; faults/ holds the planted faults |
-| doc/ | study report, conveyor characterisation, allpass core, matching, design review table, CI time |
+| doc/ | study report, conveyor characterisation, allpass core and its generated datasheet (datasheet.tcl, datasheet/), matching, design review table, CI time |

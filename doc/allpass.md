@@ -84,6 +84,54 @@ draws 6 uA plus 1.5 IO2 in all, 2.0 to 2.9 uA more than the replicas of the
 conveyor benches (3 uA plus 2 IO2), since the cascode and well branches now
 run at 1 uA and the well bias is no longer an ideal source.
 
+## Sizes
+
+The sizes of both conveyors and of the core are kept in design/sizes.tcl.
+They are variant w2 of the conveyor study (Conveyor X-stage study, section
+Choice), picked by hand from the study's variants, and the sizing tool will
+write the file later.
+
+| entry | contents |
+|---|---|
+| groups | each device group of a conveyor as finger width and length in um and the fingers of one unit, as drawn |
+| units | mirror units of the X stage, the input branch, each output, the turn and the follower |
+| bias | IO1 in A for CCCII1, and the DAC offset a and the unit current Iu in A for CCCII2 |
+| local_bias | the well forward bias and the cascode drop in V, the replica size and its shares, and the drop and well resistors as width and length in um |
+| allpass | C in F, and the lead and the well capacitor as finger width and length in um and finger count |
+
+An output of zero mirror units is left out of the drawing and the layout,
+and so is the turn where no z- output needs it. The loop wells are forward
+biased around vcm, and the sources of the cascode replicas sit below the
+rails. The source and sink replicas carry
+replica_share of IO with as few fingers, and the cascode replica carries
+cascode_share of one unit's current and is that much longer.
+
+IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop. The
+same current keeps the loop out of its latch, because with node cap far from
+vcm CCCII1's g1 output (zp2) still carries more than CCCII2's g2 output.
+
+Iu is 1.12497e-7 A rather than a round 112.5 nA. The conveyor study ran
+CCCII2 at 4.5 uA at code 8, and with its input branch at Iq/4 that made
+IO2 = 1.125 uA at code 8, eleven steps of 1.0227e-7 A with a = 3. When a
+went to 2 we kept IO2 at code 8 at 11 × 1.0227e-7 A, the current C was
+sized for, so Iu is that current over 10.
+
+The cascode gate and well branches run at one CCCII1 sink finger's current
+(1 uA), so the drop and well resistors must be near 220 and 300 kOhm at tt
+for the 0.22 V drop and the 0.3 V well bias. res_high_po 0.35 um wide has
+995 Ohm per um, and the heads of the 16 and 22 bars add about 7%, so the
+drawn lengths of 207 and 285 um are that much shorter.
+
+The n mirror units are one 2/0.5 finger, twice the gate area of the p units,
+for matching (variant n2s of Allpass core under mismatch, section Choice). A
+larger p unit or p mirror loads the follower loop past loop_hf_peak.
+
+The compensation group is the gate capacitor on d3, 4 fingers of 6/1 um in
+CCCII1. CCCII2 has none, because there it only adds lag to the allpass loop.
+That capacitor, the lead's width of 13 um and the well capacitor, a pfet from
+the well wp to vdd, come from section Response up to 1 GHz, and the lead's
+length of 0.6 um in 8 fingers from section Lead.
+
 ## Layout
 
 The generator flattens the two conveyor instances into the core's own rows
@@ -96,9 +144,10 @@ left end of the top row, beside the plate: a metal2 bar joins its drain
 stripes and carries the via stack to metal4, which must keep its distance
 from the plate. Placed at the end of row 1, 2 or 3, under the plate, the
 generator stopped with "the via stack of m lies too near XCN" in each case
-(trial placements, not kept). The cell is 4522.3 um² (allpass.area_um2,
-row core_area, at most 12000 um²), 320.5 um² more than before the d3 and
-well capacitors (4201.8 um², and 4191.6 um² with Rz). `signoff extract
+(trial placements, not kept). The cell's area is row core_area of the
+Results table (allpass.area_um2, at most 12000 um²); the d3 and well
+capacitors added 320.5 um² to the 4201.8 um² before them (4191.6 um² with
+Rz). `signoff extract
 signoff/phaser.toml allpass` gives node cap 449 fF of wiring: 253 fF to m,
 beside the capacitor, and 196 fF to the rails and to the rows beneath the
 bottom plate (46 fF to vss, 24 fF to vdd, then iin 9.8 fF, vcm 7.9 fF,
@@ -161,33 +210,45 @@ and well capacitors (ac, thd, step, loop, recover and mc benches). The last
 column holds the figures of the same run before this repair, with the lead
 alone (the table of the previous version of this page):
 
+<!-- results begin -->
+
+The columns from row to fast_hot are written by `tclsh doc/datasheet.tcl` from the sign-off run, and the last column is typed.
+
 | row | limit | tt | slow_cold | fast_hot | before the repair |
-|---|---|---|---|---|---|
+| --- | --- | --- | --- | --- | --- |
 | gain_app (dB) | at most 0.5 | 0.15 | 0.39 | 0.20 | 0.28 / 0.39 / 0.28 |
 | gain_apn (dB) | at most 0.5 | 0.15 | 0.39 | 0.22 | 0.29 / 0.39 / 0.28 |
-| gain_codes (dB) | at most 0.5 | 0.37 | 0.84 | 0.68 | 0.56 / 0.84 / 0.67 |
 | phase_app (deg) | 84 to 96 | 89.1 | 88.4 | 90.2 | 88.9 / 88.3 / 90.1 |
 | phase_apn (deg) | -96 to -84 | -90.2 | -91.0 | -89.0 | -90.4 / -91.0 / -89.1 |
-| f0_ratio | at least 5 | 6.29 | 6.16 | 5.91 | 6.29 / 6.17 / 5.91 |
+| f0_ratio | at least 5 | 6.287 | 6.162 | 5.909 | 6.29 / 6.17 / 5.91 |
 | f0_monotonic | at least 1.01 | 1.051 | 1.042 | 1.049 | 1.051 / 1.043 / 1.049 |
-| f0_prediction (%) | at most 15 | 2.8 | 7.1 | 1.4 | 3.0 / 7.0 / 1.6 |
-| f0_design (MHz) | 1.8 to 2.2, tt only | 1.891 | | | 1.886 |
+| f0_prediction (%) | at most 15 | 2.78 | 7.07 | 1.40 | 3.0 / 7.0 / 1.6 |
+| f0_design (MHz) | 1.8 to 2.2, tt only | 1.891 |  |  | 1.886 |
 | thd_app (%) | at most 2 | 1.24 | 1.88 | 1.13 | 1.04 / 1.84 / 0.91 |
 | thd_apn (%) | at most 2 | 1.18 | 1.84 | 1.09 | 0.99 / 1.81 / 0.89 |
 | thd_app_80 (%), stretch | at most 2 | 10.55 | 14.78 | 8.12 | 9.99 / 14.70 / 7.48 |
 | thd_apn_80 (%), stretch | at most 2 | 10.25 | 14.93 | 7.91 | 9.76 / 14.89 / 7.35 |
+| core_area (um²) | at most 12000, the bounding box of allpass | 4522.3 |  |  | 4201.8 |
 | step_settle (%) | at most 1 | 0.04 | 0.05 | 0.02 | 0.12 / 0.15 / 0.02 |
+| f0_sigma, stretch | at most 0.05, tt, sigma/mean of 30 samples | 0.105 |  |  |  |
 | loop_hf_peak (dB) | at most 1 | 0.83 | 0.76 | 0.97 | 0.91 / 0.63 / 0.90 |
 | core_hf_peak (dB) | at most 1 | 0.73 | 0.48 | 0.50 | 11.87 / 11.14 / 8.43 |
 | loop_recovery_cap (mV) | at most 100 | 3.9 | 5.9 | 1.3 | 3.9 / 5.9 / 1.3 |
-| core_recovery_cap (mV) | at most 100 | 4.2 | 5.5 | 1.6 | |
-| core_recovery_iin (mV) | at most 100 | 4.2 | 4.9 | 3.3 | |
-| core_supply (uA) | at most 100 | 85.9 | 71.7 | 99.92 | 99.92 at fast_hot |
-| core_area (um²) | at most 12000 | 4522.3 | | | 4201.8 |
+| loop_recovery_iin (mV) | at most 100 | 3.1 | 5.7 | 4.8 |  |
+| core_recovery_cap (mV) | at most 100 | 4.2 | 5.5 | 1.6 |  |
+| core_recovery_iin (mV) | at most 100 | 4.2 | 4.9 | 3.3 |  |
+| gain_codes (dB) | at most 0.5 | 0.37 | 0.84 | 0.68 | 0.56 / 0.84 / 0.67 |
+| core_supply (uA) | at most 100 | 85.93 | 71.67 | 99.92 | 99.92 at fast_hot |
+| mc_gain_app (dB) | -0.5 to 0.5, tt, 3sigma of 30 samples | -3.98 to 4.35 |  |  |  |
+| mc_gain_apn (dB) | -0.5 to 0.5, tt, 3sigma of 30 samples | -3.32 to 3.94 |  |  |  |
+| mc_phase_app (deg) | 84 to 96, tt, 3sigma of 30 samples | 73.2 to 109.6 |  |  |  |
+| mc_phase_apn (deg) | -96 to -84, tt, 3sigma of 30 samples | -106.2 to -69.7 |  |  |  |
 
-The slower CCCII1 mirror raises thd_app at slow_cold by 0.04 points, which
-keeps 0.12 points to the row, and the narrower lead lowers the gain at
-code 8. gain_codes now meets its bound at tt, but not at slow_cold and
+<!-- results end -->
+
+The slower CCCII1 mirror raises thd_app at slow_cold by 0.04 points, and
+the narrower lead lowers the gain at code 8. The margins to every row are
+in the datasheet (Allpass core datasheet, section Specification). gain_codes now meets its bound at tt, but not at slow_cold and
 fast_hot (section Every code).
 
 The planted fault tests/faults/cccii2_x_half_width.patch halves CCCII2's X
@@ -382,8 +443,8 @@ adds lag to the allpass loop and lifts the response near 60 to 80 MHz.
   divider resistor of about 300 kOhm and the well's own capacitance put the
   well's pole near 10 MHz, so above it the loop devices' bodies followed the
   signal. The gate sits 1.1 V below vdd, so the capacitor stays in strong
-  inversion at every corner. It draws no current, and the core's supply at
-  fast_hot, code 15, stays at 99.92 uA.
+  inversion at every corner. It draws no current, and core_supply at
+  fast_hot, code 15, is the same as before the repair.
 
 Each node's own impedance, with 1 A of AC into it and no other AC source,
 on the extracted core at tt, code 15 (`tclsh study/allpass/probe.tcl
@@ -444,7 +505,9 @@ worse than c1-8 and c1-12. The d3 capacitor shares its row with the bias
 devices XMB1, XMB3, XMB7 and XMB12, so each size moves them and their
 wiring, and the wiring of the bias nodes moves the response at the band
 edge by a few tenths of a dB (the probes above). The committed sizes keep
-0.27 dB to core_hf_peak and 0.03 dB to loop_hf_peak. Seven and nine
+about 0.27 dB to core_hf_peak and about 0.03 dB to loop_hf_peak in this
+study's runs, a balance between the two rows rather than a wide margin on
+either. Seven and nine
 fingers of the 16.25 um lead could not be tried: extraction then finds ib2
 shorted to vss (see Still missing).
 
@@ -455,11 +518,10 @@ on its own bias with the DAC stand-in. An .ic holds node cap at vss or vdd
 at the start of a 20 us transient at codes 0, 8 and 15, and the bench
 reads how far cap and iin end from vcm; the post script fails a run whose
 node did not start at its rail. Rows core_recovery_cap and
-core_recovery_iin (at most 100 mV) stand beside the loop bench's rows. In
-`signoff run` they read 4.2, 5.5 and 1.6 mV for cap and 4.2, 4.9 and 3.3 mV
-for iin at tt, slow_cold and fast_hot, the rest point itself rather than a
-slow return: the runs from vss and from vdd end within a microvolt of each
-other.
+core_recovery_iin (at most 100 mV) stand beside the loop bench's rows
+(figures in the Results table). What they read is the rest point itself
+rather than a slow return: the runs from vss and from vdd end within a
+microvolt of each other.
 
 ## Mismatch with the lead
 
@@ -475,10 +537,9 @@ same, but the lead's own mismatch is now part of the draw, and no run split
 the change between the lead's tracking and its own mismatch. The four rows
 stay out of reach (doc/matching.md).
 
-With the d3 and well capacitors and the narrower lead (`signoff run`, the
-same 30 seeds) the spread narrows: gain of AP+ -3.98 to +4.35 dB and of AP-
--3.32 to +3.94 dB, AP+ phase 73.2 to 109.6 degrees and AP- -106.2 to -69.7
-degrees, f0 sigma/mean 10.5%. No run separated the parts of this change.
+With the d3 and well capacitors and the narrower lead (the same 30 seeds)
+the spread narrows; the mc rows and f0_sigma of the Results table hold the
+figures. No run separated the parts of this change.
 
 ## Earlier attempts with a drawn Rz
 

@@ -41,7 +41,7 @@ table below), so the p mirror of the X branch fits where a diode would not.
 
 | variant | what it is |
 |---|---|
-| 1a | candidate 1 as planned: the mixed translinear loop with a stacked input branch, the n half in moderate inversion (W/L 3/0.5), the p half in weak inversion (50/0.15), bodies at the sources |
+| 1a | candidate 1 as first sized: the mixed translinear loop with a stacked input branch, the n half in moderate inversion (W/L 3/0.5), the p half in weak inversion (50/0.15), bodies at the sources |
 | 1f | candidate 1 with both loop halves in wells forward biased by 0.3 V about vcm (p-well at vcm + 0.3 V inside deep n-well, n-well at vcm - 0.3 V), p half 100/0.15 |
 | 1f-paper | 1f with the paper's gains g1 = g2 = 1, g3 = 2 |
 | 1f-turn4 | 1f with the turns scaled 1:4 instead of 1:2 |

@@ -12,6 +12,17 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 
 The placement defaults to `layout/CELL.place.tcl`. The netlists after it hold the subcircuits that CELL instantiates, so the allpass core is built with `build/netlist/cccii1.spice` and `build/netlist/cccii2.spice` as well. The top cell and the device cells are written to `build/layout` as `.mag` files. A second Magic run, `layout/gds.tcl CELL` with the same options, then writes the whole hierarchy to `build/layout/CELL.gds`, which is the file to name as the layout in a signoff configuration. The GDS is written in a fresh session because Magic crashed while writing it in the session that drew the allpass core, for one size set (CCCII2's X devices at half width); the saved cells wrote cleanly. The last line of the output gives the size of the cell, the tracks in each channel and the number of feedthroughs. On an error the message starts with `layout:` and the exit status is 1.
 
+## Source files
+
+`layout/generator.tcl` holds the rules, each labelled with the SKY130 rule it follows, and the box helpers. It sources one file for each job of the generator:
+
+| File | Job |
+|---|---|
+| `netlist.tcl` | reads the subcircuit and the placement file |
+| `devices.tcl` | draws the kit's device cells and lines them up in groups with their rings and wells |
+| `router.tcl` | settles the pins, places the feedthroughs and assigns the channel tracks |
+| `drawing.tcl` | paints the planned cell in Magic and saves it |
+
 ## Netlist
 
 Every element of the subcircuit is an X instance of one of these:
