@@ -32,16 +32,28 @@ proc layout::finger_count {device} {
     return $best
 }
 
+# Rectangles of a saved cell by layer, in half-lambda units. Magic leaves out
+# the magscale line of a cell whose geometry all lies on whole lambdas, and
+# its coordinates are then in lambdas (an odd finger count of a kit device
+# can come out that way).
 proc layout::read_mag {path} {
     set channel [open $path]
     set layer ""
+    set factor 2
     set shapes [dict create]
     foreach line [split [read $channel] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {(2 * $numerator) % $denominator != 0} {
+                fail "$path: magscale $numerator $denominator is not a whole multiple of half lambdas"
+            }
+            set factor [expr {2 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+            dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $factor}}]
         }
     }
     close $channel

@@ -141,4 +141,14 @@ test placement-left-out {a group whose only device is left out is dropped, an em
         [catch {placement {substrate vss rows {{{n Xx1/XM1} {p Xx1/XM2} {empty}} {{r XRZ XRP}}}}} message] $message
 } -match glob -result {{n p} 1 {*group empty holds no device}}
 
+test read-mag-scale {a cell saved in lambdas reads at twice its numbers, one in half lambdas as written} {
+    set lambdas [makeFile "magic\ntech sky130A\ntimestamp 1\n<< ndiff >>\nrect -326 -10 326 10\n<< end >>" lambdas.mag]
+    set halves [makeFile "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n<< ndiff >>\nrect -326 -10 326 10\n<< end >>" halves.mag]
+    list [dict get [layout::read_mag $lambdas] ndiff] [dict get [layout::read_mag $halves] ndiff]
+} {{{-652 -20 652 20}} {{-326 -10 326 10}}}
+
+test read-mag-odd-scale {a magscale that is no whole multiple of half lambdas fails} -body {
+    layout::read_mag [makeFile "magic\ntech sky130A\nmagscale 1 4\n<< ndiff >>\nrect 0 0 4 4\n<< end >>" quarter.mag]
+} -returnCodes error -match glob -result {*magscale 1 4 is not a whole multiple of half lambdas}
+
 cleanupTests

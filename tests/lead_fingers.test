@@ -18,9 +18,9 @@ test lead-odd-13 {a lead of 9 fingers 13/0.6 um is extracted} -body {
     extracted lead13x9 {{allpass lead} {13 0.6 9}}
 } -match glob -result {{exit 0} *}
 
-# Listed misses (tests/misses.txt): a lead of 16.25 um fingers in an odd
-# count comes out of extraction with ib2 shorted to vss; the cause in the
-# generator is not found yet.
+# A lead of 16.25 um fingers in an odd count once came out of extraction
+# with ib2 shorted to vss: Magic saved that kit cell in lambdas, and the
+# generator read it at half its size and placed the resistors over it.
 test lead-odd-16-seven {a lead of 7 fingers 16.25/0.6 um is extracted} -body {
     extracted lead16x7 {{allpass lead} {16.25 0.6 7}}
 } -match glob -result {{exit 0} *}

@@ -22,8 +22,8 @@ foreach count {4 6 8 10 12} {
 }
 
 # the lead retuned with the CCCII1 capacitor: narrower or longer fingers
-# give it more resistance (16.25 um fingers in an odd count are extracted
-# with ib2 shorted to vss)
+# give it more resistance (16.25 um fingers in an odd count were extracted
+# with ib2 shorted to vss when this study ran)
 foreach {name count lead} {
     c1-8-w15 8 {15 0.6 8} c1-8-l65 8 {16.25 0.65 8} c1-8-w17 8 {17.5 0.6 8} c1-10-l65 10 {16.25 0.65 8}
     c1-8-w14 8 {14 0.6 8} c1-8-w13 8 {13 0.6 8} c1-8-w12 8 {12 0.6 8} c1-9-w14 9 {14 0.6 8}

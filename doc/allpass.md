@@ -507,9 +507,11 @@ wiring, and the wiring of the bias nodes moves the response at the band
 edge by a few tenths of a dB (the probes above). The committed sizes keep
 about 0.27 dB to core_hf_peak and about 0.03 dB to loop_hf_peak in this
 study's runs, a balance between the two rows rather than a wide margin on
-either. Seven and nine
-fingers of the 16.25 um lead could not be tried: extraction then finds ib2
-shorted to vss (see Still missing).
+either. Seven and nine fingers of the 16.25 um lead could not be tried in
+the study: extraction found ib2 shorted to vss, because Magic had saved
+that kit cell in lambdas and the generator read it at half its size and
+placed the resistors over it. The generator now reads the cell's scale
+(tests/lead_fingers.test).
 
 ## Recovery on the core
 
@@ -573,7 +575,3 @@ shortens both.
   table.
 - The 80 uA peak-to-peak THD (stretch rows), 8% to 15%.
 - The mismatch rows (doc/matching.md).
-- A lead of 16.25 um fingers in an odd count (7 or 9) comes out of
-  extraction with ib2 shorted to vss, while 9 fingers of 13 um extract
-  cleanly (tests/lead_fingers.test, two listed misses). The cause in the
-  generator is not found yet, so those sizes could not be judged.
