@@ -19,7 +19,7 @@ writes the Results table of the design note and the run's figures in the list of
 | --- | --- |
 | sign-off | signoff 1.6c, `signoff run signoff/phaser.toml` |
 | verdict | OPEN |
-| commit | 7d31c84 |
+| commit | b8ac957 |
 | this page | `tclsh doc/datasheet.tcl` |
 
 ## Corners
