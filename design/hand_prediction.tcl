@@ -27,7 +27,7 @@ set gains {
 # in series with the lead like C, and 196 fF to the rails and the rows
 # beneath the bottom plate. Both add to C at every corner.
 set plate 4.4911e-13
-set source_run "the CCCII2 table of doc/conveyor.md (characterise/conveyor.tcl, a = 2)"
+set source_run "the CCCII2 table of Conveyor cells (characterise/conveyor.tcl, a = 2)"
 
 # Rx2 between two measured codes, as a power of IO2 through both
 proc rx2 {points data code} {
@@ -72,7 +72,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set pi [expr {acos(-1)}]
 
     set lines [list \
-        "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the formula of doc/allpass.md with the conveyor's own gains, g2 = $gain." \
+        "# Hand calculation, not the sizing tool: predicted f0 = alpha2 beta2 g2 / (2 pi Rx2 C), the formula of Allpass core, section Prediction, with the conveyor's own gains, g2 = $gain." \
         "# Rx2 at codes 0, 8 and 15, alpha2 and beta2 at code 8 from $source_run; Rx2 between codes as a power of IO2." \
         "# C of the drawn cap_mim_m3_1 ($side um square) from an AC run at each corner's passives, plus [format %.0f [expr {$plate * 1e15}]] fF of wiring on node cap from signoff extract of the allpass layout." \
         "# Typed out by tclsh design/hand_prediction.tcl." \

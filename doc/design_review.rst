@@ -24,7 +24,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - tests/corners.test (the slow_cold and fast_hot headers carry the high
        and low passive files). Row f0_prediction at three corners against
        the hand prediction, whose C per corner comes from such a header
-       (design/hand_prediction.tcl, doc/allpass.md): 3.8%, 7.8% and 2.8% in
+       (design/hand_prediction.tcl, Allpass core): 3.8%, 7.8% and 2.8% in
        signoff run. The tool's C and R check: not run yet.
    * - DR2
      - Weak-inversion translinear loop: THD 11.7% at tt, 4.5 uA.
@@ -35,8 +35,8 @@ yet" means exactly that: the part that would show the fault does not exist.
        matched to them, mirror units 1.4/0.35) gives 1.03%, 1.27% and 0.76%
        at the three corners on schematic and 1.05%, 1.31% and 0.84% with the
        extracted cells, within the study's 1.5%.
-     - doc/conveyor_study.md (make study) and the extracted check in
-       doc/conveyor.md (study/conveyor/extracted.tcl). Rows thd_app and
+     - Conveyor X-stage study (make study) and the extracted check in
+       Conveyor cells (study/conveyor/extracted.tcl). Rows thd_app and
        thd_apn on the extracted allpass core (thd bench, signoff run): 1.05%,
        1.74% and 0.76% for AP+, within 2%. The 80 uA stretch rows miss
        (10.0%, 14.8% and 7.5%). The tool's THD model: not run yet.
@@ -47,7 +47,7 @@ yet" means exactly that: the part that would show the fault does not exist.
        80 mV at slow_cold. The least margin at code 15, input peak, is still
        15 mV against 100 mV in variant w2 (CCCII2's input-branch source);
        listed in signoff/pending.
-     - doc/conveyor_study.md (headroom table, make study). The tool's margin
+     - Conveyor X-stage study (headroom table, make study). The tool's margin
        check and the thd bench at slow_cold: not run yet.
    * - DR4
      - Mirror gain errors: a low-voltage p mirror gives 1.10 and 1.04, the gain
@@ -57,7 +57,7 @@ yet" means exactly that: the part that would show the fault does not exist.
        the upper X device's mirror is driven by a follower so its input can
        sit high. In the z+ connection abs(e1 + e3 - e2) is 0.13%, 0.01% and
        0.12% in variant w2.
-     - doc/conveyor_study.md (tracking table); the conveyor bench on the
+     - Conveyor X-stage study (tracking table); the conveyor bench on the
        extracted cells (make characterise). Gain rows on the extracted
        allpass core (ac bench, signoff run): 0.28, 0.39 and 0.28 dB for AP+
        against 0.5 dB with the lead of DR16 (0.85, 0.66 and 1.13 dB before
@@ -81,7 +81,7 @@ yet" means exactly that: the part that would show the fault does not exist.
        and 0.28 dB for AP+; before it 0.85, 0.66 and 1.13 dB, missed
        (0.72, 0.55 and 0.98 dB before the n mirror units grew for DR19);
        Rz lengths up to 6.0 um and a netlist without wiring still leave
-       0.66 dB or more at fast_hot (doc/allpass.md). The tool's response:
+       0.66 dB or more at fast_hot (Allpass core). The tool's response:
        not run yet.
    * - DR6
      - Phase rows read at the measured f0 pass a design 28% off.
@@ -89,7 +89,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - Phase rows read at the predicted f0; output-path lag at most 2 degrees.
        In variant w2 the largest, CCCII1's z- output (app), lags 0.66, 0.61
        and 0.81 degrees on schematic.
-     - doc/conveyor_study.md (lag table). wigwag/ac.tcl reads the phase at
+     - Conveyor X-stage study (lag table). wigwag/ac.tcl reads the phase at
        the predicted f0 of code 8 from design/prediction.csv, with
        tests/ac.test (bounds just past 84 and 96 degrees, AP+ and AP-
        swapped). Rows phase_app and phase_apn on the extracted core: 88.5,
@@ -104,7 +104,7 @@ yet" means exactly that: the part that would show the fault does not exist.
        target. The cell pass spent about 16 uA on IO1 against the loop lag.
        Iq/IO varies from 0.63 to 0.94 over the corners (20.3% about its
        mean); listed in signoff/pending.
-     - doc/conveyor_study.md (supply and Iq/IO tables). The supply row: not
+     - Conveyor X-stage study (supply and Iq/IO tables). The supply row: not
        run yet.
    * - DR8
      - Planted faults that could pass uncaught.
@@ -117,20 +117,20 @@ yet" means exactly that: the part that would show the fault does not exist.
      - CI time argument for 2 cores.
      - medium
      - CI time is measured, pinned to two cores, and recorded.
-     - doc/ci_time.md.
+     - CI time.
    * - DR10
      - Area budget that did not follow the sizing.
      - low
      - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl), and the capacitor lies over the device rows.
      - Row core_area: allpass is 4522.3 um² against 12000 um² (signoff
-       run, doc/allpass.md), 4201.8 um² before the d3 and well capacitors.
+       run, Allpass core), 4201.8 um² before the d3 and well capacitors.
 
 Second review of the architecture
 ---------------------------------
 
 A second reading of WigWag-Phaser architecture raised three more cases. Each was simulated in
-the conveyor study (`make study`, doc/conveyor_study.md) before it was
+the conveyor study (`make study`, Conveyor X-stage study) before it was
 entered here, and all three held for the architecture as written.
 
 .. list-table::
@@ -182,7 +182,7 @@ Review of the z+ connection
 ---------------------------
 
 The review of the second version of WigWag-Phaser architecture found four faults in the fixes it proposed.
-Each has a run in the conveyor study (`make study`, doc/conveyor_study.md),
+Each has a run in the conveyor study (`make study`, Conveyor X-stage study),
 named by its variant.
 
 .. list-table::
@@ -209,7 +209,7 @@ named by its variant.
        pass cut that lag and found that the gate capacitor on d3 only adds
        lag once the cells are extracted, so variant w2 has none and a
        shorter Rz (348 Ohm). The allpass core then took C to 5.9 pF and Rz
-       to 371 Ohm (doc/allpass.md); the loop bench reads 0.77, 0.71 and
+       to 371 Ohm (Allpass core); the loop bench reads 0.77, 0.71 and
        0.83 dB up to 1 GHz on the extracted cells, and the study loop of w2
        (at 348 Ohm) 0.78 dB at worst with Rz 1.3 times and no ripple.
      - Row loop_hf_peak (bench loop on the extracted cells, codes 0, 8 and
@@ -233,11 +233,11 @@ named by its variant.
        extracted cells. The extracted allpass core, at 371 Ohm and 5.9 pF,
        deviates by 1.13 dB at fast_hot (0.98 dB before the n mirror units
        grew for DR19), and Rz up to 6.0 um still leaves
-       0.70 dB there (doc/allpass.md). The lead of DR16 replaced Rz and
+       0.70 dB there (Allpass core). The lead of DR16 replaced Rz and
        meets the gain rows at the three corners.
      - Study variants s-r500, s-r700, s-r1000, s-r1400, s-po22, u and u-r2,
        the Rz C column of the variant table, and the cell pass table of
-       doc/conveyor_study.md.
+       Conveyor X-stage study.
    * - DR13
      - Longer devices do not cure CCCII2's Y input conductance at
        slow_cold: pfet 100/4 and nfet 50/4 leave Gcap Rx2/g2 at 6.39%
@@ -284,7 +284,7 @@ named by its variant.
        the lead narrows to 13/0.6 um. Recovery from the rails also runs on
        the core (recover bench). Fault tests/faults/no_d3_capacitor.patch.
      - Probe runs on the extracted core, section Response up to 1 GHz of
-       doc/allpass.md (study/allpass/probe.tcl; study/allpass/hf.tcl for the
+       Allpass core (study/allpass/probe.tcl; study/allpass/hf.tcl for the
        variants). Row core_hf_peak in signoff run at commit 21a668d: 0.73,
        0.48 and 0.50 dB at
        tt, slow_cold and fast_hot (11.87, 11.14 and 8.43 dB before),
@@ -305,7 +305,7 @@ named by its variant.
      - Rows gain_app and gain_apn in signoff run: 0.28, 0.39 and 0.28 dB for
        AP+ (0.85, 0.66 and 1.13 dB with Rz), loop_hf_peak 0.91 dB at worst;
        the study tables study/allpass/lead.tsv and lead_poly.tsv
-       (study/allpass/lead.tcl, run outside CI) in doc/allpass.md, section
+       (study/allpass/lead.tcl, run outside CI) in Allpass core, section
        Lead; tests/lead.test, tests/ac.test; the planted fault
        tests/faults/quarter_lead.patch, which must fail loop_hf_peak.
    * - DR17
@@ -343,7 +343,7 @@ named by its variant.
        The four rows stay open as out of reach: a hand budget and the
        speed-accuracy-power estimate put the mirrors they need beyond the
        core's 100 uA, and the bigger p units that narrow the gain spread
-       most lift loop_hf_peak (doc/matching.md).
+       most lift loop_hf_peak (Allpass core under mismatch).
      - Rows mc_gain_app, mc_gain_apn, mc_phase_app and mc_phase_apn in
        signoff run: −3.94 to +5.01 dB, −4.12 to +4.86 dB, 64.7 to 112.3°
        and −114.6 to −67.0°, f0 σ/mean 13.1%. The hand budget
@@ -374,7 +374,7 @@ named by its variant.
      - The lead comes before the high-frequency repair, which is judged with
        the lead in place. The lead's length was chosen with the core's own
        peak in view (L = 0.55 um read 1.5 dB more at code 15).
-     - The table of section Response up to 1 GHz of doc/allpass.md (signoff
+     - The table of section Response up to 1 GHz of Allpass core (signoff
        run, and commit e423417 with the same bench): the lead lifted code 15
        by 1.4 to 2.8 dB and code 8 by 0.4 to 1.5 dB. With the fix of DR15,
        judged with the lead in place, core_hf_peak reads 0.73 dB at worst in

@@ -184,7 +184,7 @@ gain_codes_db reads each code between a tenth and ten times its own
 measured f0, so that the band edges of codes 0 and 15 are judged where they
 are; every code's band must lie inside the sweep.
 rx1_ohm is the input resistance at f0/10 (3.68, 3.74 and 3.81 kOhm), close to
-the 3.80, 3.91 and 3.97 kOhm of CCCII1 alone in doc/conveyor.md.
+the 3.80, 3.91 and 3.97 kOhm of CCCII1 alone in Conveyor cells.
 
 ## Prediction
 
@@ -192,7 +192,7 @@ Until the sizing tool writes it, design/prediction.csv is a hand
 calculation of the formula above for every corner and code, typed out by
 design/hand_prediction.tcl. Rx2 at codes 0, 8 and 15 and α2 and β2 at code 8
 are the conveyor bench's figures on the extracted cccii2 (the CCCII2 table
-of doc/conveyor.md, characterise/conveyor.tcl), and Rx2 between those codes
+of Conveyor cells, characterise/conveyor.tcl), and Rx2 between those codes
 follows IO2 as a power law through them. C is the drawn capacitor measured
 by an AC run at each corner's passives, plus the 449 fF of wiring on node
 cap that `signoff extract` reports (section Layout). The lead is left out
@@ -363,7 +363,7 @@ code 15, a rise above f0), 0.84 dB at slow_cold (-0.84 at code 15) and
 0.67 dB at fast_hot (-0.67 at code 0); before the lead it was 1.06, 0.84 and
 1.44 dB. The losses lie below f0: they come from CCCII2's Y input
 conductance, the current of its input-branch source following node cap
-where that source has little headroom (doc/conveyor_study.md, Y input
+where that source has little headroom (Conveyor X-stage study, Y input
 conductance), and no lead acts below f0. At tt the rise at code 15 is, as
 we read it, lag that the lead cancels less well at the top code than at
 code 8.
@@ -534,10 +534,10 @@ lead: gain of AP+ -5.11 to +5.67 dB and of AP- -5.43 to +5.52 dB at mean and
 -67.0 before), f0 sigma/mean 11.1% (13.1% before), and 3 of 30 samples
 inside all four windows (1 of 30 before; study/matching/yield.tcl). The
 hand budget, which has no term for the lead, still predicts 14.5% for f0
-(doc/matching.md). The seeds are the
+(Allpass core under mismatch). The seeds are the
 same, but the lead's own mismatch is now part of the draw, and no run split
 the change between the lead's tracking and its own mismatch. The four rows
-stay out of reach (doc/matching.md).
+stay out of reach (Allpass core under mismatch).
 
 With the d3 and well capacitors and the narrower lead (the same 30 seeds)
 the spread narrows; the mc rows and f0_sigma of the Results table hold the
@@ -558,7 +558,7 @@ design/sizes.tcl and `signoff sim signoff/phaser.toml ac` (sweep to 100 MHz):
 | C 5.7 pF, Rz 1.8 um | 0.91 | 0.71 | 1.21 | f0 at tt 1.99 MHz |
 | C 5.9 pF, Rz 2.0 um, first placement | 0.82 | 0.63 | 1.12 | 3909.3 um² |
 | C 5.9 pF, Rz 2.0 um, CCCII2's X-stage nets shortened | 0.72 | 0.55 | 0.98 | 4215.4 um²; signoff run before the matching study |
-| the same, n mirror units one 2/0.5 finger for matching (doc/matching.md) | 0.85 | 0.66 | 1.13 | 4191.6 um²; signoff run |
+| the same, n mirror units one 2/0.5 finger for matching (Allpass core under mismatch) | 0.85 | 0.66 | 1.13 | 4191.6 um²; signoff run |
 
 Removing the wiring of CCCII2's node a alone (M1's drain and M3's gate, fed
 by the input branch at a quarter of the X current) took tt from 0.79 to
@@ -574,4 +574,4 @@ shortens both.
 - The prediction from the sizing tool, and with it the fault on the nfet
   table.
 - The 80 uA peak-to-peak THD (stretch rows), 8% to 15%.
-- The mismatch rows (doc/matching.md).
+- The mismatch rows (Allpass core under mismatch).

@@ -19,7 +19,7 @@ writes the Results table of the design note and the run's figures in the list of
 | --- | --- |
 | sign-off | signoff 1.6c, `signoff run signoff/phaser.toml` |
 | verdict | OPEN |
-| commit | b8ac957 |
+| commit | 98d4b49 |
 | this page | `tclsh doc/datasheet.tcl` |
 
 ## Corners

@@ -31,5 +31,5 @@ its download time.
 
 `make study` (71 minutes on seven cores for its first two passes),
 `make characterise` (about 1 minute) and the mismatch study of
-doc/matching.md (about 12 minutes on eight cores for the core variants) are
+Allpass core under mismatch (about 12 minutes on eight cores for the core variants) are
 not part of CI.

@@ -3,7 +3,7 @@
 The conveyor (CCCII) is drawn once, in xschem/cccii.sch, and built in two size
 sets from design/sizes.tcl: cccii1, the input conveyor biased by IO1, and
 cccii2, the tuning conveyor biased by IO2 from the DAC. The sizes are variant
-w2 of the conveyor study (doc/conveyor_study.md). The X stage is a mixed
+w2 of the conveyor study (Conveyor X-stage study). The X stage is a mixed
 translinear loop with a stacked input branch at a quarter of the X-stage
 current, both halves in forward-biased wells. I3, the current of the upper X
 device, is copied by a p mirror whose gate is driven by an nfet follower from
@@ -39,7 +39,7 @@ The gains are mirror unit ratios, each output's units over the mirror input's:
 | cccii2 | g2 = 1/2 (to cap) | g3 = 4 (to iin) | none | (2 + code) x 112.5 nA |
 
 g1 g3 = 2 g2, as the allpass connection needs. The bias inputs are driven by
-the allpass core's local bias (doc/allpass.md). The conveyor and loop
+the allpass core's local bias (Allpass core). The conveyor and loop
 benches drive them from ideal references through the same replica devices
 (wigwag::sizes::bench_replicas), with ideal sources for the cascode drops and
 the well bias, which the core makes with resistors.
@@ -95,7 +95,7 @@ tests/faults/quarter_lead.patch draws the lead with 2 of its 8 fingers and
 must fail the response row; in the fault run of `signoff run
 signoff/phaser.toml` the row read 2.27 to 3.35 dB. It
 replaces tests/faults/long_rz.patch, which drew Rz four times as long, since
-the allpass core no longer has an Rz (doc/allpass.md, section Lead). The
+the allpass core no longer has an Rz (Allpass core, section Lead). The
 issue that added the bench asked for a fault that removes the follower
 loop's damping, but w2 has no gate capacitor on d3 to remove: on the
 extracted cells that capacitor only added lag, and taking it out of variant

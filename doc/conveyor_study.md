@@ -89,7 +89,7 @@ cascode of CCCII1 is widened. The cost is about 0.14 points of THD at tt,
 0.2 degrees of lag on CCCII1's z- paths, and 38 mV (tt) and 33 mV
 (slow_cold) of quiescent margin on CCCII1's M3 cascode (PCI), because the wide
 cascode leaves its own drain less room. At slow_cold, code 15, that cascode keeps 55 mV at the input peak.
-The loop bench on the extracted cells (doc/conveyor.md) repeats the transient
+The loop bench on the extracted cells (Conveyor cells) repeats the transient
 check in sign-off.
 
 ## First pass: choice
@@ -378,7 +378,7 @@ study limits, on schematic:
 On the extracted cells the loop bench gives 0.70, 0.64 and 0.77 dB up to
 1 GHz, and study/conveyor/extracted.tcl moves the gain deviation at code 8 by
 0.32 dB at tt and 0.35 dB at fast_hot (to 0.55 and 0.81 dB) and THD by less
-than 0.1 point (doc/conveyor.md). With every bias 10% higher the conveyors
+than 0.1 point (Conveyor cells). With every bias 10% higher the conveyors
 draw 94.2 uA and their bias branches 7.3 uA, which leaves 8.5 uA of the
 110 uA target, and 18.5 uA of the 120 uA row, for the reference core, the DAC
 inputs, start-up and leakage; the reference must stay within that.

@@ -31,7 +31,7 @@ fixed seeds and judges the mean ± 3σ.
 | samples inside all four windows | | | 3 of 30 | 1 of 30 | 0 of 30 |
 
 The figures with the lead are from `signoff run signoff/phaser.toml` after
-the allpass core took its lead (doc/allpass.md, section Lead); the study
+the allpass core took its lead (Allpass core, section Lead); the study
 below was made before it. The figures before the lead are from the same
 command then, and those two columns also from `tclsh study/matching/core.tcl` (study/matching/core.tsv,
 variants drawn and before), which gave the same figures for the committed
@@ -270,7 +270,7 @@ price is 0.13 to 0.15 dB of nominal gain deviation at the top of the band,
 from the larger gate capacitance in the loop. That row is open already and
 is the lead's work. f0 at tt moved from 1.919 to 1.927 MHz. We reran the
 conveyor characterisation on the new cells (`make characterise`,
-doc/conveyor.md) and typed the prediction out again from it
+Conveyor cells) and typed the prediction out again from it
 (`tclsh design/hand_prediction.tcl`), and f0_prediction reads 3.8%, 7.8%
 and 2.8% at the three corners. drc, lvs and pex pass in `signoff run`.
 
