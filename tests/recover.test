@@ -51,10 +51,10 @@ test node-order {cap and iin each take their own worst run, whichever node is wo
     list [figures cap_worse] [figures iin_worse]
 } {{core_cap_offset_mv 64.4000 core_iin_offset_mv 18.7000} {core_cap_offset_mv 18.7000 core_iin_offset_mv 64.4000}}
 
-# By hand, cap is furthest from vcm at code 0 from vdd (37.1 mV below) and
+# Hand calculation: cap is furthest from vcm at code 0 from vdd (37.1 mV below) and
 # iin at code 8 from vss (21.3 mV below); the greatest signed offsets, 36.6
 # and 20.6 mV, would be a sign error.
-test known {a small file reads as worked out by hand} {
+test known {a small file reads as its hand calculation} {
     figures known
 } {core_cap_offset_mv 37.1000 core_iin_offset_mv 21.3000}
 

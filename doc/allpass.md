@@ -88,8 +88,8 @@ run at 1 uA and the well bias is no longer an ideal source.
 
 The sizes of both conveyors and of the core are kept in design/sizes.tcl.
 They are variant w2 of the conveyor study (Conveyor X-stage study, section
-Choice), picked by hand from the study's variants, and the sizing tool will
-write the file later.
+Choice), chosen from the study's variants and not written by the sizing
+tool, which will write the file later.
 
 | entry | contents |
 |---|---|
