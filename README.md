@@ -57,7 +57,9 @@ tables and attempt records. `hf.tcl` builds variants of the d3 and well
 capacitors and the lead and runs the ac, loop, thd and step benches at the
 lock corners (hf.tsv), and `probe.tcl` puts ideal probes on copies of a
 variant's extracted core (probe.tsv), or with `--impedance` reads the
-bias nodes' own impedance (impedance.tsv).
+bias nodes' own impedance (impedance.tsv). `tclsh study/reference/reference.tcl`
+compares candidate bias references for the coming ibias cell at the lock
+corners (reference.tsv, doc/reference_study.md).
 
 ## Tools
 
@@ -107,9 +109,10 @@ views and 86 s for `signoff run` (.ci/run, whose tests add about 40 s).
 | study/conveyor/ | X-stage study decks and their report |
 | study/matching/ | mismatch study: device pairs, hand budget, mirror trade study, core variants and attempt records |
 | study/allpass/ | lead study (variants, crossings, their table and attempt records on the gain over every code), the d3 and well capacitor variants (hf.tcl) and the ideal probes and node impedances (probe.tcl) |
+| study/reference/ | bias reference candidates for ibias, on schematic |
 | study/variant.tcl | builds a copy of the tree with some sizes replaced, shared by the core and lead studies |
 | xschem/ | drawings, symbols and testbenches |
 | layout/ | Magic Tcl generator (netlist and placement reading, kit device cells, channel router, drawing) and the placement of each cell |
 | signoff/ | configuration, locked limits, the pending list and its template pending.in |
 | tests/ | tcltest suites; faults/ holds the planted faults |
-| doc/ | study report, conveyor characterisation, allpass core and its generated datasheet (datasheet.tcl, datasheet/), matching, design review table, CI time |
+| doc/ | study report, conveyor characterisation, allpass core and its generated datasheet (datasheet.tcl, datasheet/), matching, the bias reference study, design review table, CI time |
