@@ -384,6 +384,54 @@ proc ::reference::resistance {length temperature} {
     return [expr {$body + $head / ($effective + 0.1558)}]
 }
 
+# IO1 and IO2 at each code as the sizes ask for them
+proc ::reference::targets {} {
+    global root
+    variable codes
+    set sizes [::wigwag::sizes::load [file join $root design sizes.tcl]]
+    set offset [dict get $sizes cccii2 bias a]
+    set unit [dict get $sizes cccii2 bias unit]
+    set targets [dict create io1 [dict get $sizes cccii1 bias io]]
+    foreach code $codes {
+        dict set targets io2_$code [expr {($offset + $code) * $unit}]
+    }
+    return $targets
+}
+
+# Output widths per candidate, set twice at tt so IO1 and IO2 are exact there
+proc ::reference::calibrate {names targets header folder jobs} {
+    variable candidates
+    set widths {}
+    foreach name $names {
+        set current [dict get $candidates $name current]
+        dict for {output target} $targets {
+            dict set widths $name $output [expr {[dict get $candidates $name mirror w] * $target / $current}]
+        }
+    }
+    foreach pass {1 2} {
+        set runs {}
+        foreach name $names {
+            set run [file join $folder width$pass $name]
+            ::wigwag::decks::write $run [deck $name tt $header [dict get $widths $name] op]
+            lappend runs $run
+        }
+        if {[catch {::wigwag::decks::run $runs $jobs} message]} {
+            fail $message
+        }
+        foreach name $names {
+            set values [results [file join $folder width$pass $name] [dict keys $targets]]
+            dict for {output target} $targets {
+                set current [dict get $values $output]
+                if {$current <= 0} {
+                    fail "$name: $output is $current A at tt, the reference did not start"
+                }
+                dict set widths $name $output [expr {[dict get $widths $name $output] * $target / $current}]
+            }
+        }
+    }
+    return $widths
+}
+
 proc ::reference::main {argv} {
     global root
     variable weak
@@ -396,14 +444,7 @@ proc ::reference::main {argv} {
     set folder [dict get $options folder]
     set jobs [dict get $options jobs]
 
-    set sizes [::wigwag::sizes::load [file join $root design sizes.tcl]]
-    set io1 [dict get $sizes cccii1 bias io]
-    set offset [dict get $sizes cccii2 bias a]
-    set unit [dict get $sizes cccii2 bias unit]
-    set targets [dict create io1 $io1]
-    foreach code $codes {
-        dict set targets io2_$code [expr {($offset + $code) * $unit}]
-    }
+    set targets [targets]
     set predicted [prediction [file join $root design prediction.csv]]
     set limits [::wigwag::corners::read [file join $root signoff phaser.limits.toml]]
     foreach corner $corner_names {
@@ -413,34 +454,7 @@ proc ::reference::main {argv} {
         dict set headers $corner [::wigwag::corners::header [dict get $limits $corner]]
     }
 
-    # Output widths, set twice at tt so IO1 and IO2 are exact there
-    foreach name [dict keys $candidates] {
-        set current [dict get $candidates $name current]
-        dict for {output target} $targets {
-            dict set widths $name $output [expr {[dict get $candidates $name mirror w] * $target / $current}]
-        }
-    }
-    foreach pass {1 2} {
-        set runs {}
-        foreach name [dict keys $candidates] {
-            set run [file join $folder width$pass $name]
-            ::wigwag::decks::write $run [deck $name tt [dict get $headers tt] [dict get $widths $name] op]
-            lappend runs $run
-        }
-        if {[catch {::wigwag::decks::run $runs $jobs} message]} {
-            fail $message
-        }
-        foreach name [dict keys $candidates] {
-            set values [results [file join $folder width$pass $name] [dict keys $targets]]
-            dict for {output target} $targets {
-                set current [dict get $values $output]
-                if {$current <= 0} {
-                    fail "$name: $output is $current A at tt, the reference did not start"
-                }
-                dict set widths $name $output [expr {[dict get $widths $name $output] * $target / $current}]
-            }
-        }
-    }
+    set widths [calibrate [dict keys $candidates] $targets [dict get $headers tt] $folder $jobs]
 
     # Every candidate, corner and kind
     set kinds {op zero bare held held_bare ramp10u ramp1m}
@@ -562,4 +576,7 @@ proc ::reference::main {argv} {
     puts [join $checks \n]
 }
 
-::reference::main $argv
+# stability.tcl sources this file for its cells and calibration
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    ::reference::main $argv
+}

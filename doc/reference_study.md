@@ -128,10 +128,8 @@ diode and the outputs sit at different VSD.
 vgs_cs has the widest margin of all at DC, but its loop rings. At the end of
 every start-up run its current lies anywhere between 0.9 uA and 6.8 uA, and
 it never settles in the 10 us ramp run. The loop has poles at y, at pg and at
-x, all in the MHz range. A separate tt run with an ideal capacitor showed
-that only about 5 pF from y to vss settles it, while 0.5 pF to 5 pF from x
-to y or from pg to y does not. A 5 pF nfet gate capacitor would be about
-600 um², so we did not pursue it.
+x, all in the MHz range. The script sizes no compensation for it, so we did
+not pursue it.
 
 ## Hand check
 
@@ -165,6 +163,79 @@ The start-up's own current when idle is the pfet stack's current, 0.108 uA
 at tt, 0.081 uA at slow_cold and 0.140 uA at fast_hot. kick sits within
 22 mV of vss at the operating point of every regulating candidate, at 36 mV
 for vgs_weak at fast_hot.
+
+## Loop stability
+
+In the VGS/R core the regulating loop is a negative-feedback loop. When
+the follower's gate y rises, x follows, MN1 sinks more current and pulls y
+back down. Around it runs a positive loop through the mirror. The larger
+current in R and MN2 pulls pg down, and MP2 then pushes more current into
+y. Per volt at x the first path takes gm1 R times the follower current from
+y and the second returns half of it, so the loop stays negative as long as
+gm1 R is above 1/2. At the operating point gm1 R lies between 3.6 and 7.6.
+
+We break the loop at the follower's gate, because every loop of the core
+passes through it. With MN2's gate held, no loop is left in the circuit. At
+MN1's gate this would not hold, since the pg-y-pg loop would stay closed with
+a gain above 1. The gain T is taken by Middlebrook's double injection (a
+voltage source from y to the gate and a current source into the gate, in two
+ac runs), which keeps MN2's gate load on y. T is the return ratio with the
+sign chosen so that a positive T is negative feedback, and the closed loop
+goes as 1/(1 + T). The phase margin is 180 degrees plus the phase of T at
+|T| = 1. The start-up and the output copies are in place, so pg carries its
+full gate load. The script also builds T by hand from the operating point's
+gm and gds, and that estimate agrees with the simulated T at 1 kHz within
+0.1 dB at every corner.
+
+From `tclsh study/reference/stability.tcl` (study/reference/stability.tsv,
+about 5 s with 6 jobs), with ac from 1 kHz to 1 GHz:
+
+| candidate | corner | T at 1 kHz (dB) | unity gain (MHz) | phase margin (deg) | gain margin (dB) | LC break: unity gain (MHz), margin (deg) |
+|---|---|---|---|---|---|---|
+| vgs_mid | tt | 35.7 | 30.1 | 51.1 | none to 1 GHz | 72.1, 40.4 |
+| vgs_mid | slow_cold | 36.0 | 35.1 | 51.4 | none to 1 GHz | 84.3, 40.4 |
+| vgs_mid | fast_hot | 33.8 | 20.7 | 55.8 | none to 1 GHz | 52.8, 42.8 |
+| vgs_weak | tt | 35.7 | 30.9 | 28.8 | 7.8 | 52.7, 18.4 |
+| vgs_weak | slow_cold | 36.2 | 37.5 | 27.8 | 7.7 | 64.0, 17.4 |
+| vgs_weak | fast_hot | 33.6 | 20.1 | 34.9 | 9.1 | 35.2, 22.8 |
+
+vgs_mid has at least 51 degrees of phase margin at every lock corner.
+vgs_weak has only 28 to 35 degrees, which is a concern. The start-up
+transients did not show this, because their ramps are slow next to a loop
+at 30 MHz. The dominant pole is at y, and the second one is at x, where
+MN1's gate hangs on the follower's source. vgs_weak puts a 40/1 gate on a
+10/1 follower, while vgs_mid has a 20/1 gate on a 20/1 follower, so the
+second pole of vgs_mid lies much higher. Capacitance added at x lowers
+that pole, so the wiring at x must be kept short in layout, and vgs_weak
+would need a capacitor from y to vss. The script does not sweep either yet.
+
+The LC break (1 GH from y to the gate, 1 F from the gate to the ac source)
+gives the same T at 1 kHz but drops MN2's gate from y. Its unity gain is
+therefore 1.7 to 2.5 times as high and its margin 10 to 13 degrees lower,
+so it is shown only for comparison. The script fails if the two breaks differ
+by more than 1 dB at 1 kHz.
+
+## Mismatch
+
+vgs_mid was run at slow_cold with the kit's mismatch (the ss_mm section,
+which sets MC_MM_SWITCH=1) for the seeds 1 to 30, one ngspice run per seed,
+with the same output widths as at nominal. The kit draws mismatch for the
+transistors and for res_high_po. The margin is taken as in the Results
+section, with 4 UT = 80 mV at -40 C.
+
+| quantity | nominal (Results) | mean | sigma | min | max |
+|---|---|---|---|---|---|
+| Iref (uA) | 2.082 | 2.081 | 0.009 | 2.063 | 2.095 |
+| IO1 (uA) | 2.080 | 2.078 | 0.034 | 2.010 | 2.155 |
+| xmn2 margin (mV) | 63 | 62.8 | 2.4 | 58.8 | 67.2 |
+
+The follower stays in saturation for every seed. It is the device with the
+least margin in each of them, and none of the 30 seeds falls below 0 mV. Its
+VDS moves between 139 mV and 148 mV. Even at 4.5 sigma the margin would
+still be about 52 mV, so the follower's headroom is set by the corner and
+not by mismatch. Iref spreads by only 0.45% (one sigma), because it is
+VGS/R with a large resistor and a 20/1 MN1. IO1 spreads by 1.7%, which is
+the mismatch between the 160/0.5 diode and its output copy.
 
 ## Effect on f0 and on the supply
 
@@ -206,11 +277,13 @@ We recommend the VGS/R reference sized as vgs_mid, with the 10/0.5 sense
 nfet in its start-up. It is the smallest change from vgs_low that regulates
 at all three lock corners, meets the fast_hot rule at 0.85 times tt, starts
 from every ramp and from the zero state, and keeps f0 at code 8 within 11%
-of the ideal-bias prediction. Its weak point is the follower at slow_cold,
-at 143 mV of VDS, which is 63 mV above 4 UT. If that proves too thin once
-mismatch and layout are in, vgs_weak gives 24 mV more at the cost of a
-further 4% fall at fast_hot. vgs_cs would free 0.4 V of headroom but needs
-about 5 pF of compensation. The beta multiplier is out, since it rises 44%
+of the ideal-bias prediction. Its loop has at least 51 degrees of phase
+margin. Its weak point is the follower at slow_cold, at 143 mV of VDS, which
+is 63 mV above 4 UT and never less than 59 mV over 30 mismatch samples. If
+that proves too thin once layout is in, vgs_weak gives 24 mV more at the cost
+of a further 4% fall at fast_hot, but its loop has only 28 to 35 degrees of
+phase margin and would need a capacitor from y to vss. vgs_cs would free
+0.4 V of headroom but rings without a compensation that is not sized yet. The beta multiplier is out, since it rises 44%
 at fast_hot.
 
 ## Not done yet
@@ -221,9 +294,10 @@ at fast_hot.
   in place of switched unit cells, so code 0 and the DAC's steps are not
   simulated. With the mirror at L = 0.5 um the DAC units must use the same
   length.
-- Mismatch of the reference, of its mirror and of the DAC units, and the
-  follower's slow_cold margin under mismatch.
-- Loop stability of vgs_mid as an ac loop-gain analysis. So far it rests on
-  the transients, which settle without ringing.
+- Mismatch at tt and fast_hot, and of the DAC units. Only vgs_mid at
+  slow_cold has been run with mismatch.
+- The compensation of vgs_weak at y, checked at every corner, if it is
+  chosen after all.
+- The loop gain with the layout's capacitance at x and y.
 - The core with the reference's currents in place of the ideal sources,
   for f0, the supply and the start-up bench.
