@@ -59,7 +59,8 @@ lock corners (hf.tsv), and `probe.tcl` puts ideal probes on copies of a
 variant's extracted core (probe.tsv), or with `--impedance` reads the
 bias nodes' own impedance (impedance.tsv). `tclsh study/reference/reference.tcl`
 compares candidate bias references for the coming ibias cell at the lock
-corners (reference.tsv, doc/reference_study.md).
+corners (reference.tsv, doc/reference_study.md), and `stability.tcl` beside it
+reads their loop gain and the follower margin under mismatch (stability.tsv).
 
 ## Tools
 
