@@ -6,7 +6,7 @@ lappend ::auto_path [file join $root wigwag]
 package require wigwag::measure
 package require wigwag::ac
 package require wigwag::doc
-package require csv
+package require wigwag::figures
 package require json
 package require sha256
 package require fileutil
@@ -91,31 +91,6 @@ print(json.dumps({"corners": corners, "rows": rows}))
     return $spec
 }
 
-# Lines of values.csv as {row where value unit}, in the file's order
-proc ::datasheet::read_values {path} {
-    set name [file tail $path]
-    set lines [split [string trim [text $path]] \n]
-    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
-        error "datasheet: $name does not begin with row,where,value,unit,netlist"
-    }
-    set values {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {::csv::split $line} cells] || [llength $cells] != 5} {
-            error "datasheet: $name line $number is not five cells"
-        }
-        lassign $cells row where value unit
-        if {![::wigwag::finite $value]} {
-            error "datasheet: $name line $number: $row at $where is '$value', not a number"
-        }
-        lappend values [list $row $where $value $unit]
-    }
-    if {[llength $values] == 0} {
-        error "datasheet: $name holds no figure"
-    }
-    return $values
-}
 
 # Figures of each row as a dict row -> {where value ...}. A row at corners
 # needs one figure at each of its corners; a row measured once (samples or a
@@ -633,7 +608,7 @@ proc ::datasheet::generate {root run config out} {
     }
 
     set template [text [file join $root signoff pending.in]]
-    set values [read_values [file join $run spec values.csv]]
+    set values [::wigwag::figures::values [file join $run spec values.csv] datasheet]
     set figures [figures $spec $values [pending_entries $template]]
     set pending [fill $template $spec $figures $run]
     write [file join $out signoff pending] $pending

@@ -2,6 +2,7 @@
 
 lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] wigwag]
 package require wigwag::sizes
+package require wigwag::figures
 
 namespace eval ::variant {
     variable copied {Makefile design layout signoff wigwag xschem}
@@ -12,6 +13,38 @@ namespace eval ::variant {
 proc ::variant::define {registry name text edits} {
     upvar #0 $registry variants
     dict set variants $name [dict create text $text edits $edits]
+}
+
+# Runs each named variant of the registry with runner (a command prefix
+# called with the variant's name, returning its rows) and writes the table
+# after every variant, so that a failed one loses nothing and the lines of
+# other variants stay. Returns the exit status, 1 when any variant failed.
+proc ::variant::run_table {label registry names runner table command header} {
+    upvar #0 $registry variants
+    if {[llength $names] == 0} {
+        set names [dict keys $variants]
+    }
+    foreach name $names {
+        if {![dict exists $variants $name]} {
+            puts stderr "$label: no variant '$name'"
+            return 1
+        }
+    }
+    set kept [kept_lines $table $names]
+    set status 0
+    foreach name $names {
+        puts "$label: $name"
+        if {[catch {{*}$runner $name} rows]} {
+            puts stderr "$label: $rows"
+            set status 1
+            continue
+        }
+        foreach row $rows {
+            lappend kept [join [list $name {*}$row] \t]
+        }
+        write_table $table $kept $command $header
+    }
+    return $status
 }
 
 # A variant table: the kept lines, each a tab-separated row whose first
@@ -48,20 +81,7 @@ proc ::variant::edited {data edits} {
 
 # Rows of one signoff values.csv as {row where value}
 proc ::variant::values {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set channel [open $path]
-    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
-    set result {}
-    foreach line $lines {
-        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]*),} $line -> row where value]} {
-            error "$path: unread line '$line'"
-        }
-        lappend result [list $row [string trim $where \"] $value]
-    }
-    return $result
+    return [lmap line [::wigwag::figures::values $path variant] {lrange $line 0 2}]
 }
 
 # A fresh copy of the tree in folder with the edited sizes, its views built.

@@ -12,7 +12,7 @@ set pending [::datasheet::pending_entries $template]
 
 proc figures {name} {
     global cases spec pending
-    return [::datasheet::figures $spec [::datasheet::read_values [file join $cases $name]] $pending]
+    return [::datasheet::figures $spec [::wigwag::figures::values [file join $cases $name] datasheet] $pending]
 }
 
 proc row {name} {

@@ -2,6 +2,7 @@
 
 lappend ::auto_path [file dirname [file normalize [info script]]]
 package require wigwag::measure
+package require csv
 package provide wigwag::figures 1.0
 
 namespace eval ::wigwag::figures {}
@@ -30,4 +31,36 @@ proc ::wigwag::figures::parse {text bench corner wanted} {
         }
     }
     return $result
+}
+
+# Lines of a sign-off values.csv as {row where value unit}, in the file's
+# order; caller names whose error it is
+proc ::wigwag::figures::values {path caller} {
+    set name [file tail $path]
+    if {![file readable $path]} {
+        error "$caller: cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "$caller: $name does not begin with row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {::csv::split $line} cells] || [llength $cells] != 5} {
+            error "$caller: $name line $number is not five cells"
+        }
+        lassign $cells row where value unit
+        if {![::wigwag::finite $value]} {
+            error "$caller: $name line $number: $row at $where is '$value', not a number"
+        }
+        lappend values [list $row $where $value $unit]
+    }
+    if {[llength $values] == 0} {
+        error "$caller: $name holds no figure"
+    }
+    return $values
 }

@@ -53,34 +53,11 @@ proc ::hf::rows {root name} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set table [file join $here hf.tsv]
     set action run
     if {[lindex $argv 0] eq "--collect"} {
         set action rows
         set argv [lrange $argv 1 end]
     }
-    set names [expr {[llength $argv] > 0 ? $argv : [dict keys $::hf::variants]}]
-    foreach name $names {
-        if {![dict exists $::hf::variants $name]} {
-            puts stderr "hf: no variant '$name'"
-            exit 1
-        }
-    }
-    set kept [::variant::kept_lines $table $names]
-
-    # the table is written after every variant, so a failed one loses nothing
-    set status 0
-    foreach name $names {
-        puts "hf: $name"
-        if {[catch {::hf::$action $root $name} rows]} {
-            puts stderr "hf: $rows"
-            set status 1
-            continue
-        }
-        foreach row $rows {
-            lappend kept [join [list $name {*}$row] \t]
-        }
-        ::variant::write_table $table $kept "tclsh study/allpass/hf.tcl" {variant figure corner value}
-    }
-    exit $status
+    exit [::variant::run_table hf ::hf::variants $argv [list ::hf::$action $root] \
+        [file join $here hf.tsv] "tclsh study/allpass/hf.tcl" {variant figure corner value}]
 }

@@ -120,35 +120,18 @@ proc ::lead::run {root name} {
     return $rows
 }
 
+# The rows of one variant, each error row also on stderr
+proc ::lead::reported {root name} {
+    set rows [run $root $name]
+    foreach row $rows {
+        if {[lindex $row 1] eq "error"} {
+            puts stderr "lead: $name, [lindex $row 0]: [lindex $row 2]"
+        }
+    }
+    return $rows
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set table [file join $here lead.tsv]
-    set names [expr {$argc > 0 ? $argv : [dict keys $::lead::variants]}]
-    foreach name $names {
-        if {![dict exists $::lead::variants $name]} {
-            puts stderr "lead: no variant '$name'"
-            exit 1
-        }
-    }
-
-    # earlier lines of other variants stay
-    set kept [::variant::kept_lines $table $names]
-
-    # the table is written after every variant, so a failed one loses nothing
-    set status 0
-    foreach name $names {
-        puts "lead: $name"
-        if {[catch {::lead::run $root $name} rows]} {
-            puts stderr "lead: $rows"
-            set status 1
-            continue
-        }
-        foreach row $rows {
-            lappend kept [join [list $name {*}$row] \t]
-            if {[lindex $row 1] eq "error"} {
-                puts stderr "lead: $name, [lindex $row 0]: [lindex $row 2]"
-            }
-        }
-        ::variant::write_table $table $kept "tclsh study/allpass/lead.tcl" {variant corner figure value}
-    }
-    exit $status
+    exit [::variant::run_table lead ::lead::variants $argv [list ::lead::reported $root] \
+        [file join $here lead.tsv] "tclsh study/allpass/lead.tcl" {variant corner figure value}]
 }

@@ -7,6 +7,7 @@ lappend ::auto_path [file join $root wigwag]
 package require wigwag::corners
 package require wigwag::decks
 package require wigwag::measure
+package require wigwag::prediction
 package require wigwag::sizes
 
 namespace eval ::reference {
@@ -109,21 +110,16 @@ proc ::reference::fail {message} {
     exit 1
 }
 
-proc ::reference::arguments {argv} {
-    global root
-    set options [dict create jobs 6 folder [file join $root build study reference] \
-        table [file join $root study reference reference.tsv]]
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || $value eq ""} {
-            fail "unknown or empty option '$key'"
-        }
-        dict set options $name $value
+# --jobs, --folder and --table over the defaults
+proc ::reference::arguments {argv defaults usage} {
+    if {[catch {::wigwag::measure::options $argv $defaults $usage} options]} {
+        fail $options
     }
-    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
         fail "--jobs must be a whole number from 1"
     }
-    return $options
+    return [dict create jobs $jobs folder [dict get $options --folder] table [dict get $options --table]]
 }
 
 # Reference core as deck lines; the resistor current runs through vres
@@ -358,26 +354,14 @@ proc ::reference::settle {folder ramp} {
     return [expr {max(0.0, $last - $ramp)}]
 }
 
-proc ::reference::prediction {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set table {}
-    foreach line [split $text \n] {
-        if {[string match #* $line] || [string match corner,* $line] || [string trim $line] eq ""} {
-            continue
-        }
-        lassign [split $line ,] corner code io2 rx2 capacitance f0
-        dict set table $corner $code $f0
-    }
-    return $table
-}
 
 # res_high_po at w 0.35 as the kit builds it: one head and the body with
 # its width bias and temperature coefficients
 proc ::reference::resistance {length temperature} {
     variable poly
-    dict with poly {}
+    foreach key {sheet head tc1 tc2 tnom width} {
+        set $key [dict get $poly $key]
+    }
     set effective [expr {$width - 0.001 - 0.0672 * max(0.69 - $width, 0)}]
     set delta [expr {$temperature - $tnom}]
     set body [expr {$sheet * ($length + 0.247) / $effective * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
@@ -440,12 +424,14 @@ proc ::reference::main {argv} {
     variable codes
     variable rx_exponent
     variable ceiling
-    set options [arguments $argv]
+    set options [arguments $argv [dict create --jobs 6 --folder [file join $root build study reference] \
+        --table [file join $root study reference reference.tsv]] \
+        "usage: tclsh study/reference/reference.tcl \[--jobs N\] \[--folder DIR\] \[--table PATH\]"]
     set folder [dict get $options folder]
     set jobs [dict get $options jobs]
 
     set targets [targets]
-    set predicted [prediction [file join $root design prediction.csv]]
+    set predicted [::wigwag::prediction::read_file [file join $root design prediction.csv]]
     set limits [::wigwag::corners::read [file join $root signoff phaser.limits.toml]]
     foreach corner $corner_names {
         if {![dict exists $limits $corner]} {

@@ -16,22 +16,6 @@ namespace eval ::stability {
     variable concern 45
 }
 
-proc ::stability::arguments {argv} {
-    global root
-    set options [dict create jobs 6 folder [file join $root build study stability] \
-        table [file join $root study reference stability.tsv]]
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || $value eq ""} {
-            ::reference::fail "unknown or empty option '$key'"
-        }
-        dict set options $name $value
-    }
-    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
-        ::reference::fail "--jobs must be a whole number from 1"
-    }
-    return $options
-}
 
 # The loop is broken at the follower's gate g2, which every loop of the
 # core passes through, so the broken circuit has no loop left and the
@@ -162,7 +146,7 @@ proc ::stability::figures {folder rows} {
     return $figures
 }
 
-# T at DC by hand from the small-signal parameters: the follower turns v(g2)
+# Hand calculation of T at DC from the small-signal parameters: the follower turns v(g2)
 # into a current i2 in R, MN1 sinks gm1 R i2 from y and MP2 returns
 # (gm_p2 / gm_p1) i2 to it through the diode, into the resistance at y
 proc ::stability::hand {op resistance} {
@@ -190,7 +174,9 @@ proc ::stability::main {argv} {
     variable names
     variable spread
     variable concern
-    set options [arguments $argv]
+    set options [::reference::arguments $argv [dict create --jobs 6 --folder [file join $root build study stability] \
+        --table [file join $root study reference stability.tsv]] \
+        "usage: tclsh study/reference/stability.tcl \[--jobs N\] \[--folder DIR\] \[--table PATH\]"]
     set folder [dict get $options folder]
     set jobs [dict get $options jobs]
 
@@ -214,7 +200,7 @@ proc ::stability::main {argv} {
             }
         }
     }
-    dict with spread {}
+    lassign [lmap key {name corner first last} {dict get $spread $key}] name corner first last
     set seeds {}
     for {set seed $first} {$seed <= $last} {incr seed} {
         lappend seeds $seed

@@ -183,8 +183,8 @@ ac runs), which keeps MN2's gate load on y. T is the return ratio with the
 sign chosen so that a positive T is negative feedback, and the closed loop
 goes as 1/(1 + T). The phase margin is 180 degrees plus the phase of T at
 |T| = 1. The start-up and the output copies are in place, so pg carries its
-full gate load. The script also builds T by hand from the operating point's
-gm and gds, and that estimate agrees with the simulated T at 1 kHz within
+full gate load. The script also makes a hand calculation of T from the operating
+point's gm and gds, and that estimate agrees with the simulated T at 1 kHz within
 0.1 dB at every corner.
 
 From `tclsh study/reference/stability.tcl` (study/reference/stability.tsv,
