@@ -18,7 +18,7 @@ NETLISTS := $(CONVEYORS:%=build/netlist/%.spice) build/netlist/allpass.spice
 LAYOUTS := $(CONVEYORS:%=build/layout/%.gds) build/layout/allpass.gds
 BENCHES := build/benches/tb_cccii.spice build/benches/tb_loop.spice \
     build/benches/tb_ac.spice build/benches/tb_thd.spice build/benches/tb_step.spice \
-    build/benches/tb_mc.spice build/benches/tb_recover.spice
+    build/benches/tb_mc.spice build/benches/tb_recover.spice build/benches/tb_powerup.spice
 
 .PHONY: all views netlists layouts benches signoff test study characterise datasheet clean
 

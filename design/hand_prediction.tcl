@@ -13,20 +13,20 @@ package require wigwag::corners
 # a = 2 and Iu = 112.5 nA). X2 follows Y2 by beta, which lengthens Rx2 to
 # Rx2 / beta in the loop, so beta enters the formula with alpha.
 set measured {
-    tt        {0 25969 8 6268.2 15 3978.1}
-    slow_cold {0 26819 8 6300.2 15 4026.1}
-    fast_hot  {0 23897 8 6302.2 15 4087.6}
+    tt        {0 26052 8 6316.5 15 4023.6}
+    slow_cold {0 26893 8 6340.8 15 4061.8}
+    fast_hot  {0 24014 8 6376.7 15 4167.9}
 }
 set gains {
-    tt        {alpha 1.0012 beta 0.95962}
-    slow_cold {alpha 1.0008 beta 0.93863}
-    fast_hot  {alpha 0.9881 beta 0.94774}
+    tt        {alpha 1.0022 beta 0.95942}
+    slow_cold {alpha 1.0011 beta 0.93846}
+    fast_hot  {alpha 0.99287 beta 0.94722}
 }
 # Wiring capacitance of node cap in the allpass layout, from signoff
 # extract signoff/phaser.toml allpass: 253 fF to net m, beside the MIM and
-# in series with the lead like C, and 196 fF to the rails and the rows
+# in series with the lead like C, and 200 fF to the rails and the rows
 # beneath the bottom plate. Both add to C at every corner.
-set plate 4.4911e-13
+set plate 4.531e-13
 set source_run "the CCCII2 table of Conveyor cells (characterise/conveyor.tcl, a = 2)"
 
 # Rx2 between two measured codes, as a power of IO2 through both

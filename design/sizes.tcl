@@ -15,7 +15,7 @@ set sizes {
     cccii2 {
         groups {
             nloop {1 0.5 1} ploop {6.25 0.2 2} source {4 0.5 2} sink {2 0.5 2}
-            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {2 0.5 1} ncascode {4 0.35 1}
+            pmirror {1.4 0.35 1} pcascode {4 0.35 1} nmirror {1.5 0.75 1} ncascode {2 0.35 1}
             follower {5 0.15 8} compensation {3 1 0}
         }
         units {xstage 4 input 2 zp1 1 zp2 8 zn 0 turn 0 follower 4}

@@ -15,6 +15,8 @@ namespace eval ::datasheet {
     variable command "tclsh doc/datasheet.tcl"
     variable name phaser
     variable codes {0 8 15}
+    variable thd_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    variable thd_limit 2
 
     # label, divisor and format of each unit, shared by every table
     variable units {
@@ -66,6 +68,7 @@ names = [corner["name"] for corner in corners]
 benches = {bench["name"] for part in found for bench in part.get("bench", [])}
 rows = [{
     "name": row["name"],
+    "figure": row["figure"],
     "min": row.get("min", ""),
     "max": row.get("max", ""),
     "unit": row.get("unit", ""),
@@ -73,7 +76,8 @@ rows = [{
     "stretch": int(row.get("stretch", False)),
     "out_of_reach": int(bool(row.get("out_of_reach"))),
     "corners": row.get("corners", names),
-    "once": int("samples" in row or row["figure"].split(".")[0] not in benches),
+    "once": int("statistic" in row or row["figure"].split(".")[0] not in benches),
+    "samples": row.get("samples", 0) if "statistic" not in row else 0,
 } for part in found for row in part.get("spec", [])]
 corners = [{key: corner.get(key, "") for key in ("name", "process", "vdd", "temp", "res", "cap")} for corner in corners]
 print(json.dumps({"corners": corners, "rows": rows}))
@@ -93,9 +97,10 @@ print(json.dumps({"corners": corners, "rows": rows}))
 
 
 # Figures of each row as a dict row -> {where value ...}. A row at corners
-# needs one figure at each of its corners; a row measured once (samples or a
-# cell figure) one or two figures at one place. Only a row that the pending
-# list names may have none.
+# needs one figure at each of its corners; a row that every mismatch sample
+# must meet keeps the worst sample of each corner; a row measured once (a
+# statistic of samples or a cell figure) one or two figures at one place.
+# Only a row that the pending list names may have none.
 proc ::datasheet::figures {spec values pending} {
     set rows [dict create]
     foreach row [dict get $spec rows] {
@@ -121,6 +126,9 @@ proc ::datasheet::figures {spec values pending} {
             continue
         }
         set pairs [dict get $found $name]
+        if {[dict get $row samples]} {
+            set pairs [sample_worst $row $pairs]
+        }
         if {[dict get $row once]} {
             set places [lsort -unique [dict keys $pairs]]
             if {[llength $pairs] > 4 || [llength $places] != 1} {
@@ -140,6 +148,28 @@ proc ::datasheet::figures {spec values pending} {
             }
         }
         dict set result $name $pairs
+    }
+    return $result
+}
+
+# The worst sample of each corner, from places "CORNER sample N"; every
+# corner must hold the row's count of samples
+proc ::datasheet::sample_worst {row pairs} {
+    set name [dict get $row name]
+    set grouped [dict create]
+    foreach {where value} $pairs {
+        if {![regexp {^(\S+) sample (\d+)$} $where -> corner number]} {
+            error "datasheet: values.csv has $name at '$where', not at a corner's sample"
+        }
+        dict lappend grouped $corner "$where" $value
+    }
+    set result {}
+    dict for {corner samples} $grouped {
+        set count [expr {[llength $samples] / 2}]
+        if {$count != [dict get $row samples]} {
+            error "datasheet: values.csv has $count samples of $name at $corner, not [dict get $row samples]"
+        }
+        lappend result $corner [lindex [worst $row $samples] 1]
     }
     return $result
 }
@@ -206,6 +236,9 @@ proc ::datasheet::label {row} {
     }
     if {[dict get $row stretch]} {
         append label ", stretch"
+    }
+    if {[dict get $row samples]} {
+        append label ", worst of [dict get $row samples] samples"
     }
     return $label
 }
@@ -336,6 +369,65 @@ proc ::datasheet::status {row pairs pending} {
     return [expr {[dict get $row out_of_reach] ? "pending, out of reach" : "pending"}]
 }
 
+# THD at 20 uA peak-to-peak of every code at one corner, the larger of
+# AP+ and AP-, as a dict code -> percent, from the thd bench's post log
+proc ::datasheet::thd_codes {run corner} {
+    variable thd_codes
+    set names {}
+    foreach code $thd_codes {
+        lappend names app20_pct_$code apn20_pct_$code
+    }
+    set path [file join $run spec thd $corner post.log]
+    set values [::wigwag::measure::read_figures $path "thd post log at $corner" $names]
+    set result [dict create]
+    foreach code $thd_codes {
+        dict set result $code [expr {max([dict get $values app20_pct_$code], [dict get $values apn20_pct_$code])}]
+    }
+    return $result
+}
+
+# The THD table of every code and the sentence that names the codes within
+# the limit at each corner
+proc ::datasheet::thd_section {thd} {
+    variable thd_codes
+    variable thd_limit
+    set corners [dict keys $thd]
+    set lines [list [::wigwag::doc::row [concat code $corners]] [::wigwag::doc::row [lrepeat [expr {[llength $corners] + 1}] ---]]]
+    foreach code $thd_codes {
+        lappend lines [::wigwag::doc::row [concat $code [lmap corner $corners {number % [dict get $thd $corner $code] %.3f}]]]
+    }
+    set clauses [lmap corner $corners {format "%s at %s" [::wigwag::doc::codes_within [dict get $thd $corner] $thd_limit] $corner}]
+    set words "THD at 20 uA peak-to-peak stays within $thd_limit% at codes [join [lrange $clauses 0 end-1] {, }] and [lindex $clauses end], and misses it at every other code."
+    return [list $words $lines]
+}
+
+# The code at which each THD row reads its figure, as a dict row -> {corner
+# -> code}: a row of figure thd.NAME_pct takes thd.NAME_code of the bench's
+# post log at each corner
+proc ::datasheet::worst_codes {spec run} {
+    set result [dict create]
+    foreach row [dict get $spec rows] {
+        if {![regexp {^thd\.(\w+)_pct$} [dict get $row figure] -> stem]} {
+            continue
+        }
+        foreach corner [dict get $row corners] {
+            set path [file join $run spec thd $corner post.log]
+            set values [::wigwag::measure::read_figures $path "thd post log at $corner" [list ${stem}_code]]
+            dict set result [dict get $row name] $corner [expr {int([dict get $values ${stem}_code])}]
+        }
+    }
+    return $result
+}
+
+# A corner's figure of a row, with the code it was read at where it has one
+proc ::datasheet::cell {codes name corner unit value} {
+    set text [number $unit $value]
+    if {[dict exists $codes $name $corner]} {
+        append text " at code [dict get $codes $name $corner]"
+    }
+    return $text
+}
+
 # Responses of one corner for the Bode plot, a dict code -> {frequency
 # app_db apn_db app_deg apn_deg}
 proc ::datasheet::responses {run corner} {
@@ -441,7 +533,7 @@ proc ::datasheet::corner_table {spec} {
 }
 
 # Rows at the corners, and rows measured once
-proc ::datasheet::spec_tables {spec figures pending} {
+proc ::datasheet::spec_tables {spec figures pending codes} {
     set names [lmap corner [dict get $spec corners] {dict get $corner name}]
     set corners [list [::wigwag::doc::row [concat row limit $names margin status]] \
         [::wigwag::doc::row [lrepeat [expr {[llength $names] + 4}] ---]]]
@@ -467,7 +559,7 @@ proc ::datasheet::spec_tables {spec figures pending} {
             foreach corner $names {
                 set shown {}
                 if {[dict exists $pairs $corner]} {
-                    set shown [number $unit [dict get $pairs $corner]]
+                    set shown [cell $codes $name $corner $unit [dict get $pairs $corner]]
                 }
                 lappend cells $shown
             }
@@ -511,9 +603,10 @@ proc ::datasheet::digest_table {plots} {
     return $lines
 }
 
-proc ::datasheet::datasheet {spec report commit config figures pending plots size} {
+proc ::datasheet::datasheet {spec report commit config figures pending plots size thd codes} {
     variable command
-    lassign [spec_tables $spec $figures $pending] corners once
+    lassign [spec_tables $spec $figures $pending $codes] corners once
+    lassign [thd_section $thd] thd_words thd_table
     lassign $size width height
     set lines [list "# Allpass core datasheet" "" \
         "<!-- generated by $command from the sign-off run; edit the script, not this page -->" ""]
@@ -527,9 +620,11 @@ proc ::datasheet::datasheet {spec report commit config figures pending plots siz
         "circuit, its benches and the analysis of every miss." \
         "" \
         "Every figure below comes from one sign-off run on the extracted layout. The reference and the DAC are" \
-        "not built yet, so the benches feed IO1 and IO2 from ideal current sources, and the outputs run into" \
-        "sources held at vcm. This page is generated by `$command` from that run, and the same command" \
-        "writes the Results table of the design note and the run's figures in the list of open items." \
+        "not built yet, so the benches feed IO1 and IO2 from ideal current sources. The input iin is driven by" \
+        "an ideal current source (in the powerup bench one with 10 MOhm and 50 fF to vcm), vcm is held ideal at" \
+        "0.95 V, and the outputs run into sources held at vcm. This page is generated by `$command` from that" \
+        "run, and the same command writes the Results table of the design note and the run's figures in the" \
+        "list of open items." \
         "" {*}[run_table $report $commit $config] "" \
         "## Corners" "" {*}[corner_table $spec] "" \
         "## Specification" "" \
@@ -540,6 +635,10 @@ proc ::datasheet::datasheet {spec report commit config figures pending plots siz
         "Rows measured once, under mismatch, on the layout or at tt alone:" "" \
         {*}$once "" \
         {*}[about_table $spec] "" \
+        "## Large signal at every code" "" \
+        "The thd bench runs a sine of 20 uA peak-to-peak at each code's own measured f0. The table gives the" \
+        "larger THD of AP+ and AP- (%) at every code, from the same run. $thd_words" "" \
+        {*}$thd_table "" \
         "## Response" "" \
         "Gain and phase of AP+ and AP- at codes 0, 8 and 15, from the ac bench's sweeps of the same run." ""
     dict for {corner responses} $plots {
@@ -554,7 +653,7 @@ proc ::datasheet::datasheet {spec report commit config figures pending plots siz
 
 # Results table of the design note: the run's figures, and the last column
 # as typed in the page
-proc ::datasheet::results {spec figures page} {
+proc ::datasheet::results {spec figures page codes} {
     variable command
     set names [lmap corner [dict get $spec corners] {dict get $corner name}]
     set typed [dict create]
@@ -583,7 +682,7 @@ proc ::datasheet::results {spec figures page} {
             lappend cells "$limit, [expr {$where in $names ? "$where only" : $where}]" \
                 [join [lmap {at value} $pairs {number $unit $value}] " to "] {*}[lrepeat [expr {[llength $names] - 1}] ""]
         } else {
-            lappend cells $limit {*}[lmap corner $names {number $unit [dict get $pairs $corner]}]
+            lappend cells $limit {*}[lmap corner $names {cell $codes $name $corner $unit [dict get $pairs $corner]}]
         }
         set before {}
         if {[dict exists $typed $name]} {
@@ -613,8 +712,11 @@ proc ::datasheet::generate {root run config out} {
     set pending [fill $template $spec $figures $run]
     write [file join $out signoff pending] $pending
 
+    set codes [worst_codes $spec $run]
     set plots [dict create]
+    set thd [dict create]
     foreach corner [lmap corner [dict get $spec corners] {dict get $corner name}] {
+        dict set thd $corner [thd_codes $run $corner]
         dict set plots $corner [responses $run $corner]
         bode [dict get $plots $corner] $corner [file join $out doc datasheet bode_$corner.png]
     }
@@ -625,10 +727,10 @@ proc ::datasheet::generate {root run config out} {
     }
     set size [layout_picture [file join $root $layout] [file join $out doc datasheet layout.png]]
     write [file join $out doc allpass_datasheet.md] \
-        [datasheet $spec $report $commit $config $figures [pending_entries $pending] $plots $size]
+        [datasheet $spec $report $commit $config $figures [pending_entries $pending] $plots $size $thd $codes]
 
     set page [file join $out doc allpass.md]
-    ::wigwag::doc::splice $page [results $spec $figures [text $page]] results
+    ::wigwag::doc::splice $page [results $spec $figures [text $page] $codes] results
 }
 
 # Generated text files that differ from the committed ones; the commit

@@ -123,7 +123,7 @@ yet" means exactly that: the part that would show the fault does not exist.
      - low
      - C follows the sizing (5.9 pF for the chosen conveyor at g2 = 1/2, in
        design/sizes.tcl), and the capacitor lies over the device rows.
-     - Row core_area: allpass is 4522.3 um² against 12000 um² (signoff
+     - Row core_area: allpass is 4563.7 um² against 12000 um² (signoff
        run, Allpass core), 4201.8 um² before the d3 and well capacitors.
 
 Second review of the architecture
@@ -155,9 +155,10 @@ entered here, and all three held for the architecture as written.
        every corner and code and comes back from both rails; at IO1 = 1 uA it
        latches again at fast_hot.
      - Rows loop_recovery_cap and loop_recovery_iin (bench loop on the
-       extracted cells) in signoff/phaser.toml, the planted fault
-       tests/faults/cccii1_half_io.patch, which must fail the cap row, and
-       the study's recovery table. The start-up bench with the
+       extracted cells) and core_powerup and core_release (powerup bench on
+       every mismatch sample of the core) in signoff/phaser.toml, the
+       planted fault tests/faults/strong_cccii2_n_mirror.patch, which must
+       fail core_powerup, and the study's recovery table. The start-up bench with the
        reference must also check cap and iin: not built yet, listed under
        startup_settle.
    * - 2
@@ -381,3 +382,29 @@ named by its variant.
        signoff run; the lead was narrowed to 13/0.6 um to take back the lag
        of the d3 capacitor (variants c1-8 and c1-8-w13 of
        study/allpass/hf.tsv: loop_hf_peak 1.10 and 1.00 dB).
+
+Issues
+------
+
+Faults that later issues found in the built core, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - Issue
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - Power-up left 13 of 90 mismatch samples latched, cap far below vcm.
+     - CCCII2's n mirror weakened: 1.5/0.75 units, 2/0.35 cascodes.
+     - Rows core_powerup, core_release; fault strong_cccii2_n_mirror.
+   * - 28
+     - THD at 20 uA misses 2% away from code 8 (13.4% at tt, code 0).
+     - None within the supply row; three attempts recorded.
+     - Rows thd_app, thd_apn over every code; study/allpass/thd.tsv.
+   * - 29
+     - The pages called the input a 3.7 kOhm resistance and left vcm's source unstated.
+     - Ports table and datasheet state both sources.
+     - study/allpass/ports.tsv.

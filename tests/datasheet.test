@@ -52,9 +52,35 @@ test values-unmeasured {a row that the pending list names may have no figure} {
     dict exists [figures values.csv] supply
 } 0
 
-test rows-measured-once {sample and cell rows are measured once, a corner row is not} {
-    lmap name {gain design area spread} {dict get [row $name] once}
-} {0 0 1 1}
+test rows-measured-once {statistic and cell rows are measured once, corner rows and every-sample rows are not} {
+    lmap name {gain design area spread settle} {dict get [row $name] once}
+} {0 0 1 1 0}
+
+# A row that every sample must meet keeps each corner's worst sample:
+# 38.2, 31.7 and 7.7 mV by hand in values.csv
+test samples-worst {an every-sample row reads the worst sample of each corner} {
+    dict get [figures values.csv] settle
+} {tt 38.2 slow_cold 31.7 fast_hot 7.7}
+
+test samples-order {the worst sample counts whether it comes first or last in its corner} {
+    list [dict get [figures worst_first.csv] settle] [dict get [figures worst_last.csv] settle]
+} {{tt 883.0 slow_cold 31.7 fast_hot 7.7} {tt 883.0 slow_cold 31.7 fast_hot 7.7}}
+
+test samples-count {a corner short of the row's samples fails} -body {
+    set values [lsearch -all -inline -not -glob [::wigwag::figures::values [file join $cases values.csv] datasheet] {settle {fast_hot sample 3}*}]
+    ::datasheet::figures $spec $values $pending
+} -returnCodes error -result {datasheet: values.csv has 2 samples of settle at fast_hot, not 3}
+
+test samples-place {an every-sample row at a place that is no corner's sample fails} -body {
+    set values [lmap line [::wigwag::figures::values [file join $cases values.csv] datasheet] {
+        expr {[lrange $line 0 1] eq {settle {tt sample 2}} ? [lreplace $line 1 1 {tt, worst}] : $line}
+    }]
+    ::datasheet::figures $spec $values $pending
+} -returnCodes error -result {datasheet: values.csv has settle at 'tt, worst', not at a corner's sample}
+
+test samples-label {an every-sample row names its count of samples} {
+    ::datasheet::label [row settle]
+} {settle (mV), worst of 3 samples}
 
 # Worst corner, whatever the order of the lines
 test worst-max {a max row's worst is its greatest figure} {
@@ -109,9 +135,37 @@ test status-unmet {a miss that the pending list does not name is unmet} {
 
 test results-typed {the Results table takes the run's figures and keeps the typed column} {
     set page "<!-- results begin -->\n| row | limit | tt | slow_cold | fast_hot | before |\n| --- | --- | --- | --- | --- | --- |\n| gain (dB) | at most 0.5 | 9 | 9 | 9 | 0.20 / 0.30 |\n<!-- results end -->\n"
-    set lines [::datasheet::results $spec [figures values.csv] $page]
+    set lines [::datasheet::results $spec [figures values.csv] $page {}]
     list [lsearch -inline $lines "| gain *"] [lsearch -inline $lines "| design *"]
 } {{| gain (dB) | at most 0.5 | 0.15 | 0.39 | 0.20 | 0.20 / 0.30 |} {| design (MHz) | 1.8 to 2.2, tt only | 1.891 |  |  |  |}}
+
+# THD at every code, from the post logs of tests/cases/datasheet/run. By
+# hand: at tt AP- at code 15 (2.01%) is the only figure past 2% above code
+# 5, and at slow_cold codes 7 to 9 stay within 2% (1.88, 1.82 and 1.87% on
+# AP+), code 10 reads 2.00% on AP+ and 2.01% on AP-.
+set run [file join $cases run]
+
+test thd-codes {each code takes the larger of AP+ and AP-} {
+    set thd [::datasheet::thd_codes $run tt]
+    list [dict get $thd 0] [dict get $thd 15] [dict get $thd 14]
+} {13.44 2.01 1.17}
+
+test thd-words {the sentence names the codes within 2% at every corner} {
+    set thd [dict create tt [::datasheet::thd_codes $run tt] slow_cold [::datasheet::thd_codes $run slow_cold]]
+    lindex [::datasheet::thd_section $thd] 0
+} {THD at 20 uA peak-to-peak stays within 2% at codes 6 to 14 at tt and 7 to 9 at slow_cold, and misses it at every other code.}
+
+test thd-missing {a corner without a thd post log fails} -body {
+    ::datasheet::thd_codes $run fast_hot
+} -returnCodes error -result {no thd post log at fast_hot}
+
+test worst-codes {a THD row names the code of its worst figure at each corner, AP+ and AP- apart} {
+    set rows [list [dict create name thd_app figure thd.app20_pct corners {tt slow_cold}] \
+        [dict create name thd_apn figure thd.apn20_pct corners {tt slow_cold}] \
+        [dict create name gain figure ac.gain_db corners {tt slow_cold}]]
+    set codes [::datasheet::worst_codes [dict create rows $rows] $run]
+    list $codes [::datasheet::cell $codes thd_app tt % 13.44] [::datasheet::cell $codes gain tt dB 0.15]
+} {{thd_app {tt 0 slow_cold 0} thd_apn {tt 0 slow_cold 0}} {13.44 at code 0} 0.15}
 
 # Numbers
 test number-scaled {Hz is shown in MHz and a rounded zero has no sign} {

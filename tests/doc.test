@@ -38,4 +38,10 @@ test row {a row is a table line} {
     wigwag::doc::row {a b c}
 } {| a | b | c |}
 
+test codes-within {the codes within the limit read as ranges, a code just past it left out} {
+    list [wigwag::doc::codes_within {0 13.4 1 8.7 2 6.0 3 4.4 4 3.2 5 2.4 6 1.9 7 1.5 8 1.27 9 2.01 10 1.99 11 2.0} 2] \
+        [wigwag::doc::codes_within {0 2.5 1 1.9 2 2.1 3 1.2 4 1.3 5 2.2 6 1.1} 2] \
+        [wigwag::doc::codes_within {0 1.0 1 1.1} 2] [wigwag::doc::codes_within {0 2.5 1 2.1} 2]
+} {{6 to 8 and 10 to 11} {1, 3 to 4 and 6} {0 to 1} none}
+
 cleanupTests

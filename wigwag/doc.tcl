@@ -30,3 +30,32 @@ proc ::wigwag::doc::splice {document lines {name tables}} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# The codes whose figure is at most limit, as words such as "1, 3 to 4 and
+# 6", or none; figures is a dict code -> value in rising code order
+proc ::wigwag::doc::codes_within {figures limit} {
+    set met {}
+    dict for {code value} $figures {
+        if {$value <= $limit} {
+            lappend met $code
+        }
+    }
+    if {[llength $met] == 0} {
+        return none
+    }
+    set ranges {}
+    set first [lindex $met 0]
+    set last $first
+    foreach code [lrange $met 1 end] {
+        if {$code != $last + 1} {
+            lappend ranges [expr {$first == $last ? $first : "$first to $last"}]
+            set first $code
+        }
+        set last $code
+    }
+    lappend ranges [expr {$first == $last ? $first : "$first to $last"}]
+    if {[llength $ranges] == 1} {
+        return [lindex $ranges 0]
+    }
+    return "[join [lrange $ranges 0 end-1] {, }] and [lindex $ranges end]"
+}

@@ -39,36 +39,40 @@ iin 0 iin dc 0 ac 1 sin(0 \{amplitude\} \{frequency\})
 .control
 set wr_singlescale
 set wr_vecnames
-* f0: the AP+ phase crosses 90 degrees where its real part turns positive
-op
-ac dec 200 100e3 10e6
-let app_re = real(i(vapp))
-meas ac f0 when app_re=0 rise=1
-set f0_value = \"$&f0\"
-let period = 1 / f0
-let step = period / 200
-let stop = 20 * period
-set tstep = \"$&step\"
-set tstop = \"$&stop\"
-alterparam frequency = $f0_value
-foreach peak 20 80
-  if $peak = 20
-    alterparam amplitude = 10e-6
-  else
-    alterparam amplitude = 40e-6
-  end
+echo code f0_hz > thd_f0.txt
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
   reset
-  tran $tstep $tstop 0 $tstep
-  linearize
-  let app = i(vapp)
-  let apn = i(vapn)
-  wrdata thd_\{$peak\}.txt app apn
+  * f0: the AP+ phase crosses 90 degrees where its real part turns positive
+  op
+  ac dec 200 100e3 10e6
+  let app_re = real(i(vapp))
+  meas ac f0 when app_re=0 rise=1
+  set f0_value = \"$&f0\"
+  let period = 1 / f0
+  let step = period / 200
+  let stop = 20 * period
+  set tstep = \"$&step\"
+  set tstop = \"$&stop\"
+  alterparam frequency = $f0_value
+  echo $code $f0_value >> thd_f0.txt
+  foreach peak 20 80
+    if $peak = 20
+      alterparam amplitude = 10e-6
+    else
+      alterparam amplitude = 40e-6
+    end
+    reset
+    tran $tstep $tstop 0 $tstep
+    linearize
+    let app = i(vapp)
+    let apn = i(vapn)
+    wrdata thd_\{$peak\}_\{$code\}.txt app apn
+  end
+  * Drop this code's plots, which hold every node of the extracted core, so
+  * that the 16 codes do not pile up about 1 GB.
+  destroy all
 end
-setplot const
-let index = vector(1)
-let f0_hz = $f0_value
-setscale index
-wrdata thd_f0.txt f0_hz
 .endc
 "}
-T {Allpass thd bench: code 8, sine at the measured f0, 20 and 80 uA peak-to-peak, for wigwag/thd.tcl} -200 -300 0 0 0.4 0.4 {}
+T {Allpass thd bench: every code, sine at its own measured f0, 20 and 80 uA peak-to-peak, for wigwag/thd.tcl} -200 -300 0 0 0.4 0.4 {}

@@ -24,10 +24,8 @@ namespace eval ::hf {
 proc ::hf::run {root name} {
     variable benches
     variable variants
-    set folder [file join $root build study hf $name]
-    set log [::variant::build $root $folder [dict get $variants $name edits] \
-        "variant $name of study/allpass/hf.tcl"]
-    catch {exec sh -c {cd "$1" && shift && signoff sim signoff/phaser.toml "$@"} sh $folder {*}$benches >>& $log}
+    ::variant::simulate $root [file join $root build study hf $name] [dict get $variants $name edits] \
+        "variant $name of study/allpass/hf.tcl" $benches
     return [rows $root $name]
 }
 
@@ -37,7 +35,7 @@ proc ::hf::rows {root name} {
     variable figures
     set folder [file join $root build study hf $name]
     set log [file join $folder study.log]
-    set path [file join $folder build signoff phaser.sim.[join $benches +] spec values.csv]
+    set path [file join [::variant::spec $folder $benches] values.csv]
     if {[catch {::variant::values $path} values]} {
         error "$name: $values (see $log)"
     }

@@ -12,6 +12,10 @@ deck = "build/benches/tb_ac.spice"
 name = "mc"
 deck = "build/benches/tb_mc.spice"
 
+[[bench]]
+name = "powerup"
+deck = "build/benches/tb_powerup.spice"
+
 [[spec]]
 name = "area"
 figure = "allpass.area_um2"
@@ -27,3 +31,11 @@ min = -0.5
 max = 0.5
 unit = "dB"
 out_of_reach = ["study/allpass/attempts/q8.md"]
+
+[[spec]]
+name = "settle"
+figure = "powerup.offset_mv"
+samples = 3
+corners = ["tt", "slow_cold", "fast_hot"]
+max = 100
+unit = "mV"

@@ -20,11 +20,13 @@ IO2 diode, in place of the study's resistor), and the local bias that turns IO1 
 voltages, with a gate capacitor on CCCII1's d3 node and a pfet capacitor on
 the well wp that keep its outputs flat up to 1 GHz; the generator lays it
 out whole. Its ac (10 kHz to 1 GHz, every code, with the row core_hf_peak
-on the core's own outputs), thd, step and recover benches run
-on the extracted core with ideal sources standing in for the DAC, and their
+on the core's own outputs), thd (every code), step, recover and powerup
+benches run on the extracted core with ideal sources standing in for the DAC, and their
 post scripts (wigwag/ac.tcl, thd.tcl, step.tcl) read the hand prediction in
 design/prediction.csv; the recover bench (wigwag/recover.tcl) holds node cap
-at a rail and lets it go on the core's own bias. A loop bench (xschem/tb_loop.sch) puts both extracted
+at a rail and lets it go on the core's own bias, and the powerup bench
+(wigwag/powerup.tcl) ramps the supply from zero with the bias switched on
+after it, and releases iin from vss, on every mismatch sample at every corner. A loop bench (xschem/tb_loop.sch) puts both extracted
 conveyors in the allpass loop, reads the response up to 1 GHz and checks
 that node cap comes back to vcm from either rail; its three rows are the
 project's own (signoff/phaser.toml). An mc bench (xschem/tb_mc.sch) runs the
@@ -61,6 +63,15 @@ bias nodes' own impedance (impedance.tsv). `tclsh study/reference/reference.tcl`
 compares candidate bias references for the coming ibias cell at the lock
 corners (reference.tsv, doc/reference_study.md), and `stability.tcl` beside it
 reads their loop gain and the follower margin under mismatch (stability.tsv).
+`tclsh study/allpass/latch.tcl` builds variants of CCCII2's n mirror and of
+CCCII1's p cascodes, runs the benches with the powerup bench and holds node
+cap below vcm on every mismatch sample to read the current the core drives
+back into it (latch.tsv). `tclsh study/allpass/thd.tcl` runs the thd bench
+at every code on variants of the gains and the DAC offset (thd.tsv) and,
+with `--records`, types out their attempt records in study/allpass/attempts/.
+`tclsh study/allpass/ports.tcl` runs the ac and powerup benches with vcm
+moved or fed through a resistor and with a source resistance on iin
+(ports.tsv).
 
 ## Tools
 
@@ -98,8 +109,10 @@ each corner and a picture of the layout (doc/datasheet/). `tclsh
 doc/datasheet.tcl` writes it from the last run, together with the Results
 table of doc/allpass.md and signoff/pending (from signoff/pending.in), and
 `tclsh doc/datasheet.tcl check` is the CI step that compares them with the
-run. On a fresh clone with 8 cores, `make` takes about 100 s: 7 s for the
-views and 86 s for `signoff run` (.ci/run, whose tests add about 40 s).
+run. On 8 cores a whole `signoff run` takes about 13 minutes, of which the
+planted faults take 9.4, because the power-up fault runs its 90 transients
+one after another; the views take 7 s and the tests of .ci/run about 1.5
+minutes.
 
 ## Layout of the repository
 
@@ -109,7 +122,7 @@ views and 86 s for `signoff run` (.ci/run, whose tests add about 40 s).
 | design/ | sizes.tcl, the size sets of the conveyors and the core; prediction.csv and its generator |
 | study/conveyor/ | X-stage study decks and their report |
 | study/matching/ | mismatch study: device pairs, hand budget, mirror trade study, core variants and attempt records |
-| study/allpass/ | lead study (variants, crossings, their table and attempt records on the gain over every code), the d3 and well capacitor variants (hf.tcl) and the ideal probes and node impedances (probe.tcl) |
+| study/allpass/ | lead study (variants, crossings, their table and attempt records on the gain over every code), the d3 and well capacitor variants (hf.tcl), the ideal probes and node impedances (probe.tcl), the power-up and restoring-current variants (latch.tcl), the THD attempts over every code (thd.tcl) and the checks of the sources vcm and iin need (ports.tcl) |
 | study/reference/ | bias reference candidates for ibias, on schematic |
 | study/variant.tcl | builds a copy of the tree with some sizes replaced, shared by the core and lead studies |
 | xschem/ | drawings, symbols and testbenches |

@@ -21,11 +21,22 @@ stretches Rx2 to Rx2/β2 in the loop.
 | port | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.8 V and ground (substrate) |
-| vcm | supply | analog ground rail, 0.95 V; takes the return of X2 and the well bias current |
-| iin | in | signal current into X1, DC level near vcm |
+| vcm | supply | analog ground rail, held at 0.95 V by a low-impedance source; it takes the return of X2 and the well bias current. 50 mV away from 0.95 V the gain row fails at slow_cold, and a 1 kOhm source moves f0 below the f0_design bound at tt. |
+| iin | in | signal current into X1, from a current source whose output resistance is far above Rx1; a source resistance near Rx1 or below pulls the core away from vcm or latches it, and one of a few times Rx1 fails the gain row. |
 | app, apn | out | AP+ and AP- currents, into a node held at vcm |
 | ib1 | in | IO1, current into the core (2 uA) |
 | ib2 | in | IO2 = (a + code) Iu, current into the core |
+
+The notes on vcm and iin come from `tclsh study/allpass/ports.tcl`, which
+runs the ac and powerup benches on the nominal die with vcm moved or fed
+through a resistor and with a source resistance on iin
+(study/allpass/ports.tsv). With vcm at 0.90 or 1.00 V the gain at slow_cold
+reads 0.65 and 1.01 dB, and with 1 kOhm in series with vcm f0 at tt, code 8
+falls to 1.63 MHz. A source of 2 kOhm on iin latches the core at every
+corner (node cap or iin 530 to 830 mV from vcm after power-up and after
+release), 3 kOhm leaves them 113 to 240 mV away, 3.7 kOhm about 80 mV and
+5 kOhm 20 to 36 mV, while 10 kOhm puts the gain at code 8 off by 3.5 to
+3.8 dB and 100 kOhm keeps it within 0.30 dB.
 
 ## Connection and gains
 
@@ -106,9 +117,22 @@ rails. The source and sink replicas carry
 replica_share of IO with as few fingers, and the cascode replica carries
 cascode_share of one unit's current and is that much longer.
 
-IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop. The
-same current keeps the loop out of its latch, because with node cap far from
-vcm CCCII1's g1 output (zp2) still carries more than CCCII2's g2 output.
+IO1 is 2 uA so that CCCII1's mirrors add little lag to the allpass loop.
+
+With node cap far below vcm, CCCII2's X stage runs at its largest current
+and its g3 output pulls iin towards vss until CCCII1's p mirror saturates.
+The loop comes back from there only if CCCII1's g1 output (zp2), its gate
+then at vss, sources more into node cap than CCCII2's g2 output (zp1)
+sinks. Both currents are set by saturated devices and by the cascode gates
+vcp and vcn, whose mismatch spreads them by several uA, so CCCII2's n
+mirror is kept weak: its units are one 1.5/0.75 finger, of about the gate
+area of CCCII1's 2/0.5 units and half their strength, and its cascodes are
+2/0.35 um, half as wide as CCCII1's. With node cap held 150 mV or more
+below vcm at code 8, the core then drives at least 4.8 uA back into
+it on every sample of the powerup bench at every corner
+(study/allpass/latch.tsv, variant drawn), and no sample rests away from
+vcm after power-up or after iin is let go (rows core_powerup and
+core_release).
 
 Iu is 1.12497e-7 A rather than a round 112.5 nA. The conveyor study ran
 CCCII2 at 4.5 uA at code 8, and with its input branch at Iq/4 that made
@@ -122,9 +146,10 @@ for the 0.22 V drop and the 0.3 V well bias. res_high_po 0.35 um wide has
 995 Ohm per um, and the heads of the 16 and 22 bars add about 7%, so the
 drawn lengths of 207 and 285 um are that much shorter.
 
-The n mirror units are one 2/0.5 finger, twice the gate area of the p units,
-for matching (variant n2s of Allpass core under mismatch, section Choice). A
-larger p unit or p mirror loads the follower loop past loop_hf_peak.
+CCCII1's n mirror units are one 2/0.5 finger, twice the gate area of the p
+units, for matching (variant n2s of Allpass core under mismatch, section
+Choice). A larger p unit or p mirror loads the follower loop past
+loop_hf_peak.
 
 The compensation group is the gate capacitor on d3, 4 fingers of 6/1 um in
 CCCII1. CCCII2 has none, because there it only adds lag to the allpass loop.
@@ -173,9 +198,10 @@ any figure yet. Outputs run into sources held at vcm.
 | bench | what it does | post script | figures |
 |---|---|---|---|
 | ac (xschem/tb_ac.sch) | AC from 10 kHz to 1 GHz at all 16 codes in one run | wigwag/ac.tcl, with design/prediction.csv | f0_nominal_hz, f0_ratio, f0_step_min, f0_error_max_pct, gain_app_dev_db, gain_apn_dev_db, phase_app_deg, phase_apn_deg, rx1_ohm; per code gain_app_dev_db_K and gain_apn_dev_db_K about its own f0, their largest gain_codes_db; hf_app_db_K and hf_apn_db_K from 30 MHz to 1 GHz at codes 0, 8 and 15 |
-| thd (xschem/tb_thd.sch) | code 8, f0 measured by AC in the same run, then 20 periods of a sine at f0 for 20 and 80 uA peak-to-peak | wigwag/thd.tcl, THD to the 10th harmonic over the last 10 periods | app20_pct, apn20_pct, app80_pct, apn80_pct |
+| thd (xschem/tb_thd.sch) | every code: its f0 measured by AC, then 20 periods of a sine at that f0 for 20 and 80 uA peak-to-peak, all in one run | wigwag/thd.tcl, THD to the 10th harmonic over the last 10 periods | app20_pct, apn20_pct, app80_pct, apn80_pct, the largest over the codes, and the codes that give them (app20_code and so on); per code app20_pct_K to apn80_pct_K and thd_f0_hz_K |
 | step (xschem/tb_step.sch) | code 8, a 10 uA input step, run for 20/f0 after it | wigwag/step.tcl | residual_pct, the larger of AP+ and AP- |
 | recover (xschem/tb_recover.sch) | codes 0, 8 and 15, node cap held at vss or vdd by .ic, 20 us of transient | wigwag/recover.tcl | core_cap_offset_mv, core_iin_offset_mv, the furthest from vcm over the six runs |
+| powerup (xschem/tb_powerup.sch) | codes 0, 8 and 15 on every mismatch sample (30 fixed seeds) at every corner: vdd and vcm ramp from zero in 10 us and IO1 and IO2 switch on 20 us later in 100 ns, with 30 us after that; then iin held at vss by .ic and let go, 20 us; iin from 10 MOhm and 50 fF to vcm | wigwag/powerup.tcl | powerup_offset_mv and release_offset_mv, the furthest of cap and iin from vcm over the codes, for rows core_powerup and core_release (at most 100 mV on every sample); powerup_idd_ua |
 
 The measured f0 is where the AP+ phase crosses 90 degrees. The gain and
 phase figures are read around the predicted f0 of code 8, and a gain figure
@@ -183,8 +209,10 @@ is the size of the largest deviation from 0 dB between f0/10 and 10 f0.
 gain_codes_db reads each code between a tenth and ten times its own
 measured f0, so that the band edges of codes 0 and 15 are judged where they
 are; every code's band must lie inside the sweep.
-rx1_ohm is the input resistance at f0/10 (3.68, 3.74 and 3.81 kOhm), close to
-the 3.80, 3.91 and 3.97 kOhm of CCCII1 alone in Conveyor cells.
+rx1_ohm is the magnitude of the input impedance at f0/10 (3.68, 3.73 and 3.81
+kOhm). The impedance is Rx1 times the allpass response, about -Rx1 below
+f0. Its size is close to the 3.80, 3.91 and 3.97 kOhm of CCCII1 alone in
+Conveyor cells.
 
 ## Prediction
 
@@ -205,10 +233,11 @@ degrees at slow_cold.
 
 ## Results
 
-From `signoff run signoff/phaser.toml` on the extracted core with the d3
-and well capacitors (ac, thd, step, loop, recover and mc benches). The last
-column holds the figures of the same run before this repair, with the lead
-alone (the table of the previous version of this page):
+From `signoff run signoff/phaser.toml` on the extracted core (ac, thd,
+step, loop, recover, powerup and mc benches). The last column holds the
+figures of the previous version of this page, before CCCII2's n mirror was
+weakened and before the thd bench read every code; the power-up rows of
+that design come from study/allpass/latch.tsv (variant before):
 
 <!-- results begin -->
 
@@ -216,48 +245,59 @@ The columns from row to fast_hot are written by `tclsh doc/datasheet.tcl` from t
 
 | row | limit | tt | slow_cold | fast_hot | before the repair |
 | --- | --- | --- | --- | --- | --- |
-| gain_app (dB) | at most 0.5 | 0.15 | 0.39 | 0.20 | 0.28 / 0.39 / 0.28 |
-| gain_apn (dB) | at most 0.5 | 0.15 | 0.39 | 0.22 | 0.29 / 0.39 / 0.28 |
-| phase_app (deg) | 84 to 96 | 89.1 | 88.4 | 90.2 | 88.9 / 88.3 / 90.1 |
-| phase_apn (deg) | -96 to -84 | -90.2 | -91.0 | -89.0 | -90.4 / -91.0 / -89.1 |
-| f0_ratio | at least 5 | 6.287 | 6.162 | 5.909 | 6.29 / 6.17 / 5.91 |
-| f0_monotonic | at least 1.01 | 1.051 | 1.042 | 1.049 | 1.051 / 1.043 / 1.049 |
-| f0_prediction (%) | at most 15 | 2.78 | 7.07 | 1.40 | 3.0 / 7.0 / 1.6 |
-| f0_design (MHz) | 1.8 to 2.2, tt only | 1.891 |  |  | 1.886 |
-| thd_app (%) | at most 2 | 1.24 | 1.88 | 1.13 | 1.04 / 1.84 / 0.91 |
-| thd_apn (%) | at most 2 | 1.18 | 1.84 | 1.09 | 0.99 / 1.81 / 0.89 |
-| thd_app_80 (%), stretch | at most 2 | 10.55 | 14.78 | 8.12 | 9.99 / 14.70 / 7.48 |
-| thd_apn_80 (%), stretch | at most 2 | 10.25 | 14.93 | 7.91 | 9.76 / 14.89 / 7.35 |
-| core_area (um²) | at most 12000, the bounding box of allpass | 4522.3 |  |  | 4201.8 |
-| step_settle (%) | at most 1 | 0.04 | 0.05 | 0.02 | 0.12 / 0.15 / 0.02 |
-| f0_sigma, stretch | at most 0.05, tt, sigma/mean of 30 samples | 0.105 |  |  |  |
-| loop_hf_peak (dB) | at most 1 | 0.83 | 0.76 | 0.97 | 0.91 / 0.63 / 0.90 |
-| core_hf_peak (dB) | at most 1 | 0.73 | 0.48 | 0.50 | 11.87 / 11.14 / 8.43 |
-| loop_recovery_cap (mV) | at most 100 | 3.9 | 5.9 | 1.3 | 3.9 / 5.9 / 1.3 |
-| loop_recovery_iin (mV) | at most 100 | 3.1 | 5.7 | 4.8 |  |
-| core_recovery_cap (mV) | at most 100 | 4.2 | 5.5 | 1.6 |  |
-| core_recovery_iin (mV) | at most 100 | 4.2 | 4.9 | 3.3 |  |
-| gain_codes (dB) | at most 0.5 | 0.37 | 0.84 | 0.68 | 0.56 / 0.84 / 0.67 |
-| core_supply (uA) | at most 100 | 85.93 | 71.67 | 99.92 | 99.92 at fast_hot |
-| mc_gain_app (dB) | -0.5 to 0.5, tt, 3sigma of 30 samples | -3.98 to 4.35 |  |  |  |
-| mc_gain_apn (dB) | -0.5 to 0.5, tt, 3sigma of 30 samples | -3.32 to 3.94 |  |  |  |
-| mc_phase_app (deg) | 84 to 96, tt, 3sigma of 30 samples | 73.2 to 109.6 |  |  |  |
-| mc_phase_apn (deg) | -96 to -84, tt, 3sigma of 30 samples | -106.2 to -69.7 |  |  |  |
+| gain_app (dB) | at most 0.5 | 0.15 | 0.40 | 0.20 | 0.15 / 0.39 / 0.20 |
+| gain_apn (dB) | at most 0.5 | 0.15 | 0.39 | 0.22 | 0.15 / 0.39 / 0.22 |
+| phase_app (deg) | 84 to 96 | 89.1 | 88.4 | 90.1 | 89.1 / 88.4 / 90.2 |
+| phase_apn (deg) | -96 to -84 | -90.2 | -90.9 | -89.1 | -90.2 / -91.0 / -89.0 |
+| f0_ratio | at least 5 | 6.225 | 6.115 | 5.793 | 6.287 / 6.162 / 5.909 |
+| f0_monotonic | at least 1.01 | 1.050 | 1.042 | 1.046 | 1.051 / 1.042 / 1.049 |
+| f0_prediction (%) | at most 15 | 2.93 | 7.16 | 1.73 | 2.78 / 7.07 / 1.40 |
+| f0_design (MHz) | 1.8 to 2.2, tt only | 1.877 |  |  | 1.891 |
+| thd_app (%) | at most 2 | 13.44 at code 0 | 16.73 at code 0 | 8.74 at code 0 | 1.24 / 1.88 / 1.13 (code 8 only) |
+| thd_apn (%) | at most 2 | 13.42 at code 0 | 16.71 at code 0 | 8.73 at code 0 | 1.18 / 1.84 / 1.09 (code 8 only) |
+| thd_app_80 (%), stretch | at most 2 | 23.18 at code 0 | 40.61 at code 0 | 20.69 at code 0 | 10.55 / 14.78 / 8.12 (code 8 only) |
+| thd_apn_80 (%), stretch | at most 2 | 23.00 at code 0 | 41.17 at code 0 | 20.60 at code 0 | 10.25 / 14.93 / 7.91 (code 8 only) |
+| core_area (um²) | at most 12000, the bounding box of allpass | 4563.7 |  |  | 4522.3 |
+| step_settle (%) | at most 1 | 0.05 | 0.05 | 0.03 | 0.04 / 0.05 / 0.02 |
+| f0_sigma, stretch | at most 0.05, tt, sigma/mean of 30 samples | 0.131 |  |  |  |
+| loop_hf_peak (dB) | at most 1 | 0.83 | 0.74 | 0.96 | 0.83 / 0.76 / 0.97 |
+| core_hf_peak (dB) | at most 1 | 0.62 | 0.45 | 0.41 | 0.73 / 0.48 / 0.50 |
+| loop_recovery_cap (mV) | at most 100 | 4.2 | 6.1 | 1.1 | 3.9 / 5.9 / 1.3 |
+| loop_recovery_iin (mV) | at most 100 | 3.1 | 5.7 | 4.8 | 3.1 / 5.7 / 4.8 |
+| core_recovery_cap (mV) | at most 100 | 4.5 | 5.8 | 2.1 | 4.2 / 5.5 / 1.6 |
+| core_recovery_iin (mV) | at most 100 | 4.3 | 4.9 | 3.3 | 4.2 / 4.9 / 3.3 |
+| core_powerup (mV), worst of 30 samples | at most 100 | 35.7 | 38.2 | 34.6 | 892.9 / 884.7 / 869.3, 13 of 90 samples latched |
+| core_release (mV), worst of 30 samples | at most 100 | 35.7 | 38.2 | 34.6 | 882.3 / 47.5 / 37.4, 3 of 90 samples latched |
+| gain_codes (dB) | at most 0.5 | 0.44 | 0.84 | 0.68 | 0.37 / 0.84 / 0.68 |
+| core_supply (uA) | at most 100 | 85.71 | 71.52 | 99.57 | 85.93 / 71.67 / 99.92 |
+| mc_gain_app (dB) | -0.5 to 0.5, tt, 3sigma of 30 samples | -4.46 to 4.30 |  |  | -3.98 to 4.35 |
+| mc_gain_apn (dB) | -0.5 to 0.5, tt, 3sigma of 30 samples | -4.51 to 3.71 |  |  | -3.32 to 3.94 |
+| mc_phase_app (deg) | 84 to 96, tt, 3sigma of 30 samples | 66.0 to 112.3 |  |  | 73.2 to 109.6 |
+| mc_phase_apn (deg) | -96 to -84, tt, 3sigma of 30 samples | -113.3 to -67.0 |  |  | -106.2 to -69.7 |
 
 <!-- results end -->
 
-The slower CCCII1 mirror raises thd_app at slow_cold by 0.04 points, and
-the narrower lead lowers the gain at code 8. The margins to every row are
-in the datasheet (Allpass core datasheet, section Specification). gain_codes now meets its bound at tt, but not at slow_cold and
-fast_hot (section Every code).
+CCCII2's weaker n mirror keeps every row that held before at each corner.
+It lowers THD at code 8 at slow_cold from 1.88% to 1.82% and core_supply
+at fast_hot from 99.92 to 99.57 uA, and moves f0 at code 8 at tt from
+1.891 to 1.877 MHz. gain_codes rises from 0.37 to 0.44 dB at tt and still
+meets its bound there, but not at slow_cold and fast_hot (section Every
+code). The thd rows now read every code and miss (section Large signal at
+every code). The margins to every row are in the datasheet (Allpass core
+datasheet, section Specification).
 
 The planted fault tests/faults/cccii2_x_half_width.patch halves CCCII2's X
 devices and keeps the prediction. In a schematic run with the earlier C of
 6.31 pF it moved f0 at code 8 from 1.908 to 0.984 MHz at tt, and in
 `signoff run` it fails f0_prediction. tests/faults/quarter_lead.patch draws
 the lead with 2 of its 8 fingers; in `signoff run` loop_hf_peak then reads
-1.49 to 2.92 dB and fails. tests/faults/no_d3_capacitor.patch takes away
-CCCII1's d3 capacitor; core_hf_peak then reads 10.32 to 15.15 dB and fails.
+1.42 to 2.46 dB and fails. tests/faults/no_d3_capacitor.patch takes away
+CCCII1's d3 capacitor; core_hf_peak then reads 9.96 to 12.91 dB and fails.
+tests/faults/cccii1_half_io.patch halves IO1; loop_hf_peak then reads
+1.12 to 1.51 dB and fails. tests/faults/strong_cccii2_n_mirror.patch draws
+CCCII2's n mirror with 2/0.5 um units and 4/0.35 um cascodes;
+core_powerup then reads up to 892.9 mV, with 13 of the 90
+samples latched, and fails.
 
 ## Lead
 
@@ -350,10 +390,10 @@ and crossing_gain_codes in study/allpass/crossings.toml, which
 `signoff sim study/allpass/crossings.toml ac` judges) and are listed in
 signoff/pending; CI does not run them. The first is the loss below f0 of
 slow_cold, deeper with low passives.
-With the d3 and well capacitors and the 13 um lead (variant drawn, rerun
-after the repair of the response up to 1 GHz) the same two crossings read
--0.62 dB and +0.503 dB, and the other seventeen stay inside the window at
-code 8.
+With the sizes as now drawn (variant drawn of study/allpass/lead.tsv,
+rerun with CCCII2's n mirror of 1.5/0.75 um units) the same two crossings
+read -0.62 dB and +0.54 dB, and the other seventeen stay inside the window
+at code 8.
 
 ## Every code
 
@@ -387,6 +427,58 @@ buffer, and a source freed from vdd - v(cap) - VGS1 needs a level shift that
 the 1.71 V rail cannot hold. gain_codes stays a listed miss, recorded as out
 of reach with these three attempts (out_of_reach of the row in
 signoff/phaser.toml).
+
+## Large signal at every code
+
+thd_app and thd_apn read the largest THD over all 16 codes, each code's
+sine at its own measured f0. At 20 uA peak-to-peak they hold near the
+middle codes only; the datasheet gives every code at every corner (Allpass
+core datasheet, section Large signal at every code) and names the codes
+within 2%.
+
+The cause is CCCII2's X stage. It is a class-AB translinear pair in weak
+inversion, so its current follows the voltage from Y to X exponentially
+and Rx2 follows 1/gm of the instantaneous current. At f0 the loop drives a
+signal current of about (g1/g2) iin/√2 into X2, 3.5 uA peak for 20 uA
+peak-to-peak at every code, while X2's quiescent current is 4 IO2: 0.9 uA
+at code 0, 4.5 uA at code 8 and 7.6 uA at code 15. At code 0 the signal is
+four times the quiescent current and the pole moves with the signal; the
+third harmonic dominates. At slow_cold the top codes miss as well. There
+the conveyor study left CCCII2's input-branch source 15 mV above
+saturation at code 15 at the input peak (Conveyor X-stage study, section
+Choice), which we take as the cause; no run here separated it.
+
+THD stays within 2% while the signal current is at most about 0.8 of X2's
+quiescent current at slow_cold, the corner that binds (code 8 reads 1.82%
+there at a ratio of 0.79), and about 1 at tt and fast_hot. Two things set
+that ratio, and both cost the same current. Lowering g1/g2 lowers the
+signal, but g1 g3 = 2 g2 raises g3, and the g3 output carries g3 times X2's
+quiescent current: its peak current at f0 is √2 iin whatever the gains
+(14.1 uA), so at a ratio of 0.8 it needs 17.7 uA of quiescent current at
+code 0. Raising IO2 at code 0 instead costs the same, because the g3
+output's quiescent current then rises to 17.7 uA at code 0 through X2.
+Either way the top code carries that current times the span of IO2, and an
+f0 ratio of at least 5 needs IO2 to span at least 6.6 (f0 follows IO2 to
+the power 0.85 at tt, where a span of 8.5 gives an f0 ratio of 6.23). So
+the g3 output alone would draw 116 uA or more at code 15, against the 100
+uA of core_supply for the whole core, and THD at every code is out of
+reach within the supply row for this structure. The three attempts are recorded
+in study/allpass/attempts/ (typed out by `tclsh study/allpass/thd.tcl
+--records` from study/allpass/thd.tsv); figures are the larger of AP+ and
+AP- at tt, slow_cold and fast_hot:
+
+| attempt | change | THD at the worst code (%) | codes within 2% | what it broke |
+|---|---|---|---|---|
+| committed | none | 13.44 / 16.73 / 8.74 | 6 to 15; 7 to 9; 5 to 15 | |
+| thd_g2-1 | g2 = 1 and g3 = 8, C doubled to keep f0 | 5.85 / 7.78 / 3.56 | 3 to 15; 3 to 15; 2 to 15 | core_supply 132.9 uA at fast_hot, gain_app 1.38 dB, core_hf_peak 1.42 dB, and the core latches after power-up on 7 and 6 of 30 samples at tt and slow_cold |
+| thd_a3 | DAC offset a = 3, Iu = 1.0227e-7 A, the same IO2 at code 8 | 9.73 / 12.12 / 5.96 | 6 to 15; 7 to 10; 4 to 15 | f0_ratio 4.33 at fast_hot |
+| thd_g2-1-a3 | both | 4.18 / 5.23 / 2.51 | 3 to 15; 3 to 15; 1 to 15 | as both, core_supply 129.9 uA and f0_ratio 4.31 at fast_hot |
+
+Halving the signal current (thd_g2-1) cuts THD at code 0 by more than half
+and costs 33 uA at fast_hot, and raising code 0's current by half (thd_a3)
+costs the tuning ratio; together they still leave codes 0 to 2 past 2%.
+thd_app and thd_apn stay listed in signoff/pending as out of reach with
+these figures.
 
 ## Response up to 1 GHz
 
@@ -573,5 +665,7 @@ shortens both.
   and with them the supply and start-up rows.
 - The prediction from the sizing tool, and with it the fault on the nfet
   table.
-- The 80 uA peak-to-peak THD (stretch rows), 8% to 15%.
+- THD at 20 uA peak-to-peak over every code (thd_app and thd_apn), out of
+  reach within the supply row (section Large signal at every code), and
+  the 80 uA peak-to-peak stretch rows.
 - The mismatch rows (Allpass core under mismatch).

@@ -88,9 +88,11 @@ vss or at vdd for 1 us and released, and after 20 us cap and iin must lie
 within 100 mV of vcm (rows loop_recovery_cap and loop_recovery_iin).
 
 Two planted faults guard the bench. tests/faults/cccii1_half_io.patch halves
-IO1 and must fail the cap row: node cap latches at fast_hot. It replaces the
-fault that narrowed CCCII1's p cascodes, because w2 no longer has wide
-cascodes and IO1 is what keeps its loop out of the latch.
+IO1 and must fail the response row, which reads 1.51 dB at fast_hot, code
+15, in the fault's run. With CCCII2's n mirror as drawn now (Allpass core,
+section Sizes) node cap comes back from both rails even at half IO1, so the
+latch is guarded on the core by row core_powerup and its planted fault
+tests/faults/strong_cccii2_n_mirror.patch.
 tests/faults/quarter_lead.patch draws the lead with 2 of its 8 fingers and
 must fail the response row; in the fault run of `signoff run
 signoff/phaser.toml` the row read 2.27 to 3.35 dB. It
@@ -143,9 +145,9 @@ Tables written by characterise/conveyor.tcl (make characterise) from `signoff si
 
 | corner | Rx, low bias (kΩ) | Rx, design bias (kΩ) | Rx, high bias (kΩ) | α, zp1 | α, zp2 | β |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 25.97 | 6.27 | 3.98 | 1.0012 | 1.0012 | 0.9596 |
-| slow_cold | 26.82 | 6.30 | 4.03 | 1.0008 | 1.0008 | 0.9386 |
-| fast_hot | 23.90 | 6.30 | 4.09 | 0.9881 | 0.9881 | 0.9477 |
+| tt | 26.05 | 6.32 | 4.02 | 1.0022 | 1.0022 | 0.9594 |
+| slow_cold | 26.89 | 6.34 | 4.06 | 1.0011 | 1.0011 | 0.9385 |
+| fast_hot | 24.01 | 6.38 | 4.17 | 0.9929 | 0.9929 | 0.9472 |
 
 ### Both conveyors in the allpass loop (bench loop)
 
@@ -153,10 +155,10 @@ Largest response of ix1 to iin from 30 MHz to 1 GHz at each code, with its frequ
 
 | corner | code 0 (dB at MHz) | code 8 | code 15 | node cap (mV) | node iin (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.48 at 35 | 0.56 at 62 | 0.83 at 31 | 3.9 | 3.1 |
-| slow_cold | 0.39 at 37 | 0.49 at 30 | 0.76 at 30 | 5.9 | 5.7 |
-| fast_hot | 0.48 at 30 | 0.70 at 52 | 0.97 at 39 | 1.3 | 4.8 |
+| tt | 0.45 at 35 | 0.48 at 58 | 0.83 at 30 | 4.2 | 3.1 |
+| slow_cold | 0.36 at 37 | 0.46 at 30 | 0.74 at 30 | 6.1 | 5.7 |
+| fast_hot | 0.44 at 30 | 0.60 at 46 | 0.96 at 30 | 1.1 | 4.8 |
 
-The worst response is 0.97 dB at fast_hot.
+The worst response is 0.96 dB at fast_hot.
 
 <!-- tables end -->

@@ -50,19 +50,21 @@ study/matching/avt.tsv). The fit reproduces the kit within 10% at every
 length the core uses, compared width by width. A_β comes out at most
 1.6%·µm from L = 0.2 µm up (2.8%·µm for the nfet at 0.15 µm), so the
 current factor adds little beside the threshold term. The same run puts a
-1:1 pfet 1.4/0.35 mirror pair at 250 nA at σ = 20.1% of its current over
-160 pairs and a 4/4 pair at 3.1%. The 26.5% of the architecture's Matching section came from one pair
-over 20 seeds, and one pair over 20 seeds reads 12.6% in this run, so a
-single pair's figure lies far from the 160-pair one either way.
+1:1 pfet 1.4/0.35 mirror pair at 250 nA at σ = 19.4% of its current over
+160 pairs and a 4/4 pair at 3.1%. The 26.5% of the architecture's Matching
+section came from one pair over 20 seeds, and one pair over 20 seeds reads
+27.5% in this run, so a single pair's figure can lie far from the
+160-pair one.
 
 | L (µm) | nfet A_VT (mV·µm) | kit nfet, by width | pfet A_VT (mV·µm) | kit pfet |
 |---|---|---|---|---|
-| 0.2 | 5.20 | 6.02 (1.4 µm), 4.62 (6.25 µm) | 5.60 | 5.86 |
-| 0.35 | 4.58 | 5.00 (1.4 µm), 4.20 (4 µm) | 5.73 | 5.86 |
-| 0.5 | 4.45 | 5.05 (1 µm), 4.31 (2 µm), 3.96 (4 µm) | 6.00 | 5.86 |
-| 0.7 | 4.32 | 4.38 (1.4 µm), 3.93 (2.8 µm) | 5.72 | 5.86 |
-| 1.0 | 3.79 | 4.20 (1.4 µm), 3.68 (4 µm) | 5.77 | 5.86 |
-| 2.8 | 3.78 | 3.93 (1.4 µm), 3.51 (4 µm) | 5.82 | 5.86 |
+| 0.2 | 5.20 | 6.02 (1.4 µm), 4.62 (6.25 µm) | 5.74 | 5.86 |
+| 0.35 | 4.63 | 5.00 (1.4 µm), 4.63 (2 µm), 4.20 (4 µm) | 5.81 | 5.86 |
+| 0.5 | 4.46 | 5.05 (1 µm), 4.31 (2 µm), 3.96 (4 µm) | 5.70 | 5.86 |
+| 0.7 | 4.20 | 4.38 (1.4 µm), 3.93 (2.8 µm) | 5.82 | 5.86 |
+| 0.75 | 4.12 | 4.34 (1.4 µm), 4.28 (1.5 µm), 3.78 (4 µm) | 5.79 | 5.86 |
+| 1.0 | 3.79 | 4.20 (1.4 µm), 3.68 (4 µm) | 5.78 | 5.86 |
+| 2.8 | 3.75 | 3.93 (1.4 µm), 3.51 (4 µm) | 6.03 | 5.86 |
 
 The kit's column is its own expression evaluated at each width. Within one
 length the nfet fit also keeps A_VT by width (study/matching/avt.tsv), and
@@ -84,38 +86,41 @@ of relative f0 error.
 
 | ratio | σ (%) | largest sources |
 |---|---|---|
-| e1 (CCCII1 g1 = 1/4) | 7.42 | CCCII1 XMPO2 50%, XMNO2 30%, XMPI 12% |
-| e2 (CCCII2 g2 = 1/2) | 7.96 | CCCII2 XMPO1 44%, XMNO1 23%, XMPI 22% |
-| e3 (CCCII2 g3 = 4) | 5.14 | CCCII2 XMPI 53%, XMNI 27%, XMPO2 13% |
-| app copy | 8.16 | CCCII1 XMRI 22%, XMPT 20%, XMNT 13% |
-| apn copy | 4.69 | CCCII1 XMPO1 31%, XMPI 31%, XMNO1 19% |
-| loop, e2 − e1 − e3 | 10.12 | CCCII2 XMPO1 27%, CCCII1 XMPO2 27%, CCCII1 XMNO2 16% |
-| Iq/IO of CCCII2 | 12.23 | IO2 diode XMB2 28%, CCCII2 XM1 26%, XMB5 13% |
+| e1 (CCCII1 g1 = 1/4) | 7.67 | CCCII1 XMPO2 49%, XMNO2 31%, XMPI 12% |
+| e2 (CCCII2 g2 = 1/2) | 7.63 | CCCII2 XMPO1 51%, XMPI 25%, XMNO1 16% |
+| e3 (CCCII2 g3 = 4) | 4.93 | CCCII2 XMPI 61%, XMNI 19%, XMPO2 15% |
+| app copy | 8.44 | CCCII1 XMRI 22%, XMPT 20%, XMNT 13% |
+| apn copy | 4.85 | CCCII1 XMPO1 31%, XMPI 31%, XMNO1 19% |
+| loop, e2 − e1 − e3 | 10.12 | CCCII2 XMPO1 29%, CCCII1 XMPO2 28%, CCCII1 XMNO2 18% |
+| Iq/IO of CCCII2 | 12.28 | IO2 diode XMB2 30%, CCCII2 XM1 24%, XMB5 14% |
 
 The shares are of the variance. The single-unit outputs (g1 of CCCII1 and
 g2 of CCCII2, one unit against four and two) and the one-finger devices of
 CCCII2's X stage and its bias chain carry most of it.
 
 The budget is the second simulation of the mc figures. Against the 30
-samples of `signoff run` on the committed sizes with the lead
+samples of `signoff run` on the committed sizes
 (`tclsh study/matching/budget.tcl --samples build/signoff/phaser/spec/mc`,
 which .ci/run also runs and which fails outside 0.5 to 2 times the measured
 σ; its output is kept in study/matching/budget.txt):
 
-| figure | budget σ | mc σ | ratio | mc σ before the lead | ratio then |
-|---|---|---|---|---|---|
-| f0 (σ/mean) | 14.5% | 11.1% | 1.31 | 13.1% | 1.11 |
-| app gain at f0/10 (dB) | 1.79 | 1.77 | 1.01 | 1.46 | 1.23 |
-| app gain at 10 f0 (dB) | 0.71 | 0.60 | 1.18 | 0.58 | 1.21 |
-| apn gain at f0/10 (dB) | 1.69 | 1.81 | 0.94 | 1.44 | 1.18 |
-| apn gain at 10 f0 (dB) | 0.40 | 0.39 | 1.03 | 0.39 | 1.02 |
-| AP+ phase at the predicted f0 (deg) | 8.31 | 6.51 | 1.28 | 7.94 | 1.05 |
-| AP− phase at the predicted f0 (deg) | 8.31 | 6.50 | 1.28 | 7.93 | 1.05 |
+| figure | budget σ | mc σ | ratio | mc σ with the lead, before CCCII2's n mirror changed | ratio then | mc σ before the lead | ratio then |
+|---|---|---|---|---|---|---|---|
+| f0 (σ/mean) | 14.6% | 13.1% | 1.12 | 11.1% | 1.31 | 13.1% | 1.11 |
+| app gain at f0/10 (dB) | 1.79 | 1.39 | 1.29 | 1.77 | 1.01 | 1.46 | 1.23 |
+| app gain at 10 f0 (dB) | 0.73 | 0.58 | 1.25 | 0.60 | 1.18 | 0.58 | 1.21 |
+| apn gain at f0/10 (dB) | 1.69 | 1.39 | 1.22 | 1.81 | 0.94 | 1.44 | 1.18 |
+| apn gain at 10 f0 (dB) | 0.42 | 0.39 | 1.06 | 0.39 | 1.03 | 0.39 | 1.02 |
+| AP+ phase at the predicted f0 (deg) | 8.36 | 7.73 | 1.08 | 6.51 | 1.28 | 7.94 | 1.05 |
+| AP− phase at the predicted f0 (deg) | 8.36 | 7.72 | 1.08 | 6.50 | 1.28 | 7.93 | 1.05 |
 
 The budget reads the band edges rather than the largest deviation, because
 the largest deviation jumps from one edge to the other between samples and
-is no linear figure. The budget runs from 6% below to 31% above the bench,
-well inside the factor of 2 it must meet (2% to 23% above before the lead).
+is no linear figure. The budget runs from 6% to 29% above the bench, well
+inside the factor of 2 it must meet (6% below to 31% above with the lead
+before CCCII2's n mirror changed, 2% to 23% above before the lead). The
+seeds are the same in every run, but each layout numbers its devices anew,
+so the draws differ from one layout to the next.
 It has no term for the allpass core's lead, whose device it does not list,
 so its f0 and phase figures did not move, while the bench's fell by a sixth
 with the lead. A σ measured on 30 samples is itself
@@ -154,8 +159,13 @@ budget names first.
 | | 2/0.5 | 9.6 | 167 | 12.9 | 5 | 11.0 | 12.9 |
 | | 2.8/0.7 | 7.3 | 138 | 21.3 | −14 | 21.6 | 13.1 |
 | CCCII2 n mirror, XMNO1 (1 of 2) | 1.4/0.35 | 17.7 | 214 | 0 | 8 | 5.4 | 18.4 |
-| | 2/0.5, drawn | 10.8 | 128 | 0 | 29 | 11.0 | 18.7 |
+| | 2/0.5 | 10.8 | 128 | 0 | 29 | 11.0 | 18.7 |
 | | 2.8/0.7 | 6.9 | 75 | 0 | 56 | 21.6 | 19.0 |
+
+CCCII2's n mirror is now drawn with 1.5/0.75 units and 2/0.35 cascodes,
+which keep its g2 output weaker than CCCII1's g1 output with node cap far
+below vcm (Allpass core, section Sizes); the trade study was not rerun for
+that unit.
 
 For CCCII2's X-stage loop the study reads σ of Iq/IO. The drawn pair
 (n 1/0.5, p 6.25/0.2 × 2) spreads by 10.8%, a pair twice as long
@@ -192,7 +202,7 @@ A pole at 10 f0 puts 45° of lag at the top of the band, which the lead
 would have to cancel at every corner, so the second line is the realistic
 one. Today's mirrors have their f45 between 128 and 258 MHz. Even the first
 line is close to the whole supply row: the core may draw 100 µA at
-fast_hot, code 15, and draws 99.9 µA today, X stages and followers
+fast_hot, code 15, and draws 99.6 µA today, X stages and followers
 included. The phase rows need f0 within 3.5% (σ/mean), a factor of 3.7
 below today's 13.1%, which asks for about 14 times the gate area of every
 f0 source at the same current. The mismatch rows are therefore out of reach
@@ -209,7 +219,7 @@ Figures are at tt, corners in the order tt, slow_cold and fast_hot.
 | variant | change from the sizes before the study | mc_gain_app (dB) | mc_phase_app (deg) | f0 σ/mean | inside all four | gain_app (dB) | loop_hf_peak (dB) | supply at fast_hot (µA) | rows met today that break |
 |---|---|---|---|---|---|---|---|---|---|
 | before | none | −6.06 to +7.22 | 63.7 to 110.7 | 13.5% | 0/30 | 0.72 / 0.55 / 0.98 | 0.77 / 0.71 / 0.83 | 99.6 | none |
-| n2s, drawn | n mirror units one 2/0.5 finger | −3.94 to +5.01 | 64.7 to 112.3 | 13.1% | 1/30 | 0.85 / 0.66 / 1.13 | 0.80 / 0.75 / 0.95 | 99.9 | none |
+| n2s | n mirror units one 2/0.5 finger | −3.94 to +5.01 | 64.7 to 112.3 | 13.1% | 1/30 | 0.85 / 0.66 / 1.13 | 0.80 / 0.75 / 0.95 | 99.9 | none |
 | n2f | n units two 1.4/0.35 fingers | −4.97 to +6.74 | 60.0 to 114.4 | 15.6% | 0/30 | 0.87 / 0.68 / 1.15 | not read | 100.6 | loop_recovery_cap 444 and 282 mV at tt and fast_hot, supply |
 | n2x | n units one 2.8/0.7 finger | −3.23 to +4.26 | 64.6 to 112.4 | 13.7% | 1/30 | 0.96 / 0.77 / 1.24 | 0.82 / 0.65 / 1.15 | 100.4 | loop_recovery_cap 215 mV at tt, loop_hf_peak, supply |
 | n4f | n units four 1.4/0.35 fingers | −4.46 to +4.96 | 63.2 to 113.8 | 14.1% | 1/30 | 0.96 / 0.77 / 1.27 | not read | 101.5 | loop_recovery_cap 483 and 321 mV at tt and fast_hot, supply |
@@ -233,7 +243,10 @@ the spread most (m2x halves it) but lift the follower loop's peak past
 loop_hf_peak at every step we tried. With n units of two or four
 1.4/0.35 fingers or one 2.8/0.7 finger, the allpass loop stays latched
 after release from a rail at tt, while one 2/0.5 finger, with about the
-gate area of two 1.4/0.35 fingers, comes back. We have not traced why.
+gate area of two 1.4/0.35 fingers, comes back. Stronger n units let
+CCCII2's g2 output sink more into node cap, far below vcm, than CCCII1's
+g1 output sources, which is why the core now draws CCCII2's n mirror weaker
+still (Allpass core, section Sizes).
 Longer X-stage loops and wider bias replicas cut the f0 spread, but the
 first fail at slow_cold (f0 ratio 2.84 and THD 17.5% for loopl2) and the
 second cost more than the 0.1 µA the supply row leaves.
@@ -274,7 +287,7 @@ Conveyor cells) and typed the prediction out again from it
 (`tclsh design/hand_prediction.tcl`), and f0_prediction reads 3.8%, 7.8%
 and 2.8% at the three corners. drc, lvs and pex pass in `signoff run`.
 
-The core has no current left to spend: the supply row stands at 99.9 µA,
+The core has no current left to spend: the supply row stands at 99.6 µA,
 and 8 of the 13 other size variants cross it by 0.1 to 2.8 µA.
 
 ## Out of reach
