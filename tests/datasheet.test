@@ -56,8 +56,8 @@ test rows-measured-once {statistic and cell rows are measured once, corner rows 
     lmap name {gain design area spread settle} {dict get [row $name] once}
 } {0 0 1 1 0}
 
-# A row that every sample must meet keeps each corner's worst sample:
-# 38.2, 31.7 and 7.7 mV by hand in values.csv
+# A row that every sample must meet keeps each corner's worst sample; a
+# hand calculation from values.csv gives 38.2, 31.7 and 7.7 mV
 test samples-worst {an every-sample row reads the worst sample of each corner} {
     dict get [figures values.csv] settle
 } {tt 38.2 slow_cold 31.7 fast_hot 7.7}

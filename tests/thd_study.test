@@ -7,9 +7,9 @@ set cases [file join $root tests cases thd_study]
 set table [::thd::read_table [file join $cases thd.tsv]]
 
 # In thd.tsv odd codes have AP- 1% above AP+ and even codes 1% below, and
-# AP+ falls as 1/(1 + code)^1.2 from 13.4% (6.7% for g2-1) at tt: by hand
-# code 3 reads 2.54% and code 4 1.94%, and for g2-1 code 1 2.92% and code 2
-# 1.79%
+# AP+ falls as 1/(1 + code)^1.2 from 13.4% (6.7% for g2-1) at tt. A hand
+# calculation puts code 3 at 2.54% and code 4 at 1.94%, and for g2-1 code 1
+# at 2.92% and code 2 at 1.79%
 test worse-both {the larger output counts, whichever it is} {
     list [::thd::worse $table drawn 0 tt] [::thd::worse $table drawn 1 tt]
 } {13.4 5.891}

@@ -86,9 +86,9 @@ code 8 on the extracted core (signoff run signoff/phaser.toml):
 
 | corner | vdd - rp (V) | rn (V) | wn - vcm (V) | vcm - wp (V) | supply at code 8 (uA) |
 |---|---|---|---|---|---|
-| tt | 0.216 | 0.228 | 0.298 | 0.306 | 67.3 |
-| slow_cold | 0.217 | 0.225 | 0.294 | 0.323 | 56.1 |
-| fast_hot | 0.212 | 0.232 | 0.286 | 0.262 | 78.5 |
+| tt | 0.216 | 0.228 | 0.298 | 0.306 | 67.4 |
+| slow_cold | 0.217 | 0.225 | 0.294 | 0.323 | 56.3 |
+| fast_hot | 0.212 | 0.232 | 0.286 | 0.262 | 78.6 |
 
 The supply includes IO1 and IO2 from the ideal bench sources. The local bias
 draws 6 uA plus 1.5 IO2 in all, 2.0 to 2.9 uA more than the replicas of the
@@ -172,12 +172,12 @@ generator stopped with "the via stack of m lies too near XCN" in each case
 (trial placements, not kept). The cell's area is row core_area of the
 Results table (allpass.area_um2, at most 12000 um²); the d3 and well
 capacitors added 320.5 um² to the 4201.8 um² before them (4191.6 um² with
-Rz). `signoff extract
-signoff/phaser.toml allpass` gives node cap 449 fF of wiring: 253 fF to m,
-beside the capacitor, and 196 fF to the rails and to the rows beneath the
-bottom plate (46 fF to vss, 24 fF to vdd, then iin 9.8 fF, vcm 7.9 fF,
-CCCII2's gate node xx2_gp 7.6 fF, ib2 7.4 fF and the cascode and well nodes
-5 to 7 fF each). drc, lvs and pex pass in `signoff run
+Rz), and CCCII2's longer n mirror units another 41.3 um². `signoff extract
+signoff/phaser.toml allpass` gives node cap 453 fF of wiring: 253 fF to m,
+beside the capacitor, and 200 fF to the rails and to the rows beneath the
+bottom plate (49 fF to vss, 32 fF to vdd, then iin 10.0 fF, wp 8.7 fF, vcn
+7.5 fF, CCCII2's gate node xx2_gp 7.4 fF and the other bias and X-stage
+nodes 4 to 6 fF each). drc, lvs and pex pass in `signoff run
 signoff/phaser.toml`.
 
 CCCII2's input-branch source (XMS) sits at the near end of its p mirror row,
@@ -222,7 +222,7 @@ design/hand_prediction.tcl. Rx2 at codes 0, 8 and 15 and α2 and β2 at code 8
 are the conveyor bench's figures on the extracted cccii2 (the CCCII2 table
 of Conveyor cells, characterise/conveyor.tcl), and Rx2 between those codes
 follows IO2 as a power law through them. C is the drawn capacitor measured
-by an AC run at each corner's passives, plus the 449 fF of wiring on node
+by an AC run at each corner's passives, plus the 453 fF of wiring on node
 cap that `signoff extract` reports (section Layout). The lead is left out
 of the formula. The run's capacitance agrees with the kit's
 area formula, C = Ca (w + dw)² with Ca of 2.00, 2.23 and 1.78 fF/um² and dw
@@ -634,6 +634,12 @@ stay out of reach (Allpass core under mismatch).
 With the d3 and well capacitors and the narrower lead (the same 30 seeds)
 the spread narrows; the mc rows and f0_sigma of the Results table hold the
 figures. No run separated the parts of this change.
+
+CCCII2's weaker n mirror changes the layout's device order, so the same 30
+seeds draw other values, and the mc rows of the Results table read wider
+than before. Over 100 samples (`signoff sim signoff/phaser.toml mc
+--samples 100`) f0 spreads by 11.9% with it and by 11.3% before it, and
+the AP+ gain by -3.80 to +3.79 dB against -4.21 to +4.21 dB.
 
 ## Earlier attempts with a drawn Rz
 
