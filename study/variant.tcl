@@ -141,10 +141,25 @@ proc ::variant::spec {folder benches} {
     return [file join $folder build signoff phaser.sim.[join $benches +] spec]
 }
 
+# The upper bound of every row of the specification that has one, as a dict
+# row -> max, read from signoff/phaser.toml and the limits it includes
+proc ::variant::limits {root} {
+    if {[info procs ::datasheet::specification] eq ""} {
+        uplevel #0 [list source [file join $root doc datasheet.tcl]]
+    }
+    set limits [dict create]
+    foreach row [dict get [::datasheet::specification [file join $root signoff phaser.toml]] rows] {
+        if {[dict get $row max] ne ""} {
+            dict set limits [dict get $row name] [dict get $row max]
+        }
+    }
+    return $limits
+}
+
 # Rows of a values.csv as {row where value}, each row that every mismatch
 # sample must meet reduced to its worst sample at each corner (the
-# greatest) and ROW_past, the count of samples above limit
-proc ::variant::reduced {path limit} {
+# greatest) and ROW_past, the count of samples above its bound in limits
+proc ::variant::reduced {path limits} {
     set rows {}
     set samples [dict create]
     foreach line [values $path] {
@@ -157,6 +172,10 @@ proc ::variant::reduced {path limit} {
     }
     dict for {key list} $samples {
         lassign $key row corner
+        if {![dict exists $limits $row]} {
+            error "$path: the specification gives $row no upper bound"
+        }
+        set limit [dict get $limits $row]
         lappend rows [list $row $corner [tcl::mathfunc::max {*}$list]] \
             [list ${row}_past $corner [llength [lmap value $list {expr {$value > $limit ? 1 : [continue]}}]]]
     }

@@ -152,7 +152,7 @@ test thd-codes {each code takes the larger of AP+ and AP-} {
 
 test thd-words {the sentence names the codes within 2% at every corner} {
     set thd [dict create tt [::datasheet::thd_codes $run tt] slow_cold [::datasheet::thd_codes $run slow_cold]]
-    lindex [::datasheet::thd_section $thd] 0
+    lindex [::datasheet::thd_section $thd 2] 0
 } {THD at 20 uA peak-to-peak stays within 2% at codes 6 to 14 at tt and 7 to 9 at slow_cold, and misses it at every other code.}
 
 test thd-missing {a corner without a thd post log fails} -body {

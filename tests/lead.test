@@ -263,4 +263,20 @@ test attempt-record {a record gives each lock corner, says where none was run or
         [lsearch -inline -glob $lines {| thd_app |*}]
 } {{| tt | +0.59 | -0.61 | -0.20 | +0.80 |} {| slow_cold | not run | not run | not run | not run |} {| fast_hot | no figure | no figure | no figure | no figure |} {At fast_hot: ac: AP+ inverted} {| thd_app | tt | 1.29 |}}
 
+# values.csv of tests/cases/variant: at tt the worst sample is the second
+# (892.9 mV) with one sample past 100 mV, 100.0 itself not past; at slow_cold
+# the first (100.1 mV) is the worst and past
+test reduced-samples {every-sample rows keep each corner's worst and the count past their bound, whichever sample is worst} {
+    lsort [::variant::reduced [file join $root tests cases variant values.csv] {core_powerup 100}]
+} [lsort {{gain_app tt 0.1498} {core_powerup tt 892.9} {core_powerup_past tt 1} {core_powerup slow_cold 100.1} {core_powerup_past slow_cold 1}}]
+
+test reduced-no-bound {a sample row that the specification gives no upper bound fails} -body {
+    ::variant::reduced [file join $root tests cases variant values.csv] {gain_app 0.5}
+} -returnCodes error -match glob -result {*values.csv: the specification gives core_powerup no upper bound}
+
+test limits-spec {the bounds come from the specification and the project's rows} {
+    set limits [::variant::limits $root]
+    list [dict get $limits thd_app] [dict get $limits core_powerup] [dict exists $limits f0_ratio]
+} {2 100 0}
+
 cleanupTests

@@ -15,12 +15,13 @@ test worse-both {the larger output counts, whichever it is} {
 } {13.4 5.891}
 
 test passing {the codes within 2% at a corner read as words} {
-    list [::thd::passing $table drawn tt] [::thd::passing $table g2-1 tt]
+    list [::thd::passing $table drawn tt 2] [::thd::passing $table g2-1 tt 2]
 } {{4 to 15} {2 to 15}}
 
 # Limits as the specification gives them: core_supply at most 100 uA and
 # f0_ratio at least 5; drawn meets both, g2-1 reads 129.3 uA at fast_hot
-set limits [list [dict create name core_supply min "" max 100] [dict create name f0_ratio min 5 max ""]]
+set limits [list [dict create name core_supply min "" max 100] [dict create name f0_ratio min 5 max ""] \
+    [dict create name thd_app min "" max 2]]
 
 test broken-rows {a row that the committed sizes meet and the variant misses is named, one both meet is not} {
     ::thd::broken $table $limits g2-1

@@ -25,7 +25,6 @@ namespace eval ::latch {
     # from below depth under vcm, where the loop no longer acts linearly
     variable sweep {0.025 0.05}
     variable depth 0.15
-    variable limit 100
     variable variants [dict create]
 }
 
@@ -148,10 +147,9 @@ proc ::latch::least {path vcm} {
 
 proc ::latch::rows {root name} {
     variable corners
-    variable limit
     set spec [spec $root $name]
     set log [file join [folder $root $name] study.log]
-    if {[catch {::variant::reduced [file join $spec values.csv] $limit} rows]} {
+    if {[catch {::variant::reduced [file join $spec values.csv] [::variant::limits $root]} rows]} {
         error "$name: $rows (see $log)"
     }
 

@@ -19,7 +19,6 @@ namespace eval ::thd {
     variable benches {ac thd loop step recover powerup}
     variable corners {tt slow_cold fast_hot}
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    variable limit 100
     variable variants [dict create]
     variable table [file join $here thd.tsv]
 }
@@ -61,10 +60,9 @@ proc ::thd::run {root name} {
 proc ::thd::rows {root name} {
     variable corners
     variable codes
-    variable limit
     set spec [spec $root $name]
     set log [file join [folder $root $name] study.log]
-    if {[catch {::variant::reduced [file join $spec values.csv] $limit} rows]} {
+    if {[catch {::variant::reduced [file join $spec values.csv] [::variant::limits $root]} rows]} {
         error "$name: $rows (see $log)"
     }
     set names {}
@@ -105,13 +103,13 @@ proc ::thd::worse {table name code corner} {
 }
 
 # Codes at which a variant meets 2% at a corner, in words
-proc ::thd::passing {table name corner} {
+proc ::thd::passing {table name corner limit} {
     variable codes
     set figures [dict create]
     foreach code $codes {
         dict set figures $code [worse $table $name $code $corner]
     }
-    return [::wigwag::doc::codes_within $figures 2]
+    return [::wigwag::doc::codes_within $figures $limit]
 }
 
 # Rows of the specification that the committed sizes meet at a corner and
@@ -171,7 +169,11 @@ proc ::thd::record {table name {rows {}}} {
         }
         lappend lines "| [join $cells { | }] |"
     }
-    lappend lines "" "Codes within 2%: [join [lmap corner $corners {format "%s at %s" [passing $table $name $corner] $corner}] {; }]." "" \
+    set limit [lindex [lmap row $rows {expr {[dict get $row name] eq "thd_app" ? [dict get $row max] : [continue]}}] 0]
+    if {$limit eq ""} {
+        error "thd: the specification has no bound on thd_app"
+    }
+    lappend lines "" "Codes within $limit%: [join [lmap corner $corners {format "%s at %s" [passing $table $name $corner $limit] $corner}] {; }]." "" \
         "Rows of the run:" "" "| row | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"
     foreach row {thd_app thd_apn f0_ratio f0_design gain_app core_supply loop_hf_peak core_hf_peak core_powerup} {
         set cells [list $row]
